@@ -1,0 +1,42 @@
+# mdac4: build netlists and layouts from source, then test and sign off
+
+XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC  ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CELLS    := latch
+
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LAYOUTS  := $(CELLS:%=build/gds/%.gds)
+
+.PHONY: all netlists layouts test check signoff clean
+
+all: netlists layouts
+
+netlists: $(NETLISTS)
+
+layouts: $(LAYOUTS)
+
+# xschem exits 1 without a netlist when runs start together, so they are kept serial
+.NOTPARALLEL: $(NETLISTS)
+build/netlist/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+		-o $(abspath $(@D)) -N $(@F) $< > build/netlist/$*.xschem.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*" >&2; rm -f $@; exit 1; }
+
+build/gds/%.gds: layout/%.tcl build/netlist/%.spice layout/common.tcl
+	@mkdir -p $(@D) build/layout/$*
+	cd build/layout/$* && NETLIST=$(abspath build/netlist/$*.spice) GDS=$(abspath $@) \
+		magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > magic.log 2>&1 \
+		|| { tail -20 magic.log >&2; exit 1; }
+	@test -s $@ || { echo "magic wrote no GDS for $*" >&2; exit 1; }
+
+test: netlists
+	tclsh tests/all.tcl
+
+check: all test signoff
+
+signoff:
+	signoff run signoff/mdac4.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,47 @@
+# mdac4 and its sizer
+
+This repository holds the first stage of a pipeline ADC on SKY130 and the Tcl sizer that designs it. The stage, `mdac4`, is a gain-of-4 switched-capacitor MDAC with eight unit capacitors, a feedback capacitor of two units and a thermometer sub-ADC of eight dynamic latches. It runs at 20 MS/s from 1.3 V to 1.5 V. Everything is drawn at transistor level with the kit's low-threshold devices and MIM capacitors.
+
+The cells are built one at a time. The dynamic latch is the first that goes from schematic to a signed-off layout. Every cell, row and view that is not built or not met yet is listed, with its reason, in `signoff/pending`.
+
+## Getting started
+
+On a fresh machine with the tools below, two commands are run from the top of the repository:
+
+```
+make          # every netlist and layout that exists, from source, into build/
+make check    # our own tests, then signoff run signoff/mdac4.toml
+```
+
+`make check` ends with the sign-off verdict. Only a last line of `SIGNOFF PASS` means that the stage is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| ngspice | every testbench |
+| xschem | schematics and the netlists written from them |
+| Magic | layout generators, extraction |
+| netgen | LVS, through sign-off |
+| KLayout | the kit's DRC deck, through sign-off, and our own layout check |
+| OpenVAF | the Verilog-A model |
+| Tcl 8.6 with tcllib | the sizer, the fits and our tests |
+| `signoff` | the project's sign-off command, installed on the machine (`signoff help`) |
+
+The SKY130 kit is read from `$PDK_ROOT/sky130A`. CI (`.ci/run`) installs the Debian packages it needs and checks that the other tools are on the path.
+
+## Layout of the repository
+
+| Folder | Holds |
+|---|---|
+| `xschem/` | schematics and symbols |
+| `layout/` | Magic Tcl generators, which read the device sizes from the schematic netlists |
+| `benches/` | ngspice testbenches and the scripts that reduce their output |
+| `checks/` | our own layout check |
+| `sizer/` | the Tcl sizer |
+| `models/` | the Verilog-A model |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `doc/` | datasheet, design notes, the design review and the CI budget |
+| `tests/` | our tests (`tclsh tests/all.tcl`), with own inputs in `tests/cases`, inputs from elsewhere in `tests/fixtures` and fault patches in `tests/faults` |
+
+`signoff/mdac4.limits.toml` is a copy of the locked specification and is never edited here.
