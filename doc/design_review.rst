@@ -1,0 +1,171 @@
+Design review
+=============
+
+The stage plan was read before any design work by reviewers who had only the
+requirements and the plan, and later by a second reading of the plan against
+the specification. Each finding below came with a concrete failing case. A
+finding that a part not built yet must cover names that part, and its rule
+stands in the reason of the matching row of ``signoff/pending`` until the part
+lands.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Halving the input pair's width at the same tail current also halves
+       C_i. At N* G_tau drops from about 11 to 8.5 while g_m falls only
+       12%, so tau improves from 2.4 ns to 2.0 ns and settling passes.
+     - a required fault is not caught
+     - The half-width fault is planted as written and listed as a miss with
+       the sizer's figures if it passes. A half-N fault (width and tail
+       current halved, tau near 3.6 ns) is added beside it.
+     - not built yet: the sizer's fault predictions and both ``[[fault]]``
+       entries (``unbuilt:fault:half_input_pair``)
+   * - R2
+     - 4 um2 input devices give 3.9 mV a pair and 7.7 mV after the
+       divide-by-two network. The 3-sigma of the worst of eight latches is
+       5.6 sigma, so the row reads 43 mV to 46 mV against 40 mV.
+     - blocks a binding row
+     - Input devices of at least 12 um2, network capacitors at least four
+       times the latch input, a PMOS latch pair under 2 mV, 6.5 mV a latch.
+     - the latch's input pair is 24 um by 0.5 um (12 um2), and
+       doc/latch.rst gives the offset share of each pair. The rest waits for
+       the ``mc`` bench and a sizer test of the 5.6 factor.
+   * - R3
+     - With no settling constraint the least-current unit sits at the bottom
+       of the density grid. At ss_hot tau at N* reaches about 10 ns and the
+       error at 20 ns about 10% of R.
+     - breaks the sizer and settling
+     - Settling (tau at most 2.6 ns with 15% margin at every corner) is a
+       constraint of the unit choice.
+     - not built yet: a sizer test in which the least-current unit fails
+       settling (``unbuilt:sizer:equations``)
+   * - R4
+     - A sweep of N* and one step either side can only read -1, 0 or +1, and
+       the tau curve is flat near N*. G_tau without C_i puts N* four steps
+       high and still passes.
+     - the sizer's validation cannot fail
+     - Sweep N*·2^(k/2) for k from -3 to 3, fit a parabola in ln N, void the
+       figure when the least tau is at an end.
+     - not built yet: the ``nsweep`` bench and the G_tau-without-C_i fault
+       (``mdac4:spec:optimum_n``)
+   * - R5
+     - The frozen charge is on the whole summing node, so the sampling noise
+       is (G_tau/G) kT/C_s a side, 165 uV rather than 100 uV at 85 C. A bench
+       integrating noise on C_s alone reads about 50 uV low.
+     - halves the noise margin and hides it
+     - Sizer and bench use kT C_sum/C_s², the bench scales summing-node noise
+       by C_sum/C_s, and a trnoise transient repeats the figure.
+     - not built yet: the ``noise`` bench and a sizer test
+       (``mdac4:spec:noise``)
+   * - R6
+     - Fit points 10 mV from the end thresholds take the next code when a
+       latch is 12 mV off, and gain_error then reads near -200%.
+     - false failures of three rows
+     - D1 to D8 are read at every point, and a wrong code voids the figure
+       with a message.
+     - not built yet: the ``residue`` bench with a planted wrong-code point
+   * - R7
+     - In hold the summing nodes and the CMFB node reach DC only through off
+       switches, so the .noise operating point is open loop and the outputs
+       rail.
+     - noise rows cannot run
+     - Bench-only 100 Gohm paths on labelled nets, and the figure is void
+       unless outputs sit within 10 mV of VCM and summing nodes within 10 mV
+       of VSUM.
+     - not built yet: the ``noise`` bench with a case that removes the paths
+   * - R8
+     - About 4,000 stage cycles with the faults against about 1 s a cycle of
+       CI time on two cores.
+     - CI cannot finish
+     - ``mc`` simulates only what mismatch moves, transients start with .ic
+       on the CMFB node, thresholds are bisected on the ``subadc`` cell, and
+       doc/ci_budget.rst keeps the count.
+     - doc/ci_budget.rst, measured with taskset -c 0,1 at each new bench
+   * - R9
+     - Bisecting eight thresholds one latch at a time costs about 10,500
+       core-seconds over 30 samples.
+     - CI cannot finish
+     - Eight extracted ``slice`` cells with their own inputs, bisected
+       together, and ladder taps from one operating point.
+     - not built yet: the ``mc`` bench (``unbuilt:cell:slice``)
+   * - R10
+     - Taking delta_j against C_f/2 keeps a ratio term that the residue bench
+       does not see at segment centres, so ``mc`` and ``residue`` disagree at
+       the end segments.
+     - false failure of segment_offset
+     - One definition, -sum(n_j (delta_j - mean delta))/8, in both benches,
+       with the ratio part printed apart.
+     - not built yet: ``mc`` and ``residue`` on one sample, in the study
+   * - R11
+     - A 5 um plus 5 um gate passing 0.65 V at ss, -40 C, 1.3 V is 24 kohm,
+       so 1.5% of the previous residue is left on C_f after 24 ns, at a
+       crossing CI does not run.
+     - a binding-row miss passes CI
+     - The crossings study runs that corner first with the reset checked,
+       and the residue bench alternates the sign of consecutive residues.
+     - not built yet: the crossings study (``unbuilt:study:crossings``)
+   * - R12
+     - A fit over ±0.22 V of residue reads 0.38% on an amplifier whose
+       whole segment is 0.65% off.
+     - a binding-row miss passes CI
+     - Outer fit points 10 mV inside the thresholds at the corners, with the
+       wrong-code void kept.
+     - not built yet: the ``residue`` bench
+   * - R13
+     - Nine conversions give no offset for the end segments. One C_j 5% high
+       reads -0.42% of R on three segments and -0.61% on nine.
+     - a binding-row miss passes
+     - 15 conversions, nine centres and six slope points.
+     - not built yet: the ``residue`` bench
+
+Second reading of the plan
+--------------------------
+
+Neither case was simulated for this table. Both hold for the plan as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The 0.5 pF test load is far below what a following stage of the same
+       kind presents. Its array is 8 x 120 fF a side and its eight slices
+       add about 1.6 pF, so the load is near 2.5 pF. C_L,total then rises
+       from 1.3 pF to 3.3 pF, tau at 6 mS and G_tau of 11 from 2.4 ns to
+       6 ns, and the error at 20 ns to about 2% of R. Every row still passes
+       with 0.5 pF.
+     - a binding-row miss passes CI
+     - The benches load each output with the simulated input capacitance of
+       a following stage (array and eight slices), the amplifier is sized
+       for that load, and the slice networks are made small enough to keep
+       the current row.
+     - not built yet: the amplifier and the ``settling`` bench
+       (``unbuilt:cell:ota``, ``mdac4:spec:settling``)
+   * - S2
+     - A latch 40 mV off lets an input lie 140 mV from its segment centre,
+       so the residue reaches ±0.56 V and one output 0.93 V. At 1.3 V that
+       leaves 0.37 V for the PMOS source and cascode. The residue bench
+       stops at ±0.36 V and the settling bench at ±0.4 V, so an amplifier
+       whose PMOS stack needs 0.40 V passes every row and then misses gain
+       error with a latch inside its allowed offset.
+     - a binding-row miss passes CI
+     - The residue and settling benches add end-segment inputs of ±0.94 V,
+       which give residues of ±0.56 V without forcing a latch, and the DC
+       gain of 69 dB is required over that range.
+     - not built yet: the ``residue`` and ``settling`` benches
+       (``mdac4:spec:gain_error``, ``mdac4:spec:settling``)
