@@ -1,0 +1,139 @@
+Dynamic latch
+=============
+
+The latch is the comparator of the sub-ADC. It is a StrongARM latch with an SR
+latch behind it, drawn in ``xschem/latch.sch`` with the kit's low-threshold
+devices. While CLK is high the tail is off and the reset devices pull the
+outputs of the cross-coupled pair (``op``, ``om``) and the drains of the input
+pair (``xp``, ``xm``) to VDD. An inverter turns CLK into ``clkb``, so the tail
+switches on at the falling edge of CLK. The input pair then discharges the two
+sides at different rates and the cross-coupled pair regenerates the difference.
+Two inverters (``s``, ``r``) drive a NOR SR latch, which holds the decision
+through the next reset. Q goes high when INP is above INM.
+
+Ports
+-----
+
+=====  =========  ==========================================
+Port   Direction  Function
+=====  =========  ==========================================
+INP    in         positive input
+INM    in         negative input
+CLK    in         reset while high, decides on the falling edge
+Q      out        high when INP > INM
+QB     out        complement of Q
+VDD    supply     1.3 V to 1.5 V
+VSS    supply     ground
+=====  =========  ==========================================
+
+Sizes
+-----
+
+Every device is a ``nfet_01v8_lvt`` or ``pfet_01v8_lvt``. W and L are in um,
+and W is the total over all fingers.
+
+==========================  ======  =====  =====  ==  =====================
+Devices                     Type    W      L      nf  Role
+==========================  ======  =====  =====  ==  =====================
+M1                          nfet    1      0.15   1   clock inverter
+M2                          pfet    2      0.35   1   clock inverter
+M3                          nfet    4      0.15   2   tail switch
+M4, M5                      nfet    24     0.5    8   input pair
+M6, M7                      nfet    1.5    0.15   1   cross-coupled pair
+M8, M9                      pfet    1.5    0.35   1   cross-coupled pair
+M10 to M13                  pfet    1      0.35   1   reset of op, om, xp, xm
+M14, M16                    nfet    0.84   0.15   1   output inverters
+M15, M17                    pfet    1      0.35   1   output inverters
+M18, M19, M22, M23          nfet    0.84   0.15   1   SR latch
+M20, M21, M24, M25          pfet    2      0.35   1   SR latch
+==========================  ======  =====  =====  ==  =====================
+
+Testbench
+---------
+
+``benches/latch.sp`` is the sign-off bench. The inputs sit at 0.65 V common
+mode, CLK has 100 ps edges and starts high, and Q and QB each carry 5 fF. Every
+transient starts from Q low (``.ic``), CLK falls through VDD/2 at 0.55 ns, and
+the run stops at 5 ns.
+The deck first bisects the differential input from +-20 mV down to 0.6 nV to
+find the trip point (``offset_mv``). It then measures the resolution time, from
+CLK falling through VDD/2 to Q rising through VDD/2, for inputs from 10 mV down
+to 1 uV above the trip point, three points a decade, into ``regen.txt`` in the
+run folder. ``delay_10mv_ps`` is the point at 10 mV.
+
+The post script ``benches/latch_fit.tcl`` fits t_res against ln(dV) over the
+points at or below 100 uV and prints minus the slope as ``tau_l_ps``. Above
+about 100 uV the imbalance at the start of regeneration is no longer small, and
+the curve flattens (56 ps a decade from 10 mV to 1 mV at tt, against 95 ps a
+decade below 10 uV). The fit refuses data that span less than four decades,
+leave a gap wider than half a decade, or whose resolution time does not rise as
+the input falls.
+
+Figures
+-------
+
+Schematic netlist, made with
+``signoff sim signoff/mdac4.toml latch --schematic --corner CORNER``:
+
+========  =======  ======  ========  ===============  ============
+Corner    Process  VDD     Temp      tau_l_ps         delay_10mv_ps
+========  =======  ======  ========  ===============  ============
+tt        tt       1.4 V   27 C      41.0             957
+ss_hot    ss       1.3 V   85 C      66.6             1283
+ff_cold   ff       1.5 V   -40 C     27.0             738
+========  =======  ======  ========  ===============  ============
+
+The trip point is within 40 nV of zero at all three corners (``offset_mv`` of
+-3.0e-5 at tt), because the schematic is symmetric. The stretch row
+``latch_tau`` (at most 50 ps) is met at tt and ff_cold and missed at ss_hot.
+Each corner takes about 21 s on one core (39 transients and the model load).
+
+Hand estimate
+-------------
+
+At the metastable point the regeneration time constant is C/gm of one output
+node. We take it from an ``.op`` with CLK low and both inputs at 0.65 V, where
+``op`` and ``om`` both sit at 0.713 V and the input pair is in triode (``xp`` at
+21 mV). C at ``om`` sums the drain side of M6, M8 and M10 (cdd, drain overlap,
+drain junction), the gate side of M7, M9, M14 and M15 (cgg and the overlaps),
+and the charge on ``om`` that follows ``op`` with its sign turned, because
+``op`` moves the other way. gm is gm of M6 plus gm of M8.
+
+=========================================  ========  ========  ======
+C counted                                  C (fF)    C/gm      vs fit
+=========================================  ========  ========  ======
+drain and gate sides only                  10.17     31.2 ps   -24%
+and the om-op overlaps twice               10.98     33.7 ps   -18%
+and the intrinsic om-op charge (test)      12.25     37.6 ps   -8%
+=========================================  ========  ========  ======
+
+gm is 325.9 uS (M6 250 uS, M8 76 uS) and the fit gives 40.9 ps with the
+monolithic tt library. The last row is the one checked by
+``tests/latch_tau.test`` (``make test``), which requires agreement within 35%.
+Output conductance accounts for part of the gap. gds of M6 and M8 add up to
+23 uS, which would raise the estimate to 40.4 ps.
+
+Offset of the cross-coupled pair
+--------------------------------
+
+``benches/latch_offset.sp`` bisects the trip point as the sign-off bench does,
+on a copy of the netlist with a 10 mV source in series with the gate of one
+cross-coupled device at a time. The copy is written into ``build/offset`` by
+``tclsh benches/latch_offset.tcl`` (after ``make netlists``), which takes about
+80 s at tt.
+
+=======  ============  =======================
+Device   Gate offset   Trip-point shift
+=======  ============  =======================
+M6       +10 mV        -0.588 mV
+M7       +10 mV        +0.588 mV
+M8       +10 mV        +0.0019 mV
+M9       +10 mV        -0.0019 mV
+=======  ============  =======================
+
+The pfet pair turns on only after ``op`` and ``om`` have fallen by a threshold,
+when the decision is mostly made, so its share of the offset is tiny. For
+pfet_01v8_lvt at 1.5/0.35 the 1-sigma pair mismatch is
+10.9 mV um / sqrt(1.5 x 0.35 um2) = 15.0 mV, which refers to 2.8 uV at the
+input, far inside the 2 mV rule. The NMOS pair refers 5.9% of its mismatch to
+the input.
