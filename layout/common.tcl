@@ -1,0 +1,728 @@
+# Coordinates are in nm; Magic's internal unit here is 5 nm.
+
+proc fail {message} {
+    puts stderr "layout: $message"
+    exit 1
+}
+
+# Runs the body and turns any Tcl error into a non-zero exit, because Magic
+# itself carries on after an error in the script and exits with 0.
+proc guarded {body} {
+    if {[catch {uplevel 1 $body} message]} {
+        fail $message
+    }
+}
+
+# Netlist
+
+proc read_subckt {path cell} {
+    if {![file readable $path]} {
+        fail "netlist $path is missing"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string match "+*" $line] && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+
+    set ports {}
+    set devices [dict create]
+    set inside 0
+    foreach line $lines {
+        set line [string trim $line]
+        if {$line eq "" || [string match "\\**" $line]} continue
+        if {[regexp -nocase {^\.subckt\s+(\S+)\s*(.*)$} $line -> name rest]} {
+            if {$name eq $cell} {
+                set inside 1
+                set ports $rest
+            }
+            continue
+        }
+        if {[regexp -nocase {^\.ends} $line]} {
+            set inside 0
+            continue
+        }
+        if {!$inside} continue
+        set device [parse_device $line]
+        dict set devices [dict get $device name] $device
+    }
+    if {$ports eq ""} {
+        fail "netlist $path has no subcircuit $cell"
+    }
+    return [list $ports $devices]
+}
+
+proc parse_device {line} {
+    if {![regexp {^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(.*)$} $line -> \
+            name drain gate source bulk model rest]} {
+        fail "garbled device line: $line"
+    }
+    if {[string match "*=*" $model]} {
+        fail "garbled device line: $line"
+    }
+    if {![regexp {^sky130_fd_pr__([np])fet_01v8_lvt$} $model -> kind]} {
+        fail "$name has model $model; only nfet_01v8_lvt and pfet_01v8_lvt are drawn"
+    }
+    set parameters [dict create]
+    set pattern {([A-Za-z_]\w*)=('[^']*'|[^\s']+)}
+    foreach {- key value} [regexp -all -inline $pattern $rest] {
+        dict set parameters [string tolower $key] $value
+    }
+    if {[string trim [regsub -all $pattern $rest ""]] ne ""} {
+        fail "garbled parameters on $name: $rest"
+    }
+    foreach key {w l nf m} {
+        if {![dict exists $parameters $key]} {
+            fail "$name has no [string toupper $key]"
+        }
+        set value [dict get $parameters $key]
+        if {![string is double -strict $value] || $value <= 0} {
+            fail "$name has [string toupper $key]=$value, which is not a positive number"
+        }
+    }
+    foreach key {nf m} {
+        if {![string is integer -strict [dict get $parameters $key]]} {
+            fail "$name has a fractional [string toupper $key]"
+        }
+    }
+    return [dict create name $name kind $kind model $model \
+            drain $drain gate $gate source $source bulk $bulk \
+            w [dict get $parameters w] l [dict get $parameters l] \
+            nf [dict get $parameters nf] m [dict get $parameters m]]
+}
+
+# A piece is a part of one device that is drawn as one generated cell, m times
+# side by side. Names are XM4 for a whole device or XM4.2 for the second of
+# its finger groups.
+proc make_pieces {devices splits} {
+    set pieces [dict create]
+    dict for {name device} $devices {
+        set groups 1
+        if {[dict exists $splits $name]} {
+            set groups [dict get $splits $name]
+        }
+        set nf [dict get $device nf]
+        if {$nf % $groups != 0} {
+            fail "$name has nf=$nf, which does not split into $groups equal groups"
+        }
+        set piece [dict merge $device [dict create nf [expr {$nf / $groups}] \
+                finger [expr {round(1000.0 * [dict get $device w] / $nf) / 1000.0}]]]
+        if {$groups == 1} {
+            dict set pieces $name $piece
+        } else {
+            for {set group 1} {$group <= $groups} {incr group} {
+                dict set pieces $name.$group $piece
+            }
+        }
+    }
+    return $pieces
+}
+
+proc check_placed {devices pieces placed} {
+    foreach name $placed {
+        if {$name ne "-" && ![dict exists $pieces $name]} {
+            set device [lindex [split $name .] 0]
+            if {![dict exists $devices $device]} {
+                fail "$device is missing from the netlist"
+            }
+            fail "$name is not a piece of $device as split"
+        }
+    }
+    foreach name [dict keys $pieces] {
+        if {[lsearch -exact $placed $name] < 0} {
+            fail "$name is in the netlist but has no place in the layout"
+        }
+    }
+}
+
+# Drawing
+
+proc grid {value} {
+    return [expr {5 * round($value / 5.0)}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [expr {int($x1) / 5}] [expr {int($y1) / 5}] \
+            [expr {int($x2) / 5}] [expr {int($y2) / 5}]
+    paint $layer
+}
+
+# Square vias, with the extra metal enclosure along x
+proc via_stack {x y from to} {
+    set layers {m1 m2 m3}
+    for {set level [lsearch $layers $from]} {$level < [lsearch $layers $to]} {incr level} {
+        if {[lindex $layers $level] eq "m1"} {
+            rect m1 [expr {$x - 160}] [expr {$y - 130}] [expr {$x + 160}] [expr {$y + 130}]
+            rect m2 [expr {$x - 160}] [expr {$y - 130}] [expr {$x + 160}] [expr {$y + 130}]
+            rect via1 [expr {$x - 130}] [expr {$y - 130}] [expr {$x + 130}] [expr {$y + 130}]
+        } else {
+            rect m2 [expr {$x - 185}] [expr {$y - 140}] [expr {$x + 185}] [expr {$y + 140}]
+            rect m3 [expr {$x - 165}] [expr {$y - 165}] [expr {$x + 165}] [expr {$y + 165}]
+            rect via2 [expr {$x - 140}] [expr {$y - 140}] [expr {$x + 140}] [expr {$y + 140}]
+        }
+    }
+}
+
+# Devices
+
+# Generated cell of a piece with its gate contacts on one side, and where
+# its contacts lie in its own coordinates
+proc device_cell {piece side} {
+    global device_cells
+    set model [dict get $piece model]
+    set key [list $model [dict get $piece finger] [dict get $piece l] [dict get $piece nf] $side]
+    if {[info exists device_cells($key)]} {
+        return $device_cells($key)
+    }
+
+    # Short gates with several fingers get a 0.26 um contact pitch instead of
+    # the kit's alternating contacts, so that every gate contact is in one row.
+    set name [magic::gencell_makecell sky130::$model \
+            w [dict get $piece finger] l [dict get $piece l] nf [dict get $piece nf] m 1 \
+            guard 0 topc [expr {$side eq "top"}] botc [expr {$side eq "bottom"}] \
+            min_allc 0 min_effl 0.26]
+
+    pushstack $name
+    select top cell
+    set outline [scaled [box values]]
+    select clear
+    select area ndiffc,pdiffc
+    set contacts [scaled [select bbox]]
+    select clear
+    select area polycont
+    set gates [scaled [select bbox]]
+    select clear
+    popstack
+
+    set device_cells($key) [dict create name $name outline $outline \
+            contacts $contacts gates $gates nf [dict get $piece nf]]
+    return $device_cells($key)
+}
+
+proc scaled {values} {
+    set result {}
+    foreach value $values {
+        lappend result [expr {5 * $value}]
+    }
+    return $result
+}
+
+# Centres of source and drain stripes, left to right
+proc stripes {cell} {
+    lassign [dict get $cell contacts] x1 - x2 -
+    set nf [dict get $cell nf]
+    set first [expr {$x1 + 85}]
+    set pitch [expr {($x2 - 85 - $first) / double($nf)}]
+    set result {}
+    for {set index 0} {$index <= $nf} {incr index} {
+        lappend result [grid [expr {$first + $index * $pitch}]]
+    }
+    return $result
+}
+
+proc cell_width {cell} {
+    lassign [dict get $cell contacts] x1 - x2 -
+    return [expr {$x2 - $x1 + 120}]
+}
+
+# Lays out one piece from its left diffusion edge, with y measured from the
+# row's contact edge (the bottom of the contacts for NMOS, the top for PMOS).
+# Even stripes are the source; a mirrored piece counts them from the right.
+proc piece_layout {piece cell left mirror} {
+    set width [cell_width $cell]
+    lassign [dict get $cell contacts] cx1 cy1 cx2 cy2
+    lassign [dict get $cell gates] gx1 gy1 gx2 gy2
+    lassign [dict get $cell outline] - oy1 - oy2
+    set nf [dict get $piece nf]
+    set origin_y [expr {[dict get $piece kind] eq "n" ? -$cy1 : -$cy2}]
+
+    set origins {}
+    set pins {}
+    set bars {}
+    for {set copy 0} {$copy < [dict get $piece m]} {incr copy} {
+        set origin_x [expr {$left + $copy * ($width + [piece_gap]) - ($cx1 - 60)}]
+        lappend origins $origin_x
+
+        set index 0
+        foreach x [stripes $cell] {
+            set order [expr {$mirror ? $nf - $index : $index}]
+            set terminal [expr {$order % 2 == 0 ? "source" : "drain"}]
+            lappend pins [dict create kind sd net [dict get $piece $terminal] \
+                    x [expr {$origin_x + $x}] \
+                    y1 [expr {$origin_y + $cy1}] y2 [expr {$origin_y + $cy2}]]
+            incr index
+        }
+
+        set bar [list [expr {$origin_x + $gx1 - 60}] [expr {$origin_y + $gy1 - 30}] \
+                [expr {$origin_x + $gx2 + 60}] [expr {$origin_y + $gy2 + 30}]]
+        lappend bars $bar
+        lappend pins [dict create kind gate net [dict get $piece gate] \
+                x [grid [expr {$origin_x + ($cx1 + $cx2) / 2.0}]] \
+                y1 [lindex $bar 1] y2 [lindex $bar 3]]
+    }
+    set copies [dict get $piece m]
+    return [dict create cell [dict get $cell name] origins $origins origin_y $origin_y \
+            pins $pins bars $bars \
+            bottom [expr {$origin_y + $oy1}] top [expr {$origin_y + $oy2}] \
+            left $left right [expr {$left + $copies * $width + ($copies - 1) * [piece_gap]}]]
+}
+
+# Instances and gate bars of a piece, contact edge at y = edge
+proc draw_piece {name layout edge} {
+    set origin_y [expr {$edge + [dict get $layout origin_y]}]
+    set copy 0
+    foreach origin_x [dict get $layout origins] {
+        box values [expr {$origin_x / 5}] [expr {$origin_y / 5}] \
+                [expr {$origin_x / 5}] [expr {$origin_y / 5}]
+        select cell [getcell [dict get $layout cell] child 0 0]
+        identify [string map {. _} $name]_$copy
+        incr copy
+    }
+    select clear
+
+    # gate bars
+    foreach bar [dict get $layout bars] {
+        lassign $bar x1 y1 x2 y2
+        rect m1 $x1 [expr {$y1 + $edge}] $x2 [expr {$y2 + $edge}]
+    }
+}
+
+proc piece_width {piece cell} {
+    set copies [dict get $piece m]
+    return [expr {$copies * [cell_width $cell] + ($copies - 1) * [piece_gap]}]
+}
+
+# Diffusion gap between neighbouring pieces
+proc piece_gap {} {
+    return 420
+}
+
+# Columns of an NMOS piece under a PMOS piece ("-" for none), centred, with
+# the right-hand columns mirrored.
+proc device_rows {pieces left_columns right_columns} {
+    set supply [dict create n VSS p VDD]
+    set layouts [dict create]
+    set left 0
+    set index 0
+    foreach column [concat $left_columns $right_columns] {
+        set mirror [expr {$index >= [llength $left_columns]}]
+        set width 0
+        set members {}
+        foreach name $column kind {n p} side {top bottom} {
+            if {$name eq "-"} continue
+            set piece [dict get $pieces $name]
+            if {[dict get $piece kind] ne $kind} {
+                fail "$name is placed in the wrong row"
+            }
+            if {[dict get $piece bulk] ne [dict get $supply $kind]} {
+                fail "$name has its body on [dict get $piece bulk], not [dict get $supply $kind]"
+            }
+            set cell [device_cell $piece $side]
+            set width [expr {max($width, [piece_width $piece $cell])}]
+            lappend members $name $cell
+        }
+        foreach {name cell} $members {
+            set piece [dict get $pieces $name]
+            set offset [grid [expr {($width - [piece_width $piece $cell]) / 2.0}]]
+            dict set layouts $name [piece_layout $piece $cell [expr {$left + $offset}] $mirror]
+        }
+        set left [expr {$left + $width + [piece_gap]}]
+        incr index
+    }
+    return $layouts
+}
+
+# Routing
+
+# Pins by channel: low under the NMOS row, middle between the rows, high over
+# the PMOS row, and rail for sources and drains on their row's supply.
+proc channel_stubs {pieces layouts} {
+    set supply [dict create n VSS p VDD]
+    set stubs [dict create low {} middle {} high {} rail {}]
+    dict for {name layout} $layouts {
+        set kind [dict get $pieces $name kind]
+        foreach pin [dict get $layout pins] {
+            dict set pin row $kind
+            set net [dict get $pin net]
+            set gate [expr {[dict get $pin kind] eq "gate"}]
+            if {$net in {VDD VSS}} {
+                if {$gate || $net ne [dict get $supply $kind]} {
+                    fail "$name ties a [dict get $pin kind] to $net, which is not routed"
+                }
+                dict lappend stubs rail $pin
+            } elseif {$gate} {
+                dict set pin from [expr {$kind eq "n" ? "below" : "above"}]
+                dict lappend stubs middle $pin
+            } elseif {$kind eq "n"} {
+                dict set pin from above
+                dict lappend stubs low $pin
+            } else {
+                dict set pin from below
+                dict lappend stubs high $pin
+            }
+        }
+    }
+    return $stubs
+}
+
+# m3 spines for nets in several channels, near the mean of their pins
+proc plan_spines {stubs} {
+    set channels [dict create]
+    set xs [dict create]
+    foreach channel {low middle high} {
+        foreach pin [dict get $stubs $channel] {
+            set net [dict get $pin net]
+            dict set channels $net $channel 1
+            dict lappend xs $net [dict get $pin x]
+        }
+    }
+    set nets {}
+    set wanted {}
+    dict for {net used} $channels {
+        if {[dict size $used] < 2} continue
+        set sum 0.0
+        foreach x [dict get $xs $net] {
+            set sum [expr {$sum + $x}]
+        }
+        lappend nets $net
+        lappend wanted [expr {$sum / [llength [dict get $xs $net]]}]
+    }
+    set spines [dict create]
+    foreach net $nets x [spread $wanted 630] {
+        dict set spines $net $x
+    }
+    return $spines
+}
+
+# Nets whose pins in a channel all share one x, and which have no spine, run
+# straight across on m1 where no other stub comes near. Returns those nets
+# with their x, and the pins left for the tracks.
+proc through_nets {pins spines} {
+    set xs [dict create]
+    foreach pin $pins {
+        dict lappend xs [dict get $pin net] [dict get $pin x]
+    }
+    set through [dict create]
+    dict for {net list} $xs {
+        if {[dict exists $spines $net] || [llength $list] < 2} continue
+        if {[llength [lsort -unique $list]] > 1} continue
+        set x [lindex $list 0]
+        set clear 1
+        foreach pin $pins {
+            if {[dict get $pin net] ne $net && abs([dict get $pin x] - $x) < 450} {
+                set clear 0
+            }
+        }
+        if {$clear} {
+            dict set through $net $x
+        }
+    }
+    set rest {}
+    foreach pin $pins {
+        if {![dict exists $through [dict get $pin net]]} {
+            lappend rest $pin
+        }
+    }
+    return [list $through $rest]
+}
+
+# Track extent of each net in a channel
+proc channel_spans {pins spines} {
+    set spans [dict create]
+    foreach pin $pins {
+        set net [dict get $pin net]
+        set x [dict get $pin x]
+        if {![dict exists $spans $net]} {
+            dict set spans $net [list $x $x]
+            if {[dict exists $spines $net]} {
+                set spine [dict get $spines $net]
+                dict set spans $net [list [expr {min($x, $spine)}] [expr {max($x, $spine)}]]
+            }
+        }
+        lassign [dict get $spans $net] left right
+        dict set spans $net [list [expr {min($left, $x)}] [expr {max($right, $x)}]]
+    }
+    dict for {net span} $spans {
+        lassign $span left right
+        dict set spans $net [list [expr {$left - 185}] [expr {$right + 185}]]
+    }
+    return $spans
+}
+
+
+# Gives both nets of each pair the same track length, each covering the
+# mirror image of the other's span about the axis.
+proc balance_spans {spans pairs axis} {
+    foreach {first second} $pairs {
+        if {![dict exists $spans $first] || ![dict exists $spans $second]} continue
+        lassign [dict get $spans $first] first_left first_right
+        lassign [dict get $spans $second] second_left second_right
+        dict set spans $first [list [expr {min($first_left, 2 * $axis - $second_right)}] \
+                [expr {max($first_right, 2 * $axis - $second_left)}]]
+        dict set spans $second [list [expr {min($second_left, 2 * $axis - $first_right)}] \
+                [expr {max($second_right, 2 * $axis - $first_left)}]]
+    }
+    return $spans
+}
+
+# Spreads positions to a pitch, each crowded cluster about its mean, so that
+# mirrored wishes stay mirrored.
+proc spread {wanted pitch} {
+    set order [lsort -real -indices $wanted]
+    set clusters {}
+    foreach index $order {
+        lappend clusters [list [lindex $wanted $index] [list $index]]
+        while {[llength $clusters] > 1} {
+            lassign [lindex $clusters end-1] left_centre left_members
+            lassign [lindex $clusters end] right_centre right_members
+            set left_end [expr {$left_centre + ([llength $left_members] - 1) * $pitch / 2.0}]
+            set right_start [expr {$right_centre - ([llength $right_members] - 1) * $pitch / 2.0}]
+            if {$right_start - $left_end >= $pitch} break
+            set members [concat $left_members $right_members]
+            set sum 0.0
+            foreach member $members {
+                set sum [expr {$sum + [lindex $wanted $member]}]
+            }
+            set clusters [lreplace $clusters end-1 end \
+                    [list [expr {$sum / [llength $members]}] $members]]
+        }
+    }
+    set result $wanted
+    foreach cluster $clusters {
+        lassign $cluster centre members
+        set start [expr {$centre - ([llength $members] - 1) * $pitch / 2.0}]
+        foreach member $members {
+            lset result $member [grid $start]
+            set start [expr {$start + $pitch}]
+        }
+    }
+    return $result
+}
+
+# Packs the nets of one channel into tracks, lowest first (left-edge). A stub
+# that comes down from above must end on a higher track than a stub that
+# comes up from below at nearly the same x. Paired nets that do not overlap
+# share a track, to keep mirrored wiring at mirrored levels.
+proc assign_tracks {spans stubs pairs} {
+    set lower [dict create]
+    dict for {net -} $spans {
+        dict set lower $net {}
+    }
+    foreach upper $stubs {
+        if {[dict get $upper from] ne "above"} continue
+        foreach under $stubs {
+            if {[dict get $under from] ne "below"} continue
+            if {[dict get $under net] eq [dict get $upper net]} continue
+            # half a stub, half a via pad and the m1 spacing
+            if {abs([dict get $under x] - [dict get $upper x]) < 450} {
+                dict lappend lower [dict get $upper net] [dict get $under net]
+            }
+        }
+    }
+    set partners [dict create]
+    foreach {first second} $pairs {
+        dict set partners $first $second
+        dict set partners $second $first
+    }
+
+    set tracks [dict create]
+    set track 0
+    set owed {}
+    while {[dict size $tracks] < [dict size $spans]} {
+        set ready {}
+        dict for {net span} $spans {
+            if {[dict exists $tracks $net]} continue
+            set free 1
+            foreach other [dict get $lower $net] {
+                if {![dict exists $tracks $other]} {
+                    set free 0
+                }
+            }
+            if {$free} {
+                lappend ready [list $net {*}$span]
+            }
+        }
+        if {$ready eq ""} {
+            fail "channel has a cycle of stubs that cross: [dict keys $spans]"
+        }
+        # Partners left over from the track below come first, then paired
+        # nets, so that a lone net does not push a pair apart.
+        set order {}
+        foreach rank {owed paired lone} {
+            foreach entry [lsort -real -index 1 $ready] {
+                set net [lindex $entry 0]
+                if {$net in $owed} {
+                    set kind owed
+                } elseif {[dict exists $partners $net]} {
+                    set kind paired
+                } else {
+                    set kind lone
+                }
+                if {$kind eq $rank} {
+                    lappend order $entry
+                }
+            }
+        }
+        set owed {}
+        set taken {}
+        foreach entry $order {
+            set net [lindex $entry 0]
+            set span [lrange $entry 1 2]
+            if {[dict exists $tracks $net] || ![fits $taken $span]} continue
+            set partner ""
+            if {[dict exists $partners $net]} {
+                set index [lsearch -index 0 $ready [dict get $partners $net]]
+                if {$index >= 0 && ![dict exists $tracks [dict get $partners $net]]} {
+                    set partner [dict get $partners $net]
+                    set partner_span [lrange [lindex $ready $index] 1 2]
+                }
+            }
+            if {$partner ne "" && [fits [list $span] $partner_span]} {
+                if {![fits $taken $partner_span]} continue
+                dict set tracks $partner $track
+                lappend taken $partner_span
+            } elseif {$partner ne ""} {
+                lappend owed $partner
+            }
+            dict set tracks $net $track
+            lappend taken $span
+        }
+        incr track
+    }
+    return $tracks
+}
+
+proc fits {taken span} {
+    lassign $span left right
+    foreach other $taken {
+        lassign $other other_left other_right
+        if {$left < $other_right + 140 && $other_left < $right + 140} {
+            return 0
+        }
+    }
+    return 1
+}
+
+proc track_count {tracks} {
+    set count 0
+    dict for {- track} $tracks {
+        set count [expr {max($count, $track + 1)}]
+    }
+    return $count
+}
+
+# m1 from a gate bar or stripe end to a track or rail at y
+proc route_stub {pin edge y} {
+    set x [dict get $pin x]
+    set y1 [expr {$edge + [dict get $pin y1]}]
+    set y2 [expr {$edge + [dict get $pin y2]}]
+    if {[dict get $pin kind] eq "gate"} {
+        set start [expr {($y1 + $y2) / 2}]
+    } elseif {$y > $y2} {
+        set start [expr {$y2 - 100}]
+    } else {
+        set start [expr {$y1 + 100}]
+    }
+    set end [expr {$y > $start ? $y + 130 : $y - 130}]
+    rect m1 [expr {$x - 130}] [expr {min($start, $end)}] [expr {$x + 130}] [expr {max($start, $end)}]
+}
+
+proc track_pitch {} {
+    return 420
+}
+
+# Tracks, stubs and vias of a channel; returns each net's track level
+proc route_channel {pins spans tracks base edges spines} {
+    set levels [dict create]
+    dict for {net span} $spans {
+        set y [expr {$base + [track_pitch] * [dict get $tracks $net]}]
+        dict set levels $net $y
+        rect m2 [lindex $span 0] [expr {$y - 140}] [lindex $span 1] [expr {$y + 140}]
+        if {[dict exists $spines $net]} {
+            via_stack [dict get $spines $net] $y m2 m3
+        }
+    }
+    foreach pin $pins {
+        set y [dict get $levels [dict get $pin net]]
+        route_stub $pin [dict get $edges [dict get $pin row]] $y
+        via_stack [dict get $pin x] $y m1 m2
+    }
+    return $levels
+}
+
+# Straight nets of a channel; returns the middle of each
+proc route_through {pins through edges} {
+    set ends [dict create]
+    foreach pin $pins {
+        set net [dict get $pin net]
+        if {![dict exists $through $net]} continue
+        set edge [dict get $edges [dict get $pin row]]
+        set y [expr {$edge + ([dict get $pin y1] + [dict get $pin y2]) / 2}]
+        dict lappend ends $net $y
+    }
+    set middles [dict create]
+    dict for {net list} $ends {
+        set list [lsort -integer $list]
+        set y [grid [expr {([lindex $list 0] + [lindex $list end]) / 2.0}]]
+        dict set middles $net $y
+        foreach pin $pins {
+            if {[dict get $pin net] eq $net} {
+                route_stub $pin [dict get $edges [dict get $pin row]] $y
+            }
+        }
+    }
+    return $middles
+}
+
+proc route_spine {x levels} {
+    set levels [lsort -integer $levels]
+    rect m3 [expr {$x - 165}] [expr {[lindex $levels 0] - 165}] \
+            [expr {$x + 165}] [expr {[lindex $levels end] + 165}]
+}
+
+# Guard ring
+
+# Closed loop of tap, 290 wide inside the given bounds, with li all round.
+# Contacts stop short of the corners to keep their spacing.
+proc guard_ring {x1 y1 x2 y2 tap contact} {
+    set width 290
+    rect $tap $x1 $y1 $x2 [expr {$y1 + $width}]
+    rect $tap $x1 [expr {$y2 - $width}] $x2 $y2
+    rect $tap $x1 $y1 [expr {$x1 + $width}] $y2
+    rect $tap [expr {$x2 - $width}] $y1 $x2 $y2
+
+    set inner 60
+    set outer [expr {$width - 60}]
+    rect li [expr {$x1 + $inner}] [expr {$y1 + $inner}] [expr {$x2 - $inner}] [expr {$y1 + $outer}]
+    rect li [expr {$x1 + $inner}] [expr {$y2 - $outer}] [expr {$x2 - $inner}] [expr {$y2 - $inner}]
+    rect li [expr {$x1 + $inner}] [expr {$y1 + $inner}] [expr {$x1 + $outer}] [expr {$y2 - $inner}]
+    rect li [expr {$x2 - $outer}] [expr {$y1 + $inner}] [expr {$x2 - $inner}] [expr {$y2 - $inner}]
+
+    set clear [expr {$width + 200}]
+    rect $contact [expr {$x1 + $clear}] [expr {$y1 + $inner}] [expr {$x2 - $clear}] [expr {$y1 + $outer}]
+    rect $contact [expr {$x1 + $clear}] [expr {$y2 - $outer}] [expr {$x2 - $clear}] [expr {$y2 - $inner}]
+    rect $contact [expr {$x1 + $inner}] [expr {$y1 + $clear}] [expr {$x1 + $outer}] [expr {$y2 - $clear}]
+    rect $contact [expr {$x2 - $outer}] [expr {$y1 + $clear}] [expr {$x2 - $inner}] [expr {$y2 - $clear}]
+}
+
+# m1 rail over one side of a ring
+proc ring_rail {x1 x2 centre} {
+    rect m1 $x1 [expr {$centre - 240}] $x2 [expr {$centre + 240}]
+    rect mcon [expr {$x1 + 490}] [expr {$centre - 85}] [expr {$x2 - 490}] [expr {$centre + 85}]
+}
+
+# Ports
+
+proc port_label {name index layer x y} {
+    box values [expr {($x - 50) / 5}] [expr {($y - 50) / 5}] \
+            [expr {($x + 50) / 5}] [expr {($y + 50) / 5}]
+    label $name center $layer
+    port make $index
+}
