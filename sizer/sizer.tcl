@@ -1,0 +1,52 @@
+# Sizer for the mdac4 stage: device tables, the note's equations and the benches
+package require Tcl 8.6
+package provide sizer 0.1
+
+namespace eval sizer {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable commands {}
+}
+
+# Each part of the package registers its subcommands here
+proc sizer::command {name handler usage summary} {
+    variable commands
+    dict set commands $name [dict create handler $handler usage $usage summary $summary]
+}
+
+proc sizer::usage {} {
+    variable commands
+    set lines [list "usage: sizer COMMAND ARGS..." "" "commands:"]
+    foreach name [lsort [dict keys $commands]] {
+        lappend lines [format "  %-10s %s" $name [dict get $commands $name summary]]
+    }
+    return [join $lines \n]
+}
+
+proc sizer::main {arguments} {
+    variable commands
+    if {[llength $arguments] == 0 || [lindex $arguments 0] in {help -h --help}} {
+        puts [usage]
+        return 0
+    }
+    set arguments [lassign $arguments name]
+    if {![dict exists $commands $name]} {
+        puts stderr "sizer: unknown command '$name'\n[usage]"
+        return 2
+    }
+    if {[catch {[dict get $commands $name handler] {*}$arguments} message options]} {
+        if {[dict get $options -errorcode] eq {SIZER USAGE}} {
+            puts stderr "sizer $name: $message\nusage: sizer $name [dict get $commands $name usage]"
+            return 2
+        }
+        puts stderr "sizer $name: $message"
+        return 1
+    }
+    return 0
+}
+
+# Parts of the package, each in its own file
+foreach part [lsort [glob -nocomplain -directory [file dirname [info script]] *.tcl]] {
+    if {[file tail $part] ni {sizer.tcl pkgIndex.tcl}} {
+        source $part
+    }
+}
