@@ -202,7 +202,7 @@ proc device_cell {piece side} {
     popstack
 
     set device_cells($key) [dict create name $name outline $outline \
-            contacts $contacts gates $gates nf [dict get $piece nf]]
+            contacts $contacts gates $gates nf [dict get $piece nf] side $side]
     return $device_cells($key)
 }
 
@@ -233,7 +233,7 @@ proc cell_width {cell} {
 }
 
 # Lays out one piece from its left diffusion edge, with y measured from the
-# row's contact edge (the bottom of the contacts for NMOS, the top for PMOS).
+# row's contact edge on the side away from the gates.
 # Even stripes are the source; a mirrored piece counts them from the right.
 proc piece_layout {piece cell left mirror} {
     set width [cell_width $cell]
@@ -241,7 +241,7 @@ proc piece_layout {piece cell left mirror} {
     lassign [dict get $cell gates] gx1 gy1 gx2 gy2
     lassign [dict get $cell outline] - oy1 - oy2
     set nf [dict get $piece nf]
-    set origin_y [expr {[dict get $piece kind] eq "n" ? -$cy1 : -$cy2}]
+    set origin_y [expr {[dict get $cell side] eq "top" ? -$cy1 : -$cy2}]
 
     set origins {}
     set pins {}
@@ -304,80 +304,110 @@ proc piece_gap {} {
     return 420
 }
 
-# Columns of an NMOS piece under a PMOS piece ("-" for none), centred, with
-# the right-hand columns mirrored.
-proc device_rows {pieces left_columns right_columns} {
+# Rows that share column widths, each given as {kind side columns mirror},
+# where side is where the gate contacts go and columns from index mirror on
+# are mirrored. Every row is centred on x = 0. A number in place of a piece
+# is an empty column of that width, and "-" one as wide as the others make it.
+proc place_rows {pieces rows} {
     set supply [dict create n VSS p VDD]
-    set layouts [dict create]
-    set left 0
-    set index 0
-    foreach column [concat $left_columns $right_columns] {
-        set mirror [expr {$index >= [llength $left_columns]}]
-        set width 0
-        set members {}
-        foreach name $column kind {n p} side {top bottom} {
-            if {$name eq "-"} continue
-            set piece [dict get $pieces $name]
-            if {[dict get $piece kind] ne $kind} {
-                fail "$name is placed in the wrong row"
+    set widths {}
+    set cells [dict create]
+    foreach row $rows {
+        lassign $row kind side columns
+        set index 0
+        foreach name $columns {
+            if {[llength $widths] <= $index} {
+                lappend widths 0
             }
-            if {[dict get $piece bulk] ne [dict get $supply $kind]} {
-                fail "$name has its body on [dict get $piece bulk], not [dict get $supply $kind]"
+            if {[string is integer -strict $name]} {
+                lset widths $index [expr {max([lindex $widths $index], $name)}]
+            } elseif {$name ne "-"} {
+                set piece [dict get $pieces $name]
+                if {[dict get $piece kind] ne $kind} {
+                    fail "$name is placed in the wrong row"
+                }
+                if {[dict get $piece bulk] ne [dict get $supply $kind]} {
+                    fail "$name has its body on [dict get $piece bulk], not [dict get $supply $kind]"
+                }
+                set cell [device_cell $piece $side]
+                dict set cells $name $cell
+                lset widths $index [expr {max([lindex $widths $index], [piece_width $piece $cell])}]
             }
-            set cell [device_cell $piece $side]
-            set width [expr {max($width, [piece_width $piece $cell])}]
-            lappend members $name $cell
+            incr index
         }
-        foreach {name cell} $members {
-            set piece [dict get $pieces $name]
-            set offset [grid [expr {($width - [piece_width $piece $cell]) / 2.0}]]
-            dict set layouts $name [piece_layout $piece $cell [expr {$left + $offset}] $mirror]
-        }
-        set left [expr {$left + $width + [piece_gap]}]
-        incr index
     }
-    return $layouts
+    set total [expr {([llength $widths] - 1) * [piece_gap]}]
+    foreach width $widths {
+        incr total $width
+    }
+
+    set result {}
+    foreach row $rows {
+        lassign $row kind side columns mirror
+        set layouts [dict create]
+        set left [grid [expr {-$total / 2.0}]]
+        set index 0
+        foreach name $columns width $widths {
+            if {$name ne "-" && ![string is integer -strict $name]} {
+                set piece [dict get $pieces $name]
+                set cell [dict get $cells $name]
+                set offset [grid [expr {($width - [piece_width $piece $cell]) / 2.0}]]
+                dict set layouts $name [piece_layout $piece $cell [expr {$left + $offset}] \
+                        [expr {$index >= $mirror}]]
+            }
+            set left [expr {$left + $width + [piece_gap]}]
+            incr index
+        }
+        lappend result [dict create kind $kind side $side layouts $layouts]
+    }
+    return $result
 }
 
 # Routing
 
-# Pins by channel: low under the NMOS row, middle between the rows, high over
-# the PMOS row, and rail for sources and drains on their row's supply.
-proc channel_stubs {pieces layouts} {
-    set supply [dict create n VSS p VDD]
-    set stubs [dict create low {} middle {} high {} rail {}]
-    dict for {name layout} $layouts {
-        set kind [dict get $pieces $name kind]
-        foreach pin [dict get $layout pins] {
-            dict set pin row $kind
-            set net [dict get $pin net]
-            set gate [expr {[dict get $pin kind] eq "gate"}]
-            if {$net in {VDD VSS}} {
-                if {$gate || $net ne [dict get $supply $kind]} {
-                    fail "$name ties a [dict get $pin kind] to $net, which is not routed"
+# Pins by channel. The stack runs bottom to top through rails (a supply name)
+# and rows; channel k lies just under item k. Gate pins go to the channel on
+# the gate side of their row and stripes to the other one, where a supply
+# stripe must meet its own rail.
+proc channel_stubs {stack} {
+    set stubs [dict create rail {}]
+    set count [llength $stack]
+    for {set item 0} {$item < $count} {incr item} {
+        set row [lindex $stack $item]
+        if {[llength $row] == 1} continue
+        set gates_up [expr {[dict get $row side] eq "top"}]
+        dict for {name layout} [dict get $row layouts] {
+            foreach pin [dict get $layout pins] {
+                dict set pin row $item
+                set net [dict get $pin net]
+                set gate [expr {[dict get $pin kind] eq "gate"}]
+                set up [expr {$gate == $gates_up}]
+                set channel [expr {$up ? $item + 1 : $item}]
+                set beyond [lindex $stack [expr {$up ? $item + 1 : $item - 1}]]
+                dict set pin from [expr {$up ? "below" : "above"}]
+                if {$net in {VDD VSS}} {
+                    if {$gate || $beyond ne $net} {
+                        fail "$name ties a [dict get $pin kind] to $net away from its rail"
+                    }
+                    dict set pin rail [expr {$up ? $item + 1 : $item - 1}]
+                    dict lappend stubs rail $pin
+                } else {
+                    dict lappend stubs $channel $pin
                 }
-                dict lappend stubs rail $pin
-            } elseif {$gate} {
-                dict set pin from [expr {$kind eq "n" ? "below" : "above"}]
-                dict lappend stubs middle $pin
-            } elseif {$kind eq "n"} {
-                dict set pin from above
-                dict lappend stubs low $pin
-            } else {
-                dict set pin from below
-                dict lappend stubs high $pin
             }
         }
     }
     return $stubs
 }
 
-# m3 spines for nets in several channels, near the mean of their pins
-proc plan_spines {stubs} {
+# m3 spines for nets in several channels, near the mean of their pins unless
+# a wish places them
+proc plan_spines {stubs wishes pitch} {
     set channels [dict create]
     set xs [dict create]
-    foreach channel {low middle high} {
-        foreach pin [dict get $stubs $channel] {
+    dict for {channel pins} $stubs {
+        if {$channel eq "rail"} continue
+        foreach pin $pins {
             set net [dict get $pin net]
             dict set channels $net $channel 1
             dict lappend xs $net [dict get $pin x]
@@ -392,10 +422,14 @@ proc plan_spines {stubs} {
             set sum [expr {$sum + $x}]
         }
         lappend nets $net
-        lappend wanted [expr {$sum / [llength [dict get $xs $net]]}]
+        if {[dict exists $wishes $net]} {
+            lappend wanted [dict get $wishes $net]
+        } else {
+            lappend wanted [expr {$sum / [llength [dict get $xs $net]]}]
+        }
     }
     set spines [dict create]
-    foreach net $nets x [spread $wanted 630] {
+    foreach net $nets x [spread $wanted $pitch] {
         dict set spines $net $x
     }
     return $spines
@@ -685,6 +719,111 @@ proc route_spine {x levels} {
     set levels [lsort -integer $levels]
     rect m3 [expr {$x - 165}] [expr {[lindex $levels 0] - 165}] \
             [expr {$x + 165}] [expr {[lindex $levels end] + 165}]
+}
+
+# Stack heights
+
+# Extent of a row relative to its contact edge: outline, and the m1 that
+# reaches into the channels below and above it
+proc row_extent {row} {
+    set bottom 1e9
+    set top -1e9
+    set below 1e9
+    set above -1e9
+    dict for {name layout} [dict get $row layouts] {
+        set bottom [expr {min($bottom, [dict get $layout bottom])}]
+        set top [expr {max($top, [dict get $layout top])}]
+        foreach bar [dict get $layout bars] {
+            set below [expr {min($below, [lindex $bar 1])}]
+            set above [expr {max($above, [lindex $bar 3])}]
+        }
+    }
+    # a stripe's m1 runs 60 past its contacts
+    if {[dict get $row side] eq "top"} {
+        set below -60
+    } else {
+        set above 60
+    }
+    return [list $bottom $top $below $above]
+}
+
+# Places rows, channels, rails and rings from the bottom up. We keep 140
+# between m1 shapes and 300 between taps, wells and devices. A via pad is
+# 260 high, a rail 480 and a ring side 290. Returns the edge of each row, the
+# base of each channel, the level of each rail and the rings.
+proc stack_heights {stack counts} {
+    set pitch [track_pitch]
+    set space 140
+    set pad 130
+    set rail 240
+    set keep 300
+    set side 290
+    set ring_kinds [dict create VSS n VDD p]
+
+    set edges [dict create]
+    set bases [dict create]
+    set levels [dict create]
+    set rings {}
+    set ring_bottom 0
+    set ring_kind ""
+    set metal 0
+    set floor 0
+    set previous ""
+    set count [llength $stack]
+    for {set item 0} {$item < $count} {incr item} {
+        set entry [lindex $stack $item]
+        set tracks [expr {[dict exists $counts $item] ? [dict get $counts $item] : 0}]
+        set base [expr {$metal + $space + $pad}]
+        set top [expr {$base + $pitch * ($tracks - 1)}]
+        if {$tracks > 0} {
+            dict set bases $item $base
+            set reach [expr {$top + $pad + $space}]
+        } else {
+            set reach [expr {$metal + $space}]
+        }
+
+        if {[llength $entry] == 1} {
+            set kind [dict get $ring_kinds $entry]
+            if {$previous eq "" || $previous eq "rail"} {
+                if {$previous eq "rail"} {
+                    set ring_bottom [expr {[lindex $rings end 2] + 2 * $keep}]
+                }
+                set y [expr {$ring_bottom + $side / 2}]
+                set ring_kind $kind
+                set floor [expr {$ring_bottom + $side + $keep}]
+            } else {
+                if {$kind ne $ring_kind} {
+                    fail "rail $entry closes a ring of the other kind"
+                }
+                set y [expr {max($reach + $rail, $device_top + $keep + $side / 2)}]
+                lappend rings [list $ring_kind $ring_bottom [expr {$y + $side / 2}]]
+            }
+            dict set levels $item $y
+            set metal [expr {$y + $rail}]
+            set previous rail
+            continue
+        }
+
+        lassign [row_extent $entry] bottom row_top below above
+        set kind [dict get $entry kind]
+        if {$previous eq "row" && $kind ne $ring_kind} {
+            set ring_top [expr {$device_top + $keep + $side}]
+            lappend rings [list $ring_kind $ring_bottom $ring_top]
+            set ring_bottom [expr {$ring_top + 2 * $keep}]
+            set ring_kind $kind
+            set floor [expr {$ring_bottom + $side + $keep}]
+        } elseif {$previous eq "row"} {
+            set floor [expr {$device_top + $keep}]
+        } elseif {$kind ne $ring_kind} {
+            fail "a [string toupper $kind]MOS row sits on the wrong rail"
+        }
+        set edge [grid [expr {max($reach - $below, $floor - $bottom)}]]
+        dict set edges $item $edge
+        set device_top [expr {$edge + $row_top}]
+        set metal [expr {$edge + $above}]
+        set previous row
+    }
+    return [dict create edges $edges bases $bases levels $levels rings $rings]
 }
 
 # Guard ring
