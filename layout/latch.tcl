@@ -18,7 +18,7 @@ guarded {
     # middle and the PMOS over them. The logic keeps the clock inverter on the
     # axis.
     set pair {{n top {XM4.1 XM5.1 XM3.1 XM3.2 XM5.2 XM4.2} 3}}
-    set cross {{n bottom {XM6 1200 XM7} 2}}
+    set cross {{n top {XM6 1200 XM7} 2}}
     set loads {{p bottom {XM12 XM10 XM8 XM9 XM11 XM13} 3}}
     set logic {
         {n top {XM23 XM22 XM14 XM1 XM16 XM18 XM19} 4}
@@ -54,7 +54,7 @@ guarded {
         dict set channel_through $channel $through
         dict set channel_pins $channel $pins
         set spans [channel_spans $pins $spines]
-        set spans [balance_spans $spans {xp xm om op} 0]
+        set spans [balance_spans $spans {om op} 0]
         dict set channel_spans $channel $spans
         dict set channel_tracks $channel [assign_tracks $spans $pins $pairs]
         dict set counts $channel [track_count [dict get $channel_tracks $channel]]
