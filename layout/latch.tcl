@@ -54,7 +54,7 @@ guarded {
         dict set channel_through $channel $through
         dict set channel_pins $channel $pins
         set spans [channel_spans $pins $spines]
-        set spans [balance_spans $spans {om op} 0]
+        set spans [balance_spans $spans {xp xm om op} 0]
         dict set channel_spans $channel $spans
         dict set channel_tracks $channel [assign_tracks $spans $pins $pairs]
         dict set counts $channel [track_count [dict get $channel_tracks $channel]]
