@@ -633,6 +633,31 @@ proc assign_tracks {spans stubs pairs} {
     return $tracks
 }
 
+# Puts the given nets, bottom up, on the tracks they already hold between
+# them, when each holds a track of its own. We use it to put a lone net
+# between the two nets of a pair that cross, so that both see it alike.
+proc reorder_tracks {tracks order} {
+    set levels {}
+    foreach net $order {
+        if {![dict exists $tracks $net]} {
+            return $tracks
+        }
+        lappend levels [dict get $tracks $net]
+    }
+    if {[llength [lsort -unique $levels]] < [llength $order]} {
+        return $tracks
+    }
+    dict for {net track} $tracks {
+        if {$net ni $order && $track in $levels} {
+            return $tracks
+        }
+    }
+    foreach net $order track [lsort -integer $levels] {
+        dict set tracks $net $track
+    }
+    return $tracks
+}
+
 proc fits {taken span} {
     lassign $span left right
     foreach other $taken {

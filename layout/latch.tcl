@@ -14,10 +14,12 @@ guarded {
     set pieces [make_pieces $devices {XM3 2 XM4 2 XM5 2}]
 
     # The core sits under the logic, both mirrored about x = 0. The input pair
-    # is ABBA about the tail switch, the cross-coupled NMOS sit over its
+    # has XM4 left and XM5 right of the tail switch rather than ABBA, because
+    # ABBA runs xp and xm over the whole row on tracks with unlike neighbours,
+    # which cost about 1.2 mV of offset. The cross-coupled NMOS sit over the
     # middle and the PMOS over them. The logic keeps the clock inverter on the
     # axis.
-    set pair {{n top {XM4.1 XM5.1 XM3.1 XM3.2 XM5.2 XM4.2} 3}}
+    set pair {{n top {XM4.1 XM4.2 XM3.1 XM3.2 XM5.2 XM5.1} 3}}
     set cross {{n top {XM6 1200 XM7} 2}}
     set loads {{p bottom {XM12 XM10 XM8 XM9 XM11 XM13} 3}}
     set logic {
@@ -56,7 +58,9 @@ guarded {
         set spans [channel_spans $pins $spines]
         set spans [balance_spans $spans {xp xm om op} 0]
         dict set channel_spans $channel $spans
-        dict set channel_tracks $channel [assign_tracks $spans $pins $pairs]
+        set tracks [assign_tracks $spans $pins $pairs]
+        # clkb between the crossing om and op, so that it couples to both alike
+        dict set channel_tracks $channel [reorder_tracks $tracks {op clkb om}]
         dict set counts $channel [track_count [dict get $channel_tracks $channel]]
     }
     set heights [stack_heights $stack $counts]
