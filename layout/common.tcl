@@ -100,8 +100,9 @@ proc parse_device {line} {
 
 # A piece is a part of one device that is drawn as one generated cell, m times
 # side by side. Names are XM4 for a whole device or XM4.2 for the second of
-# its finger groups.
-proc make_pieces {devices splits} {
+# its finger groups. A device in folds is drawn with that many times its
+# fingers, each as much narrower.
+proc make_pieces {devices splits {folds {}}} {
     set pieces [dict create]
     dict for {name device} $devices {
         set groups 1
@@ -109,6 +110,9 @@ proc make_pieces {devices splits} {
             set groups [dict get $splits $name]
         }
         set nf [dict get $device nf]
+        if {[dict exists $folds $name]} {
+            set nf [expr {$nf * [dict get $folds $name]}]
+        }
         if {$nf % $groups != 0} {
             fail "$name has nf=$nf, which does not split into $groups equal groups"
         }
@@ -697,21 +701,154 @@ proc track_pitch {} {
     return 420
 }
 
-# Tracks, stubs and vias of a channel; returns each net's track level
-proc route_channel {pins spans tracks base edges spines} {
+# Half the distance between the m3 bridge's vias where a pair crosses
+proc bridge_reach {} {
+    return 470
+}
+
+# Pairs of a channel that swap tracks once at x = 0, so that each half of the
+# channel is the mirror image of the other. A pair crosses when both nets run
+# over the axis on neighbouring tracks, no pin or m3 comes near the crossing
+# and no stub ends up on the wrong side of another. Each blocked entry is the
+# x of a spine and the tracks it passes in this channel.
+proc crossings {spans tracks pins pairs blocked} {
+    set bridge [bridge_reach]
+    set result {}
+    foreach {first second} $pairs {
+        if {![dict exists $spans $first] || ![dict exists $spans $second]} continue
+        set low [expr {min([dict get $tracks $first], [dict get $tracks $second])}]
+        set high [expr {max([dict get $tracks $first], [dict get $tracks $second])}]
+        if {$high - $low != 1} continue
+        set clear 1
+        foreach net [list $first $second] {
+            lassign [dict get $spans $net] left right
+            if {$left > -$bridge - 400 || $right < $bridge + 400} {
+                set clear 0
+            }
+        }
+        foreach pin $pins {
+            if {[dict get $pin net] in [list $first $second] && abs([dict get $pin x]) < $bridge + 500} {
+                set clear 0
+            }
+        }
+        # m3 keeps two tracks from the bridge
+        foreach entry $blocked {
+            lassign $entry x bottom top
+            if {abs($x) < $bridge + 650 && $top >= $low - 1 && $bottom <= $high + 1} {
+                set clear 0
+            }
+        }
+        set swapped [dict create $first [dict get $tracks $second] $second [dict get $tracks $first]]
+        if {$clear && [stubs_ordered $pins $tracks $swapped]} {
+            lappend result [list $first $second]
+        }
+    }
+    return $result
+}
+
+# Whether every stub that comes down from above ends on a higher track than
+# a stub that comes up from below near it. Nets in swapped take the track
+# given there right of the axis.
+proc stubs_ordered {pins tracks swapped} {
+    foreach upper $pins {
+        if {[dict get $upper from] ne "above"} continue
+        foreach under $pins {
+            if {[dict get $under from] ne "below"} continue
+            if {[dict get $under net] eq [dict get $upper net]} continue
+            if {abs([dict get $under x] - [dict get $upper x]) >= 450} continue
+            set levels {}
+            foreach pin [list $upper $under] {
+                set net [dict get $pin net]
+                if {[dict get $pin x] > 0 && [dict exists $swapped $net]} {
+                    lappend levels [dict get $swapped $net]
+                } else {
+                    lappend levels [dict get $tracks $net]
+                }
+            }
+            if {[lindex $levels 0] <= [lindex $levels 1]} {
+                return 0
+            }
+        }
+    }
+    return 1
+}
+
+# Moves a net to the highest track where it fits, so that a spine leaving
+# the channel upwards passes over no other track.
+proc raise_track {tracks spans pins net} {
+    if {![dict exists $tracks $net]} {
+        return $tracks
+    }
+    for {set track [expr {[track_count $tracks] - 1}]} {$track > [dict get $tracks $net]} {incr track -1} {
+        set taken {}
+        dict for {other level} $tracks {
+            if {$other ne $net && $level == $track} {
+                lappend taken [dict get $spans $other]
+            }
+        }
+        if {![fits $taken [dict get $spans $net]]} continue
+        set trial [dict replace $tracks $net $track]
+        if {[stubs_ordered $pins $trial {}]} {
+            return $trial
+        }
+    }
+    return $tracks
+}
+
+# Track level of a net at x, from a channel's levels
+proc level_at {levels net x} {
+    lassign [dict get $levels $net] left right
+    return [expr {$x < 0 ? $left : $right}]
+}
+
+# Tracks, stubs and vias of a channel. The nets of a crossing pair swap
+# tracks at x = 0, the first by a jog on m2 and the second over it on m3.
+# Returns each net's track level left and right of the axis.
+proc route_channel {pins spans tracks base edges spines crossings} {
     set levels [dict create]
     dict for {net span} $spans {
         set y [expr {$base + [track_pitch] * [dict get $tracks $net]}]
-        dict set levels $net $y
-        rect m2 [lindex $span 0] [expr {$y - 140}] [lindex $span 1] [expr {$y + 140}]
+        dict set levels $net [list $y $y]
+    }
+    set bridge [bridge_reach]
+    set drawn {}
+    foreach pair $crossings {
+        lassign $pair first second
+        set left_y [lindex [dict get $levels $first] 0]
+        set right_y [lindex [dict get $levels $second] 0]
+        dict set levels $first [list $left_y $right_y]
+        dict set levels $second [list $right_y $left_y]
+        lappend drawn $first $second
+
+        lassign [dict get $spans $first] x1 x2
+        rect m2 $x1 [expr {$left_y - 140}] 140 [expr {$left_y + 140}]
+        rect m2 -140 [expr {min($left_y, $right_y) - 140}] 140 [expr {max($left_y, $right_y) + 140}]
+        rect m2 -140 [expr {$right_y - 140}] $x2 [expr {$right_y + 140}]
+
+        lassign [dict get $spans $second] x1 x2
+        rect m2 $x1 [expr {$right_y - 140}] -$bridge [expr {$right_y + 140}]
+        rect m2 $bridge [expr {$left_y - 140}] $x2 [expr {$left_y + 140}]
+        via_stack -$bridge $right_y m2 m3
+        via_stack $bridge $left_y m2 m3
+        set middle [expr {($left_y + $right_y) / 2}]
+        rect m3 [expr {-$bridge - 165}] [expr {$middle - 165}] \
+                [expr {$bridge + 165}] [expr {$middle + 165}]
+    }
+    dict for {net span} $spans {
+        if {$net ni $drawn} {
+            set y [lindex [dict get $levels $net] 0]
+            rect m2 [lindex $span 0] [expr {$y - 140}] [lindex $span 1] [expr {$y + 140}]
+        }
         if {[dict exists $spines $net]} {
-            via_stack [dict get $spines $net] $y m2 m3
+            set x [dict get $spines $net]
+            via_stack $x [level_at $levels $net $x] m2 m3
         }
     }
     foreach pin $pins {
-        set y [dict get $levels [dict get $pin net]]
+        set x [dict get $pin x]
+        set y [level_at $levels [dict get $pin net] $x]
         route_stub $pin [dict get $edges [dict get $pin row]] $y
-        via_stack [dict get $pin x] $y m1 m2
+        via_stack $x $y m1 m2
     }
     return $levels
 }

@@ -11,15 +11,17 @@ guarded {
     load latch
 
     lassign [read_subckt $::env(NETLIST) latch] ports devices
-    set pieces [make_pieces $devices {XM3 2 XM4 2 XM5 2}]
+    # The clock inverter sits on the axis. Two fingers put its clkb drain in
+    # the middle, because one finger leaves clkb nearer op than om.
+    set pieces [make_pieces $devices {XM3 2 XM4 2 XM5 2} {XM1 2 XM2 2}]
 
     # The core sits under the logic, both mirrored about x = 0. The input pair
-    # has XM4 left and XM5 right of the tail switch rather than ABBA, because
-    # ABBA runs xp and xm over the whole row on tracks with unlike neighbours,
-    # which cost about 1.2 mV of offset. The cross-coupled NMOS sit over the
-    # middle and the PMOS over them. The logic keeps the clock inverter on the
-    # axis.
-    set pair {{n top {XM4.1 XM4.2 XM3.1 XM3.2 XM5.2 XM5.1} 3}}
+    # is interdigitated ABAB with the tail switch in the middle, so the mirror
+    # turns every XM4 piece into an XM5 piece. xp and xm then overlap, and they
+    # swap tracks at the axis to keep their wiring mirrored too. The
+    # cross-coupled NMOS sit over the middle and the PMOS over them. The logic
+    # keeps the clock inverter on the axis.
+    set pair {{n top {XM4.1 XM5.1 XM3.1 XM3.2 XM4.2 XM5.2} 3}}
     set cross {{n top {XM6 1200 XM7} 2}}
     set loads {{p bottom {XM12 XM10 XM8 XM9 XM11 XM13} 3}}
     set logic {
@@ -44,12 +46,31 @@ guarded {
     # mirrored tracks.
     set pairs {xp xm om op s r Q QB qm qbm INP INM}
     set stubs [channel_stubs $stack]
-    set spines [plan_spines $stubs {} 630]
+    # The xp and xm spines are wished two pitches out from om and op, which
+    # would otherwise draw them next to their own and load om and op.
+    set pitch 630
+    set spines [plan_spines $stubs [list xp [expr {-4 * $pitch}] xm [expr {4 * $pitch}]] $pitch]
     set counts [dict create]
     set channel_through [dict create]
     set channel_pins [dict create]
     set channel_spans [dict create]
     set channel_tracks [dict create]
+    set channel_crossings [dict create]
+
+    # channels each net reaches
+    set reach [dict create]
+    dict for {channel pins} $stubs {
+        if {$channel eq "rail"} continue
+        foreach pin $pins {
+            set net [dict get $pin net]
+            if {[dict exists $reach $net]} {
+                lassign [dict get $reach $net] low high
+                dict set reach $net [list [expr {min($low, $channel)}] [expr {max($high, $channel)}]]
+            } else {
+                dict set reach $net [list $channel $channel]
+            }
+        }
+    }
     dict for {channel pins} $stubs {
         if {$channel eq "rail"} continue
         lassign [through_nets $pins $spines] through pins
@@ -60,7 +81,32 @@ guarded {
         dict set channel_spans $channel $spans
         set tracks [assign_tracks $spans $pins $pairs]
         # clkb between the crossing om and op, so that it couples to both alike
-        dict set channel_tracks $channel [reorder_tracks $tracks {op clkb om}]
+        set tracks [reorder_tracks $tracks {op clkb om}]
+
+        # Spines that start here leave from the top track, and the spines
+        # that pass block a crossing under them.
+        set blocked {}
+        dict for {net x} $spines {
+            lassign [dict get $reach $net] low high
+            if {$low == $channel} {
+                set tracks [raise_track $tracks $spans $pins $net]
+            }
+        }
+        dict for {net x} $spines {
+            lassign [dict get $reach $net] low high
+            if {$low <= $channel && $channel <= $high} {
+                set bottom [expr {$low < $channel ? -1 : [dict get $tracks $net]}]
+                set top [expr {$high > $channel ? 1000 : [dict get $tracks $net]}]
+                lappend blocked [list $x $bottom $top]
+            }
+        }
+        dict set channel_tracks $channel $tracks
+
+        # xp and xm, and INP and INM over them, swap tracks at the axis. The
+        # first of a pair jogs on m2 under the other's m3 bridge. The bridge
+        # picks up about 0.01 fF more from clkb, and with it on xm the offset
+        # is 0.05 mV against 0.14 mV the other way round.
+        dict set channel_crossings $channel [crossings $spans $tracks $pins {xp xm INP INM} $blocked]
         dict set counts $channel [track_count [dict get $channel_tracks $channel]]
     }
     set heights [stack_heights $stack $counts]
@@ -81,13 +127,14 @@ guarded {
     dict for {channel pins} $channel_pins {
         set base [expr {[dict exists $heights bases $channel] ? [dict get $heights bases $channel] : 0}]
         set channel_levels [route_channel $pins [dict get $channel_spans $channel] \
-                [dict get $channel_tracks $channel] $base $edges $spines]
+                [dict get $channel_tracks $channel] $base $edges $spines \
+                [dict get $channel_crossings $channel]]
         dict set levels $channel $channel_levels
         dict set straights $channel [route_through [dict get $stubs $channel] \
                 [dict get $channel_through $channel] $edges]
-        dict for {net y} $channel_levels {
+        dict for {net -} $channel_levels {
             if {[dict exists $spines $net]} {
-                dict lappend spine_levels $net $y
+                dict lappend spine_levels $net [level_at $channel_levels $net [dict get $spines $net]]
             }
         }
     }
@@ -174,8 +221,8 @@ guarded {
             dict for {channel channel_levels} $levels {
                 if {!$done && [dict exists $channel_levels $port]} {
                     lassign [dict get $channel_spans $channel $port] left right
-                    port_label $port $index m2 [grid [expr {($left + $right) / 2.0}]] \
-                            [dict get $channel_levels $port]
+                    set x [grid [expr {($left + $right) / 2.0}]]
+                    port_label $port $index m2 $x [level_at $channel_levels $port $x]
                     set done 1
                 }
             }
