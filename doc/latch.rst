@@ -84,9 +84,61 @@ ff_cold   ff       1.5 V   -40 C     27.0             738
 ========  =======  ======  ========  ===============  ============
 
 The trip point is within 40 nV of zero at all three corners (``offset_mv`` of
--3.0e-5 at tt), because the schematic is symmetric. The stretch row
-``latch_tau`` (at most 50 ps) is met at tt and ff_cold and missed at ss_hot.
+-3.0e-5 at tt), because the schematic is symmetric. On the schematic the
+stretch row ``latch_tau`` (at most 50 ps) would be met at tt and ff_cold and
+missed at ss_hot. The extracted figures below are the ones that count.
 Each corner takes about 21 s on one core (39 transients and the model load).
+
+Layout
+------
+
+``layout/latch.tcl`` draws the latch in Magic from the schematic netlist, so
+every W, L and nf comes from the schematic. The devices are the kit's Magic
+device generators. The cell is a stack of four row groups, each inside its own
+closed guard ring (p+ tap to VSS around NMOS rows, n+ tap in the n-well to VDD
+around PMOS rows). From the bottom up they are the input pair with the tail
+switch, the cross-coupled NMOS, the PMOS load and reset row, and the logic
+(clock inverter, output inverters and SR latch).
+
+The input pair is four nf=4 pieces, interdigitated as A B | tail | A B with
+the right half drawn mirrored (A is M4, B is M5). Mirroring about the cell's
+axis turns every M4 piece into an M5 piece, so xp and xm see the same wiring.
+Because xp and xm overlap along the row, their tracks swap once at the axis,
+with xm passing over xp on a short metal-3 bridge, and INP and INM cross the
+same way. clkb runs on the track between om and op. The clock inverter is
+drawn as two fingers of half width, one each side of the axis, because a
+single drain on one side coupled more to om than to op.
+
+We started from an ABBA pair (common-centroid) wired by the channel router.
+After extraction its unequal track neighbours gave a systematic offset of
++2.4 mV at tt. The ABAB arrangement is interdigitated but not common-centroid
+(the two devices' centres are about one piece apart), so a gradient along the
+row is not cancelled. A cross-quad would cancel it at the cost of a second
+pair row.
+
+The cell is 19.4 um by 22.8 um (444 um2) with 88.5 fF of wiring capacitance
+(``signoff run signoff/mdac4.toml``). Extracted, om and op each carry 6.6 fF of
+wiring, xp and xm 9.7 fF and tail 12.6 fF, and om and op couple to each other
+by 0.8 fF. This wiring is why tau_L after extraction is about 1.6 times the
+schematic's.
+
+Extracted figures
+-----------------
+
+From the latch bench in ``signoff run signoff/mdac4.toml`` on the extracted
+netlist (capacitance only):
+
+========  ========  ===============  ============
+Corner    tau_l_ps  delay_10mv_ps    offset_mv
+========  ========  ===============  ============
+tt        65.1      1291             -0.049
+ss_hot    108.5     1757             -0.046
+ff_cold   42.1      982              -0.045
+========  ========  ===============  ============
+
+The stretch row ``latch_tau`` (at most 50 ps) is met at ff_cold only. The
+offset is what the wiring leaves. With every mirrored pair of capacitances
+in the extracted netlist set equal it falls to -0.015 mV.
 
 Hand estimate
 -------------
