@@ -7,9 +7,9 @@ CELLS    := latch
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all netlists layouts test check signoff clean
+.PHONY: all netlists layouts tables test check signoff clean
 
-all: netlists layouts
+all: netlists layouts tables
 
 netlists: $(NETLISTS)
 
@@ -30,7 +30,14 @@ build/gds/%.gds: layout/%.tcl build/netlist/%.spice layout/common.tcl
 		|| { tail -20 magic.log >&2; exit 1; }
 	@test -s $@ || { echo "magic wrote no GDS for $*" >&2; exit 1; }
 
-test: netlists
+# device tables at every corner of the limits file, see doc/sizer_tables.rst
+tables: build/tables/stamp
+
+build/tables/stamp: sizer/bin/sizer sizer/sizer.tcl sizer/toml.tcl sizer/tables.tcl signoff/mdac4.limits.toml
+	@tclsh sizer/bin/sizer tables
+	@touch $@
+
+test: netlists tables
 	tclsh tests/all.tcl
 
 check: all test signoff

@@ -1,0 +1,624 @@
+# sizer tables: device sweeps at every corner of the limits file
+
+namespace eval sizer::tables {
+    variable limits [file join $sizer::root signoff mdac4.limits.toml]
+    variable directory [file join $sizer::root build tables]
+
+    # Every device is swept at one width. Its W-bins in the kit are [5, 7) um
+    # for the low-threshold devices and [4, 101) um for the native, so 6 um
+    # sits inside a bin and no rounding can move it to the next one. The
+    # junctions are drawn as xschem's defaults for nf = 1.
+    variable width 6
+    variable junction_length 0.29
+
+    # The native device has no model bin beyond L = 0.908 um.
+    variable devices {
+        nfet_01v8_lvt {
+            type n
+            lengths {0.35 0.4 0.5 0.6 0.8 1 1.5 2 3 4}
+            vgs {0 1.5}
+        }
+        pfet_01v8_lvt {
+            type p
+            lengths {0.35 0.4 0.5 0.6 0.8 1 1.5 2 3 4}
+            vgs {0 1.5}
+        }
+        nfet_03v3_nvt {
+            type n
+            lengths {0.5 0.6 0.7 0.8 0.9}
+            vgs {-0.6 1.5}
+        }
+    }
+    variable vgs_step 0.01
+    variable vds {0.05 1.5 0.05}
+    variable vsb {0 0.8 0.2}
+
+    variable quantities {id_w gm_id gm_gds gmb_gm vth vdsat ft cgg_w cgs_w cgd_w cdd_w cdb_w}
+    variable columns [concat {l vds vsb vgs} $quantities]
+
+    # device parameters read from ngspice at every point
+    variable readings {id gm gds gmbs vth vdsat vgs vds cgg cgs cgd cdd cdb cgso cgdo cgbo capbd}
+}
+
+proc sizer::tables::device_names {} {
+    variable devices
+    dict keys $devices
+}
+
+proc sizer::tables::device {name} {
+    variable devices
+    if {![dict exists $devices $name]} {
+        error "unknown device '$name' (known: [join [device_names] {, }])"
+    }
+    dict get $devices $name
+}
+
+proc sizer::tables::model_library {} {
+    global env
+    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set"
+    }
+    set library [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    if {![file isfile $library]} {
+        error "no model library $library"
+    }
+    return $library
+}
+
+# Names of the .lib sections of the model library
+proc sizer::tables::model_sections {library} {
+    set handle [open $library r]
+    set text [read $handle]
+    close $handle
+    lmap {line name} [regexp -all -inline -line {^\.lib\s+(\S+)\s*$} $text] {set name}
+}
+
+# Deck lines that load one section of the model library without its legacy
+# discrete models. Those models (RF, vpp capacitors, SONOS, SRAM) define
+# none of our devices and take 9 s of the 9.5 s that ngspice spends loading
+# the whole section, which is most of a sweep.
+proc sizer::tables::model_lines {library section} {
+    set handle [open $library r]
+    set lines [split [read $handle] \n]
+    close $handle
+    set start [lsearch -regexp $lines "^\\.lib\\s+[string map {. \\.} $section]\\s*\$"]
+    if {$start < 0} {
+        error "$library has no section '$section'"
+    }
+    set folder [file dirname $library]
+    set result {}
+    set fet 0
+    foreach line [lrange $lines $start+1 end] {
+        set line [string trim $line]
+        if {[regexp {^\.endl\M} $line]} {
+            if {!$fet} {
+                error "section '$section' of $library includes no continuous/models_fet.spice"
+            }
+            return $result
+        }
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[regexp {^\.param\s} $line]} {
+            lappend result $line
+        } elseif {[regexp {^\.include\s+"?([^"\s]+)"?$} $line -> file]} {
+            if {[string match continuous/* $file]} {
+                lappend result ".include \"[file join $folder $file]\""
+                if {$file eq "continuous/models_fet.spice"} {
+                    set fet 1
+                }
+            } elseif {![string match corners/* $file] && ![string match rescap/* $file]} {
+                error "section '$section' of $library includes $file, which is neither a continuous nor a legacy model"
+            }
+        } else {
+            error "section '$section' of $library has the line '$line', which the sweep cannot follow"
+        }
+    }
+    error "section '$section' of $library has no .endl"
+}
+
+# Corners of a limits file, each a dict with name, process, vdd, temp and,
+# where given, res and cap
+proc sizer::tables::corners {{path ""}} {
+    variable limits
+    if {$path eq ""} {
+        set path $limits
+    }
+    set document [sizer::toml::read_file $path]
+    if {![dict exists $document corner] || [llength [dict get $document corner]] == 0} {
+        error "$path has no \[\[corner\]\] table"
+    }
+
+    set result {}
+    set names {}
+    foreach corner [dict get $document corner] {
+        foreach key {name process vdd temp} {
+            if {![dict exists $corner $key]} {
+                error "$path: a corner has no '$key' ($corner)"
+            }
+        }
+        set name [dict get $corner name]
+        if {![regexp {^[A-Za-z0-9_]+$} $name]} {
+            error "$path: corner name '$name' is not a plain word"
+        }
+        if {$name in $names} {
+            error "$path: corner '$name' is given twice"
+        }
+        foreach key {vdd temp} {
+            if {![string is double -strict [dict get $corner $key]]} {
+                error "$path: corner '$name' has $key = '[dict get $corner $key]', not a number"
+            }
+        }
+        lappend names $name
+        lappend result $corner
+    }
+    return $result
+}
+
+proc sizer::tables::corner {name {path ""}} {
+    variable limits
+    if {$path eq ""} {
+        set path $limits
+    }
+    set known {}
+    foreach corner [corners $path] {
+        if {[dict get $corner name] eq $name} {
+            return $corner
+        }
+        lappend known [dict get $corner name]
+    }
+    error "unknown corner '$name' (corners in $path: [join $known {, }])"
+}
+
+# Axis values from start, stop and step, rounded to 1 uV so that they print
+# as typed
+proc sizer::tables::axis {start stop step} {
+    set count [expr {round(($stop - $start) / $step) + 1}]
+    set values {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend values [format %.6g [expr {round(($start + $i * $step) * 1e6) / 1e6}]]
+    }
+    return $values
+}
+
+proc sizer::tables::grid {name} {
+    variable vgs_step
+    variable vds
+    variable vsb
+    set device [device $name]
+    lassign [dict get $device vgs] first last
+    dict create \
+        l [dict get $device lengths] \
+        vds [axis {*}$vds] \
+        vsb [axis {*}$vsb] \
+        vgs [axis $first $last $vgs_step]
+}
+
+proc sizer::tables::instance_geometry {} {
+    variable width
+    variable junction_length
+    set area [format %.6g [expr {$width * $junction_length}]]
+    set perimeter [format %.6g [expr {2 * ($width + $junction_length)}]]
+    return "w=$width nf=1 ad=$area as=$area pd=$perimeter ps=$perimeter"
+}
+
+# The ngspice deck of one corner and device. Every length is an instance of
+# its own on the same nodes, so one DC sweep covers the whole L axis.
+# Voltages of the pfet are applied with their real signs, and the table
+# keeps magnitudes.
+proc sizer::tables::deck {corner name library} {
+    variable vgs_step
+    variable vds
+    variable vsb
+    variable readings
+    set device [device $name]
+    set sign [expr {[dict get $device type] eq "p" ? -1 : 1}]
+    set model sky130_fd_pr__$name
+    lassign [dict get $device vgs] vgs_first vgs_last
+
+    set lines [list \
+        "* sizer tables: $name at corner [dict get $corner name]" \
+        {*}[model_lines $library [dict get $corner process]] \
+        ".temp [dict get $corner temp]" \
+        "VG g 0 0" \
+        "VD d 0 0" \
+        "VB b 0 0"]
+    set saves {v(g) v(d) v(b)}
+    set index 0
+    foreach length [dict get $device lengths] {
+        incr index
+        lappend lines "x$index d g 0 b $model l=$length [instance_geometry]"
+        foreach reading $readings {
+            lappend saves "@m.x$index.m$model\[$reading\]"
+        }
+    }
+
+    lappend lines .control "set num_threads=1" "set filetype=binary" "save [join $saves]"
+    lassign $vds vds_first vds_last vds_step
+    set sweep [format "dc VG %.6g %.6g %.6g VD %.6g %.6g %.6g" \
+        [expr {$sign * $vgs_first}] [expr {$sign * $vgs_last}] [expr {$sign * $vgs_step}] \
+        [expr {$sign * $vds_first}] [expr {$sign * $vds_last}] [expr {$sign * $vds_step}]]
+    set index 0
+    foreach value [axis {*}$vsb] {
+        lappend lines \
+            [format "alter VB dc=%.6g" [expr {-$sign * $value}]] \
+            $sweep \
+            "write vsb$index.raw [join $saves]"
+        incr index
+    }
+    lappend lines .endc .end
+    return [join $lines \n]\n
+}
+
+# Reads an ngspice binary raw file into a dict: points, count (variables a
+# point), index (name -> position in a point) and values (point after point)
+proc sizer::tables::read_raw {path} {
+    if {![file isfile $path]} {
+        error "ngspice wrote no $path"
+    }
+    set handle [open $path rb]
+    set data [read $handle]
+    close $handle
+
+    set start [string first "Binary:\n" $data]
+    if {$start < 0} {
+        error "$path is not a binary raw file"
+    }
+    set header [string range $data 0 [expr {$start - 1}]]
+    if {![regexp -line {^Flags: real$} $header]
+            || ![regexp -line {^No\. Variables: (\d+)$} $header -> count]
+            || ![regexp -line {^No\. Points: (\d+)$} $header -> points]} {
+        error "$path has no real data with its variable and point counts"
+    }
+    set index {}
+    foreach {- position name} [regexp -all -inline -line {^\t(\d+)\t(\S+)\t\S+$} $header] {
+        # ngspice wraps some device readings in i() or v()
+        regexp {^[iv]\((@.*)\)$} $name -> name
+        dict set index $name $position
+    }
+    if {[dict size $index] != $count} {
+        error "$path lists [dict size $index] variables, its header says $count"
+    }
+
+    binary scan $data "@[expr {$start + 8}]d*" values
+    if {[llength $values] != $count * $points} {
+        error "$path holds [llength $values] values, $count variables by $points points need [expr {$count * $points}]"
+    }
+    dict create points $points count $count index $index values $values
+}
+
+proc sizer::tables::position {raw name path} {
+    if {![dict exists $raw index $name]} {
+        error "$path has no $name"
+    }
+    dict get $raw index $name
+}
+
+# Bias vectors of a raw file must follow the grid: VGS fastest, then VDS
+proc sizer::tables::check_bias {raw grid sign vsb path} {
+    set vgs_count [llength [dict get $grid vgs]]
+    set expected [expr {$vgs_count * [llength [dict get $grid vds]]}]
+    if {[dict get $raw points] != $expected} {
+        error "$path has [dict get $raw points] points, the grid needs $expected"
+    }
+    set count [dict get $raw count]
+    set values [dict get $raw values]
+    set gate [position $raw v(g) $path]
+    set drain [position $raw v(d) $path]
+    set bulk [position $raw v(b) $path]
+    for {set point 0} {$point < $expected} {incr point} {
+        set base [expr {$point * $count}]
+        set vgs [lindex [dict get $grid vgs] [expr {$point % $vgs_count}]]
+        set vds [lindex [dict get $grid vds] [expr {$point / $vgs_count}]]
+        set vg [lindex $values [expr {$base + $gate}]]
+        set vd [lindex $values [expr {$base + $drain}]]
+        set vb [lindex $values [expr {$base + $bulk}]]
+        if {abs($sign * $vg - $vgs) > 1e-6 || abs($sign * $vd - $vds) > 1e-6
+                || abs(-$sign * $vb - $vsb) > 1e-6} {
+            error "$path: point $point is at VG = $vg, VD = $vd, VB = $vb, the grid wants VGS = $vgs, VDS = $vds, VSB = $vsb"
+        }
+    }
+}
+
+# Position of the first reading of an instance in a point. The readings
+# of one instance must lie side by side.
+proc sizer::tables::first_reading {raw model number path} {
+    variable readings
+    set first [position $raw "@m.x$number.m$model\[[lindex $readings 0]\]" $path]
+    set offset 0
+    foreach reading $readings {
+        if {[position $raw "@m.x$number.m$model\[$reading\]" $path] != $first + $offset} {
+            error "$path: the readings of x$number are not side by side"
+        }
+        incr offset
+    }
+    return $first
+}
+
+# The kit's devices have source and drain diffusion resistors outside the
+# BSIM4 core, and ngspice reports gm, gds and gmbs of the core alone (gm is
+# 0.6% high for nfet_01v8_lvt at 6 um and 40 uA). The resistors are found
+# at the point of largest current, from the terminal voltages against the
+# core's own vgs and vds.
+proc sizer::tables::series_resistance {raw grid model number path} {
+    variable readings
+    set first [first_reading $raw $model $number $path]
+    set point [expr {[dict get $raw points] - 1}]
+    set base [expr {$point * [dict get $raw count] + $first}]
+    lassign [lrange [dict get $raw values] $base [expr {$base + [llength $readings] - 1}]] {*}$readings
+    set source [expr {([lindex [dict get $grid vgs] end] - $vgs) / $id}]
+    set drain [expr {([lindex [dict get $grid vds] end] - $vds) / $id - $source}]
+    if {$source < 0 || $drain < 0} {
+        error "$path: x$number has source and drain resistances of $source and $drain ohm"
+    }
+    list $source $drain
+}
+
+# Table rows of one length at one VSB, from the readings of instance number
+proc sizer::tables::rows {raw grid model number vsb length series path} {
+    variable readings
+    variable width
+    set first [first_reading $raw $model $number $path]
+    set count [dict get $raw count]
+    set values [dict get $raw values]
+    set vgs_axis [dict get $grid vgs]
+    set vds_axis [dict get $grid vds]
+    set vgs_count [llength $vgs_axis]
+    set points [dict get $raw points]
+    set last [expr {[llength $readings] - 1}]
+    lassign $series source drain
+    set pi2 [expr {2 * acos(-1)}]
+    set rows {}
+    for {set point 0} {$point < $points} {incr point} {
+        set base [expr {$point * $count + $first}]
+        lassign [lrange $values $base [expr {$base + $last}]] {*}$readings
+        set vgs_grid [lindex $vgs_axis [expr {$point % $vgs_count}]]
+        set vds_grid [lindex $vds_axis [expr {$point / $vgs_count}]]
+
+        # BSIM4 reports a pfet in the nfet's sense, so ID, vth and vdsat
+        # are already magnitudes there
+        if {$id <= 0 || $gds <= 0 || $gm <= 0} {
+            error "$path: L = $length, VDS = $vds_grid, VSB = $vsb, VGS = $vgs_grid has ID = $id, gm = $gm, gds = $gds"
+        }
+        # gm, gds and gmbs at the terminals share one divisor
+        set divisor [expr {1.0 + ($gm + $gmbs) * $source + $gds * ($source + $drain)}]
+        set gm [expr {$gm / $divisor}]
+
+        # ngspice's BSIM4 capacitances are intrinsic, with cXY = dQX/dVY,
+        # so the off-diagonal ones are negative. The overlap and junction
+        # capacitances are read on their own and added here.
+        set cgg_total [expr {$cgg + $cgso + $cgdo + $cgbo}]
+        set cgs_total [expr {-$cgs + $cgso}]
+        set cgd_total [expr {-$cgd + $cgdo}]
+        set cdd_total [expr {$cdd + $cgdo + $capbd}]
+        set cdb_total [expr {-$cdb + $capbd}]
+        if {$cgg_total <= 0 || $cgs_total <= 0 || $cgd_total <= 0 || $cdd_total <= 0 || $cdb_total <= 0} {
+            error "$path: L = $length, VDS = $vds_grid, VSB = $vsb, VGS = $vgs_grid has a capacitance that is not positive"
+        }
+        lappend rows [format "%s\t%s\t%s\t%s\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g" \
+            $length $vds_grid $vsb $vgs_grid \
+            [expr {$id / $width}] [expr {$gm / $id}] [expr {$gm * $divisor / $gds}] \
+            [expr {$gmbs / ($gm * $divisor)}] $vth $vdsat \
+            [expr {$gm / ($pi2 * $cgg_total)}] \
+            [expr {$cgg_total / $width}] [expr {$cgs_total / $width}] [expr {$cgd_total / $width}] \
+            [expr {$cdd_total / $width}] [expr {$cdb_total / $width}]]
+    }
+    return $rows
+}
+
+proc sizer::tables::header {corner name library} {
+    variable quantities
+    variable columns
+    set device [device $name]
+    set grid [grid $name]
+    set lines [list \
+        "# generator\tsizer tables (sizer/tables.tcl) from ngspice sweeps, not to be edited" \
+        "# corner\t[dict get $corner name]" \
+        "# device\t$name" \
+        "# model\t$library section [dict get $corner process], without its legacy discrete models" \
+        "# temp\t[dict get $corner temp] C" \
+        "# vdd\t[dict get $corner vdd] V, which the sweep does not use"]
+    set passives {}
+    foreach key {res cap} {
+        if {[dict exists $corner $key]} {
+            lappend passives "$key [dict get $corner $key]"
+        }
+    }
+    if {[llength $passives] == 0} {
+        set passives nominal
+    }
+    lappend lines \
+        "# passives\t[join $passives { and }], which the FET tables do not depend on" \
+        "# instance\t[instance_geometry] (um), every _w column is per um of W" \
+        "# gm\tat the terminals, through the kit's source and drain resistors"
+    if {[dict get $device type] eq "p"} {
+        lappend lines "# polarity\tpfet, every voltage and current is a magnitude, vth > 0 for enhancement"
+    }
+    foreach axis {l vds vsb vgs} {
+        lappend lines "# $axis\t[dict get $grid $axis]"
+    }
+    lappend lines \
+        "# order\tvgs fastest, then vds, then l, then vsb" \
+        "# units\tum V V V A/um 1/V 1 1 V V Hz F/um F/um F/um F/um F/um" \
+        [join $columns \t]
+    return [join $lines \n]
+}
+
+# One table: the sweep in its own run folder, then the table written
+# whole under a temporary name so that a failed run leaves none behind
+proc sizer::tables::build_one {corner name library out} {
+    set folder [file join $out run [dict get $corner name] $name]
+    file delete -force $folder
+    file mkdir $folder
+    set handle [open [file join $folder sweep.spice] w]
+    puts -nonewline $handle [deck $corner $name $library]
+    close $handle
+
+    set here [pwd]
+    cd $folder
+    try {
+        set status [catch {exec ngspice -b sweep.spice > ngspice.log 2>@1} message]
+    } finally {
+        cd $here
+    }
+    if {$status} {
+        set handle [open [file join $folder ngspice.log] r]
+        set log [split [string trimright [read $handle]] \n]
+        close $handle
+        error "ngspice failed on [file join $folder sweep.spice]:\n[join [lrange $log end-9 end] \n]"
+    }
+
+    set device [device $name]
+    set sign [expr {[dict get $device type] eq "p" ? -1 : 1}]
+    set grid [grid $name]
+    set table [file join $out [dict get $corner name] $name.tsv]
+    file mkdir [file dirname $table]
+    set model sky130_fd_pr__$name
+    set handle [open $table.part w]
+    try {
+        puts $handle [header $corner $name $library]
+        set series {}
+        set index 0
+        foreach vsb [dict get $grid vsb] {
+            set path [file join $folder vsb$index.raw]
+            set raw [read_raw $path]
+            check_bias $raw $grid $sign $vsb $path
+            set number 0
+            foreach length [dict get $grid l] {
+                incr number
+                if {$index == 0} {
+                    dict set series $number [series_resistance $raw $grid $model $number $path]
+                }
+                puts $handle [join [rows $raw $grid $model $number $vsb $length \
+                    [dict get $series $number] $path] \n]
+            }
+            file delete $path
+            incr index
+        }
+    } on error {message options} {
+        close $handle
+        file delete $table.part
+        return -options $options $message
+    }
+    close $handle
+    file rename -force $table.part $table
+    return $table
+}
+
+# Checks that can fail before any run: the library, its sections, ngspice
+proc sizer::tables::check_corners {corners library} {
+    set sections [model_sections $library]
+    foreach corner $corners {
+        if {[dict get $corner process] ni $sections} {
+            error "corner '[dict get $corner name]' names process '[dict get $corner process]', which is no section of $library"
+        }
+    }
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not on PATH"
+    }
+}
+
+proc sizer::tables::core_count {} {
+    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+        error "cannot count the cores (nproc said '$count'), give -jobs N"
+    }
+    return $count
+}
+
+# Runs each table as a child 'sizer tables -only' process, at most jobs at a time
+proc sizer::tables::run_pool {runs jobs limits out} {
+    variable pool
+    variable output
+    set sizer [file join $sizer::root sizer bin sizer]
+    set pool [dict create running 0 failures {}]
+    array unset output
+    while {1} {
+        while {[dict get $pool running] < $jobs && [llength $runs] > 0} {
+            set runs [lassign $runs run]
+            set channel [open |[list [info nameofexecutable] $sizer tables \
+                -limits $limits -out $out -only $run 2>@1] r]
+            fconfigure $channel -blocking 0
+            fileevent $channel readable [list sizer::tables::collect $channel $run]
+            set output($channel) ""
+            dict incr pool running
+        }
+        if {[dict get $pool running] == 0} {
+            break
+        }
+        vwait sizer::tables::pool
+    }
+    return [dict get $pool failures]
+}
+
+proc sizer::tables::collect {channel run} {
+    variable pool
+    variable output
+    append output($channel) [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set text [string trim $output($channel)]
+    unset output($channel)
+    if {[catch {close $channel} message]} {
+        dict lappend pool failures "$run: [expr {$text ne "" ? $text : $message}]"
+    }
+    dict incr pool running -1
+}
+
+proc sizer::tables::command {args} {
+    variable limits
+    variable directory
+    set options [dict create -jobs "" -limits $limits -out $directory -only ""]
+    if {[llength $args] % 2} {
+        return -code error -errorcode {SIZER USAGE} "options come in pairs"
+    }
+    foreach {option value} $args {
+        if {![dict exists $options $option]} {
+            return -code error -errorcode {SIZER USAGE} "unknown option '$option'"
+        }
+        dict set options $option $value
+    }
+    set jobs [dict get $options -jobs]
+    if {$jobs eq ""} {
+        set jobs [core_count]
+    } elseif {![string is integer -strict $jobs] || $jobs < 1} {
+        return -code error -errorcode {SIZER USAGE} "-jobs wants a positive whole number, not '$jobs'"
+    }
+    set path [file normalize [dict get $options -limits]]
+    set out [file normalize [dict get $options -out]]
+
+    set library [model_library]
+    set corners [corners $path]
+    check_corners $corners $library
+
+    set only [dict get $options -only]
+    if {$only ne ""} {
+        if {![regexp {^([^/]+)/([^/]+)$} $only -> corner_name name]} {
+            return -code error -errorcode {SIZER USAGE} "-only wants CORNER/DEVICE, not '$only'"
+        }
+        device $name
+        build_one [corner $corner_name $path] $name $library $out
+        return
+    }
+
+    # the native's runs are the shortest, so they go last to fill the tail
+    set runs {}
+    foreach name [device_names] {
+        foreach corner $corners {
+            lappend runs [dict get $corner name]/$name
+        }
+    }
+    set start [clock milliseconds]
+    set failures [run_pool $runs [expr {min($jobs, [llength $runs])}] $path $out]
+    if {[llength $failures] > 0} {
+        error "[llength $failures] of [llength $runs] tables failed\n[join $failures \n]"
+    }
+    puts [format "sizer tables: %d tables (%d corners, %d devices) in %.1f s with %d jobs" \
+        [llength $runs] [llength $corners] [llength [device_names]] \
+        [expr {([clock milliseconds] - $start) / 1000.0}] $jobs]
+}
+
+sizer::command tables sizer::tables::command \
+    {?-jobs N? ?-limits FILE? ?-out DIR? ?-only CORNER/DEVICE?} \
+    "gm/ID and capacitance tables of every device at every corner"
