@@ -1,0 +1,342 @@
+# Table look-up: loads build/tables/CORNER/DEVICE.tsv once and interpolates
+
+namespace eval sizer::tables {
+    # path -> loaded table
+    variable loaded {}
+    # limits path -> {mtime names}
+    variable corner_cache {}
+    variable tolerance 1e-9
+}
+
+# Quantity at L (um), VDS and VSB (V) where gm/ID or VGS has the given value.
+# Every axis is interpolated linearly between the grid points around it.
+proc sizer::lookup {corner device quantity length vds vsb by value} {
+    variable tables::quantities
+    set table [tables::load $corner $device]
+    set known [concat $quantities vgs]
+    if {$quantity ni $known} {
+        error "unknown quantity '$quantity' (known: [join $known {, }])"
+    }
+    if {$by ni {gm_id vgs}} {
+        error "look-up by '$by' is not possible, only by gm_id or vgs"
+    }
+    foreach {name number} [list L $length VDS $vds VSB $vsb $by $value] {
+        if {![string is double -strict $number]} {
+            error "$name = '$number' is not a number"
+        }
+    }
+
+    set axes [dict get $table axes]
+    set result 0.0
+    foreach {il wl} [tables::bracket [dict get $axes l] $length L um] {
+        foreach {ids wds} [tables::bracket [dict get $axes vds] $vds VDS V] {
+            foreach {isb wsb} [tables::bracket [dict get $axes vsb] $vsb VSB V] {
+                set block [dict get $table blocks $il,$ids,$isb]
+                set where [format "L = %g um, VDS = %g V, VSB = %g V" \
+                    [lindex [dict get $axes l] $il] [lindex [dict get $axes vds] $ids] \
+                    [lindex [dict get $axes vsb] $isb]]
+                set part [tables::along $table $block $quantity $by $value $where]
+                set result [expr {$result + $wl * $wds * $wsb * $part}]
+            }
+        }
+    }
+    return $result
+}
+
+# Grid points around x with their weights: {index weight ...}. A point on
+# the grid gives one index, so the last grid point needs no neighbour.
+proc sizer::tables::bracket {axis x name unit} {
+    variable tolerance
+    set first [lindex $axis 0]
+    set last [lindex $axis end]
+    if {$x < $first - $tolerance || $x > $last + $tolerance} {
+        error "$name = $x $unit is outside the table ($first to $last $unit)"
+    }
+    set count [llength $axis]
+    for {set i 0} {$i < $count} {incr i} {
+        if {abs($x - [lindex $axis $i]) <= $tolerance} {
+            return [list $i 1.0]
+        }
+        if {$x < [lindex $axis [expr {$i + 1}]]} {
+            set low [lindex $axis $i]
+            set high [lindex $axis [expr {$i + 1}]]
+            set fraction [expr {($x - $low) / ($high - $low)}]
+            return [list $i [expr {1.0 - $fraction}] [expr {$i + 1}] $fraction]
+        }
+    }
+}
+
+# Index of the greatest (or least) value of a list; the first of equal ones
+proc sizer::tables::extreme {values which} {
+    if {$which ni {greatest least}} {
+        error "extreme wants greatest or least, not '$which'"
+    }
+    set best 0
+    set index 0
+    foreach value $values {
+        if {($which eq "greatest" && $value > [lindex $values $best])
+                || ($which eq "least" && $value < [lindex $values $best])} {
+            set best $index
+        }
+        incr index
+    }
+    return $best
+}
+
+proc sizer::tables::column {table block name} {
+    binary scan [dict get $block $name] d* values
+    return $values
+}
+
+# Quantity along the VGS axis of one block, at a VGS or at a gm/ID
+proc sizer::tables::along {table block quantity by value where} {
+    set values [column $table $block $quantity]
+
+    if {$by eq "vgs"} {
+        set pairs [bracket [dict get $table axes vgs] $value VGS V]
+        if {[llength $pairs] == 2} {
+            return [lindex $values [lindex $pairs 0]]
+        }
+        lassign $pairs low low_weight high high_weight
+        return [expr {$low_weight * [lindex $values $low] + $high_weight * [lindex $values $high]}]
+    }
+
+    # gm/ID falls with VGS above its peak in weak inversion, so only that
+    # branch is searched
+    set gm_id [column $table $block gm_id]
+    set peak [extreme $gm_id greatest]
+    set branch [lrange $gm_id $peak end]
+    set least [lindex $branch [extreme $branch least]]
+    set greatest [lindex $gm_id $peak]
+    if {$value > $greatest} {
+        error [format "gm/ID = %g 1/V is above the largest in the table, %g 1/V at %s" $value $greatest $where]
+    }
+    if {$value < $least} {
+        error [format "gm/ID = %g 1/V is below the least in the table, %g 1/V at %s" $value $least $where]
+    }
+    set count [llength $gm_id]
+    for {set i $peak} {$i < $count} {incr i} {
+        set here [lindex $gm_id $i]
+        if {$here == $value} {
+            return [lindex $values $i]
+        }
+        if {$i + 1 == $count} {
+            break
+        }
+        set next [lindex $gm_id [expr {$i + 1}]]
+        if {$here > $value && $value >= $next} {
+            set fraction [expr {($here - $value) / ($here - $next)}]
+            return [expr {(1.0 - $fraction) * [lindex $values $i] + $fraction * [lindex $values [expr {$i + 1}]]}]
+        }
+    }
+    error [format "gm/ID = %g 1/V is not crossed above the peak at %s" $value $where]
+}
+
+# Names of the corners in the limits file, read again when the file changes
+proc sizer::tables::corner_names {} {
+    variable limits
+    variable corner_cache
+    if {![file isfile $limits]} {
+        error "no limits file $limits"
+    }
+    set mtime [file mtime $limits]
+    if {![dict exists $corner_cache $limits] || [lindex [dict get $corner_cache $limits] 0] != $mtime} {
+        set names [lmap corner [corners $limits] {dict get $corner name}]
+        dict set corner_cache $limits [list $mtime $names]
+    }
+    lindex [dict get $corner_cache $limits] 1
+}
+
+proc sizer::tables::load {corner device} {
+    variable directory
+    variable loaded
+    variable limits
+    device $device
+    if {$corner ni [corner_names]} {
+        error "unknown corner '$corner' (corners in $limits: [join [corner_names] {, }])"
+    }
+    set path [file join $directory $corner $device.tsv]
+    if {![file isfile $path]} {
+        error "no table of $device at corner $corner ($path), 'sizer tables' builds it"
+    }
+    set mtime [file mtime $path]
+    if {[dict exists $loaded $path] && [dict get $loaded $path mtime] == $mtime} {
+        return [dict get $loaded $path]
+    }
+    set table [read_table $path $corner $device]
+    dict set table mtime $mtime
+    dict set loaded $path $table
+    return $table
+}
+
+# Reads and checks a whole table. Each block of rows at one L, VDS and VSB
+# is kept as one binary string a column, which is small and quick to scan.
+proc sizer::tables::read_table {path corner device} {
+    variable columns
+    variable quantities
+    variable tolerance
+    set handle [open $path r]
+    set lines [split [string trimright [read $handle] \n] \n]
+    close $handle
+
+    # header
+    set header {}
+    set number 0
+    foreach line $lines {
+        if {![string match "#*" $line]} {
+            break
+        }
+        incr number
+        if {![regexp {^# (\w+)\t(.*)$} $line -> key text]} {
+            error "$path:$number: cannot read the header line '$line'"
+        }
+        dict set header $key $text
+    }
+    foreach key {corner device l vds vsb vgs} {
+        if {![dict exists $header $key]} {
+            error "$path: the header has no '$key' line"
+        }
+    }
+    if {[dict get $header corner] ne $corner || [dict get $header device] ne $device} {
+        error "$path: the header is for [dict get $header device] at corner [dict get $header corner], not $device at corner $corner"
+    }
+    set axes {}
+    foreach key {l vds vsb vgs} {
+        set axis [dict get $header $key]
+        set previous ""
+        foreach value $axis {
+            if {![string is double -strict $value] || ($previous ne "" && $value <= $previous)} {
+                error "$path: the $key axis '$axis' is not a rising list of numbers"
+            }
+            set previous $value
+        }
+        if {[llength $axis] < 2} {
+            error "$path: the $key axis has fewer than two points"
+        }
+        dict set axes $key $axis
+    }
+
+    # column names
+    incr number
+    set names [split [lindex $lines $number-1] \t]
+    if {$names ne $columns} {
+        set problems {}
+        set missing [lmap name $columns {expr {$name in $names ? [continue] : $name}}]
+        set extra [lmap name $names {expr {$name in $columns ? [continue] : $name}}]
+        if {[llength $missing] > 0} {
+            lappend problems "missing [join $missing {, }]"
+        }
+        if {[llength $extra] > 0} {
+            lappend problems "unknown [join $extra {, }]"
+        }
+        lappend problems "expected in the order [join $columns { }]"
+        error "$path:$number: the columns are wrong ([join $problems {; }])"
+    }
+    set width [llength $columns]
+
+    # rows: vgs fastest, then vds, l and vsb
+    set vgs_axis [dict get $axes vgs]
+    set vgs_count [llength $vgs_axis]
+    set expected [expr {$vgs_count * [llength [dict get $axes vds]] \
+        * [llength [dict get $axes l]] * [llength [dict get $axes vsb]]}]
+    set rows [lrange $lines $number end]
+    if {[llength $rows] != $expected} {
+        error "$path: [llength $rows] rows, the grid needs $expected"
+    }
+    set stored [concat vgs $quantities]
+    # the loop below names the columns itself, so that Tcl compiles it
+    if {$columns ne {l vds vsb vgs id_w gm_id gm_gds gmb_gm vth vdsat ft cgg_w cgs_w cgd_w cdd_w cdb_w}} {
+        error "the table reader does not know the columns $columns"
+    }
+    set blocks {}
+    set index 0
+    set isb 0
+    foreach vsb [dict get $axes vsb] {
+        set il 0
+        foreach length [dict get $axes l] {
+            set ids 0
+            foreach vds [dict get $axes vds] {
+                set block [lrange $rows $index [expr {$index + $vgs_count - 1}]]
+                set fields [split [join $block \t] \t]
+                if {[llength $fields] != $vgs_count * $width} {
+                    bad_row $path $number $index $block $width
+                }
+                foreach name $stored {
+                    set list_$name {}
+                }
+                set row 0
+                set status [catch {
+                    foreach {l_row vds_row vsb_row vgs id_w gm_id gm_gds gmb_gm vth vdsat ft
+                            cgg_w cgs_w cgd_w cdd_w cdb_w} $fields {
+                        if {abs($l_row - $length) > $tolerance || abs($vds_row - $vds) > $tolerance
+                                || abs($vsb_row - $vsb) > $tolerance
+                                || abs($vgs - [lindex $vgs_axis $row]) > $tolerance} {
+                            error "$path:[expr {$number + $index + $row + 1}]: expected the row at L = $length, VDS = $vds, VSB = $vsb, VGS = [lindex $vgs_axis $row]"
+                        }
+                        lappend list_vgs $vgs
+                        lappend list_id_w $id_w
+                        lappend list_gm_id $gm_id
+                        lappend list_gm_gds $gm_gds
+                        lappend list_gmb_gm $gmb_gm
+                        lappend list_vth $vth
+                        lappend list_vdsat $vdsat
+                        lappend list_ft $ft
+                        lappend list_cgg_w $cgg_w
+                        lappend list_cgs_w $cgs_w
+                        lappend list_cgd_w $cgd_w
+                        lappend list_cdd_w $cdd_w
+                        lappend list_cdb_w $cdb_w
+                        incr row
+                    }
+                } message]
+                if {$status} {
+                    if {[string match "$path:*" $message]} {
+                        error $message
+                    }
+                    bad_value $path $number $index $block
+                }
+                set packed {}
+                foreach name $stored {
+                    if {[catch {binary format d* [set list_$name]} binary]
+                            || [regexp -nocase {inf|nan} [set list_$name]]} {
+                        bad_value $path $number $index $block
+                    }
+                    dict set packed $name $binary
+                }
+                dict set blocks $il,$ids,$isb $packed
+                incr index $vgs_count
+                incr ids
+            }
+            incr il
+        }
+        incr isb
+    }
+    dict create path $path axes $axes blocks $blocks
+}
+
+proc sizer::tables::bad_row {path number index block width} {
+    set row 0
+    foreach line $block {
+        incr row
+        set count [llength [split $line \t]]
+        if {$count != $width} {
+            error "$path:[expr {$number + $index + $row}]: $count fields, expected $width"
+        }
+    }
+    error "$path: a block of rows has the wrong number of fields"
+}
+
+# Names the first field of a block that is not a finite number
+proc sizer::tables::bad_value {path number index block} {
+    variable columns
+    set row 0
+    foreach line $block {
+        incr row
+        foreach name $columns value [split $line \t] {
+            if {![string is double -strict $value] || [regexp -nocase {inf|nan} $value]} {
+                error "$path:[expr {$number + $index + $row}]: $name is '$value', not a finite number"
+            }
+        }
+    }
+    error "$path: a value near line [expr {$number + $index + 1}] is not a finite number"
+}

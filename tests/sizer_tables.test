@@ -1,0 +1,320 @@
+package require tcltest 2.5
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path $root
+package require sizer
+set cases [file join $root tests cases tables]
+set work [file join $root build tests sizer_tables]
+file delete -force $work
+file mkdir $work
+
+set sizer::tables::limits [file join $cases limits.toml]
+set sizer::tables::directory $cases
+
+proc write {path text} {
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+proc near {value expected} {
+    expr {abs($value - $expected) <= 1e-9 * abs($expected)}
+}
+
+# runs the sizer front end and returns its exit status and output
+proc sizer {args} {
+    global root
+    set status [catch {exec [info nameofexecutable] [file join $root sizer bin sizer] {*}$args 2>@1} output options]
+    if {$status} {
+        set status [lindex [dict get $options -errorcode] end]
+        regsub {\nchild process exited abnormally$} $output {} output
+    }
+    list $status $output
+}
+
+# The hand table with one edit, as corner 'garbled'; returns the look-up's error
+proc garbled {edit} {
+    global cases work
+    set handle [open [file join $cases hand nfet_01v8_lvt.tsv] r]
+    set lines [split [string trimright [read $handle] \n] \n]
+    close $handle
+    set lines [lreplace $lines 1 1 "# corner\tgarbled"]
+    set lines [apply [list lines $edit] $lines]
+    write [file join $work tables garbled nfet_01v8_lvt.tsv] [join $lines \n]\n
+
+    set sizer::tables::directory [file join $work tables]
+    set sizer::tables::loaded {}
+    try {
+        catch {sizer::lookup garbled nfet_01v8_lvt cgg_w 0.5 0.2 0 vgs 0.41} message
+    } finally {
+        set sizer::tables::directory $cases
+    }
+    return $message
+}
+
+# Hand calculation on the table in tests/cases/tables/hand. Its block at grid
+# indices (il, ids, isb) holds gm/ID {18 20 15 10} + o and Cgg/W
+# {1.0 1.2 1.4 1.6} fF/um + c, with o = il + ids/2 + isb/4 and
+# c = (10 il + 2 ids + isb)/100 fF/um.
+# At L = 0.6, VDS = 0.25 and VSB = 0.05 the weights of the upper grid points
+# are 0.2, 0.25 and 0.25, so the weighted o is 0.3875 and c is 0.0275.
+# gm/ID = 13 falls between the third and fourth VGS at a fraction of
+# (2 + o)/5 in every block, so Cgg/W = 1.4 + 0.2 (2 + 0.3875)/5 + 0.0275
+# = 1.523 fF/um and VGS = 0.42 + 0.01 (2.3875/5) = 0.424775 V.
+test hand_by_gm_id {Cgg/W at gm/ID = 13 between grid points} -body {
+    near [sizer::lookup hand nfet_01v8_lvt cgg_w 0.6 0.25 0.05 gm_id 13] 1.523e-15
+} -result 1
+
+test hand_vgs_by_gm_id {VGS at gm/ID = 13 between grid points} -body {
+    near [sizer::lookup hand nfet_01v8_lvt vgs 0.6 0.25 0.05 gm_id 13] 0.424775
+} -result 1
+
+# halfway between the second and third VGS, 1.3 fF/um + c
+test hand_by_vgs {Cgg/W at VGS = 0.415 V between grid points} -body {
+    near [sizer::lookup hand nfet_01v8_lvt cgg_w 0.6 0.25 0.05 vgs 0.415] 1.3275e-15
+} -result 1
+
+test hand_last_point {the last grid point needs no neighbour} -body {
+    near [sizer::lookup hand nfet_01v8_lvt cgg_w 1 0.4 0.2 vgs 0.43] 1.73e-15
+} -result 1
+
+# gm/ID = 19 is crossed twice in the first block, rising from 18 to 20 and
+# falling from 20 to 15; only the falling branch counts
+test hand_branch {gm/ID is searched above its peak only} -body {
+    near [sizer::lookup hand nfet_01v8_lvt vgs 0.5 0.2 0 gm_id 19] 0.412
+} -result 1
+
+test hand_grid_value {a gm/ID on a grid point gives that row} -body {
+    near [sizer::lookup hand nfet_01v8_lvt id_w 0.5 0.2 0 gm_id 15] 4e-7
+} -result 1
+
+# points outside the grid
+foreach {name arguments message} {
+    l_low {cgg_w 0.4 0.2 0 vgs 0.41} {L = 0.4 um is outside the table (0.5 to 1 um)}
+    l_high {cgg_w 1.2 0.2 0 vgs 0.41} {L = 1.2 um is outside the table (0.5 to 1 um)}
+    vds_low {cgg_w 0.5 0.1 0 vgs 0.41} {VDS = 0.1 V is outside the table (0.2 to 0.4 V)}
+    vds_high {cgg_w 0.5 0.5 0 vgs 0.41} {VDS = 0.5 V is outside the table (0.2 to 0.4 V)}
+    vsb_low {cgg_w 0.5 0.2 -0.1 vgs 0.41} {VSB = -0.1 V is outside the table (0 to 0.2 V)}
+    vsb_high {cgg_w 0.5 0.2 0.3 vgs 0.41} {VSB = 0.3 V is outside the table (0 to 0.2 V)}
+    vgs_low {cgg_w 0.5 0.2 0 vgs 0.39} {VGS = 0.39 V is outside the table (0.4 to 0.43 V)}
+    vgs_high {cgg_w 0.5 0.2 0 vgs 0.44} {VGS = 0.44 V is outside the table (0.4 to 0.43 V)}
+    gm_id_high {cgg_w 0.5 0.2 0 gm_id 20.5} {gm/ID = 20.5 1/V is above the largest in the table, 20 1/V at L = 0.5 um, VDS = 0.2 V, VSB = 0 V}
+    gm_id_low {cgg_w 0.5 0.2 0 gm_id 9} {gm/ID = 9 1/V is below the least in the table, 10 1/V at L = 0.5 um, VDS = 0.2 V, VSB = 0 V}
+} {
+    test outside_$name "a point outside the grid: $name" -body {
+        sizer::lookup hand nfet_01v8_lvt {*}$arguments
+    } -returnCodes error -result $message
+}
+
+# requests that name nothing in the tables
+test unknown_device {a device that the kit does not have} -body {
+    sizer::lookup hand nokit cgg_w 0.5 0.2 0 vgs 0.41
+} -returnCodes error -result {unknown device 'nokit' (known: nfet_01v8_lvt, pfet_01v8_lvt, nfet_03v3_nvt)}
+
+test unknown_corner {a corner that the limits file does not have} -body {
+    sizer::lookup ss_cold nfet_01v8_lvt cgg_w 0.5 0.2 0 vgs 0.41
+} -returnCodes error -match glob -result {unknown corner 'ss_cold' (corners in */limits.toml: hand, garbled, missing)}
+
+test missing_table {a corner whose table was never built} -body {
+    sizer::lookup missing nfet_01v8_lvt cgg_w 0.5 0.2 0 vgs 0.41
+} -returnCodes error -match glob -result {no table of nfet_01v8_lvt at corner missing (*/missing/nfet_01v8_lvt.tsv), 'sizer tables' builds it}
+
+test unknown_quantity {a quantity that the tables do not hold} -body {
+    sizer::lookup hand nfet_01v8_lvt cox 0.5 0.2 0 vgs 0.41
+} -returnCodes error -match glob -result {unknown quantity 'cox' (known: id_w, gm_id, *, vgs)}
+
+test unknown_by {a look-up by something other than gm/ID or VGS} -body {
+    sizer::lookup hand nfet_01v8_lvt cgg_w 0.5 0.2 0 id_w 1e-6
+} -returnCodes error -result {look-up by 'id_w' is not possible, only by gm_id or vgs}
+
+test not_a_number {an argument that is not a number} -body {
+    sizer::lookup hand nfet_01v8_lvt cgg_w 0.5 0.2V 0 vgs 0.41
+} -returnCodes error -result {VDS = '0.2V' is not a number}
+
+# garbled tables, each made from the hand table by one edit
+test garbled_letter {a value that is not a number} -body {
+    garbled {lreplace $lines 11 11 [string map {1.4e-15 1.4e-l5} [lindex $lines 11]]}
+} -match glob -result {*nfet_01v8_lvt.tsv:12: cgg_w is '1.4e-l5', not a finite number}
+
+test garbled_infinite {a value that is infinite} -body {
+    garbled {lreplace $lines 12 12 [string map {3e+09 Inf} [lindex $lines 12]]}
+} -match glob -result {*nfet_01v8_lvt.tsv:13: ft is 'Inf', not a finite number}
+
+test garbled_column {a column missing from the header and from every row} -body {
+    garbled {lmap line $lines {expr {[string match #* $line] ? $line : [regsub {\t[^\t]+$} $line {}]}}}
+} -match glob -result {*nfet_01v8_lvt.tsv:9: the columns are wrong (missing cdb_w; expected in the order l vds *)}
+
+test garbled_field {a row with one field fewer} -body {
+    garbled {lreplace $lines 14 14 [regsub {\t[^\t]+$} [lindex $lines 14] {}]}
+} -match glob -result {*nfet_01v8_lvt.tsv:15: 15 fields, expected 16}
+
+test garbled_short {the last row missing} -body {
+    garbled {lrange $lines 0 end-1}
+} -match glob -result {*nfet_01v8_lvt.tsv: 31 rows, the grid needs 32}
+
+test garbled_order {two rows swapped} -body {
+    garbled {lreplace $lines 10 11 [lindex $lines 11] [lindex $lines 10]}
+} -match glob -result {*nfet_01v8_lvt.tsv:11: expected the row at L = 0.5, VDS = 0.2, VSB = 0, VGS = 0.41}
+
+test garbled_device {a header naming another device} -body {
+    garbled {lreplace $lines 2 2 "# device\tpfet_01v8_lvt"}
+} -match glob -result {*nfet_01v8_lvt.tsv: the header is for pfet_01v8_lvt at corner garbled, not nfet_01v8_lvt at corner garbled}
+
+test garbled_axis {an axis that does not rise} -body {
+    garbled {lreplace $lines 6 6 "# vgs\t0.4 0.42 0.41 0.43"}
+} -match glob -result {*nfet_01v8_lvt.tsv: the vgs axis '0.4 0.42 0.41 0.43' is not a rising list of numbers}
+
+test garbled_header {a header without its vsb line} -body {
+    garbled {lreplace $lines 5 5}
+} -match glob -result {*nfet_01v8_lvt.tsv: the header has no 'vsb' line}
+
+test garbled_header_line {a header line that is not a key and a value} -body {
+    garbled {linsert $lines 1 "# made on a good day"}
+} -match glob -result {*nfet_01v8_lvt.tsv:2: cannot read the header line '# made on a good day'}
+
+# picking the greatest and the least, with unequal values in both orders
+foreach {name values which expected} {
+    greatest_middle {1 3 2} greatest 1
+    greatest_middle_reversed {2 3 1} greatest 1
+    greatest_last {1 2 3} greatest 2
+    greatest_first {3 2 1} greatest 0
+    least_middle {3 1 2} least 1
+    least_middle_reversed {2 1 3} least 1
+    least_last {3 2 1} least 2
+    least_first {1 2 3} least 0
+    greatest_equal {1 3 3} greatest 1
+} {
+    test extreme_$name "the $which of $values" -body {
+        sizer::tables::extreme $values $which
+    } -result $expected
+}
+
+# the limits file
+test limits_corners {the corners of the locked limits file} -body {
+    lmap corner [sizer::tables::corners [file join $root signoff mdac4.limits.toml]] {
+        dict with corner {}
+        list $name $process $vdd $temp
+    }
+} -result {{tt tt 1.4 27} {ss_hot ss 1.3 85} {ff_cold ff 1.5 -40}}
+
+test limits_garbled {a line without '=' stops the reader} -body {
+    sizer::tables::corners [file join $cases garbled.toml]
+} -returnCodes error -match glob -result {*garbled.toml:12: cannot read 'vdd 1.3'}
+
+foreach {name text message} {
+    no_process "\[\[corner\]\]\nname = \"tt\"\nvdd = 1.4\ntemp = 27\n"
+        {*: a corner has no 'process' (name tt vdd 1.4 temp 27)}
+    twice "\[\[corner\]\]\nname = \"tt\"\nprocess = \"tt\"\nvdd = 1.4\ntemp = 27\n\[\[corner\]\]\nname = \"tt\"\nprocess = \"ss\"\nvdd = 1.3\ntemp = 85\n"
+        {*: corner 'tt' is given twice}
+    text_temp "\[\[corner\]\]\nname = \"tt\"\nprocess = \"tt\"\nvdd = 1.4\ntemp = \"hot\"\n"
+        {*: corner 'tt' has temp = 'hot', not a number}
+    no_corner "kind = \"analog\"\n"
+        {* has no \[\[corner\]\] table}
+    key_twice "\[\[corner\]\]\nname = \"tt\"\nname = \"ss\"\n"
+        {*:3: key 'name' is given twice}
+    open_string "\[\[corner\]\]\nname = \"tt\n"
+        {*:2: unterminated string in 'name = "tt'}
+    bad_number "\[\[corner\]\]\nvdd = 1.4.1\n"
+        {*:2: cannot read the value '1.4.1'}
+    trailing "\[\[corner\]\]\nvdd = 1.4 V\n"
+        {*:2: unexpected 'V' after the value of 'vdd'}
+    open_table "\[\[corner\]\]\nat = \{vdd = 1.3\n"
+        {*:2: expected ',' or '\}' in an inline table, got ''}
+} {
+    test limits_$name "a limits file that fails: $name" -body {
+        write [file join $work $name.toml] $text
+        sizer::tables::corners [file join $work $name.toml]
+    } -returnCodes error -match glob -result $message
+}
+
+test toml_values {strings, numbers, booleans, arrays and inline tables} -body {
+    sizer::toml::parse "a = \"x # y\" # note\nb = -40\nc = \[1, 2.5e3\]\nd = {e = true, f = 'g'}\n\[t\]\nh = 0\n"
+} -result {a {x # y} b -40 c {1 2.5e3} d {e true f g} t {h 0}}
+
+# the decks: a new corner needs no code
+test deck_fourth_corner {the fourth corner of the timing file gets its own section and temperature} -body {
+    set corner [sizer::tables::corner sf_cold [file join $cases four_corners.toml]]
+    set deck [sizer::tables::deck $corner nfet_01v8_lvt [sizer::tables::model_library]]
+    list \
+        [regexp {\n\.include "[^"]*/continuous/parameters_fet_sf\.spice"\n} $deck] \
+        [regexp {corners/} $deck] \
+        [regexp {\n\.temp -40\n} $deck] \
+        [regexp -all -line {^x\d+ d g 0 b sky130_fd_pr__nfet_01v8_lvt l=[0-9.]+ w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58$} $deck] \
+        [regexp {\ndc VG 0 1.5 0.01 VD 0.05 1.5 0.05\n} $deck] \
+        [regexp -all -line {^alter VB dc=-?[0-9.]+$} $deck]
+} -result {1 0 1 10 1 5}
+
+test deck_pfet {the pfet is swept with negative gate and drain and a positive bulk} -body {
+    set deck [sizer::tables::deck [sizer::tables::corner tt [file join $cases four_corners.toml]] \
+        pfet_01v8_lvt [sizer::tables::model_library]]
+    list [regexp {\ndc VG 0 -1.5 -0.01 VD -0.05 -1.5 -0.05\n} $deck] [regexp {\nalter VB dc=0.8\n} $deck]
+} -result {1 1}
+
+test deck_native {the native is swept from a negative VGS up to L = 0.9 um} -body {
+    set deck [sizer::tables::deck [sizer::tables::corner tt [file join $cases four_corners.toml]] \
+        nfet_03v3_nvt [sizer::tables::model_library]]
+    list [regexp {\ndc VG -0.6 1.5 0.01 } $deck] [regexp -all {l=0.9 } $deck] [regexp -all {l=1 } $deck]
+} -result {1 1 0}
+
+test model_section_unknown {a section that the library does not have} -body {
+    sizer::tables::model_lines [sizer::tables::model_library] nokit
+} -returnCodes error -match glob -result {*sky130.lib.spice has no section 'nokit'}
+
+test model_section_odd_line {a section line that the sweep cannot follow} -body {
+    write [file join $work odd.lib.spice] ".lib tt\n.param a=1\n.option scale=1u\n.include continuous/models_fet.spice\n.endl tt\n"
+    sizer::tables::model_lines [file join $work odd.lib.spice] tt
+} -returnCodes error -match glob -result {section 'tt' of */odd.lib.spice has the line '.option scale=1u', which the sweep cannot follow}
+
+test model_section_no_fet {a section without the FET models} -body {
+    write [file join $work nofet.lib.spice] ".lib tt\n.include continuous/models_bjt.spice\n.endl tt\n"
+    sizer::tables::model_lines [file join $work nofet.lib.spice] tt
+} -returnCodes error -match glob -result {section 'tt' of */nofet.lib.spice includes no continuous/models_fet.spice}
+
+# the command
+test command_nokit_process {a corner whose process is no model section} -body {
+    sizer tables -limits [file join $cases nokit.toml] -out [file join $work out]
+} -match glob -result {1 {sizer tables: corner 'tt' names process 'nokit', which is no section of *sky130.lib.spice}}
+
+test command_garbled_limits {a garbled limits file} -body {
+    sizer tables -limits [file join $cases garbled.toml] -out [file join $work out]
+} -match glob -result {1 {sizer tables: *garbled.toml:12: cannot read 'vdd 1.3'}}
+
+test command_missing_limits {a limits file that is not there} -body {
+    sizer tables -limits [file join $work none.toml] -out [file join $work out]
+} -match glob -result {1 {sizer tables: no file */none.toml}}
+
+test command_unknown_device {one table of a device that the kit does not have} -body {
+    sizer tables -only tt/nokit -out [file join $work out]
+} -match glob -result {1 {sizer tables: unknown device 'nokit' *}}
+
+test command_no_pdk {PDK_ROOT unset} -body {
+    set saved $env(PDK_ROOT)
+    unset env(PDK_ROOT)
+    try {
+        sizer tables -out [file join $work out]
+    } finally {
+        set env(PDK_ROOT) $saved
+    }
+} -result {1 {sizer tables: PDK_ROOT is not set}}
+
+foreach {name arguments} {
+    jobs_zero {-jobs 0}
+    jobs_text {-jobs two}
+    option {-corner tt}
+    odd {-jobs}
+    only_form {-only tt}
+} {
+    test command_usage_$name "bad arguments give usage and status 2: $arguments" -body {
+        lassign [sizer tables {*}$arguments -out [file join $work out]] status output
+        list $status [string match "*usage: sizer tables*" $output]
+    } -result {2 1}
+}
+
+test pool_failures {every failed run is reported, none stops the others} -body {
+    lsort [sizer::tables::run_pool {nope/nfet_01v8_lvt tt/nokit} 2 [file join $cases four_corners.toml] \
+        [file join $work out]]
+} -match glob -result {{nope/nfet_01v8_lvt: sizer tables: unknown corner 'nope' *} {tt/nokit: sizer tables: unknown device 'nokit' *}}
+
+cleanupTests
