@@ -191,6 +191,10 @@ foreach {name values which expected} {
     } -result $expected
 }
 
+test extreme_unknown {neither greatest nor least} -body {
+    sizer::tables::extreme {1 2} largest
+} -returnCodes error -result {extreme wants greatest or least, not 'largest'}
+
 # the limits file
 test limits_corners {the corners of the locked limits file} -body {
     lmap corner [sizer::tables::corners [file join $root signoff mdac4.limits.toml]] {
@@ -208,6 +212,8 @@ foreach {name text message} {
         {*: a corner has no 'process' (name tt vdd 1.4 temp 27)}
     twice "\[\[corner\]\]\nname = \"tt\"\nprocess = \"tt\"\nvdd = 1.4\ntemp = 27\n\[\[corner\]\]\nname = \"tt\"\nprocess = \"ss\"\nvdd = 1.3\ntemp = 85\n"
         {*: corner 'tt' is given twice}
+    path_name "\[\[corner\]\]\nname = \"tt/x\"\nprocess = \"tt\"\nvdd = 1.4\ntemp = 27\n"
+        {*: corner name 'tt/x' is not a plain word}
     text_temp "\[\[corner\]\]\nname = \"tt\"\nprocess = \"tt\"\nvdd = 1.4\ntemp = \"hot\"\n"
         {*: corner 'tt' has temp = 'hot', not a number}
     no_corner "kind = \"analog\"\n"
