@@ -15,7 +15,9 @@ Step                            Seconds     Command
 ==============================  ==========  =====================================
 netlists (xschem, 1 cell)       0.1         ``make netlists``
 layouts (Magic, 1 cell)         1.2         ``make layouts``
-own tests                       47          ``make test``
+device tables, 3 corners        45 to 55    ``make tables``
+device tables, 4 corners        66          ``make tables`` with a fourth corner
+own tests                       90          ``make test``
 sign-off, whole                 75          ``signoff run signoff/mdac4.toml``
    drc (Magic and KLayout)      9           as reported by the run
    lvs                          2           as reported by the run
@@ -25,7 +27,11 @@ sign-off, whole                 75          ``signoff run signoff/mdac4.toml``
 
 The sign-off run was made on the latch layout of commit 1eed694. Of the own
 tests, ``tests/latch_tau.test`` takes about 31 s, because it runs the latch
-bench and an operating point on the schematic netlist at tt.
+bench and an operating point on the schematic netlist at tt, and the tests of
+the device tables load every table (about 3 s each). The four-corner table
+build used ``tests/cases/tables/four_corners.toml``, which adds sf at 1.3 V
+and -40 C. A whole ``.ci/run`` on a fresh clone, installs included, took
+3 min 52 s under ``taskset -c 0,1`` after the tables landed.
 
 Latch bench
 -----------
@@ -38,5 +44,5 @@ included), against about 21 s on the schematic netlist.
 Total
 -----
 
-About 125 s of the 3,600 s allowed, so the stage benches have nearly the whole
+About 230 s of the 3,600 s allowed, so the stage benches have nearly the whole
 budget.
