@@ -1,4 +1,4 @@
-# Runs every tests/*.test file in its own interpreter and prints the totals
+# Runs every tests/*.test file, or those named, in its own interpreter and prints the totals
 package require tcltest 2.5
 
 set here [file dirname [file normalize [info script]]]
@@ -6,7 +6,19 @@ set passed 0
 set failed 0
 set skipped 0
 
+# optional name patterns pick some files, for example sizer_model
+set files {}
 foreach file [lsort [glob -nocomplain -directory $here *.test]] {
+    set name [file rootname [file tail $file]]
+    if {[llength $argv] == 0 || [lsearch -exact [lmap pattern $argv {string match $pattern $name}] 1] >= 0} {
+        lappend files $file
+    }
+}
+if {[llength $files] == 0} {
+    puts "no test file matches [join $argv {, }]"
+}
+
+foreach file $files {
     set log [file join $here .. build tests [file rootname [file tail $file]].out]
     file mkdir [file dirname $log]
     set status [catch {exec [info nameofexecutable] $file 2>@1} output]
