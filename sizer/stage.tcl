@@ -1,0 +1,362 @@
+# Stage descriptions and the corners they are sized over
+namespace eval sizer::stage {
+    variable numbers {
+        mim_side cj_units feedback_cj sampling_cj ck load vcm swing headroom hold dead_time
+        tau_limit noise_limit margin current_limit gain_limit next_stage_noise gamma
+        unit_current fold finger_width
+    }
+    variable zero_allowed {ck headroom margin next_stage_noise}
+    variable device_keys {gm_id length vds vsb boost}
+    variable polarity {input p tail p sink n ncas n pcas p psrc p}
+    variable types {nfet_01v8_lvt n pfet_01v8_lvt p nfet_03v3_nvt n}
+    variable capacitor_corners {typical high low}
+}
+
+proc sizer::stage::fail {message} {
+    return -code error -errorcode {SIZER INPUT} $message
+}
+
+proc sizer::stage::number {name value {allow_zero 0}} {
+    if {![string is double -strict $value]} {
+        fail "$name is not a number: '$value'"
+    }
+    if {$value < 0 || ($value == 0 && !$allow_zero)} {
+        fail "$name must be above zero, not $value"
+    }
+    return $value
+}
+
+# Corners from the [[corner]] tables of a limits file
+proc sizer::stage::corners {path} {
+    if {![file readable $path]} {
+        fail "corner file $path cannot be read"
+    }
+    set fh [open $path]
+    set lines [split [::read $fh] \n]
+    close $fh
+
+    set corners {}
+    set current {}
+    set number 0
+    foreach line $lines {
+        incr number
+        set text [string trim $line]
+        if {$text eq {[[corner]]}} {
+            if {$current ne ""} {
+                lappend corners $current
+            }
+            set current [dict create line $number]
+            continue
+        }
+        if {[string match {\[*} $text]} {
+            if {$current ne ""} {
+                lappend corners $current
+            }
+            set current {}
+            continue
+        }
+        if {$current eq "" || $text eq "" || [string index $text 0] eq "#"} {
+            continue
+        }
+        if {[regexp {^(\w+)\s*=\s*"([^"]*)"\s*(#.*)?$} $text -> key value]
+            || [regexp {^(\w+)\s*=\s*([-+0-9.eE]+)\s*(#.*)?$} $text -> key value]} {
+            dict set current $key $value
+        } else {
+            fail "$path:$number: unparsed line in a corner: $text"
+        }
+    }
+    if {$current ne ""} {
+        lappend corners $current
+    }
+
+    set result {}
+    foreach corner $corners {
+        set where "$path:[dict get $corner line]"
+        foreach key {name vdd temp} {
+            if {![dict exists $corner $key]} {
+                fail "$where: corner has no $key"
+            }
+        }
+        set name [dict get $corner name]
+        if {[dict exists $result $name]} {
+            fail "$where: corner $name is given twice"
+        }
+        set cap typical
+        if {[dict exists $corner cap]} {
+            set cap [dict get $corner cap]
+        }
+        if {![string is double -strict [dict get $corner temp]]} {
+            fail "$where: temp is not a number"
+        }
+        dict set result $name [dict create vdd [number "$where: vdd" [dict get $corner vdd]] \
+            temp [dict get $corner temp] cap $cap]
+    }
+    if {[dict size $result] == 0} {
+        fail "$path has no corners"
+    }
+    return $result
+}
+
+# Reads a stage file in a safe interpreter, so it can hold comments and plain Tcl
+proc sizer::stage::read {path} {
+    variable entries
+    if {![file readable $path]} {
+        fail "stage file $path cannot be read"
+    }
+    set fh [open $path]
+    set script [::read $fh]
+    close $fh
+
+    set entries {}
+    set reader [interp create -safe]
+    foreach name {
+        corners design_corner devices grid gm_id_range mim synthetic synthetic_corner device vary
+    } {
+        interp alias $reader $name {} sizer::stage::entry $name
+    }
+    variable numbers
+    foreach name $numbers {
+        interp alias $reader $name {} sizer::stage::entry $name
+    }
+    set status [catch {$reader eval $script} message options]
+    interp delete $reader
+    if {$status} {
+        set line [expr {[dict exists $options -errorline] ? [dict get $options -errorline] : "?"}]
+        fail "$path:$line: $message"
+    }
+    build $path $entries
+}
+
+# One line of a stage file, kept in order
+proc sizer::stage::entry {name args} {
+    variable entries
+    lappend entries [list $name $args]
+    return
+}
+
+proc sizer::stage::build {path entries} {
+    variable numbers
+    variable zero_allowed
+    variable device_keys
+    variable polarity
+    variable types
+    variable capacitor_corners
+    set stage [dict create devices {} mim {} vary {}]
+    set laws [dict create devices {} corners {}]
+    set seen {}
+    foreach entry $entries {
+        lassign $entry name arguments
+        set label "$path: $name"
+        switch -- $name {
+            mim - synthetic - synthetic_corner - device - vary {}
+            default {
+                if {$name in $seen} {
+                    fail "$label is given twice"
+                }
+                lappend seen $name
+            }
+        }
+        switch -- $name {
+            corners {
+                expect $label $arguments 1
+                set file [lindex $arguments 0]
+                if {[file pathtype $file] eq "relative"} {
+                    set file [file join [file dirname $path] $file]
+                }
+                dict set stage corners [corners $file]
+            }
+            design_corner {
+                expect $label $arguments 1
+                dict set stage design_corner [lindex $arguments 0]
+            }
+            devices {
+                expect $label $arguments 1
+                set kind [lindex $arguments 0]
+                if {$kind ni {lookup synthetic}} {
+                    fail "$label must be lookup or synthetic, not '$kind'"
+                }
+                dict set stage device_source $kind
+            }
+            grid {
+                expect $label $arguments 3
+                lassign $arguments minimum maximum steps
+                dict set stage grid [list [number "$label minimum" $minimum] \
+                    [number "$label maximum" $maximum] [number "$label steps" $steps]]
+            }
+            gm_id_range {
+                expect $label $arguments 2
+                lassign $arguments low high
+                if {[number "$label low" $low] >= [number "$label high" $high]} {
+                    fail "$label needs low below high"
+                }
+                dict set stage gm_id_range $arguments
+            }
+            mim {
+                expect $label $arguments 3
+                lassign $arguments kind area perimeter
+                if {$kind ni $capacitor_corners} {
+                    fail "$label: capacitor corner must be one of $capacitor_corners, not '$kind'"
+                }
+                dict set stage mim $kind [list [number "$label area" $area] [number "$label perimeter" $perimeter 1]]
+            }
+            synthetic {
+                expect $label $arguments 2
+                lassign $arguments type law
+                if {[catch {dict size $law}]} {
+                    fail "$label $type: the law is not a list of names and values"
+                }
+                dict set laws devices $type $law
+            }
+            synthetic_corner {
+                expect $label $arguments 2
+                lassign $arguments corner scales
+                if {[catch {dict size $scales}]} {
+                    fail "$label $corner: the scales are not a list of names and values"
+                }
+                dict set laws corners $corner $scales
+            }
+            device {
+                if {[llength $arguments] < 2 || [llength $arguments] % 2} {
+                    fail "$label needs ROLE TYPE and then names with values"
+                }
+                set arguments [lassign $arguments role type]
+                if {![dict exists $polarity $role]} {
+                    fail "$label: unknown role '$role' (roles are [dict keys $polarity])"
+                }
+                if {[dict exists $stage devices $role]} {
+                    fail "$label $role is given twice"
+                }
+                if {![dict exists $types $type]} {
+                    fail "$label $role: unknown device '$type'"
+                }
+                if {[dict get $types $type] ne [dict get $polarity $role]} {
+                    fail "$label $role: $type has the wrong polarity for this role"
+                }
+                set spec [dict create device $type vds 0 vsb 0 boost 0]
+                foreach {key value} $arguments {
+                    if {$key ni $device_keys} {
+                        fail "$label $role: unknown key '$key'"
+                    }
+                    dict set spec $key [number "$label $role $key" $value [expr {$key in {vds vsb boost}}]]
+                }
+                foreach key {gm_id length} {
+                    if {![dict exists $spec $key]} {
+                        fail "$label $role has no $key"
+                    }
+                }
+                dict set stage devices $role $spec
+            }
+            vary {
+                expect $label $arguments 2
+                lassign $arguments paths values
+                if {[llength $values] == 0} {
+                    fail "$label $paths has no values"
+                }
+                foreach varied $paths {
+                    if {[dict exists $stage vary $varied]} {
+                        fail "$label $varied is given twice"
+                    }
+                }
+                foreach value $values {
+                    number "$label $paths" $value [expr {[lindex [split [lindex $paths 0] .] end] in {vds vsb boost}}]
+                }
+                dict set stage vary $paths $values
+            }
+            default {
+                expect $label $arguments 1
+                dict set stage $name [number $label [lindex $arguments 0] [expr {$name in $zero_allowed}]]
+            }
+        }
+    }
+
+    # everything present
+    foreach name [concat $numbers {corners design_corner device_source grid gm_id_range}] {
+        if {![dict exists $stage $name]} {
+            fail "$path: $name is not given"
+        }
+    }
+    foreach role [dict keys $polarity] {
+        if {![dict exists $stage devices $role]} {
+            fail "$path: device $role is not given"
+        }
+    }
+    if {![dict exists $stage corners [dict get $stage design_corner]]} {
+        fail "$path: design corner [dict get $stage design_corner] is not among the corners"
+    }
+    dict for {name corner} [dict get $stage corners] {
+        if {![dict exists $stage mim [dict get $corner cap]]} {
+            fail "$path: no mim line for the [dict get $corner cap] capacitors of corner $name"
+        }
+    }
+
+    # the varied names must exist already, so a typo cannot add a new one
+    dict for {paths values} [dict get $stage vary] {
+        foreach varied $paths {
+            set keys [split $varied .]
+            if {[llength $keys] == 2} {
+                set keys [linsert $keys 0 devices]
+            }
+            if {[llength $keys] > 3 || ![dict exists $stage {*}$keys]
+                || ([llength $keys] == 1 && $varied ni $numbers)
+                || ([llength $keys] == 3 && [lindex $keys 2] ni $device_keys)} {
+                fail "$path: vary names '$varied', which is not a number of this stage"
+            }
+        }
+    }
+
+    switch -- [dict get $stage device_source] {
+        lookup {
+            if {[dict size [dict get $laws devices]]} {
+                fail "$path: synthetic laws are given but the devices come from the look-up"
+            }
+            dict set stage source sizer::lookup
+        }
+        synthetic {
+            sizer::synthetic::check $laws
+            dict for {role spec} [dict get $stage devices] {
+                if {![dict exists $laws devices [dict get $spec device]]} {
+                    fail "$path: no synthetic law for [dict get $spec device]"
+                }
+            }
+            dict set stage source [list sizer::synthetic::device $laws]
+        }
+    }
+    dict set stage path $path
+    return $stage
+}
+
+proc sizer::stage::expect {label arguments count} {
+    if {[llength $arguments] != $count} {
+        fail "$label takes $count value[expr {$count == 1 ? {} : {s}}], not [llength $arguments]"
+    }
+}
+
+# Every combination of the varied values, the first vary line outermost
+proc sizer::stage::candidates {stage} {
+    set combinations {{}}
+    dict for {paths values} [dict get $stage vary] {
+        set next {}
+        foreach combination $combinations {
+            foreach value $values {
+                lappend next [concat $combination [list $paths $value]]
+            }
+        }
+        set combinations $next
+    }
+    set result {}
+    foreach combination $combinations {
+        set candidate $stage
+        foreach {paths value} $combination {
+            foreach path $paths {
+                set keys [split $path .]
+                if {[llength $keys] == 2} {
+                    set keys [linsert $keys 0 devices]
+                }
+                dict set candidate {*}$keys $value
+            }
+        }
+        dict set candidate choice $combination
+        lappend result $candidate
+    }
+    return $result
+}

@@ -1,0 +1,72 @@
+# Square-law devices that stand in for the tables in tests and figures
+namespace eval sizer::synthetic {
+    variable keys {kp cg cd cov intrinsic gmb vth}
+}
+
+# laws: {devices {TYPE {kp .. cg .. cd .. cov .. intrinsic .. gmb .. vth ..}} corners {CORNER {kp F ..}}}
+#   id_w = kp / (L gm_id^2), cgg_w = cg L, gm_gds = intrinsic L, vdsat = 2 / gm_id
+proc sizer::synthetic::device {laws corner device quantity length vds vsb by value} {
+    variable keys
+    if {![dict exists $laws devices $device]} {
+        return -code error -errorcode {SIZER INPUT} "synthetic devices have no $device"
+    }
+    if {$by ne "gm_id"} {
+        return -code error -errorcode {SIZER INPUT} "synthetic devices are looked up by gm_id only, not $by"
+    }
+    if {$value <= 0 || $length <= 0} {
+        return -code error -errorcode {SIZER INPUT} "synthetic $device needs gm_id and L above zero"
+    }
+    set law [dict get $laws devices $device]
+    foreach key $keys {
+        set $key [dict get $law $key]
+        if {[dict exists $laws corners $corner $key]} {
+            set $key [expr {[set $key] * [dict get $laws corners $corner $key]}]
+        }
+    }
+    set id_w [expr {$kp / ($length * $value * $value)}]
+    set cgg_w [expr {$cg * $length}]
+    switch -- $quantity {
+        id_w    {return $id_w}
+        gm_id   {return $value}
+        gm_gds  {return [expr {$intrinsic * $length}]}
+        gmb_gm  {return $gmb}
+        vth     {return $vth}
+        vdsat   {return [expr {2.0 / $value}]}
+        ft      {return [expr {$value * $id_w / (2.0 * acos(-1) * $cgg_w)}]}
+        cgg_w   {return $cgg_w}
+        cgs_w   {return [expr {$cgg_w * 2.0 / 3.0}]}
+        cgd_w   {return $cov}
+        cdd_w   {return $cd}
+        cdb_w   {return [expr {$cd - $cov}]}
+    }
+    return -code error -errorcode {SIZER INPUT} "synthetic devices have no quantity '$quantity'"
+}
+
+# Checks a set of laws before any look-up
+proc sizer::synthetic::check {laws} {
+    variable keys
+    if {![dict exists $laws devices] || [dict size [dict get $laws devices]] == 0} {
+        return -code error -errorcode {SIZER INPUT} "synthetic devices are not described"
+    }
+    dict for {device law} [dict get $laws devices] {
+        foreach key $keys {
+            if {![dict exists $law $key] || ![string is double -strict [dict get $law $key]]} {
+                return -code error -errorcode {SIZER INPUT} "synthetic $device needs a number for $key"
+            }
+        }
+        foreach key [dict keys $law] {
+            if {$key ni $keys} {
+                return -code error -errorcode {SIZER INPUT} "synthetic $device has an unknown key '$key'"
+            }
+        }
+    }
+    if {[dict exists $laws corners]} {
+        dict for {corner scales} [dict get $laws corners] {
+            dict for {key factor} $scales {
+                if {$key ni $keys || ![string is double -strict $factor] || $factor <= 0} {
+                    return -code error -errorcode {SIZER INPUT} "synthetic corner $corner: bad scale '$key $factor'"
+                }
+            }
+        }
+    }
+}

@@ -1,0 +1,47 @@
+# A folded-cascode unit on square-law devices, for the sizer's own tests
+corners synthetic_corners.toml
+design_corner tt
+devices synthetic
+
+synthetic pfet_01v8_lvt {kp 2.4e-4 cg 1e-14 cd 2e-15 cov 3e-16 intrinsic 60 gmb 0.2 vth 0.45}
+synthetic nfet_01v8_lvt {kp 6e-4 cg 1e-14 cd 2e-15 cov 3e-16 intrinsic 50 gmb 0.2 vth 0.4}
+synthetic_corner ss_hot {kp 0.7 cg 1.1 intrinsic 0.9}
+
+# MIM unit in F/um2 and F/um
+mim typical 2.0e-15 0.19e-15
+mim high 2.231e-15 0.35e-15
+mim low 1.778e-15 0.03e-15
+mim_side 5.4
+cj_units 2
+feedback_cj 2
+sampling_cj 8
+
+ck 60e-15
+load 0.5e-12
+vcm 0.65
+swing 0.28
+headroom 0.025
+hold 20e-9
+dead_time 1e-9
+tau_limit 2.6e-9
+noise_limit 250e-6
+margin 0.15
+current_limit 1.6e-3
+gain_limit 2900
+next_stage_noise 40e-6
+gamma 0.667
+unit_current 10e-6
+fold 0.5
+finger_width 4
+
+grid 1 1000 8
+gm_id_range 2 30
+
+device input pfet_01v8_lvt gm_id 20 length 0.5 vds 0.5
+device tail pfet_01v8_lvt gm_id 8 length 1 vds 0.4
+device sink nfet_01v8_lvt gm_id 16 length 1 vds 0.25
+device ncas nfet_01v8_lvt gm_id 20 length 0.5 vds 0.4 vsb 0.25 boost 10
+device pcas pfet_01v8_lvt gm_id 20 length 0.5 vds 0.4 vsb 0.25 boost 10
+device psrc pfet_01v8_lvt gm_id 16 length 1 vds 0.25
+
+vary input.gm_id {12 16 20}

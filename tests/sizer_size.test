@@ -1,0 +1,265 @@
+package require tcltest 2.5
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+lappend auto_path $root
+package require sizer
+
+set base [file join $cases synthetic_stage.tcl]
+set stage [sizer::stage::read $base]
+
+proc fails {script} {
+    list [catch {uplevel 1 $script} message options] [dict get $options -errorcode]
+}
+
+proc sizer_run {args} {
+    global root
+    set status [catch {exec [info nameofexecutable] [file join $root sizer bin sizer] {*}$args 2>@1} output options]
+    if {$status} {
+        set status [lindex [dict get $options -errorcode] end]
+        regsub {\nchild process exited abnormally$} $output {} output
+    }
+    list $status $output
+}
+
+# a stage file written from the base one with some lines replaced or added
+proc variant {name edits {additions {}}} {
+    global base
+    set fh [open $base]
+    set text [read $fh]
+    close $fh
+    foreach {pattern replacement} $edits {
+        if {![regsub -line -- $pattern $text $replacement text]} {
+            error "variant $name: no line matches $pattern"
+        }
+    }
+    set path [makeFile $text$additions $name [file dirname $base]]
+    return $path
+}
+
+# stage files
+test stage_reads {the synthetic stage reads with its corners and candidates} -body {
+    list [dict keys [dict get $stage corners]] [dict get $stage devices input device] \
+        [llength [sizer::stage::candidates $stage]]
+} -result {{tt ss_hot} pfet_01v8_lvt 3}
+
+test stage_missing {a stage file that is not there} -body {
+    fails {sizer::stage::read [file join $cases no_such_stage.tcl]}
+} -result {1 {SIZER INPUT}}
+
+test stage_garbled {an unclosed brace names the file} -body {
+    set path [variant garbled.tcl {} "vary mim_side \{5.4 6.0\n"]
+    list [catch {sizer::stage::read $path} message] [string match {*garbled.tcl*close-brace*} $message]
+} -cleanup {removeFile garbled.tcl $cases} -result {1 1}
+
+test stage_unknown_key {a key the sizer does not know} -body {
+    set path [variant unknown.tcl {} "lod 2e-12\n"]
+    list [catch {sizer::stage::read $path} message] [string match {*lod*} $message]
+} -cleanup {removeFile unknown.tcl $cases} -result {1 1}
+
+test stage_key_missing {a stage without its load} -body {
+    set path [variant noload.tcl {{^load .*$} {}}]
+    list [catch {sizer::stage::read $path} message] $message
+} -cleanup {removeFile noload.tcl $cases} -match glob -result {1 {*load is not given}}
+
+test stage_twice {a key given twice} -body {
+    set path [variant twice.tcl {} "load 1e-12\n"]
+    list [catch {sizer::stage::read $path} message] $message
+} -cleanup {removeFile twice.tcl $cases} -match glob -result {1 {*load is given twice}}
+
+test stage_bad_number {a load that is not a number} -body {
+    set path [variant badload.tcl {{^load .*$} {load 0.5p}}]
+    fails {sizer::stage::read $path}
+} -cleanup {removeFile badload.tcl $cases} -result {1 {SIZER INPUT}}
+
+test stage_wrong_polarity {an nfet as the input pair} -body {
+    set path [variant polarity.tcl {{^device input pfet_01v8_lvt} {device input nfet_01v8_lvt}}]
+    list [catch {sizer::stage::read $path} message] $message
+} -cleanup {removeFile polarity.tcl $cases} -match glob -result {1 {*wrong polarity*}}
+
+test stage_unknown_device {a device of no kit} -body {
+    set path [variant nokit.tcl {{^device tail pfet_01v8_lvt} {device tail nokit_pfet}}]
+    list [catch {sizer::stage::read $path} message] $message
+} -cleanup {removeFile nokit.tcl $cases} -match glob -result {1 {*unknown device 'nokit_pfet'}}
+
+test stage_vary_typo {vary on a name the stage does not have} -body {
+    set path [variant typo.tcl {{^vary .*$} {vary input.gmid {12 16}}}]
+    list [catch {sizer::stage::read $path} message] $message
+} -cleanup {removeFile typo.tcl $cases} -match glob -result {1 {*vary names 'input.gmid'*}}
+
+test corners_missing {a corner file that is not there} -body {
+    set path [variant nocorners.tcl {{^corners .*$} {corners no_such_corners.toml}}]
+    list [catch {sizer::stage::read $path} message] $message
+} -cleanup {removeFile nocorners.tcl $cases} -match glob -result {1 {*no_such_corners.toml cannot be read}}
+
+test corners_garbled {an unparsed line inside a corner} -body {
+    set toml [makeFile "\[\[corner\]\]\nname = \"tt\"\nvdd 1.4\ntemp = 27\n" garbled.toml $cases]
+    list [catch {sizer::stage::corners $toml} message] $message
+} -cleanup {removeFile garbled.toml $cases} -match glob -result {1 {*:3: unparsed line in a corner: vdd 1.4}}
+
+test corners_no_vdd {a corner without its supply} -body {
+    set toml [makeFile "\[\[corner\]\]\nname = \"tt\"\ntemp = 27\n" novdd.toml $cases]
+    list [catch {sizer::stage::corners $toml} message] $message
+} -cleanup {removeFile novdd.toml $cases} -match glob -result {1 {*corner has no vdd}}
+
+test corners_limits_file {the project's limits file gives three corners} -body {
+    set corners [sizer::stage::corners [file join $root signoff mdac4.limits.toml]]
+    list [dict keys $corners] [dict get $corners ss_hot vdd] [dict get $corners ss_hot cap] \
+        [dict get $corners ff_cold temp] [dict get $corners tt cap]
+} -result {{tt ss_hot ff_cold} 1.3 high -40 typical}
+
+test candidates_order {every combination, the first vary line outermost} -body {
+    set many $stage
+    dict set many vary {input.gm_id {12 16} mim_side {5.4 6}}
+    lmap candidate [sizer::stage::candidates $many] {
+        list [dict get $candidate devices input gm_id] [dict get $candidate mim_side]
+    }
+} -result {{12 5.4} {12 6} {16 5.4} {16 6}}
+
+# N* over the corners: the worst tau at each N, whichever order the corners come in
+test worst_corner_orders {the worst of two corners in both orders} -body {
+    set units [sizer::size::units $stage]
+    set forward [sizer::size::curves $stage $units]
+    set backward [sizer::size::curves $stage [dict create ss_hot [dict get $units ss_hot] tt [dict get $units tt]]]
+    set expected [lmap a [dict get $forward taus tt] b [dict get $forward taus ss_hot] {expr {max($a, $b)}}]
+    list [expr {[dict get $forward worst] eq $expected}] [expr {[dict get $backward worst] eq $expected}]
+} -result {1 1}
+
+test grid_end_refused {a grid that stops below N* is an error} -body {
+    set narrow $stage
+    dict set narrow grid {1 10 8}
+    fails {sizer::size::choose $narrow}
+} -result {1 {SIZER GRID}}
+
+# A case just past each limit, and one just inside it
+proc straddle {figure key scale} {
+    global stage
+    set one $stage
+    dict set one vary {}
+    dict set one devices input gm_id 20
+    set result [sizer::size::evaluate $one]
+    set value [dict get $result $figure]
+    set verdicts {}
+    foreach factor {0.999 1.001} {
+        dict set one $key [expr {$value * $factor * $scale}]
+        lappend verdicts [sizer::size::evaluate $one]
+    }
+    lmap verdict $verdicts {dict get $verdict failures}
+}
+
+test limit_settling {tau just past and just inside its limit with the margin} -body {
+    straddle tau tau_limit [expr {1.0 + [dict get $stage margin]}]
+} -result {settling {}}
+
+test limit_noise {noise just past and just inside its limit with the margin} -body {
+    straddle noise noise_limit [expr {1.0 + [dict get $stage margin]}]
+} -result {noise {}}
+
+test limit_current {current just past and just inside its limit} -body {
+    straddle current current_limit 1.0
+} -result {current {}}
+
+test limit_gain {gain just inside and just past its limit} -body {
+    straddle gain gain_limit 1.0
+} -result {{} gain}
+
+test limit_swing {swing just inside and just past the range needed} -body {
+    straddle swing swing 1.0
+} -result {{} swing}
+
+# The least-current unit that fails settling is rejected. At the same gm/ID a
+# longer input pair has more C_i for its g_m, so N* and the current fall while tau grows.
+proc chosen_length {lengths} {
+    global stage
+    set two $stage
+    dict set two vary [list input.length $lengths]
+    set choice [sizer::size::choose $two]
+    set results [dict get $choice results]
+    set chosen [lindex $results [dict get $choice chosen]]
+    set least [lindex $results [sizer::model::least [lmap result $results {dict get $result current}]]]
+    list [dict get $chosen stage devices input length] [dict get $least stage devices input length] \
+        [dict get $least failures]
+}
+
+test slow_least_current_rejected {least current fails settling, the next unit is chosen} -body {
+    chosen_length {0.5 0.6}
+} -result {0.5 0.6 settling}
+
+test slow_least_current_rejected_reversed {the same with the candidates reversed} -body {
+    chosen_length {0.6 0.5}
+} -result {0.5 0.6 settling}
+
+# least current among units that pass, in both orders
+proc chosen_level {levels} {
+    global stage
+    set two $stage
+    dict set two current_limit 3e-3
+    dict set two vary [list input.gm_id $levels]
+    set choice [sizer::size::choose $two]
+    set results [dict get $choice results]
+    list [dict get [lindex $results [dict get $choice chosen]] stage devices input gm_id] \
+        [lmap result $results {dict get $result failures}]
+}
+
+test least_current_chosen {two passing units, the one with less current is chosen} -body {
+    chosen_level {16 20}
+} -result {20 {{} {}}}
+
+test least_current_chosen_reversed {the same with the candidates reversed} -body {
+    chosen_level {20 16}
+} -result {20 {{} {}}}
+
+test none_passes {no unit meets a tight current limit} -body {
+    set tight $stage
+    dict set tight current_limit 0.1e-3
+    dict get [sizer::size::choose $tight] chosen
+} -result {}
+
+# the command
+test size_command {sizer size on the synthetic stage} -body {
+    lassign [sizer_run size $base] status output
+    list $status [regexp {load C_L = 0.5 pF \(from the stage file\)} $output] \
+        [regexp {chosen: candidate 3 \(input.gm_id 20\)} $output] \
+        [regexp {\n  1  12 .* fails current\n} $output]
+} -result {0 1 1 1}
+
+test size_no_stage {sizer size on a file that is not there} -body {
+    lassign [sizer_run size [file join $cases no_such_stage.tcl]] status output
+    list $status [string match {*cannot be read*} $output]
+} -result {1 1}
+
+test size_usage {sizer size with two stages} -body {
+    lindex [sizer_run size $base $base] 0
+} -result 2
+
+test size_none_exit {no unit passes, so the command fails after its table} -body {
+    set path [variant tight.tcl {{^current_limit .*$} {current_limit 0.1e-3}}]
+    lassign [sizer_run size $path] status output
+    list $status [string match {*fails current*no candidate unit meets every check*} $output]
+} -cleanup {removeFile tight.tcl $cases} -result {1 1}
+
+# Fault predictions. At half N the pair keeps its current density, so its gm/ID
+# stays 20 at tt, g_m and C_i halve and tau must grow.
+test predict_half_n {pair at half N halves g_m and C_i at tt} -body {
+    set choice [sizer::size::choose $stage]
+    set result [lindex [dict get $choice results] [dict get $choice chosen]]
+    set rows {}
+    foreach row [sizer::size::predictions $stage $result] {
+        lassign $row name corner figures
+        dict set rows $name $corner $figures
+    }
+    set nominal [dict get $rows nominal tt]
+    set half [dict get $rows "pair at half N, width and tail halved" tt]
+    list [format %.4f [expr {[dict get $half g_m] / [dict get $nominal g_m]}]] \
+        [format %.4f [expr {[dict get $half C_i] / [dict get $nominal C_i]}]] \
+        [expr {[dict get $half tau] > [dict get $nominal tau]}]
+} -result {0.5000 0.5000 1}
+
+test predict_command {sizer predict prints both faults at every corner} -body {
+    lassign [sizer_run predict $base] status output
+    list $status [regexp -all {pair at half width, tail unchanged +(tt|ss_hot) } $output] \
+        [regexp -all {pair at half N, width and tail halved +(tt|ss_hot) } $output]
+} -result {0 2 2}
+
+cleanupTests
