@@ -7,7 +7,7 @@ CELLS    := latch
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all netlists layouts test check signoff clean
+.PHONY: all netlists layouts test check signoff figures clean
 
 all: netlists layouts
 
@@ -37,6 +37,14 @@ check: all test signoff
 
 signoff:
 	signoff run signoff/mdac4.toml
+
+# figures for doc/, committed and not remade by CI
+figures: doc/figures/tau_vs_n.png
+
+doc/figures/tau_vs_n.png: doc/figures/tau_vs_n.gp tests/cases/synthetic_stage.tcl tests/cases/synthetic_corners.toml $(wildcard sizer/*.tcl)
+	@mkdir -p build/figures
+	tclsh sizer/bin/sizer sweep tests/cases/synthetic_stage.tcl > build/figures/tau_vs_n.dat
+	gnuplot -e "data='build/figures/tau_vs_n.dat'; output='$@'; nstar=$$(awk '/^# N\*/ {print $$3}' build/figures/tau_vs_n.dat)" $<
 
 clean:
 	rm -rf build

@@ -309,6 +309,9 @@ proc sizer::stage::build {path entries} {
             if {[dict size [dict get $laws devices]]} {
                 fail "$path: synthetic laws are given but the devices come from the look-up"
             }
+            if {[info commands ::sizer::lookup] eq ""} {
+                fail "$path: the devices come from the look-up, which this sizer does not have"
+            }
             dict set stage source sizer::lookup
         }
         synthetic {
