@@ -115,9 +115,9 @@ test grid_bad {a grid whose top is below its bottom is refused} -body {
     fails {sizer::model::grid 10 1 8}
 } -result {1 {SIZER INPUT}}
 
-test optimum_inside {the least tau inside the grid} -body {
-    sizer::model::optimum {5 3 2 4}
-} -result 2
+test optimum_inside {the least tau inside the grid, in both orders} -body {
+    list [sizer::model::optimum {5 3 2 4}] [sizer::model::optimum {4 2 3 5}]
+} -result {2 1}
 
 test optimum_high_end {the least tau at the high end is an error} -body {
     fails {sizer::model::optimum {5 4 3 2}}

@@ -262,4 +262,12 @@ test predict_command {sizer predict prints both faults at every corner} -body {
         [regexp -all {pair at half N, width and tail halved +(tt|ss_hot) } $output]
 } -result {0 2 2}
 
+test sweep_command {sizer sweep prints N* and a row of taus for every grid point} -body {
+    lassign [sizer_run sweep $base] status output
+    set lines [split $output \n]
+    set rows [lsearch -all -inline -not -glob $lines #*]
+    list $status [regexp {^# N\* 45.2548 } [lindex $lines 0]] [llength $rows] \
+        [lsort -unique [lmap row $rows {llength $row}]]
+} -result {0 1 80 4}
+
 cleanupTests
