@@ -119,7 +119,7 @@ proc sizer::size::choose {stage} {
     dict create results $results chosen $chosen
 }
 
-proc sizer::size::arguments {name arguments} {
+proc sizer::size::arguments {arguments} {
     if {[llength $arguments] > 1} {
         return -code error -errorcode {SIZER USAGE} "too many arguments"
     }
@@ -212,7 +212,7 @@ proc sizer::size::details {result} {
 }
 
 proc sizer::size::run_size {args} {
-    set stage [arguments size $args]
+    set stage [arguments $args]
     set choice [choose $stage]
     heading $stage
     puts ""
@@ -228,7 +228,7 @@ proc sizer::size::run_size {args} {
 }
 
 # The chosen unit at N*, with the pair at half width and the pair at half N
-proc sizer::size::predictions {stage result} {
+proc sizer::size::predictions {result} {
     set candidate [dict get $result stage]
     set N [dict get $result N]
     set fold [dict get $candidate fold]
@@ -250,7 +250,7 @@ proc sizer::size::predictions {stage result} {
 }
 
 proc sizer::size::run_predict {args} {
-    set stage [arguments predict $args]
+    set stage [arguments $args]
     set choice [choose $stage]
     set chosen [dict get $choice chosen]
     if {$chosen eq ""} {
@@ -264,7 +264,7 @@ proc sizer::size::run_predict {args} {
         [expr {$time * 1e9}] [expr {[dict get $stage hold] * 1e9}]]
     puts ""
     puts [format "%-38s %-8s %7s %7s %7s %7s %9s" case corner G_tau "g_m mS" "C_i pF" "tau ns" "error %"]
-    foreach row [predictions $stage $result] {
+    foreach row [predictions $result] {
         lassign $row name corner figures
         puts [format "%-38s %-8s %7.2f %7.2f %7.3f %7.3f %9.4f" $name $corner \
             [dict get $figures G_tau] [expr {[dict get $figures g_m] * 1e3}] \
@@ -275,7 +275,7 @@ proc sizer::size::run_predict {args} {
 
 # tau against N for the chosen unit, as columns for plotting
 proc sizer::size::run_sweep {args} {
-    set stage [arguments sweep $args]
+    set stage [arguments $args]
     set choice [choose $stage]
     set chosen [dict get $choice chosen]
     if {$chosen eq ""} {

@@ -245,7 +245,7 @@ test predict_half_n {pair at half N halves g_m and C_i at tt} -body {
     set choice [sizer::size::choose $stage]
     set result [lindex [dict get $choice results] [dict get $choice chosen]]
     set rows {}
-    foreach row [sizer::size::predictions $stage $result] {
+    foreach row [sizer::size::predictions $result] {
         lassign $row name corner figures
         dict set rows $name $corner $figures
     }
