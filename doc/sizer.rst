@@ -155,7 +155,8 @@ its values, and ``#`` starts a comment. Lengths are in um and everything else is
 in SI units. ``sizer/stages/mdac4.tcl`` is the stage we build. It reads its
 corners from the limits file, takes the devices from the device tables, and
 sets C_L to 2.5 pF, the input of a following stage rather than the 0.5 pF of
-the first plan. ``sizer size`` prints the C_L it used. C_k is an estimate until
+the first plan. ``sizer size -load 0.5e-12`` sizes for another load, and every
+command prints the C_L it used and where it came from. C_k is an estimate until
 the array is extracted.
 
 ==================  ===========================================================

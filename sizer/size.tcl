@@ -119,21 +119,33 @@ proc sizer::size::choose {stage} {
     dict create results $results chosen $chosen
 }
 
+# ?-load C_L? ?STAGE?
 proc sizer::size::arguments {arguments} {
+    set load {}
+    if {[lindex $arguments 0] eq "-load"} {
+        set arguments [lassign $arguments - load]
+        if {![string is double -strict $load] || $load < 0} {
+            return -code error -errorcode {SIZER USAGE} "-load needs C_L in farads, not '$load'"
+        }
+    }
     if {[llength $arguments] > 1} {
         return -code error -errorcode {SIZER USAGE} "too many arguments"
     }
-    if {[llength $arguments] == 1} {
-        return [sizer::stage::read [lindex $arguments 0]]
+    set path [expr {[llength $arguments] ? [lindex $arguments 0] : [default_stage]}]
+    set stage [sizer::stage::read $path]
+    dict set stage load_from "the stage file"
+    if {$load ne ""} {
+        dict set stage load $load
+        dict set stage load_from "the command line"
     }
-    sizer::stage::read [default_stage]
+    return $stage
 }
 
 proc sizer::size::heading {stage} {
     set limits [limits $stage]
     puts "stage [dict get $stage path]"
-    puts [format "load C_L = %.3g pF (from the stage file), C_k = %.3g fF, devices from the %s" \
-        [expr {[dict get $stage load] * 1e12}] [expr {[dict get $stage ck] * 1e15}] \
+    puts [format "load C_L = %.3g pF (from %s), C_k = %.3g fF, devices from the %s" \
+        [expr {[dict get $stage load] * 1e12}] [dict get $stage load_from] [expr {[dict get $stage ck] * 1e15}] \
         [expr {[dict get $stage device_source] eq "lookup" ? "device tables" : "synthetic laws"}]]
     puts [format "checks at N*: tau <= %.3g ns, noise <= %.3g uV, current <= %.3g mA, gain >= %.4g, swing >= %.3g mV" \
         [expr {[dict get $limits tau] * 1e9}] [expr {[dict get $limits noise] * 1e6}] \
@@ -298,6 +310,6 @@ proc sizer::size::run_sweep {args} {
     }
 }
 
-sizer::command size sizer::size::run_size "?STAGE?" "choose the unit amplifier and N*, and print the candidates"
-sizer::command predict sizer::size::run_predict "?STAGE?" "tau and settling error at N*, and for the input-pair faults"
-sizer::command sweep sizer::size::run_sweep "?STAGE?" "tau against N for the chosen unit, as columns"
+sizer::command size sizer::size::run_size "?-load C_L? ?STAGE?" "choose the unit amplifier and N*, and print the candidates"
+sizer::command predict sizer::size::run_predict "?-load C_L? ?STAGE?" "tau and settling error at N*, and for the input-pair faults"
+sizer::command sweep sizer::size::run_sweep "?-load C_L? ?STAGE?" "tau against N for the chosen unit, as columns"

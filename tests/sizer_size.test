@@ -224,6 +224,15 @@ test size_command {sizer size on the synthetic stage} -body {
         [regexp {\n  1  12 .* fails current\n} $output]
 } -result {0 1 1 1}
 
+test size_load_option {a load from the command line is used and named} -body {
+    lassign [sizer_run size -load 0.4e-12 $base] status output
+    list $status [regexp {load C_L = 0.4 pF \(from the command line\)} $output]
+} -result {0 1}
+
+test size_load_garbled {a load that is not a number is a usage error} -body {
+    lindex [sizer_run size -load 1pF $base] 0
+} -result 2
+
 test size_no_stage {sizer size on a file that is not there} -body {
     lassign [sizer_run size [file join $cases no_such_stage.tcl]] status output
     list $status [string match {*cannot be read*} $output]

@@ -51,7 +51,8 @@ device ncas nfet_01v8_lvt gm_id 16 length 0.5 vds 0.35 vsb 0.25 boost 10
 device pcas pfet_01v8_lvt gm_id 16 length 0.5 vds 0.35 vsb 0.3 boost 10
 device psrc pfet_01v8_lvt gm_id 12 length 1 vds 0.3
 
-vary input.gm_id {10 14 18}
-vary input.length {0.35 0.5}
+vary input.gm_id {12 14 16}
+vary input.length {0.35 0.4 0.5}
 vary {ncas.length pcas.length} {0.35 0.5}
 vary mim_side {5.4 6.0}
+vary fold {0.35 0.5}
