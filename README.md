@@ -27,6 +27,7 @@ make check    # our own tests, then signoff run signoff/mdac4.toml
 | OpenVAF | the Verilog-A model |
 | Tcl 8.6 with tcllib | the sizer, the fits and our tests |
 | `signoff` | the project's sign-off command, installed on the machine (`signoff help`) |
+| gnuplot | the figures in `doc/figures`, remade by `make figures` and not by CI (Debian package gnuplot-nox) |
 
 The SKY130 kit is read from `$PDK_ROOT/sky130A`. CI (`.ci/run`) installs the Debian packages it needs and checks that the other tools are on the path.
 
