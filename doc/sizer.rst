@@ -191,6 +191,54 @@ vary                one or more names (``input.gm_id``, ``mim_side``) and their 
 A misspelt key, a missing one, a key given twice, a device of the wrong
 polarity for its role or a ``vary`` on a name that the stage lacks is an error.
 
+Sizing the stage
+----------------
+
+The results below are from ``sizer size`` and ``sizer predict`` on
+``sizer/stages/mdac4.tcl`` with the device tables of ``make tables``. The stage
+file tries 72 units: input gm/ID of 12, 14 and 16, input L of 0.35 um, 0.4 um
+and 0.5 um, cascode L of 0.35 um and 0.5 um, MIM sides of 5.4 um and 6.0 um and
+cascode branches of 0.35 and 0.5 of the input current.
+
+With C_L = 2.5 pF no unit passes. The fastest (input gm/ID 12, L 0.35 um,
+cascodes at 0.35 um, 6.0 um MIM, f = 0.35) reaches tau = 2.44 ns at ss_hot
+with N* = 215 and 5.8 mA, against 2.26 ns and 1.6 mA. The settling row cannot
+be met by this amplifier at its N* with that load, so the plan's load, budget or
+topology must change before the amplifier is drawn.
+
+With C_L = 0.5 pF (``sizer size -load 0.5e-12``) seven units pass, and the
+least current is drawn by input gm/ID 16 at L = 0.35 um, cascodes at 0.5 um,
+5.4 um MIM and f = 0.35, at N* = 49.4 and 1.33 mA.
+
+=======  ======  ======  ======  ======  =======  =====  =====  =========
+Corner   C_j fF  G_tau   g_m mS  C_i pF  tau ns   Gain   Swing  Noise uV
+=======  ======  ======  ======  ======  =======  =====  =====  =========
+tt       124.8   13.93   7.90    2.170   2.047    4887   359    199.9
+ss_hot   145.2   13.11   7.38    2.294   2.186    4489   314    198.0
+ff_cold  105.0   15.00   8.80    2.040   1.851    5381   412    197.7
+=======  ======  ======  ======  ======  =======  =====  =====  =========
+
+Swing is in mV a side. The input pair of this unit is 2.5 mm wide, and C_i is
+about twice C_s, so G_tau is 13 to 15 rather than the plan's 11.
+
+For that unit ``sizer predict -load 0.5e-12`` gives the two input-pair faults:
+
+==============================  =======  ======  ======  =======  ========
+Case                            Corner   G_tau   g_m mS  tau ns   Error %
+==============================  =======  ======  ======  =======  ========
+as drawn                        ss_hot   13.11   7.38    2.186    0.0168
+half width, tail unchanged      tt       9.97    7.09    1.621    0.0008
+half width, tail unchanged      ss_hot   9.52    6.62    1.759    0.0020
+half width, tail unchanged      ff_cold  10.51   8.07    1.405    0.0001
+half N                          tt       9.59    3.95    2.800    0.1131
+half N                          ss_hot   9.16    3.69    3.035    0.1912
+half N                          ff_cold  10.14   4.40    2.489    0.0484
+==============================  =======  ======  ======  =======  ========
+
+As design review R1 found, the pair at half width settles faster at every
+corner (g_m falls about 10% while C_i nearly halves), so the settling row
+cannot catch it. The pair at half N misses the 0.1% row at tt and ss_hot.
+
 Latch counts
 ------------
 
