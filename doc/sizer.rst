@@ -202,9 +202,9 @@ cascode branches of 0.35 and 0.5 of the input current.
 
 With C_L = 2.5 pF no unit passes. The fastest (input gm/ID 12, L 0.35 um,
 cascodes at 0.35 um, 6.0 um MIM, f = 0.35) reaches tau = 2.44 ns at ss_hot
-with N* = 215 and 5.8 mA, against 2.26 ns and 1.6 mA. The settling row cannot
-be met by this amplifier at its N* with that load, so the plan's load, budget or
-topology must change before the amplifier is drawn.
+with N* = 215 and 5.8 mA, against 2.26 ns and 1.6 mA. None of the units meets
+the settling check at its N* with that load, so in this model the load, the
+budget or the topology must change before the amplifier is drawn.
 
 With C_L = 0.5 pF (``sizer size -load 0.5e-12``) seven units pass, and the
 least current is drawn by input gm/ID 16 at L = 0.35 um, cascodes at 0.5 um,
