@@ -28,8 +28,10 @@ Plan review
      - The half-width fault is planted as written and listed as a miss with
        the sizer's figures if it passes. A half-N fault (width and tail
        current halved, tau near 3.6 ns) is added beside it.
-     - not built yet: the sizer's fault predictions and both ``[[fault]]``
-       entries (``unbuilt:fault:half_input_pair``)
+     - ``sizer predict`` prints both cases (doc/sizer.rst). With a 0.5 pF
+       load the half-width pair settles to 0.002% at ss_hot and the half-N
+       pair to 0.19%. Both ``[[fault]]`` entries wait for the amplifier
+       (``unbuilt:fault:half_input_pair``)
    * - R2
      - 4 um2 input devices give 3.9 mV a pair and 7.7 mV after the
        divide-by-two network. The 3-sigma of the worst of eight latches is
@@ -47,8 +49,8 @@ Plan review
      - breaks the sizer and settling
      - Settling (tau at most 2.6 ns with 15% margin at every corner) is a
        constraint of the unit choice.
-     - not built yet: a sizer test in which the least-current unit fails
-       settling (``unbuilt:sizer:equations``)
+     - ``slow_least_current_rejected`` in tests/sizer_size.test, in both
+       orders of the candidates
    * - R4
      - A sweep of N* and one step either side can only read -1, 0 or +1, and
        the tau curve is flat near N*. G_tau without C_i puts N* four steps
@@ -56,7 +58,8 @@ Plan review
      - the sizer's validation cannot fail
      - Sweep N*·2^(k/2) for k from -3 to 3, fit a parabola in ln N, void the
        figure when the least tau is at an end.
-     - not built yet: the ``nsweep`` bench and the G_tau-without-C_i fault
+     - the ``gtau_without_ci`` fault entry, caught by the hand-calculated
+       G_tau test. The ``nsweep`` bench is not built yet
        (``mdac4:spec:optimum_n``)
    * - R5
      - The frozen charge is on the whole summing node, so the sampling noise
@@ -65,8 +68,8 @@ Plan review
      - halves the noise margin and hides it
      - Sizer and bench use kT C_sum/C_s², the bench scales summing-node noise
        by C_sum/C_s, and a trnoise transient repeats the figure.
-     - not built yet: the ``noise`` bench and a sizer test
-       (``mdac4:spec:noise``)
+     - ``noise_sampling_hand`` in tests/sizer_model.test. The ``noise``
+       bench is not built yet (``mdac4:spec:noise``)
    * - R6
      - Fit points 10 mV from the end thresholds take the next code when a
        latch is 12 mV off, and gain_error then reads near -200%.
@@ -132,6 +135,7 @@ Second reading of the plan
 --------------------------
 
 Neither case was simulated for this table. Both hold for the plan as written.
+Case S1 was then worked through the sizer's model, as the table says.
 
 .. list-table::
    :header-rows: 1
@@ -154,8 +158,10 @@ Neither case was simulated for this table. Both hold for the plan as written.
        a following stage (array and eight slices), the amplifier is sized
        for that load, and the slice networks are made small enough to keep
        the current row.
-     - not built yet: the amplifier and the ``settling`` bench
-       (``unbuilt:cell:ota``, ``mdac4:spec:settling``)
+     - still open. ``sizer size`` with C_L of 2.5 pF finds no unit that
+       settles (best tau 2.44 ns at ss_hot against 2.26 ns, at 5.8 mA), so
+       the load, the budget or the topology must change before the amplifier
+       is drawn (``unbuilt:cell:ota``, ``mdac4:spec:settling``)
    * - S2
      - A latch 40 mV off lets an input lie 140 mV from its segment centre,
        so the residue reaches ±0.56 V and one output 0.93 V. At 1.3 V that

@@ -26,73 +26,20 @@ proc sizer::stage::number {name value {allow_zero 0}} {
     return $value
 }
 
-# Corners from the [[corner]] tables of a limits file
+# Corners of a limits file as name -> {vdd temp cap}, read with the tables' reader
 proc sizer::stage::corners {path} {
-    if {![file readable $path]} {
-        fail "corner file $path cannot be read"
+    if {[catch {sizer::tables::corners $path} found]} {
+        fail $found
     }
-    set fh [open $path]
-    set lines [split [::read $fh] \n]
-    close $fh
-
-    set corners {}
-    set current {}
-    set number 0
-    foreach line $lines {
-        incr number
-        set text [string trim $line]
-        if {$text eq {[[corner]]}} {
-            if {$current ne ""} {
-                lappend corners $current
-            }
-            set current [dict create line $number]
-            continue
-        }
-        if {[string match {\[*} $text]} {
-            if {$current ne ""} {
-                lappend corners $current
-            }
-            set current {}
-            continue
-        }
-        if {$current eq "" || $text eq "" || [string index $text 0] eq "#"} {
-            continue
-        }
-        if {[regexp {^(\w+)\s*=\s*"([^"]*)"\s*(#.*)?$} $text -> key value]
-            || [regexp {^(\w+)\s*=\s*([-+0-9.eE]+)\s*(#.*)?$} $text -> key value]} {
-            dict set current $key $value
-        } else {
-            fail "$path:$number: unparsed line in a corner: $text"
-        }
-    }
-    if {$current ne ""} {
-        lappend corners $current
-    }
-
     set result {}
-    foreach corner $corners {
-        set where "$path:[dict get $corner line]"
-        foreach key {name vdd temp} {
-            if {![dict exists $corner $key]} {
-                fail "$where: corner has no $key"
-            }
-        }
-        set name [dict get $corner name]
-        if {[dict exists $result $name]} {
-            fail "$where: corner $name is given twice"
-        }
+    foreach corner $found {
         set cap typical
         if {[dict exists $corner cap]} {
             set cap [dict get $corner cap]
         }
-        if {![string is double -strict [dict get $corner temp]]} {
-            fail "$where: temp is not a number"
-        }
-        dict set result $name [dict create vdd [number "$where: vdd" [dict get $corner vdd]] \
+        dict set result [dict get $corner name] [dict create \
+            vdd [number "[dict get $corner name]: vdd" [dict get $corner vdd]] \
             temp [dict get $corner temp] cap $cap]
-    }
-    if {[dict size $result] == 0} {
-        fail "$path has no corners"
     }
     return $result
 }

@@ -91,17 +91,17 @@ test stage_vary_typo {vary on a name the stage does not have} -body {
 test corners_missing {a corner file that is not there} -body {
     set path [variant nocorners.tcl {{^corners .*$} {corners no_such_corners.toml}}]
     list [catch {sizer::stage::read $path} message] $message
-} -cleanup {removeFile nocorners.tcl $cases} -match glob -result {1 {*no_such_corners.toml cannot be read}}
+} -cleanup {removeFile nocorners.tcl $cases} -match glob -result {1 {*no file *no_such_corners.toml}}
 
 test corners_garbled {an unparsed line inside a corner} -body {
-    set toml [makeFile "\[\[corner\]\]\nname = \"tt\"\nvdd 1.4\ntemp = 27\n" garbled.toml $cases]
+    set toml [makeFile "\[\[corner\]\]\nname = \"tt\"\nprocess = \"tt\"\nvdd 1.4\ntemp = 27\n" garbled.toml $cases]
     list [catch {sizer::stage::corners $toml} message] $message
-} -cleanup {removeFile garbled.toml $cases} -match glob -result {1 {*:3: unparsed line in a corner: vdd 1.4}}
+} -cleanup {removeFile garbled.toml $cases} -match glob -result {1 {*:4: cannot read 'vdd 1.4'}}
 
 test corners_no_vdd {a corner without its supply} -body {
-    set toml [makeFile "\[\[corner\]\]\nname = \"tt\"\ntemp = 27\n" novdd.toml $cases]
+    set toml [makeFile "\[\[corner\]\]\nname = \"tt\"\nprocess = \"tt\"\ntemp = 27\n" novdd.toml $cases]
     list [catch {sizer::stage::corners $toml} message] $message
-} -cleanup {removeFile novdd.toml $cases} -match glob -result {1 {*corner has no vdd}}
+} -cleanup {removeFile novdd.toml $cases} -match glob -result {1 {*a corner has no 'vdd'*}}
 
 test corners_limits_file {the project's limits file gives three corners} -body {
     set corners [sizer::stage::corners [file join $root signoff mdac4.limits.toml]]
