@@ -91,16 +91,7 @@ proc sizer::tables::plot {corner out} {
 }
 
 proc sizer::tables::plot_command {args} {
-    set options [dict create -corner tt -out [file join $sizer::root doc figures]]
-    if {[llength $args] % 2} {
-        return -code error -errorcode {SIZER USAGE} "options come in pairs"
-    }
-    foreach {option value} $args {
-        if {![dict exists $options $option]} {
-            return -code error -errorcode {SIZER USAGE} "unknown option '$option'"
-        }
-        dict set options $option $value
-    }
+    set options [sizer::options [dict create -corner tt -out [file join $sizer::root doc figures]] $args]
     foreach png [plot [dict get $options -corner] [file normalize [dict get $options -out]]] {
         puts $png
     }

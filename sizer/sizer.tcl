@@ -13,6 +13,20 @@ proc sizer::command {name handler usage summary} {
     dict set commands $name [dict create handler $handler usage $usage summary $summary]
 }
 
+# Options given as pairs, over a dict of their defaults
+proc sizer::options {defaults arguments} {
+    if {[llength $arguments] % 2} {
+        return -code error -errorcode {SIZER USAGE} "options come in pairs"
+    }
+    foreach {option value} $arguments {
+        if {![dict exists $defaults $option]} {
+            return -code error -errorcode {SIZER USAGE} "unknown option '$option'"
+        }
+        dict set defaults $option $value
+    }
+    return $defaults
+}
+
 proc sizer::usage {} {
     variable commands
     set lines [list "usage: sizer COMMAND ARGS..." "" "commands:"]

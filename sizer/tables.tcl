@@ -569,16 +569,7 @@ proc sizer::tables::collect {channel run} {
 proc sizer::tables::command {args} {
     variable limits
     variable directory
-    set options [dict create -jobs "" -limits $limits -out $directory -only ""]
-    if {[llength $args] % 2} {
-        return -code error -errorcode {SIZER USAGE} "options come in pairs"
-    }
-    foreach {option value} $args {
-        if {![dict exists $options $option]} {
-            return -code error -errorcode {SIZER USAGE} "unknown option '$option'"
-        }
-        dict set options $option $value
-    }
+    set options [sizer::options [dict create -jobs "" -limits $limits -out $directory -only ""] $args]
     set jobs [dict get $options -jobs]
     if {$jobs eq ""} {
         set jobs [core_count]
