@@ -27,9 +27,25 @@ make check    # our own tests, then signoff run signoff/mdac4.toml
 | OpenVAF | the Verilog-A model |
 | Tcl 8.6 with tcllib | the sizer, the fits and our tests |
 | `signoff` | the project's sign-off command, installed on the machine (`signoff help`) |
-| gnuplot | the figures in `doc/figures`, remade by `make figures` and not by CI (Debian package gnuplot-nox) |
+| gnuplot | the figures in `doc/figures`, remade by `make figures`; the tests draw the table figures once into `build/` (Debian package gnuplot-nox) |
 
 The SKY130 kit is read from `$PDK_ROOT/sky130A`. CI (`.ci/run`) installs the Debian packages it needs and checks that the other tools are on the path.
+
+## Sizer
+
+The sizer is run as `sizer/bin/sizer COMMAND` from the top of the repository.
+
+| Command | Does |
+|---|---|
+| `sizer tables` | sweeps the three devices at every corner of the limits file into `build/tables` (`make tables`) |
+| `sizer size STAGE` | picks N* and the unit amplifier for a stage file such as `sizer/stages/mdac4.tcl`, and prints the candidates |
+| `sizer predict STAGE` | prints tau and the settling error of the chosen unit, as drawn and with the input-pair faults |
+| `sizer sweep STAGE` | prints tau against N for the chosen unit |
+| `sizer latches BITS` | counts latch decisions for flash, pipeline and SAR converters |
+| `sizer write SCHEMATIC SIZES` | writes W, L, nf and m into named instances of an xschem schematic |
+| `sizer plot` | draws the gm/ID figures of the tables |
+
+doc/sizer_tables.rst and doc/sizer.rst describe the tables and the model.
 
 ## Layout of the repository
 
