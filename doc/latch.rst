@@ -140,6 +140,42 @@ The stretch row ``latch_tau`` (at most 50 ps) is met at ff_cold only. The
 offset is what the wiring leaves. With every mirrored pair of capacitances
 in the extracted netlist set equal it falls to -0.015 mV.
 
+The bench starts every decision from Q low. Started from Q high instead (a
+copy of the deck with ``.ic v(q)={vdd} v(qb)=0``, bisection only, run with
+``signoff sim`` on the extracted latch at tt) the trip point is -0.022 mV
+against -0.049 mV, so the state of the SR latch moves the threshold by about
+0.03 mV.
+
+Crossings
+---------
+
+The latch bench ran once on the extracted latch at every crossing of the
+ranges (ss, ff, sf and fs, at -40 C and 85 C, at 1.3 V and 1.5 V, with the
+passives high and low), 32 corners and tt, with
+``signoff sim signoff/latch_crossings.toml latch``. The latch decided
+correctly everywhere. The passive corner changes nothing, because the latch
+has no kit resistor or capacitor and the extracted wiring is not scaled by
+it. The slowest crossings:
+
+===============  ========  ===============  ============
+Crossing         tau_l_ps  delay_10mv_ps    offset_mv
+===============  ========  ===============  ============
+ss, -40 C, 1.3V  210.1     2038             -0.022
+fs, -40 C, 1.3V  88.6      1921             -0.027
+ss, -40 C, 1.5V  80.8      1764             -0.027
+ss, 85 C, 1.3V   108.5     1757             -0.046
+sf, -40 C, 1.3V  135.3     1358             -0.034
+===============  ========  ===============  ============
+
+The offset stays between -0.022 mV and -0.066 mV at every crossing. ss at
+-40 C and 1.3 V is the slowest case by far, slower than the CI corner ss_hot,
+because the low-threshold devices there have the least overdrive. At that
+crossing a 10 mV input takes 2.0 ns from the clock edge to Q and every decade
+less input adds 0.48 ns. The stage's settling budget leaves 1 ns for the clock
+edges and the DAC switches, so the sub-ADC's delay must be counted into the
+hold phase at that crossing. The ``settling`` row's reason in
+``signoff/pending`` carries this until the stage is built.
+
 Hand estimate
 -------------
 
