@@ -87,6 +87,28 @@ test three_decades_increasing {smallest and largest picked from a rising list} -
     regen::tau [lrange [synthetic 40e-12 increasing] 0 end-3] 100e-6
 } -returnCodes error -match glob -result {inputs span 3.00 decades (1e-06 V to 0.001 V)*}
 
+# points spread evenly over a span, two a decade from 1 uV up
+proc spread {decades count} {
+    set pairs {}
+    for {set i 0} {$i < $count} {incr i} {
+        set delta [expr {1e-6 * pow(10.0, $decades * $i / ($count - 1.0))}]
+        lappend pairs [list $delta [expr {1.3e-9 - 40e-12 * log($delta / 1e-6)}]]
+    }
+    return $pairs
+}
+
+test span_just_inside {nine points over exactly four decades} -body {
+    within [regen::tau [spread 4.0 9] 100e-6] 40e-12 0.02
+} -result 1
+
+test span_just_short {nine points over 3.98 decades} -body {
+    regen::tau [spread 3.98 9] 100e-6
+} -returnCodes error -match glob -result {inputs span 3.98 decades*}
+
+test count_just_short {eight points over four decades} -body {
+    regen::check [spread 4.0 8]
+} -returnCodes error -result {8 points, at least 9 are needed}
+
 test missing_line {one point gone from the middle} -body {
     fit [file join $cases regen_missing_line.txt]
 } -result {1 {latch_fit: no point between 1E-05 V and 4.64E-05 V}}
