@@ -175,7 +175,7 @@ test operate_outside {a current density beyond the gm/ID range is an error} -bod
 } -result {1 {SIZER RANGE}}
 
 test synthetic_unknown_device {a device the laws do not hold} -body {
-    fails {{*}[dict get $stage source] tt nokit_pfet id_w 0.5 0.5 0 gm_id 10}
+    fails {{*}[dict get $stage source] tt nokit id_w 0.5 0.5 0 gm_id 10}
 } -result {1 {SIZER INPUT}}
 
 # N* of the synthetic unit against the analytic optimum. With A = C_f + C_s + C_k

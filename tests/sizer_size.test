@@ -79,9 +79,9 @@ test stage_wrong_polarity {an nfet as the input pair} -body {
 } -cleanup {removeFile polarity.tcl $cases} -match glob -result {1 {*wrong polarity*}}
 
 test stage_unknown_device {a device of no kit} -body {
-    set path [variant nokit.tcl {{^device tail pfet_01v8_lvt} {device tail nokit_pfet}}]
+    set path [variant nokit.tcl {{^device tail pfet_01v8_lvt} {device tail nokit}}]
     list [catch {sizer::stage::read $path} message] $message
-} -cleanup {removeFile nokit.tcl $cases} -match glob -result {1 {*unknown device 'nokit_pfet'}}
+} -cleanup {removeFile nokit.tcl $cases} -match glob -result {1 {*unknown device 'nokit'}}
 
 test stage_vary_typo {vary on a name the stage does not have} -body {
     set path [variant typo.tcl {{^vary .*$} {vary input.gmid {12 16}}}]
