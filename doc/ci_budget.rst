@@ -3,9 +3,10 @@ CI budget
 
 A CI run must end within 60 minutes on a two-core machine, which is 7,200
 core-seconds. Every bench that joins CI must fit the table below. The times
-are wall-clock seconds of each step of ``.ci/run``, measured on this machine
-with the step pinned to two cores (``taskset -c 0,1``). The installs of
-``.ci/run`` are not counted, because they depend on the package mirror.
+are wall-clock seconds of each step of ``.ci/run``, measured on a fresh clone
+of commit b634fdf with the whole sequence pinned to two cores
+(``taskset -c 0,1``) and an empty HOME. The installs of ``.ci/run`` are not
+counted, because they depend on the package mirror.
 
 Steps
 -----
@@ -13,25 +14,25 @@ Steps
 ==============================  ==========  =====================================
 Step                            Seconds     Command
 ==============================  ==========  =====================================
-netlists (xschem, 1 cell)       0.1         ``make netlists``
-layouts (Magic, 1 cell)         1.2         ``make layouts``
-device tables, 3 corners        45 to 55    ``make tables``
-device tables, 4 corners        66          ``make tables`` with a fourth corner
-own tests                       90          ``make test``
-sign-off, whole                 75          ``signoff run signoff/mdac4.toml``
+netlists (xschem, 1 cell)       0.2         ``make netlists``
+layouts (Magic, 1 cell)         1.0         ``make layouts``
+device tables, 3 corners        57          ``make tables``
+own tests (250)                 112         ``make test``
+sign-off, whole                 103         ``signoff run signoff/mdac4.toml``
    drc (Magic and KLayout)      9           as reported by the run
    lvs                          2           as reported by the run
    pex                          2           as reported by the run
-   latch bench, 3 corners       74          spec check, corners side by side
+   latch bench, 3 corners       100         spec check, corners side by side
+   faults (1 entry)             2           as reported by the run
+total                           274
 ==============================  ==========  =====================================
 
-The sign-off run was made on the latch layout of commit 1eed694. Of the own
-tests, ``tests/latch_tau.test`` takes about 31 s, because it runs the latch
-bench and an operating point on the schematic netlist at tt, and the tests of
-the device tables load every table (about 3 s each). The four-corner table
-build used ``tests/cases/tables/four_corners.toml``, which adds sf at 1.3 V
-and -40 C. A whole ``.ci/run`` on a fresh clone, installs included, took
-3 min 52 s under ``taskset -c 0,1`` after the tables landed.
+The device tables for four corners (``tests/cases/tables/four_corners.toml``,
+which adds sf at 1.3 V and -40 C) took 66 s on two cores, so a fourth CI corner
+fits the three-minute limit of the tables. Of the own tests,
+``tests/latch_tau.test`` takes about 31 s, because it runs the latch bench and
+an operating point on the schematic netlist at tt, and the tests of the device
+tables load every table (about 3 s each).
 
 Latch bench
 -----------
@@ -44,5 +45,5 @@ included), against about 21 s on the schematic netlist.
 Total
 -----
 
-About 230 s of the 3,600 s allowed, so the stage benches have nearly the whole
+About 280 s of the 3,600 s allowed, so the stage benches have nearly the whole
 budget.
