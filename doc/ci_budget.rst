@@ -17,7 +17,7 @@ Step                            Seconds     Command
 netlists (xschem, 1 cell)       0.2         ``make netlists``
 layouts (Magic, 1 cell)         1.0         ``make layouts``
 device tables, 3 corners        57          ``make tables``
-own tests (250)                 112         ``make test``
+own tests (247)                 112         ``make test``
 sign-off, whole                 103         ``signoff run signoff/mdac4.toml``
    drc (Magic and KLayout)      9           as reported by the run
    lvs                          2           as reported by the run
