@@ -1,4 +1,4 @@
-latch trip point with a gate offset on one device of each cross-coupled pair
+latch trip point with a gate offset on the input device and on each cross-coupled device
 
 .include ../build/offset/models.spice
 .include ../build/offset/latch.spice
@@ -7,7 +7,7 @@ latch trip point with a gate offset on one device of each cross-coupled pair
 
 .param vcm=0.65 coarse=0 fine=0
 .param dv={coarse + fine}
-.param shift_m6=0 shift_m7=0 shift_m8=0 shift_m9=0
+.param shift_m4=0 shift_m6=0 shift_m7=0 shift_m8=0 shift_m9=0
 
 VDD vdd 0 {vdd}
 VCLK clk 0 pulse({vdd} 0 0.5n 100p 100p 24.9n 50n)
@@ -22,18 +22,21 @@ CQB qb 0 5f
 set num_threads=1
 let stop = 5n
 
-* one case a column: none, then 10 mV on the gate of M6, M7, M8, M9
-compose m6 values 0 10m 0 0 0
-compose m7 values 0 0 10m 0 0
-compose m8 values 0 0 0 10m 0
-compose m9 values 0 0 0 0 10m
-let trips = vector(5)
+* one case a column: none, then 10 mV on the gate of M4, M6, M7, M8, M9
+compose m4 values 0 10m 0 0 0 0
+compose m6 values 0 0 10m 0 0 0
+compose m7 values 0 0 0 10m 0 0
+compose m8 values 0 0 0 0 10m 0
+compose m9 values 0 0 0 0 0 10m
+let trips = vector(6)
 let shift = 0
 let half = 0
 let trip = 0
 let case = 0
 
-while case < 5
+while case < 6
+  let shift = m4[case]
+  alterparam shift_m4 = $&shift
   let shift = m6[case]
   alterparam shift_m6 = $&shift
   let shift = m7[case]
@@ -70,12 +73,14 @@ end
 let trip = trips[0]*1e3
 echo "offset_mv = $&trip"
 let trip = (trips[1] - trips[0])*1e3
-echo "shift_m6_mv = $&trip"
+echo "shift_m4_mv = $&trip"
 let trip = (trips[2] - trips[0])*1e3
-echo "shift_m7_mv = $&trip"
+echo "shift_m6_mv = $&trip"
 let trip = (trips[3] - trips[0])*1e3
-echo "shift_m8_mv = $&trip"
+echo "shift_m7_mv = $&trip"
 let trip = (trips[4] - trips[0])*1e3
+echo "shift_m8_mv = $&trip"
+let trip = (trips[5] - trips[0])*1e3
 echo "shift_m9_mv = $&trip"
 .endc
 .end

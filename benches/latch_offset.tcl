@@ -1,65 +1,37 @@
-# Trip-point shift of the latch for a 10 mV gate offset on each cross-coupled device (after make netlists)
+# Trip-point shift of the latch for a 10 mV gate offset on the input device and on each cross-coupled device (after make netlists)
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches lib offset.tcl]
 set source [file join $root build netlist latch.spice]
 set folder [file join $root build offset]
 file mkdir $folder
 
-# pfet_01v8_lvt pair, A_VT in mV um and W, L in um
+# A_VT of pfet_01v8_lvt in mV um
 set avt_pfet 10.9
-set width_pfet 1.5
-set length_pfet 0.35
+set names {offset_mv shift_m4_mv shift_m6_mv shift_m7_mv shift_m8_mv shift_m9_mv}
 
-if {![info exists env(PDK_ROOT)]} {
-    puts stderr "latch_offset: PDK_ROOT is not set"
+proc fail {message} {
+    puts stderr "latch_offset: $message"
     exit 1
 }
-if {![file exists $source]} {
-    puts stderr "latch_offset: no $source, run make netlists first"
-    exit 1
+
+if {![info exists env(PDK_ROOT)]} {
+    fail "PDK_ROOT is not set"
+}
+if {[catch {
+    set lines [offset::read_lines $source]
+    set instrumented [offset::instrument $lines]
+    lassign [offset::size $lines XM8] width_pfet length_pfet
+} message]} {
+    fail $message
 }
 
 set handle [open [file join $folder models.spice] w]
 puts $handle "* models for benches/latch_offset.sp"
 puts $handle ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt"
 close $handle
-
-# copy of the netlist with a voltage source between op or om and the gate of each pair device
-set handle [open $source r]
-set lines [split [read $handle] \n]
-close $handle
-set expected {XM6 {om op} XM7 {op om} XM8 {om op} XM9 {op om}}
-set found {}
-set output {}
-foreach line $lines {
-    set fields [regexp -all -inline {\S+} $line]
-    set device [lindex $fields 0]
-    if {[dict exists $expected $device]} {
-        lassign [dict get $expected $device] drain gate
-        if {[lindex $fields 1] ne $drain || [lindex $fields 2] ne $gate} {
-            puts stderr "latch_offset: $device is not drain $drain, gate $gate: $line"
-            exit 1
-        }
-        set number [string range [string tolower $device] 1 end]
-        lset fields 2 gate_$number
-        set line [join $fields]
-        lappend found $device
-    }
-    if {[string match -nocase .ends* $line]} {
-        foreach device $found {
-            set number [string range [string tolower $device] 1 end]
-            set gate [lindex [dict get $expected $device] 1]
-            lappend output "Vshift_$number gate_$number $gate {shift_$number}"
-        }
-    }
-    lappend output $line
-}
-if {[llength $found] != 4} {
-    puts stderr "latch_offset: found only $found of XM6 XM7 XM8 XM9 in $source"
-    exit 1
-}
 set handle [open [file join $folder latch.spice] w]
-puts $handle [join $output \n]
+puts $handle [join $instrumented \n]
 close $handle
 
 set here [pwd]
@@ -70,23 +42,22 @@ set handle [open [file join $folder run.log] w]
 puts $handle $log
 close $handle
 if {$status} {
-    puts stderr "latch_offset: ngspice failed, see [file join $folder run.log]"
-    exit 1
+    fail "ngspice failed, see [file join $folder run.log]"
+}
+if {[catch {offset::figures $log $names} figures]} {
+    fail "$figures, see [file join $folder run.log]"
+}
+foreach name $names {
+    puts [format "%-12s = %.4g" $name [dict get $figures $name]]
 }
 
-set figures {}
-foreach line [split $log \n] {
-    if {[regexp {^(offset_mv|shift_m[6-9]_mv) = (\S+)$} $line -> name value]} {
-        dict set figures $name $value
-        puts [format "%-12s = %.4g" $name $value]
-    }
-}
-if {[dict size $figures] != 5} {
-    puts stderr "latch_offset: ngspice printed only [dict keys $figures], see [file join $folder run.log]"
-    exit 1
+# 10 mV on the input device's gate must move the trip point by exactly -10 mV
+set input [dict get $figures shift_m4_mv]
+if {abs($input + 10.0) > 0.2} {
+    fail "10 mV on the gate of XM4 moved the trip point by $input mV, not -10 mV"
 }
 
-# 1-sigma pair mismatch of the pfet pair, referred to the input through M8's shift
-set sigma [expr {$avt_pfet / sqrt($width_pfet * $length_pfet)}]
+set sigma [offset::pair_sigma $avt_pfet $width_pfet $length_pfet]
 set share [expr {abs([dict get $figures shift_m8_mv]) * $sigma / 10.0}]
-puts [format "pfet pair 1-sigma dVT = %.2f mV, input-referred %.3g mV" $sigma $share]
+puts [format "pfet pair %g/%g um: 1-sigma dVT %.2f mV, input-referred %.3g mV" \
+    $width_pfet $length_pfet $sigma $share]

@@ -206,13 +206,15 @@ Offset of the cross-coupled pair
 
 ``benches/latch_offset.sp`` bisects the trip point as the sign-off bench does,
 on a copy of the netlist with a 10 mV source in series with the gate of one
-cross-coupled device at a time. The copy is written into ``build/offset`` by
-``tclsh benches/latch_offset.tcl`` (after ``make netlists``), which takes about
-80 s at tt.
+device at a time. ``tclsh benches/latch_offset.tcl`` (after ``make netlists``)
+writes the copy into ``build/offset`` and runs it at tt in about 115 s. The
+input device M4 is the check of the method, because 10 mV on its gate must
+move the trip point by exactly -10 mV, and the script fails otherwise.
 
 =======  ============  =======================
 Device   Gate offset   Trip-point shift
 =======  ============  =======================
+M4       +10 mV        -10.000 mV
 M6       +10 mV        -0.588 mV
 M7       +10 mV        +0.588 mV
 M8       +10 mV        +0.0019 mV
@@ -220,8 +222,9 @@ M9       +10 mV        -0.0019 mV
 =======  ============  =======================
 
 The pfet pair turns on only after ``op`` and ``om`` have fallen by a threshold,
-when the decision is mostly made, so its share of the offset is tiny. For
-pfet_01v8_lvt at 1.5/0.35 the 1-sigma pair mismatch is
-10.9 mV um / sqrt(1.5 x 0.35 um2) = 15.0 mV, which refers to 2.8 uV at the
+when the decision is mostly made, so its share of the offset is tiny. With
+A_VT of 10.9 mV um a device, taken as the plan takes it for the input pair,
+the 1-sigma threshold difference of the pfet pair at 1.5/0.35 um is
+1.41 x 10.9 mV um / sqrt(0.525 um2) = 21.3 mV, which refers to 4.0 uV at the
 input, far inside the 2 mV rule. The NMOS pair refers 5.9% of its mismatch to
 the input.

@@ -19,7 +19,7 @@ proc sizer::model::take {values names} {
             fail "$name is missing"
         }
         set value [dict get $values $name]
-        if {![string is double -strict $value]} {
+        if {![sizer::finite $value]} {
             fail "$name is not a number: '$value'"
         }
         if {$value < 0 || ($value == 0 && !$allow_zero)} {

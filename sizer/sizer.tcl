@@ -13,6 +13,11 @@ proc sizer::command {name handler usage summary} {
     dict set commands $name [dict create handler $handler usage $usage summary $summary]
 }
 
+# A plain finite number: string is double alone takes nan and inf
+proc sizer::finite {value} {
+    expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}
+}
+
 # Options given as pairs, over a dict of their defaults
 proc sizer::options {defaults arguments} {
     if {[llength $arguments] % 2} {

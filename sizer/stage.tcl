@@ -17,7 +17,7 @@ proc sizer::stage::fail {message} {
 }
 
 proc sizer::stage::number {name value {allow_zero 0}} {
-    if {![string is double -strict $value]} {
+    if {![sizer::finite $value]} {
         fail "$name is not a number: '$value'"
     }
     if {$value < 0 || ($value == 0 && !$allow_zero)} {

@@ -84,6 +84,14 @@ test settling_garbled {a C_s that is not a number is refused} -body {
     fails {sizer::model::settling [dict replace $hand C_s 1pF]}
 } -result {1 {SIZER INPUT}}
 
+test settling_infinite_gm {g_m of inf is refused} -body {
+    fails {sizer::model::settling [dict replace $hand g_m inf]}
+} -result {1 {SIZER INPUT}}
+
+test settling_nan {a C_f of nan is refused} -body {
+    fails {sizer::model::settling [dict replace $hand C_f nan]}
+} -result {1 {SIZER INPUT}}
+
 test settling_zero_gm {g_m of zero is refused} -body {
     fails {sizer::model::settling [dict replace $hand g_m 0]}
 } -result {1 {SIZER INPUT}}
