@@ -54,9 +54,9 @@ doc/sizer_tables.rst and doc/sizer.rst describe the tables and the model.
 | `xschem/` | schematics and symbols |
 | `layout/` | Magic Tcl generators, which read the device sizes from the schematic netlists |
 | `benches/` | ngspice testbenches and the scripts that reduce their output |
-| `checks/` | our own layout check |
+| `checks/` | our own layout check (not written yet) |
 | `sizer/` | the Tcl sizer |
-| `models/` | the Verilog-A model |
+| `models/` | the Verilog-A model (not written yet) |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design notes, the design review and the CI budget |
 | `tests/` | our tests (`tclsh tests/all.tcl`), with own inputs in `tests/cases`, inputs from elsewhere in `tests/fixtures` and fault patches in `tests/faults` |
