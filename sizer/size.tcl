@@ -223,6 +223,15 @@ proc sizer::size::details {result} {
     puts "(widths and currents a device at N*, gm/ID at $design)"
 }
 
+# The chosen unit's result, or an error when no unit passes
+proc sizer::size::chosen {choice {why ""}} {
+    set chosen [dict get $choice chosen]
+    if {$chosen eq ""} {
+        return -code error -errorcode {SIZER NONE} "no candidate unit meets every check$why"
+    }
+    lindex [dict get $choice results] $chosen
+}
+
 proc sizer::size::run_size {args} {
     set stage [arguments $args]
     set choice [choose $stage]
@@ -230,11 +239,8 @@ proc sizer::size::run_size {args} {
     puts ""
     table $stage $choice
     puts ""
+    set result [chosen $choice]
     set chosen [dict get $choice chosen]
-    if {$chosen eq ""} {
-        return -code error -errorcode {SIZER NONE} "no candidate unit meets every check"
-    }
-    set result [lindex [dict get $choice results] $chosen]
     puts "chosen: candidate [expr {$chosen + 1}] ([describe [dict get $result stage choice]]), the least current of those that pass"
     details $result
 }
@@ -264,11 +270,8 @@ proc sizer::size::predictions {result} {
 proc sizer::size::run_predict {args} {
     set stage [arguments $args]
     set choice [choose $stage]
+    set result [chosen $choice ", so there is nothing to predict"]
     set chosen [dict get $choice chosen]
-    if {$chosen eq ""} {
-        return -code error -errorcode {SIZER NONE} "no candidate unit meets every check, so there is nothing to predict"
-    }
-    set result [lindex [dict get $choice results] $chosen]
     heading $stage
     puts "candidate [expr {$chosen + 1}] ([describe [dict get $result stage choice]]) at N* = [format %.3f [dict get $result N]]"
     set time [expr {[dict get $stage hold] - [dict get $stage dead_time]}]
@@ -288,12 +291,7 @@ proc sizer::size::run_predict {args} {
 # tau against N for the chosen unit, as columns for plotting
 proc sizer::size::run_sweep {args} {
     set stage [arguments $args]
-    set choice [choose $stage]
-    set chosen [dict get $choice chosen]
-    if {$chosen eq ""} {
-        return -code error -errorcode {SIZER NONE} "no candidate unit meets every check"
-    }
-    set result [lindex [dict get $choice results] $chosen]
+    set result [chosen [choose $stage]]
     set curves [dict get $result curves]
     set corners [dict keys [dict get $curves taus]]
     puts "# N* [format %.6g [dict get $result N]] refined [format %.6g [dict get $result refined]]"
