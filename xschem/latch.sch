@@ -4,6 +4,10 @@ K {}
 V {}
 S {}
 E {}
+T {clock inverter} -60 -40 0 0 0.4 0.4 {}
+T {StrongARM core: input pair M4/M5, tail M3, cross-coupled M6-M9, reset M10-M13} 120 -40 0 0 0.4 0.4 {}
+T {output inverters} 960 -40 0 0 0.4 0.4 {}
+T {NOR SR latch: Q = NOR(r, QB), QB = NOR(s, Q)} 1400 -40 0 0 0.4 0.4 {}
 N 20 370 20 350 {lab=clkb}
 N 20 430 20 450 {lab=VSS}
 N -20 400 -40 400 {lab=CLK}
