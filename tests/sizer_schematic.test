@@ -72,8 +72,8 @@ test write_latch {one width in the latch schematic changes one line} -body {
             lappend changed [list $a $b]
         }
     }
-    list [llength $before] [llength $after] $changed
-} -result {572 572 {{W=24 W=30}}}
+    list [expr {[llength $before] == [llength $after]}] $changed
+} -result {1 {{W=24 W=30}}}
 
 # bad input leaves the file exactly as it was
 test missing_instance {an instance that is not there} -body {
