@@ -202,7 +202,7 @@ proc sizer::schematic::check_sizes {sizes} {
                 if {![string is integer -strict $value] || $value < 1} {
                     fail "$name: $key must be a whole number from 1 up, not '$value'"
                 }
-            } elseif {![string is double -strict $value] || $value <= 0} {
+            } elseif {![sizer::finite $value] || $value <= 0} {
                 fail "$name: $key must be a number above zero, not '$value'"
             }
         }

@@ -88,6 +88,18 @@ test bits_zero {zero bits} -body {
     fails {sizer::latches::sar 0}
 } -result {1 {SIZER INPUT}}
 
+test bits_most {24 bits, the most taken} -body {
+    sizer::latches::flash 24
+} -result 16777215
+
+test bits_past_most {25 bits, just past the most} -body {
+    fails {sizer::latches::flash 25}
+} -result {1 {SIZER INPUT}}
+
+test bits_least {one bit, the least taken} -body {
+    sizer::latches::sar 1
+} -result 1
+
 test command_no_bits {sizer latches without bits is a usage error} -body {
     lindex [sizer_run latches] 0
 } -result 2

@@ -128,6 +128,14 @@ test bad_width {a negative width} -body {
     fails {sizer::schematic::check_sizes {M1 {W -1}}}
 } -result {1 {SIZER INPUT}}
 
+test zero_width {a width of zero, just past the least} -body {
+    fails {sizer::schematic::check_sizes {M1 {W 0}}}
+} -result {1 {SIZER INPUT}}
+
+test infinite_width {a width of inf} -body {
+    fails {sizer::schematic::check_sizes {M1 {W inf}}}
+} -result {1 {SIZER INPUT}}
+
 # sizes files
 test sizes_read {a sizes file with a comment} -body {
     sizer::schematic::read_sizes [spit [file join $work sizes.txt] "# pair\nM1 W=12.5 L=0.5 nf=4 m=2\n\nM2 W=3\n"]
