@@ -5,11 +5,20 @@ proc sizer::latches::fail {message} {
     return -code error -errorcode {SIZER INPUT} $message
 }
 
-proc sizer::latches::bits {value} {
-    if {![string is integer -strict $value] || $value < 1 || $value > 24} {
-        fail "bits must be a whole number from 1 to 24, not '$value'"
+# A decimal whole number. string is integer takes 010 as octal 8 and 0x7 as hex.
+proc sizer::latches::whole {value} {
+    if {![regexp {^[0-9]+$} $value]} {
+        return ""
     }
-    return $value
+    scan $value %d
+}
+
+proc sizer::latches::bits {value} {
+    set number [whole $value]
+    if {$number eq "" || $number < 1 || $number > 24} {
+        fail "bits must be a decimal whole number from 1 to 24, not '$value'"
+    }
+    return $number
 }
 
 proc sizer::latches::flash {bits} {
@@ -23,15 +32,16 @@ proc sizer::latches::sar {bits} {
 # Latches of each pipeline stage and of the final flash. The first stage uses
 # 2G latches, later stages 2G - 2, and the flash resolves the bits left over.
 proc sizer::latches::pipeline {bits gains} {
-    bits $bits
+    set bits [bits $bits]
     if {[llength $gains] == 0} {
         fail "a pipeline needs at least one stage gain"
     }
     set counts {}
     set resolved 0
-    foreach gain $gains {
-        if {![string is integer -strict $gain] || $gain < 2 || ($gain & ($gain - 1))} {
-            fail "stage gain must be a power of two from 2 up, not '$gain'"
+    foreach given $gains {
+        set gain [whole $given]
+        if {$gain eq "" || $gain < 2 || ($gain & ($gain - 1))} {
+            fail "stage gain must be a decimal power of two from 2 up, not '$given'"
         }
         incr resolved [stage_bits $gain]
         lappend counts [expr {[llength $counts] == 0 ? 2 * $gain : 2 * $gain - 2}]
@@ -82,8 +92,8 @@ proc sizer::latches::run {args} {
     }
     set pipelines {}
     set arguments [lassign $args bits]
-    if {[catch {bits $bits} message]} {
-        return -code error -errorcode {SIZER USAGE} $message
+    if {[catch {bits $bits} bits]} {
+        return -code error -errorcode {SIZER USAGE} $bits
     }
     foreach {option gains} $arguments {
         if {$option ne "-pipeline"} {
@@ -92,7 +102,13 @@ proc sizer::latches::run {args} {
         if {[string trim $gains] eq ""} {
             return -code error -errorcode {SIZER USAGE} "-pipeline needs stage gains"
         }
-        lappend pipelines [regexp -all -inline {[^,\s]+} $gains]
+        # decimal values from here on, and anything else as given for pipeline to refuse
+        lappend pipelines [lmap gain [regexp -all -inline {[^,\s]+} $gains] {
+            if {[whole $gain] ne ""} {
+                set gain [whole $gain]
+            }
+            set gain
+        }]
     }
     if {[llength $pipelines] == 0} {
         set pipelines [standard $bits]

@@ -113,4 +113,32 @@ test command_empty_pipeline {-pipeline without gains is a usage error} -body {
     lindex [sizer_run latches 7 -pipeline] 0
 } -result 2
 
+# bits and gains are decimal, whatever Tcl would make of them
+test bits_leading_zero {010 is ten bits, not octal 8} -body {
+    list [sizer::latches::flash 010] [sizer::latches::pipeline 010 {4 4 4 2}]
+} -result {1023 {8 6 6 2 7}}
+
+test bits_hex {0x7 is refused} -body {
+    fails {sizer::latches::flash 0x7}
+} -result {1 {SIZER INPUT}}
+
+test gain_hex {a gain of 0x4 is refused} -body {
+    fails {sizer::latches::pipeline 7 {0x4}}
+} -result {1 {SIZER INPUT}}
+
+test command_leading_zero {sizer latches 010 prints the table of ten bits} -body {
+    lassign [sizer_run latches 010] status output
+    list $status [regexp {\nflash +10  1023\n} $output] [regexp {\nSAR +10  10$} $output]
+} -result {0 1 1}
+
+test command_hex {sizer latches 0x7 is a usage error} -body {
+    lassign [sizer_run latches 0x7] status output
+    list $status [string match {*decimal whole number*'0x7'*} $output]
+} -result {2 1}
+
+test command_gain_leading_zero {a gain of 04 on the command line is 4} -body {
+    lassign [sizer_run latches 7 -pipeline 04,4] status output
+    list $status [regexp {G of 4, 223 pipeline +7  8 \+ 6 \+ 7 = 21} $output]
+} -result {0 1}
+
 cleanupTests
