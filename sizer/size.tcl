@@ -40,6 +40,22 @@ proc sizer::size::limits {stage} {
         swing [dict get $stage swing]
 }
 
+# The worst corner of each figure: FIGURE -> value and FIGURE_corner -> name
+proc sizer::size::worst {corners} {
+    set names [dict keys $corners]
+    set result {}
+    foreach {figure pick} {tau greatest noise greatest current greatest gain least swing least} {
+        set values {}
+        foreach name $names {
+            lappend values [dict get $corners $name $figure]
+        }
+        set at [sizer::model::$pick $values]
+        dict set result $figure [lindex $values $at]
+        dict set result ${figure}_corner [lindex $names $at]
+    }
+    return $result
+}
+
 # One candidate unit: N* over the worst corner, then every check at N*
 proc sizer::size::evaluate {stage} {
     set units [units $stage]
@@ -53,19 +69,8 @@ proc sizer::size::evaluate {stage} {
     dict for {corner unit} $units {
         dict set corners $corner [sizer::model::amplifier $stage $corner $unit $N]
     }
-    set names [dict keys $corners]
-    set result [dict create N $N refined [sizer::model::refine $points $worst $best] \
-        corners $corners units $units curves $curves]
-    foreach {figure pick} {tau greatest noise greatest gain least swing least} {
-        set values {}
-        foreach name $names {
-            lappend values [dict get $corners $name $figure]
-        }
-        set at [sizer::model::$pick $values]
-        dict set result $figure [lindex $values $at]
-        dict set result ${figure}_corner [lindex $names $at]
-    }
-    dict set result current [dict get $corners [lindex $names 0] current]
+    set result [dict merge [worst $corners] [dict create N $N \
+        refined [sizer::model::refine $points $worst $best] corners $corners units $units curves $curves]]
 
     set limits [limits $stage]
     set failures {}
@@ -124,7 +129,7 @@ proc sizer::size::arguments {arguments} {
     set load {}
     if {[lindex $arguments 0] eq "-load"} {
         set arguments [lassign $arguments - load]
-        if {![string is double -strict $load] || $load < 0} {
+        if {![sizer::finite $load] || $load < 0} {
             return -code error -errorcode {SIZER USAGE} "-load needs C_L in farads, not '$load'"
         }
     }

@@ -13,9 +13,15 @@ proc sizer::command {name handler usage summary} {
     dict set commands $name [dict create handler $handler usage $usage summary $summary]
 }
 
-# A plain finite number: string is double alone takes nan and inf
+# A plain decimal number that is finite. string is double alone takes nan,
+# inf, hexadecimal, 1e400 (which overflows to Inf) and 010, which expr reads
+# as octal 8.
 proc sizer::finite {value} {
-    expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}
+    if {![regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} $value]
+            || [regexp {^[+-]?0[0-9]+$} $value]} {
+        return 0
+    }
+    expr {abs(double($value)) < Inf}
 }
 
 # Options given as pairs, over a dict of their defaults

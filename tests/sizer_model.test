@@ -72,6 +72,14 @@ test settling_error_hand {error after 19 ns for tau of 2.6 ns and 3.6 ns} -body 
 } -result {1 1}
 
 # bad numbers
+test finite_numbers {plain decimal numbers are finite} -body {
+    lmap value {0 1 -2 0.5 .5 5. 1e-15 2.5E+3 00.5 1e308} {sizer::finite $value}
+} -result {1 1 1 1 1 1 1 1 1 1}
+
+test finite_refused {nan, inf, overflow, hexadecimal, octal and garbled numbers} -body {
+    lmap value {nan NaN inf -Inf 1e400 0x10 010 1pF {} { 1} 1e 1.2.3} {sizer::finite $value}
+} -result {0 0 0 0 0 0 0 0 0 0 0 0}
+
 test settling_missing {a missing C_f is refused} -body {
     fails {sizer::model::settling [dict remove $hand C_f]}
 } -result {1 {SIZER INPUT}}

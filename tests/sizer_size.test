@@ -103,11 +103,11 @@ test corners_no_vdd {a corner without its supply} -body {
     list [catch {sizer::stage::corners $toml} message] $message
 } -cleanup {removeFile novdd.toml $cases} -match glob -result {1 {*a corner has no 'vdd'*}}
 
-test corners_limits_file {the project's limits file gives three corners} -body {
+test corners_limits_file {the project's limits file gives four corners} -body {
     set corners [sizer::stage::corners [file join $root signoff mdac4.limits.toml]]
     list [dict keys $corners] [dict get $corners ss_hot vdd] [dict get $corners ss_hot cap] \
-        [dict get $corners ff_cold temp] [dict get $corners tt cap]
-} -result {{tt ss_hot ff_cold} 1.3 high -40 typical}
+        [dict get $corners ff_cold temp] [dict get $corners tt cap] [dict get $corners ss_cold temp]
+} -result {{tt ss_hot ff_cold ss_cold} 1.3 high -40 typical -40}
 
 test candidates_order {every combination, the first vary line outermost} -body {
     set many $stage
@@ -131,6 +131,60 @@ test grid_end_refused {a grid that stops below N* is an error} -body {
     dict set narrow grid {1 10 8}
     fails {sizer::size::choose $narrow}
 } -result {1 {SIZER GRID}}
+
+# The worst corner of each figure, from unequal values in both orders
+set two_corners {
+    a {tau 2e-9 noise 150e-6 current 1.0e-3 gain 3000 swing 0.30}
+    b {tau 3e-9 noise 120e-6 current 1.2e-3 gain 2500 swing 0.35}
+}
+
+test worst_picks {tau, noise and current greatest, gain and swing least} -body {
+    set worst [sizer::size::worst $two_corners]
+    lmap figure {tau noise current gain swing} {
+        list [dict get $worst $figure] [dict get $worst ${figure}_corner]
+    }
+} -result {{3e-9 b} {150e-6 a} {1.2e-3 b} {2500 b} {0.30 a}}
+
+test worst_picks_reversed {the same picks with the corners the other way round} -body {
+    set worst [sizer::size::worst [dict create b [dict get $two_corners b] a [dict get $two_corners a]]]
+    lmap figure {tau noise current gain swing} {
+        list [dict get $worst $figure] [dict get $worst ${figure}_corner]
+    }
+} -result {{3e-9 b} {150e-6 a} {1.2e-3 b} {2500 b} {0.30 a}}
+
+# evaluate on the synthetic unit, whose two corners differ in every figure but
+# the current, against the worst of each corner's figures taken here
+proc worst_by_hand {order} {
+    global stage
+    set one $stage
+    dict set one vary {}
+    dict set one devices input gm_id 20
+    set corners [dict get $one corners]
+    dict set one corners [dict create {*}[concat {*}[lmap name $order {list $name [dict get $corners $name]}]]]
+    set result [sizer::size::evaluate $one]
+    set N [dict get $result N]
+    set figures {}
+    foreach name $order {
+        dict set figures $name [sizer::model::amplifier $one $name [sizer::model::unit $one $name] $N]
+    }
+    set tt [dict get $figures tt]
+    set hot [dict get $figures ss_hot]
+    set checks {}
+    foreach {figure pick} {tau max noise max gain min swing min} {
+        set expected [expr "$pick\([dict get $tt $figure], [dict get $hot $figure])"]
+        lappend checks [expr {[dict get $tt $figure] != [dict get $hot $figure]}] \
+            [expr {[dict get $result $figure] == $expected}]
+    }
+    return $checks
+}
+
+test evaluate_worst {every figure of evaluate is the worst of the two corners} -body {
+    worst_by_hand {tt ss_hot}
+} -result {1 1 1 1 1 1 1 1}
+
+test evaluate_worst_reversed {the same with the corners read the other way round} -body {
+    worst_by_hand {ss_hot tt}
+} -result {1 1 1 1 1 1 1 1}
 
 # A case just past each limit, and one just inside it
 proc straddle {figure key scale} {
@@ -232,6 +286,16 @@ test size_load_option {a load from the command line is used and named} -body {
 test size_load_garbled {a load that is not a number is a usage error} -body {
     lindex [sizer_run size -load 1pF $base] 0
 } -result 2
+
+test size_load_nan {a load of nan is a usage error} -body {
+    lassign [sizer_run size -load nan $base] status output
+    list $status [string match {*-load needs C_L in farads, not 'nan'*} $output]
+} -result {2 1}
+
+test size_load_inf {a load of inf is a usage error} -body {
+    lassign [sizer_run predict -load inf $base] status output
+    list $status [string match {*-load needs C_L in farads, not 'inf'*} $output]
+} -result {2 1}
 
 test size_no_stage {sizer size on a file that is not there} -body {
     lassign [sizer_run size [file join $cases no_such_stage.tcl]] status output
