@@ -186,6 +186,46 @@ test unit_half_width {pair at half width with its current unchanged} -body {
     list [near [dict get $unit g_m] 141.42e-6 1e-4] [near [dict get $unit c_i] 20.833e-15 1e-4]
 } -result {1 1}
 
+# MIM unit of 5.4 um by 5.4 um, C_j of two units, C_f of two C_j and C_s of eight:
+#   typical: 2.0 fF/um2 x 29.16 um2 + 0.19 fF/um x 21.6 um = 58.32 + 4.104 = 62.424 fF
+#            C_j 124.848 fF, C_f 249.696 fF, C_s 998.784 fF
+#   high:    2.231 fF/um2 x 29.16 um2 + 0.35 fF/um x 21.6 um = 65.056 + 7.56 = 72.616 fF
+#            C_j 145.232 fF
+test capacitors_hand {C_j, C_f and C_s from the area and perimeter terms} -body {
+    set typical [sizer::model::capacitors $stage tt]
+    set high [sizer::model::capacitors $stage ss_hot]
+    list [near [dict get $typical C_j] 124.848e-15] [near [dict get $typical C_f] 249.696e-15] \
+        [near [dict get $typical C_s] 998.784e-15] [near [dict get $high C_j] 145.23192e-15]
+} -result {1 1 1 1}
+
+# The stage at tt (300.15 K) with N = 40 units of g_m 100 uS, c_i 10 fF, c_M 5 fF
+# and K_th 1.5, C_k 60 fF, C_L 0.5 pF and 40 uV from the next stage:
+#   G_tau = (249.696 + 998.784 + 400 + 60) / 249.696 = 6.842240
+#   C_L,total = 249.696 (1 - 1/6.842240) + 200 + 500 = 913.203 fF
+#   tau = 6.842240 x 913.203 fF / 4 mS = 1.562088 ns
+#   hold = 2 kT/C_s (C_f/C_L,total)(G_tau/4) K_th, 76.300 uV
+#   sampling = 2 kT G_tau C_f / C_s^2, 119.140 uV
+#   total = sqrt(76.300^2 + 119.140^2 + 40^2) = 147.024 uV (141.479 uV without the next stage)
+#   error after 20 - 1 ns: 100 exp(-19 / 1.562088) = 5.2190e-4 % (1.4506e-4 % after 21 ns)
+set made_up {g_m 100e-6 c_i 10e-15 c_M 5e-15 K_th 1.5 gain 5000 swing 0.3 current 30e-6}
+
+test amplifier_hand {G_tau and tau of the stage at N = 40 against the hand figures} -body {
+    set figures [sizer::model::amplifier $stage tt $made_up 40]
+    list [near [dict get $figures G_tau] 6.842240 1e-6] [near [dict get $figures tau] 1.562088e-9 1e-6]
+} -result {1 1}
+
+test noise_total_hand {hold, sampling and next-stage noise summed in power} -body {
+    set figures [sizer::model::amplifier $stage tt $made_up 40]
+    list [near [dict get $figures noise_hold] 76.30044e-6 1e-5] \
+        [near [dict get $figures noise_sampling] 119.14044e-6 1e-5] \
+        [near [dict get $figures noise] 147.02449e-6 1e-5]
+} -result {1 1 1}
+
+test settling_error_dead_time {the error is taken at the hold time less the dead time} -body {
+    set figures [sizer::model::amplifier $stage tt $made_up 40]
+    near [dict get $figures error_pct] 5.218988e-4 1e-5
+} -result 1
+
 test operate_outside {a current density beyond the gm/ID range is an error} -body {
     fails {sizer::model::operate [dict get $stage source] tt pfet_01v8_lvt 0.5 0.5 0 1.0 {2 30}}
 } -result {1 {SIZER RANGE}}

@@ -9,6 +9,10 @@ package require sizer
 set base [file join $cases synthetic_stage.tcl]
 set stage [sizer::stage::read $base]
 
+proc near {value expected {fraction 1e-6}} {
+    expr {abs($value - $expected) <= $fraction * abs($expected)}
+}
+
 proc fails {script} {
     list [catch {uplevel 1 $script} message options] [dict get $options -errorcode]
 }
@@ -329,18 +333,91 @@ test predict_half_n {pair at half N halves g_m and C_i at tt} -body {
         [expr {[dict get $half tau] > [dict get $nominal tau]}]
 } -result {0.5000 0.5000 1}
 
+# Both faults at N = 40 on the synthetic unit at tt, input at gm/ID 20 (per unit:
+# g_m 200 uS, c_i 41.667 fF, c_M 11.667 fF, 30 uA; C_f 249.696 fF, C_s 998.784 fF,
+# C_k 60 fF, C_L 0.5 pF):
+#   half width, 10 uA: ID/W doubles, gm/ID 20/sqrt(2), g_m 5.65685 mS, C_i 0.83333 pF,
+#     G_tau 8.577684, tau 1.800272 ns, still 1.2 mA
+#   half N: the pair at 5 uA keeps gm/ID 20, g_m 4 mS, C_i 0.83333 pF, G_tau 8.577684,
+#     tau 2.545970 ns. The sinks keep 15 uA, so each branch carries 10 uA, twice its
+#     drawn current (1 + 0.5/fold), and the supply stays at 10 + 2 x 10 = 30 uA a
+#     unit, 1.2 mA. psrc at twice its density runs at gm/ID 16/sqrt(2), so
+#     K_th = 0.667 (1 + (240 + 113.137) uS / 100 uS) = 3.022424
+proc fault_rows {} {
+    global stage
+    set one $stage
+    dict set one vary {}
+    dict set one devices input gm_id 20
+    set rows {}
+    foreach row [sizer::size::predictions [dict create stage $one N 40]] {
+        lassign $row name corner figures
+        dict set rows $name $corner $figures
+    }
+    return $rows
+}
+
+test predict_half_width_hand {the pair at half width against the hand figures} -body {
+    set figures [dict get [fault_rows] "pair at half width, tail unchanged" tt]
+    list [near [dict get $figures g_m] 5.656854e-3 1e-5] [near [dict get $figures C_i] 0.833333e-12 1e-5] \
+        [near [dict get $figures G_tau] 8.577684 1e-6] [near [dict get $figures tau] 1.800272e-9 1e-6] \
+        [near [dict get $figures current] 1.2e-3 1e-9]
+} -result {1 1 1 1 1}
+
+test predict_half_n_hand {the pair at half N against the hand figures} -body {
+    set figures [dict get [fault_rows] "pair at half N, width and tail halved" tt]
+    list [near [dict get $figures g_m] 4e-3 1e-5] [near [dict get $figures C_i] 0.833333e-12 1e-5] \
+        [near [dict get $figures G_tau] 8.577684 1e-6] [near [dict get $figures tau] 2.545970e-9 1e-6] \
+        [near [dict get $figures current] 1.2e-3 1e-9] [near [dict get $figures K_th] 3.022424 1e-5]
+} -result {1 1 1 1 1 1}
+
+test predict_nominal_hand {the drawn pair at N = 40, tau 1.780420 ns} -body {
+    set figures [dict get [fault_rows] nominal tt]
+    list [near [dict get $figures g_m] 8e-3 1e-6] [near [dict get $figures tau] 1.780420e-9 1e-6]
+} -result {1 1}
+
 test predict_command {sizer predict prints both faults at every corner} -body {
     lassign [sizer_run predict $base] status output
     list $status [regexp -all {pair at half width, tail unchanged +(tt|ss_hot) } $output] \
         [regexp -all {pair at half N, width and tail halved +(tt|ss_hot) } $output]
 } -result {0 2 2}
 
+# N* of the chosen unit (input at gm/ID 20) worked out apart from the sizer's
+# curves: the grid N_min 2^(k/steps), and at each point the worst corner's
+# tau = ((A + N c_i)(B + N c_M) - C_f^2) / (N g_m C_f) with A = C_f + C_s + C_k
+# and B = C_f + C_L
+proc grid_optimum {} {
+    global stage
+    set one $stage
+    dict set one devices input gm_id 20
+    lassign [dict get $one grid] minimum maximum steps
+    set best ""
+    for {set k 0} {$minimum * 2.0 ** ($k / double($steps)) <= $maximum * (1 + 1e-12)} {incr k} {
+        set N [expr {$minimum * 2.0 ** ($k / double($steps))}]
+        set worst 0.0
+        foreach corner [dict keys [dict get $one corners]] {
+            set unit [sizer::model::unit $one $corner]
+            set caps [sizer::model::capacitors $one $corner]
+            dict with caps {}
+            set A [expr {$C_f + $C_s + [dict get $one ck]}]
+            set B [expr {$C_f + [dict get $one load]}]
+            set tau [expr {(($A + $N * [dict get $unit c_i]) * ($B + $N * [dict get $unit c_M]) - $C_f * $C_f) \
+                / ($N * [dict get $unit g_m] * $C_f)}]
+            set worst [expr {max($worst, $tau)}]
+        }
+        if {$best eq "" || $worst < $least} {
+            set best $N
+            set least $worst
+        }
+    }
+    format %.6g $best
+}
+
 test sweep_command {sizer sweep prints N* and a row of taus for every grid point} -body {
     lassign [sizer_run sweep $base] status output
     set lines [split $output \n]
     set rows [lsearch -all -inline -not -glob $lines #*]
-    list $status [regexp {^# N\* 45.2548 } [lindex $lines 0]] [llength $rows] \
+    list $status [lindex [split [lindex $lines 0]] 2] [llength $rows] \
         [lsort -unique [lmap row $rows {llength $row}]]
-} -result {0 1 80 4}
+} -result [list 0 [grid_optimum] 80 4]
 
 cleanupTests
