@@ -235,7 +235,11 @@ proc sizer::schematic::write {path sizes} {
             if {![dict exists $attributes $attribute]} {
                 fail "$path: instance $name has no $attribute attribute"
             }
-            lappend edits [list {*}[dict get $attributes $attribute] $value]
+            lassign [dict get $attributes $attribute] first last
+            if {$last < $first} {
+                fail "$path:[line_of $text $first]: instance $name has an empty $attribute attribute"
+            }
+            lappend edits [list $first $last $value]
         }
     }
 

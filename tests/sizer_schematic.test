@@ -88,6 +88,27 @@ test missing_attribute {an instance without nf} -body {
     list [catch {sizer::schematic::write $path {M2 {nf 2}}} message] $message [expr {[slurp $path] eq $before}]
 } -match glob -result {1 {*instance M2 has no nf attribute} 1}
 
+test empty_attribute {an instance whose W has no value} -body {
+    set path [copy empty.sch [string map {"name=M2 L=0.15 W=1 nf=1 " "name=M2 L=0.15 W= nf=1 "} $original]]
+    set before [slurp $path]
+    list [catch {sizer::schematic::write $path {M2 {W 5}}} message] $message [expr {[slurp $path] eq $before}] \
+        [leftovers]
+} -match glob -result {1 {*empty.sch:19: instance M2 has an empty W attribute} 1 {}}
+
+test empty_attribute_last {an instance whose last attribute, W, has no value} -body {
+    set path [copy empty_last.sch [string map {"name=M3 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X" "name=M3 L=0.15 W="} $original]]
+    set before [slurp $path]
+    list [catch {sizer::schematic::write $path {M3 {W 5}}} message] $message [expr {[slurp $path] eq $before}]
+} -match glob -result {1 {*instance M3 has an empty W attribute} 1}
+
+test command_empty_attribute {sizer write fails on an empty attribute and names it} -body {
+    set path [copy command3.sch [string map {"name=M2 L=0.15 W=1 nf=1 " "name=M2 L=0.15 W= nf=1 "} $original]]
+    set before [slurp $path]
+    set sizes [spit [file join $work command3.txt] "M2 W=9\n"]
+    set status [catch {exec [info nameofexecutable] [file join $root sizer bin sizer] write $path $sizes 2>@1} output]
+    list $status [string match {*instance M2 has an empty W attribute*} $output] [expr {[slurp $path] eq $before}]
+} -result {1 1 1}
+
 test garbled_brace {an attribute brace that is never closed} -body {
     set text [string range $original 0 [expr {[string last "\x7d" $original] - 1}]]
     set path [copy brace.sch $text]
