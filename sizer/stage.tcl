@@ -56,22 +56,45 @@ proc sizer::stage::read {path} {
 
     set entries {}
     set reader [interp create -safe]
-    foreach name {
-        corners design_corner devices grid gm_id_range mim synthetic synthetic_corner device vary
-    } {
+    foreach name [keys] {
         interp alias $reader $name {} sizer::stage::entry $name
     }
-    variable numbers
-    foreach name $numbers {
-        interp alias $reader $name {} sizer::stage::entry $name
+    interp alias $reader unknown {} sizer::stage::unknown_key
+    # one command at a time, so that an error names the line its command starts on
+    set command ""
+    set start 1
+    set number 0
+    foreach line [split $script \n] {
+        incr number
+        if {$command eq ""} {
+            set start $number
+        }
+        append command $line \n
+        if {![info complete $command]} {
+            continue
+        }
+        set status [catch {$reader eval $command} message]
+        if {$status} {
+            interp delete $reader
+            fail "$path:$start: $message"
+        }
+        set command ""
     }
-    set status [catch {$reader eval $script} message options]
     interp delete $reader
-    if {$status} {
-        set line [expr {[dict exists $options -errorline] ? [dict get $options -errorline] : "?"}]
-        fail "$path:$line: $message"
+    if {[string trim $command] ne ""} {
+        fail "$path:$start: the command that starts here never ends (a missing close-brace, bracket or quote)"
     }
     build $path $entries
+}
+
+proc sizer::stage::keys {} {
+    variable numbers
+    concat {corners design_corner devices grid gm_id_range mim synthetic synthetic_corner device vary} $numbers
+}
+
+# A command that the reader does not know is a misspelt or unknown key
+proc sizer::stage::unknown_key {name args} {
+    fail "unknown key '$name' (keys are [join [lsort [keys]] {, }])"
 }
 
 # One line of a stage file, kept in order
@@ -262,7 +285,9 @@ proc sizer::stage::build {path entries} {
             dict set stage source sizer::lookup
         }
         synthetic {
-            sizer::synthetic::check $laws
+            if {[catch {sizer::synthetic::check $laws} message]} {
+                fail "$path: $message"
+            }
             dict for {role spec} [dict get $stage devices] {
                 if {![dict exists $laws devices [dict get $spec device]]} {
                     fail "$path: no synthetic law for [dict get $spec device]"

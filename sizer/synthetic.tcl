@@ -50,8 +50,12 @@ proc sizer::synthetic::check {laws} {
     }
     dict for {device law} [dict get $laws devices] {
         foreach key $keys {
-            if {![dict exists $law $key] || ![string is double -strict [dict get $law $key]]} {
+            if {![dict exists $law $key]} {
                 return -code error -errorcode {SIZER INPUT} "synthetic $device needs a number for $key"
+            }
+            if {![sizer::finite [dict get $law $key]]} {
+                return -code error -errorcode {SIZER INPUT} \
+                    "synthetic $device: $key is '[dict get $law $key]', not a finite number"
             }
         }
         foreach key [dict keys $law] {
@@ -63,7 +67,7 @@ proc sizer::synthetic::check {laws} {
     if {[dict exists $laws corners]} {
         dict for {corner scales} [dict get $laws corners] {
             dict for {key factor} $scales {
-                if {$key ni $keys || ![string is double -strict $factor] || $factor <= 0} {
+                if {$key ni $keys || ![sizer::finite $factor] || $factor <= 0} {
                     return -code error -errorcode {SIZER INPUT} "synthetic corner $corner: bad scale '$key $factor'"
                 }
             }

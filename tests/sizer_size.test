@@ -57,10 +57,27 @@ test stage_garbled {an unclosed brace names the file} -body {
     list [catch {sizer::stage::read $path} message] [string match {*garbled.tcl*close-brace*} $message]
 } -cleanup {removeFile garbled.tcl $cases} -result {1 1}
 
-test stage_unknown_key {a key the sizer does not know} -body {
+test stage_unknown_key {a misspelt key is named with its line and the keys there are} -body {
     set path [variant unknown.tcl {} "lod 2e-12\n"]
-    list [catch {sizer::stage::read $path} message] [string match {*lod*} $message]
+    list [catch {sizer::stage::read $path} message] \
+        [string match "*unknown.tcl:48: unknown key 'lod' (keys are *, load, *)" $message]
 } -cleanup {removeFile unknown.tcl $cases} -result {1 1}
+
+test stage_plain_tcl {a stage file may set and use its own variables} -body {
+    set path [variant plain.tcl {{^load .*$} {set picofarad 1e-12
+load [expr {0.5 * $picofarad}]}}]
+    dict get [sizer::stage::read $path] load
+} -cleanup {removeFile plain.tcl $cases} -result 5e-13
+
+test stage_law_nan {a NaN in a synthetic law names the file, the device and the key} -body {
+    set path [variant nanlaw.tcl {{^(synthetic pfet_01v8_lvt .)kp 2.4e-4} {\1kp nan}}]
+    list [catch {sizer::stage::read $path} message] $message
+} -cleanup {removeFile nanlaw.tcl $cases} -match glob -result {1 {*nanlaw.tcl: synthetic pfet_01v8_lvt: kp is 'nan', not a finite number}}
+
+test stage_scale_nan {a NaN in a corner's scales names the file and the key} -body {
+    set path [variant nanscale.tcl {{^(synthetic_corner ss_hot .)kp 0.7} {\1kp NaN}}]
+    list [catch {sizer::stage::read $path} message] $message
+} -cleanup {removeFile nanscale.tcl $cases} -match glob -result {1 {*nanscale.tcl: synthetic corner ss_hot: bad scale 'kp NaN'}}
 
 test stage_key_missing {a stage without its load} -body {
     set path [variant noload.tcl {{^load .*$} {}}]
