@@ -259,7 +259,8 @@ note's table for 7 bits:
 
 Without ``-pipeline`` the three pipelines are stages of one gain until the
 final flash has one bit more than a stage resolves, as in the note. Other
-pipelines are given as ``-pipeline 4,4,4,2``.
+pipelines are given as ``-pipeline 4,4,4,2``. Bits and gains are read as
+decimal numbers, so ``010`` is ten bits, and ``0x7`` is refused.
 
 Schematic writer
 ----------------
@@ -275,8 +276,9 @@ named instances. The sizes file has one instance a line:
 m goes into the kit symbols' ``mult`` attribute, or into ``m`` where an
 instance has no ``mult``. Only the values change, so every other byte of the
 file stays as it was, line ends included. An instance that is not there, an
-attribute the instance lacks or a file that does not parse as xschem is an
-error, and the file is left untouched. The new text goes to a temporary file in
+attribute the instance lacks or has without a value (``W=``), or a file that
+does not parse as xschem is an error that names the instance and attribute,
+and the file is left untouched. The new text goes to a temporary file in
 the same folder that then replaces the schematic, so a failed write never
 leaves half a file.
 
@@ -302,7 +304,12 @@ C_s 1.0 pF, C_i 0.5 pF, C_k 0.05 pF, C_M 0.2 pF, C_L 0.5 pF and g_m 5 mS give
 G_tau 7.2, tau_A 183.06 ps and tau 1.318 ns. At 300 K with K_th 1.5 the hold
 term is 6.109e-9 V² (78.2 uV) and the sampling term 1.491e-8 V² (122.1 uV).
 The synthetic unit of the tests is checked against its own hand calculation,
-and its N* against the analytic optimum. The sign-off fault ``gtau_without_ci``
+and its N* against the analytic optimum. Further hand cases cover C_j from the
+MIM area and perimeter terms (124.848 fF at the typical corner), the total
+noise with the next stage's 40 uV (147.02 uV for a unit of 100 uS, 10 fF and
+5 fF at N = 40), the settling error 19 ns into the hold phase, and both
+input-pair faults (g_m, C_i, G_tau, tau and the current). The worst-corner
+picks are tested with unequal values at two corners in both orders. The sign-off fault ``gtau_without_ci``
 removes C_i from G_tau and must fail the hand-calculated G_tau test.
 
 .. figure:: figures/tau_vs_n.png
