@@ -20,6 +20,10 @@ CQB qb 0 5f
 set num_threads=1
 let stop = 5n
 
+* waveforms for benches/latch_stress.tcl, one column a vector under its name
+set wr_singlescale
+set wr_vecnames
+
 * vectors made before the first tran live in the const plot and outlast reset
 let half = 0
 let trip = 0
@@ -75,6 +79,10 @@ foreach delta 10m 4.64m 2.15m 1m 464u 215u 100u 46.4u 21.5u 10u 4.64u 2.15u 1u
   echo "$&amount $&t_res" >> regen.txt
   if abs(amount - 10m) < 1u
     let delay_10mv_ps = t_res*1e12
+    wrdata waves_10mv.txt all
+  end
+  if abs(amount - 1u) < 1n
+    wrdata waves_1uv.txt all
   end
 end
 print delay_10mv_ps
