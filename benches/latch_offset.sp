@@ -1,7 +1,8 @@
 latch trip point with a gate offset on the input device and on each cross-coupled device
 
-.include ../build/offset/models.spice
-.include ../build/offset/latch.spice
+* benches/latch_offset.tcl writes both files beside its copy of this deck
+.include models.spice
+.include latch.spice
 .param vdd=1.4
 .temp 27
 

@@ -1,6 +1,8 @@
 # Trip-point shift of the latch for a 10 mV gate offset on the input device and on each cross-coupled device (after make netlists)
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path $root
+package require sizer
 source [file join $root benches lib offset.tcl]
 set source [file join $root build netlist latch.spice]
 set folder [file join $root build offset]
@@ -34,18 +36,12 @@ set handle [open [file join $folder latch.spice] w]
 puts $handle [join $instrumented \n]
 close $handle
 
-set here [pwd]
-cd $folder
-set status [catch {exec ngspice -b [file join $root benches latch_offset.sp] 2>@1} log]
-cd $here
-set handle [open [file join $folder run.log] w]
-puts $handle $log
-close $handle
-if {$status} {
-    fail "ngspice failed, see [file join $folder run.log]"
+set log [file join $folder latch_offset.log]
+if {[catch {sizer::spice::run $folder [file join $root benches latch_offset.sp]} output]} {
+    fail $output
 }
-if {[catch {offset::figures $log $names} figures]} {
-    fail "$figures, see [file join $folder run.log]"
+if {[catch {offset::figures $output $names} figures]} {
+    fail "$figures, see $log"
 }
 foreach name $names {
     puts [format "%-12s = %.4g" $name [dict get $figures $name]]

@@ -2,6 +2,8 @@ package require tcltest 2.5
 namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path $root
+package require sizer
 set netlist [file join $root build netlist latch.spice]
 set work [file join $root build tests latch_tau]
 file mkdir $work
@@ -23,13 +25,7 @@ proc write {path text} {
 
 proc ngspice {deck} {
     global work
-    set here [pwd]
-    cd $work
-    try {
-        exec ngspice -b $deck 2>@1
-    } finally {
-        cd $here
-    }
+    sizer::spice::run $work [file join $work $deck]
 }
 
 # tau_L from the signoff bench and its post script, run at tt on the schematic
