@@ -202,9 +202,9 @@ test script_missing_waves {the latch with a waveform file that is not there} -se
 # Second reading: the post script on a decision of the schematic latch at tt,
 # against the maxima that a separate ngspice run measures on the same nodes
 proc decision {title control} {
-    global env root
-    join [list $title \
-        ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" \
+    global root
+    set library [sizer::tables::model_library]
+    join [list $title {*}[sizer::tables::model_lines $library tt] \
         ".include [file join $root build netlist latch.spice]" \
         ".param vdd=1.4 vcm=0.65" \
         ".temp 27" \
