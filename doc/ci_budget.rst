@@ -42,6 +42,13 @@ resolution times). On the extracted latch one corner took 47 s of one core
 (``taskset -c 0 signoff sim signoff/mdac4.toml latch --corner tt``, extraction
 included), against about 21 s on the schematic netlist.
 
+Since commit 83bcdc0 the bench also writes the node voltages of two decisions
+(13.6 MB a corner) and a second post script reduces them to the device-voltage
+figures, which takes about 2 s. Timed again at that commit on another machine,
+one corner took 29.8 s at tt, 26.3 s at ss_hot, 31.3 s at ff_cold and 30.7 s at
+ss_cold, and the spec check of ``taskset -c 0,1 signoff run
+signoff/mdac4.toml`` ran the four corners in 67 s.
+
 Total
 -----
 

@@ -24,7 +24,7 @@ proc overshoot::read_lines {path} {
 }
 
 # The netlist as drawn, with the tail switch's gate on VSS (tail_off), or
-# with the reset devices' gates on a step of their own that ends 250 ps
+# with the reset devices' gates on a step of their own that starts 250 ps
 # before CLK falls (reset_early)
 proc overshoot::variant {lines mode} {
     variable modes
