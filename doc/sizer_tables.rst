@@ -115,7 +115,8 @@ vdd         the corner's supply, which the sweep does not use
 passives    the corner's res and cap, which FET tables do not depend on
 instance    W, nf and junction geometry of the swept device
 gm          where gm is taken
-polarity    (pfet only) that voltages and currents are magnitudes
+polarity    nfet or pfet, and for the pfet that voltages and currents
+            are magnitudes
 l, vds,     every grid value of that axis
 vsb, vgs
 order       the row order, VGS fastest, then VDS, then L, then VSB
@@ -175,10 +176,12 @@ A request outside the grid is an error that names the axis, the value and the
 range, and so is a gm/ID above the peak or below the least value of any of
 the columns used. Nothing is clamped. A missing table, an unknown corner or
 device, an unknown quantity and a table that fails its checks are errors too.
-A table fails when a header key is missing, an axis does not rise, the
-corner or device differs from the one asked for, the column names differ,
-a row has the wrong number of fields, any value is not a finite number, or
-a row is missing or out of place.
+A table fails when a header key is missing or given twice, an axis is not a
+rising list of finite numbers, the corner or device differs from the one
+asked for, the polarity is not the device's, the column names differ, a row
+has the wrong number of fields, any value is not a finite number, or a row
+is missing or out of place. Every one of these errors names the file and the
+line, and a missing key is reported at the last line of the header.
 
 Second simulation
 -----------------

@@ -179,8 +179,9 @@ proc sizer::tables::read_table {path corner device} {
     set lines [split [string trimright [read $handle] \n] \n]
     close $handle
 
-    # header
+    # header, with the line of every key
     set header {}
+    set at {}
     set number 0
     foreach line $lines {
         if {![string match "#*" $line]} {
@@ -190,28 +191,38 @@ proc sizer::tables::read_table {path corner device} {
         if {![regexp {^# (\w+)\t(.*)$} $line -> key text]} {
             error "$path:$number: cannot read the header line '$line'"
         }
+        if {[dict exists $at $key]} {
+            error "$path:$number: the header gives '$key' again, after line [dict get $at $key]"
+        }
         dict set header $key $text
+        dict set at $key $number
     }
-    foreach key {corner device l vds vsb vgs} {
+    foreach key {corner device polarity l vds vsb vgs} {
         if {![dict exists $header $key]} {
-            error "$path: the header has no '$key' line"
+            error "$path:[expr {max($number, 1)}]: the header ends without a '$key' line"
         }
     }
-    if {[dict get $header corner] ne $corner || [dict get $header device] ne $device} {
-        error "$path: the header is for [dict get $header device] at corner [dict get $header corner], not $device at corner $corner"
+    foreach {key wanted} [list device $device corner $corner] {
+        if {[dict get $header $key] ne $wanted} {
+            error "$path:[dict get $at $key]: the header is for [dict get $header device] at corner [dict get $header corner], not $device at corner $corner"
+        }
+    }
+    set polarity [expr {[dict get [device $device] type] eq "p" ? "pfet" : "nfet"}]
+    if {![regexp {^(nfet|pfet)\M} [dict get $header polarity] -> given] || $given ne $polarity} {
+        error "$path:[dict get $at polarity]: the polarity is '[dict get $header polarity]', but $device wants $polarity"
     }
     set axes {}
     foreach key {l vds vsb vgs} {
         set axis [dict get $header $key]
         set previous ""
         foreach value $axis {
-            if {![string is double -strict $value] || ($previous ne "" && $value <= $previous)} {
-                error "$path: the $key axis '$axis' is not a rising list of numbers"
+            if {![sizer::finite $value] || ($previous ne "" && $value <= $previous)} {
+                error "$path:[dict get $at $key]: the $key axis '$axis' is not a rising list of finite numbers"
             }
             set previous $value
         }
         if {[llength $axis] < 2} {
-            error "$path: the $key axis has fewer than two points"
+            error "$path:[dict get $at $key]: the $key axis has fewer than two points"
         }
         dict set axes $key $axis
     }

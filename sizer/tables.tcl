@@ -411,10 +411,16 @@ proc sizer::tables::header {corner name library} {
     variable columns
     set device [device $name]
     set grid [grid $name]
+    if {[dict get $device type] eq "p"} {
+        set polarity "pfet, every voltage and current is a magnitude, vth > 0 for enhancement"
+    } else {
+        set polarity nfet
+    }
     set lines [list \
         "# generator\tsizer tables (sizer/tables.tcl) from ngspice sweeps, not to be edited" \
         "# corner\t[dict get $corner name]" \
         "# device\t$name" \
+        "# polarity\t$polarity" \
         "# model\t$library section [dict get $corner process], without its legacy discrete models" \
         "# temp\t[dict get $corner temp] C" \
         "# vdd\t[dict get $corner vdd] V, which the sweep does not use"]
@@ -431,9 +437,6 @@ proc sizer::tables::header {corner name library} {
         "# passives\t[join $passives { and }], which the FET tables do not depend on" \
         "# instance\t[instance_geometry] (um), every _w column is per um of W" \
         "# gm\tat the terminals, through the kit's source and drain resistors"
-    if {[dict get $device type] eq "p"} {
-        lappend lines "# polarity\tpfet, every voltage and current is a magnitude, vth > 0 for enhancement"
-    }
     foreach axis {l vds vsb vgs} {
         lappend lines "# $axis\t[dict get $grid $axis]"
     }

@@ -135,40 +135,66 @@ test not_a_number {an argument that is not a number} -body {
 
 # garbled tables, each made from the hand table by one edit
 test garbled_letter {a value that is not a number} -body {
-    garbled {lreplace $lines 11 11 [string map {1.4e-15 1.4e-l5} [lindex $lines 11]]}
-} -match glob -result {*nfet_01v8_lvt.tsv:12: cgg_w is '1.4e-l5', not a finite number}
+    garbled {lreplace $lines 12 12 [string map {1.4e-15 1.4e-l5} [lindex $lines 12]]}
+} -match glob -result {*nfet_01v8_lvt.tsv:13: cgg_w is '1.4e-l5', not a finite number}
 
 test garbled_infinite {a value that is infinite} -body {
-    garbled {lreplace $lines 12 12 [string map {3e+09 Inf} [lindex $lines 12]]}
-} -match glob -result {*nfet_01v8_lvt.tsv:13: ft is 'Inf', not a finite number}
+    garbled {lreplace $lines 13 13 [string map {3e+09 Inf} [lindex $lines 13]]}
+} -match glob -result {*nfet_01v8_lvt.tsv:14: ft is 'Inf', not a finite number}
 
 test garbled_column {a column missing from the header and from every row} -body {
     garbled {lmap line $lines {expr {[string match #* $line] ? $line : [regsub {\t[^\t]+$} $line {}]}}}
-} -match glob -result {*nfet_01v8_lvt.tsv:9: the columns are wrong (missing cdb_w; expected in the order l vds *)}
+} -match glob -result {*nfet_01v8_lvt.tsv:10: the columns are wrong (missing cdb_w; expected in the order l vds *)}
 
 test garbled_field {a row with one field fewer} -body {
-    garbled {lreplace $lines 14 14 [regsub {\t[^\t]+$} [lindex $lines 14] {}]}
-} -match glob -result {*nfet_01v8_lvt.tsv:15: 15 fields, expected 16}
+    garbled {lreplace $lines 15 15 [regsub {\t[^\t]+$} [lindex $lines 15] {}]}
+} -match glob -result {*nfet_01v8_lvt.tsv:16: 15 fields, expected 16}
 
 test garbled_short {the last row missing} -body {
     garbled {lrange $lines 0 end-1}
 } -match glob -result {*nfet_01v8_lvt.tsv: 31 rows, the grid needs 32}
 
 test garbled_order {two rows swapped} -body {
-    garbled {lreplace $lines 10 11 [lindex $lines 11] [lindex $lines 10]}
-} -match glob -result {*nfet_01v8_lvt.tsv:11: expected the row at L = 0.5, VDS = 0.2, VSB = 0, VGS = 0.41}
+    garbled {lreplace $lines 11 12 [lindex $lines 12] [lindex $lines 11]}
+} -match glob -result {*nfet_01v8_lvt.tsv:12: expected the row at L = 0.5, VDS = 0.2, VSB = 0, VGS = 0.41}
 
 test garbled_device {a header naming another device} -body {
     garbled {lreplace $lines 2 2 "# device\tpfet_01v8_lvt"}
-} -match glob -result {*nfet_01v8_lvt.tsv: the header is for pfet_01v8_lvt at corner garbled, not nfet_01v8_lvt at corner garbled}
+} -match glob -result {*nfet_01v8_lvt.tsv:3: the header is for pfet_01v8_lvt at corner garbled, not nfet_01v8_lvt at corner garbled}
 
 test garbled_axis {an axis that does not rise} -body {
-    garbled {lreplace $lines 6 6 "# vgs\t0.4 0.42 0.41 0.43"}
-} -match glob -result {*nfet_01v8_lvt.tsv: the vgs axis '0.4 0.42 0.41 0.43' is not a rising list of numbers}
+    garbled {lreplace $lines 7 7 "# vgs\t0.4 0.42 0.41 0.43"}
+} -match glob -result {*nfet_01v8_lvt.tsv:8: the vgs axis '0.4 0.42 0.41 0.43' is not a rising list of finite numbers}
+
+# string is double takes nan and inf, and nan compares false with everything
+test garbled_axis_nan {an axis that ends in nan} -body {
+    garbled {lreplace $lines 7 7 "# vgs\t0.4 0.41 0.42 nan"}
+} -match glob -result {*nfet_01v8_lvt.tsv:8: the vgs axis '0.4 0.41 0.42 nan' is not a rising list of finite numbers}
+
+test garbled_axis_inf {an axis that ends in inf} -body {
+    garbled {lreplace $lines 5 5 "# vds\t0.2 inf"}
+} -match glob -result {*nfet_01v8_lvt.tsv:6: the vds axis '0.2 inf' is not a rising list of finite numbers}
 
 test garbled_header {a header without its vsb line} -body {
-    garbled {lreplace $lines 5 5}
-} -match glob -result {*nfet_01v8_lvt.tsv: the header has no 'vsb' line}
+    garbled {lreplace $lines 6 6}
+} -match glob -result {*nfet_01v8_lvt.tsv:8: the header ends without a 'vsb' line}
+
+# the second l line would take over and the rows would fail against it
+test garbled_key_twice {a header key given twice} -body {
+    garbled {linsert $lines 8 "# l\t0.5 2"}
+} -match glob -result {*nfet_01v8_lvt.tsv:9: the header gives 'l' again, after line 5}
+
+test garbled_no_polarity {a header without its polarity line} -body {
+    garbled {lreplace $lines 3 3}
+} -match glob -result {*nfet_01v8_lvt.tsv:8: the header ends without a 'polarity' line}
+
+test garbled_polarity {an nfet table that says pfet} -body {
+    garbled {lreplace $lines 3 3 "# polarity\tpfet, every voltage and current is a magnitude"}
+} -match glob -result {*nfet_01v8_lvt.tsv:4: the polarity is 'pfet, every voltage and current is a magnitude', but nfet_01v8_lvt wants nfet}
+
+test garbled_polarity_word {a polarity that is neither nfet nor pfet} -body {
+    garbled {lreplace $lines 3 3 "# polarity\tnmos"}
+} -match glob -result {*nfet_01v8_lvt.tsv:4: the polarity is 'nmos', but nfet_01v8_lvt wants nfet}
 
 test garbled_header_line {a header line that is not a key and a value} -body {
     garbled {linsert $lines 1 "# made on a good day"}
