@@ -33,7 +33,8 @@ build/gds/%.gds: layout/%.tcl build/netlist/%.spice layout/common.tcl
 # device tables at every corner of the limits file, see doc/sizer_tables.rst
 tables: build/tables/stamp
 
-build/tables/stamp: sizer/bin/sizer sizer/sizer.tcl sizer/toml.tcl sizer/tables.tcl signoff/mdac4.limits.toml
+build/tables/stamp: sizer/bin/sizer sizer/sizer.tcl sizer/toml.tcl sizer/tables.tcl sizer/spice.tcl \
+		sizer/stage.tcl sizer/stages/mdac4.tcl signoff/mdac4.limits.toml
 	@tclsh sizer/bin/sizer tables
 	@touch $@
 

@@ -4,11 +4,12 @@ namespace eval sizer::tables {
     variable limits [file join $sizer::root signoff mdac4.limits.toml]
     variable directory [file join $sizer::root build tables]
 
-    # Every device is swept at one width. Its W-bins in the kit are [5, 7) um
-    # for the low-threshold devices and [4, 101) um for the native, so 6 um
-    # sits inside a bin and no rounding can move it to the next one. The
-    # junctions are drawn as xschem's defaults for nf = 1.
-    variable width 6
+    # the stage whose layouts set the finger width
+    variable stage [file join $sizer::root sizer stages mdac4.tcl]
+
+    # Every device is swept as one finger of the stage's finger_width, with
+    # the junctions, nrd and nrs of xschem's sky130 symbols for nf = 1
+    # (ad = as = 0.29 W, pd = ps = 2 (W + 0.29), nrd = nrs = 0.29/W).
     variable junction_length 0.29
 
     # The native device has no model bin beyond L = 0.908 um.
@@ -194,19 +195,33 @@ proc sizer::tables::grid {name} {
         vgs [axis $first $last $vgs_step]
 }
 
-proc sizer::tables::instance_geometry {} {
-    variable width
+# Finger width of the stage's layouts in um. Under hsa ngspice picks a
+# model bin by W/nf, with wmin <= W/nf < wmax. 5 um is the lower edge of the
+# [5, 7) um bin of both low-threshold devices and lands in it (nlowvt_model.13
+# and plowvt_model.13 at L = 0.5 um, as does an nf=8 device of 40 um), and it
+# lies inside the native's [4, 101) um bin. The models are continuous across
+# that edge: ID at 4.999 um and at 5 um differs by less than 0.15% at tt.
+proc sizer::tables::finger_width {} {
+    variable stage
+    if {[catch {sizer::stage::read $stage} description]} {
+        error "cannot read the finger width: $description"
+    }
+    format %.6g [dict get $description finger_width]
+}
+
+proc sizer::tables::instance_geometry {width} {
     variable junction_length
     set area [format %.6g [expr {$width * $junction_length}]]
     set perimeter [format %.6g [expr {2 * ($width + $junction_length)}]]
-    return "w=$width nf=1 ad=$area as=$area pd=$perimeter ps=$perimeter"
+    set squares [format %.6g [expr {$junction_length / $width}]]
+    return "w=$width nf=1 ad=$area as=$area pd=$perimeter ps=$perimeter nrd=$squares nrs=$squares"
 }
 
 # The ngspice deck of one corner and device. Every length is an instance of
 # its own on the same nodes, so one DC sweep covers the whole L axis.
 # Voltages of the pfet are applied with their real signs, and the table
 # keeps magnitudes.
-proc sizer::tables::deck {corner name library} {
+proc sizer::tables::deck {corner name library width} {
     variable vgs_step
     variable vds
     variable vsb
@@ -227,13 +242,13 @@ proc sizer::tables::deck {corner name library} {
     set index 0
     foreach length [dict get $device lengths] {
         incr index
-        lappend lines "x$index d g 0 b $model l=$length [instance_geometry]"
+        lappend lines "x$index d g 0 b $model l=$length [instance_geometry $width]"
         foreach reading $readings {
             lappend saves "@m.x$index.m$model\[$reading\]"
         }
     }
 
-    lappend lines .control "set num_threads=1" "set filetype=binary" "save [join $saves]"
+    lappend lines .control "set filetype=binary" "save [join $saves]"
     lassign $vds vds_first vds_last vds_step
     set sweep [format "dc VG %.6g %.6g %.6g VD %.6g %.6g %.6g" \
         [expr {$sign * $vgs_first}] [expr {$sign * $vgs_last}] [expr {$sign * $vgs_step}] \
@@ -337,7 +352,7 @@ proc sizer::tables::first_reading {raw model number path} {
 
 # The kit's devices have source and drain diffusion resistors outside the
 # BSIM4 core, and ngspice reports gm, gds and gmbs of the core alone (gm is
-# 0.6% high for nfet_01v8_lvt at 6 um and 40 uA). The resistors are found
+# 1.3% high for nfet_01v8_lvt at 5 um and 50 uA). The resistors are found
 # at the point of largest current, from the terminal voltages against the
 # core's own vgs and vds.
 proc sizer::tables::series_resistance {raw grid model number path} {
@@ -355,9 +370,8 @@ proc sizer::tables::series_resistance {raw grid model number path} {
 }
 
 # Table rows of one length at one VSB, from the readings of instance number
-proc sizer::tables::rows {raw grid model number vsb length series path} {
+proc sizer::tables::rows {raw grid model number vsb length series width path} {
     variable readings
-    variable width
     set first [first_reading $raw $model $number $path]
     set count [dict get $raw count]
     set values [dict get $raw values]
@@ -406,9 +420,10 @@ proc sizer::tables::rows {raw grid model number vsb length series path} {
     return $rows
 }
 
-proc sizer::tables::header {corner name library} {
+proc sizer::tables::header {corner name library width} {
     variable quantities
     variable columns
+    variable stage
     set device [device $name]
     set grid [grid $name]
     if {[dict get $device type] eq "p"} {
@@ -435,7 +450,9 @@ proc sizer::tables::header {corner name library} {
     }
     lappend lines \
         "# passives\t[join $passives { and }], which the FET tables do not depend on" \
-        "# instance\t[instance_geometry] (um), every _w column is per um of W" \
+        "# instance\t[instance_geometry $width] (um), xschem's junctions, nrd and nrs for one finger" \
+        "# width\t$width um, the finger_width of $stage, and every _w column is per um of W" \
+        "# spiceinit\t[join $sizer::spice::init {, }]" \
         "# gm\tat the terminals, through the kit's source and drain resistors"
     foreach axis {l vds vsb vgs} {
         lappend lines "# $axis\t[dict get $grid $axis]"
@@ -450,26 +467,15 @@ proc sizer::tables::header {corner name library} {
 # One table: the sweep in its own run folder, then the table written
 # whole under a temporary name so that a failed run leaves none behind
 proc sizer::tables::build_one {corner name library out} {
+    set width [finger_width]
     set folder [file join $out run [dict get $corner name] $name]
     file delete -force $folder
     file mkdir $folder
-    set handle [open [file join $folder sweep.spice] w]
-    puts -nonewline $handle [deck $corner $name $library]
+    set deck [file join $folder sweep.spice]
+    set handle [open $deck w]
+    puts -nonewline $handle [deck $corner $name $library $width]
     close $handle
-
-    set here [pwd]
-    cd $folder
-    try {
-        set status [catch {exec ngspice -b sweep.spice > ngspice.log 2>@1} message]
-    } finally {
-        cd $here
-    }
-    if {$status} {
-        set handle [open [file join $folder ngspice.log] r]
-        set log [split [string trimright [read $handle]] \n]
-        close $handle
-        error "ngspice failed on [file join $folder sweep.spice]:\n[join [lrange $log end-9 end] \n]"
-    }
+    check_mode [sizer::spice::run $folder $deck] $deck
 
     set device [device $name]
     set sign [expr {[dict get $device type] eq "p" ? -1 : 1}]
@@ -479,7 +485,7 @@ proc sizer::tables::build_one {corner name library out} {
     set model sky130_fd_pr__$name
     set handle [open $table.part w]
     try {
-        puts $handle [header $corner $name $library]
+        puts $handle [header $corner $name $library $width]
         set series {}
         set index 0
         foreach vsb [dict get $grid vsb] {
@@ -493,7 +499,7 @@ proc sizer::tables::build_one {corner name library out} {
                     dict set series $number [series_resistance $raw $grid $model $number $path]
                 }
                 puts $handle [join [rows $raw $grid $model $number $vsb $length \
-                    [dict get $series $number] $path] \n]
+                    [dict get $series $number] $width $path] \n]
             }
             file delete $path
             incr index
@@ -506,6 +512,19 @@ proc sizer::tables::build_one {corner name library out} {
     close $handle
     file rename -force $table.part $table
     return $table
+}
+
+# ngspice prints the compatibility modes it read from .spiceinit. A sweep
+# outside hsa would read nf, ad and as differently from sign-off, so it
+# stops the build.
+proc sizer::tables::check_mode {output deck} {
+    if {![regexp -line {^Note: Compatibility modes selected: (.*)$} $output -> modes]} {
+        error "ngspice reported no compatibility mode for $deck, which must run under hsa"
+    }
+    set modes [string trim $modes]
+    if {"hs" ni $modes || "a" ni $modes} {
+        error "ngspice ran $deck in compatibility mode '$modes', not hsa"
+    }
 }
 
 # Checks that can fail before any run: the library, its sections, ngspice
@@ -585,6 +604,7 @@ proc sizer::tables::command {args} {
     set library [model_library]
     set corners [corners $path]
     check_corners $corners $library
+    finger_width
 
     set only [dict get $options -only]
     if {$only ne ""} {

@@ -265,30 +265,80 @@ test toml_values {strings, numbers, booleans, arrays and inline tables} -body {
     sizer::toml::parse "a = \"x # y\" # note\nb = -40\nc = \[1, 2.5e3\]\nd = {e = true, f = 'g'}\n\[t\]\nh = 0\n"
 } -result {a {x # y} b -40 c {1 2.5e3} d {e true f g} t {h 0}}
 
-# the decks: a new corner needs no code
+# the finger width of the stage file
+test finger_width_mdac4 {the tables are swept at the mdac4 stage's finger width} -body {
+    sizer::tables::finger_width
+} -result 5
+
+test finger_width_other_stage {the finger width follows the stage file} -body {
+    set saved $sizer::tables::stage
+    set sizer::tables::stage [file join $root tests cases synthetic_stage.tcl]
+    try {
+        sizer::tables::finger_width
+    } finally {
+        set sizer::tables::stage $saved
+    }
+} -result 4
+
+test finger_width_no_stage {a stage file that is not there} -body {
+    set saved $sizer::tables::stage
+    set sizer::tables::stage [file join $work none.tcl]
+    try {
+        sizer::tables::finger_width
+    } finally {
+        set sizer::tables::stage $saved
+    }
+} -returnCodes error -match glob -result {cannot read the finger width: stage file */none.tcl cannot be read}
+
+# the decks: a new corner needs no code. At a 4 um finger the junctions are
+# 4 x 0.29 = 1.16 um2 and 2 (4 + 0.29) = 8.58 um, nrd and nrs 0.29/4 squares.
 test deck_fourth_corner {the fourth corner of the timing file gets its own section and temperature} -body {
     set corner [sizer::tables::corner sf_cold [file join $cases four_corners.toml]]
-    set deck [sizer::tables::deck $corner nfet_01v8_lvt [sizer::tables::model_library]]
+    set deck [sizer::tables::deck $corner nfet_01v8_lvt [sizer::tables::model_library] 4]
     list \
         [regexp {\n\.include "[^"]*/continuous/parameters_fet_sf\.spice"\n} $deck] \
         [regexp {corners/} $deck] \
         [regexp {\n\.temp -40\n} $deck] \
-        [regexp -all -line {^x\d+ d g 0 b sky130_fd_pr__nfet_01v8_lvt l=[0-9.]+ w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58$} $deck] \
+        [regexp -all -line {^x\d+ d g 0 b sky130_fd_pr__nfet_01v8_lvt l=[0-9.]+ w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725$} $deck] \
         [regexp {\ndc VG 0 1.5 0.01 VD 0.05 1.5 0.05\n} $deck] \
         [regexp -all -line {^alter VB dc=-?[0-9.]+$} $deck]
 } -result {1 0 1 10 1 5}
 
 test deck_pfet {the pfet is swept with negative gate and drain and a positive bulk} -body {
     set deck [sizer::tables::deck [sizer::tables::corner tt [file join $cases four_corners.toml]] \
-        pfet_01v8_lvt [sizer::tables::model_library]]
+        pfet_01v8_lvt [sizer::tables::model_library] 5]
     list [regexp {\ndc VG 0 -1.5 -0.01 VD -0.05 -1.5 -0.05\n} $deck] [regexp {\nalter VB dc=0.8\n} $deck]
 } -result {1 1}
 
 test deck_native {the native is swept from a negative VGS up to L = 0.9 um} -body {
     set deck [sizer::tables::deck [sizer::tables::corner tt [file join $cases four_corners.toml]] \
-        nfet_03v3_nvt [sizer::tables::model_library]]
+        nfet_03v3_nvt [sizer::tables::model_library] 5]
     list [regexp {\ndc VG -0.6 1.5 0.01 } $deck] [regexp -all {l=0.9 } $deck] [regexp -all {l=1 } $deck]
 } -result {1 1 0}
+
+# the header of every device names its polarity, the finger and the mode
+test header_lines {polarity, width, nrd and hsa in the header of every device} -body {
+    set corner [sizer::tables::corner tt [file join $cases four_corners.toml]]
+    lmap device [sizer::tables::device_names] {
+        set header [sizer::tables::header $corner $device [sizer::tables::model_library] 5]
+        list [lindex [regexp -inline -line {^# polarity\t(\w+)} $header] 1] \
+            [regexp -line {^# instance\tw=5 nf=1 .* nrd=0.058 nrs=0.058 } $header] \
+            [regexp -line {^# width\t5 um,} $header] \
+            [regexp -line {^# spiceinit\t.*set ngbehavior=hsa} $header]
+    }
+} -result {{nfet 1 1 1} {pfet 1 1 1} {nfet 1 1 1}}
+
+# the mode that ngspice reports for a sweep
+foreach {name output result} {
+    hsa "Note: Compatibility modes selected: hs a\n\nCircuit: * sweep\n" {0 {}}
+    hs "Note: Compatibility modes selected: hs\n" {1 {ngspice ran sweep.spice in compatibility mode 'hs', not hsa}}
+    ps "Note: Compatibility modes selected: ps\n" {1 {ngspice ran sweep.spice in compatibility mode 'ps', not hsa}}
+    none "Circuit: * sweep\n" {1 {ngspice reported no compatibility mode for sweep.spice, which must run under hsa}}
+} {
+    test mode_$name "a sweep whose output names the mode: $name" -body {
+        list [catch {sizer::tables::check_mode $output sweep.spice} message] $message
+    } -result $result
+}
 
 test model_section_unknown {a section that the library does not have} -body {
     sizer::tables::model_lines [sizer::tables::model_library] nokit

@@ -32,6 +32,8 @@ proc span {table name} {
 
 # Every table that make built, for every corner of the limits file. gm/ID
 # can never pass q/kT, which catches a misread current or width.
+set finger [sizer::tables::finger_width]
+set squares [format %.6g [expr {0.29 / $finger}]]
 foreach corner [sizer::tables::corners] {
     set name [dict get $corner name]
     foreach device [sizer::tables::device_names] {
@@ -42,6 +44,13 @@ foreach corner [sizer::tables::corners] {
                 [regexp " section [dict get $corner process]," [dict get $values model]] \
                 [dict get $values temp]
         } -result [list $name $device 1 "[dict get $corner temp] C"]
+
+        test recipe_${name}_$device "the $device table at $name was swept at the stage's finger, with nrd, nrs and hsa" -body {
+            set values [header [dict get [sizer::tables::load $name $device] path]]
+            list [lindex [dict get $values width] 0] \
+                [regexp "^w=$finger nf=1 .* nrd=$squares nrs=$squares " [dict get $values instance]] \
+                [regexp {\mset ngbehavior=hsa\M} [dict get $values spiceinit]]
+        } -result [list $finger 1 1]
 
         test physics_${name}_$device "the $device table at $name: gm/ID below q/kT, capacitances positive" -body {
             set table [sizer::tables::load $name $device]
