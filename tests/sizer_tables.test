@@ -227,7 +227,7 @@ test limits_corners {the corners of the locked limits file} -body {
         dict with corner {}
         list $name $process $vdd $temp
     }
-} -result {{tt tt 1.4 27} {ss_hot ss 1.3 85} {ff_cold ff 1.5 -40}}
+} -result {{tt tt 1.4 27} {ss_hot ss 1.3 85} {ff_cold ff 1.5 -40} {ss_cold ss 1.3 -40}}
 
 test limits_garbled {a line without '=' stops the reader} -body {
     sizer::tables::corners [file join $cases garbled.toml]

@@ -1,5 +1,5 @@
-# The three corners of signoff/mdac4.limits.toml and a fourth, for timing
-# 'sizer tables' and for showing that a new corner needs no code
+# Three corners of signoff/mdac4.limits.toml and sf_cold, which it does not
+# have, for showing that a new corner needs no code
 
 [[corner]]
 name = "tt"
