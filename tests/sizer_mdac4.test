@@ -4,6 +4,9 @@ namespace import tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path $root
 package require sizer
+source [file join $root tests schematic_geometry.tcl]
+set work [file join $root build tests sizer_mdac4]
+file delete -force $work
 
 proc near {value expected {fraction 1e-6}} {
     expr {abs($value - $expected) <= $fraction * abs($expected)}
@@ -11,7 +14,6 @@ proc near {value expected {fraction 1e-6}} {
 
 # the mdac4 stage on the device tables, which make builds
 set stage [sizer::stage::read [file join $root sizer stages mdac4.tcl]]
-set currents [sizer::model::currents $stage]
 
 test drawn_gm_id {at the design corner every role comes back at its drawn gm/ID} -body {
     set unit [sizer::model::unit $stage tt]
@@ -20,15 +22,57 @@ test drawn_gm_id {at the design corner every role comes back at its drawn gm/ID}
     }
 } -result {1 1 1 1 1 1}
 
-# C_i by hand from two look-ups: C_gg/W times the width that I_D/W gives for 10 uA
-test input_capacitance {c_i against C_gg/W x I / (I_D/W) looked up directly} -body {
-    set spec [dict get $stage devices input]
-    set at [list tt pfet_01v8_lvt]
-    set where [list [dict get $spec length] [dict get $spec vds] [dict get $spec vsb] gm_id [dict get $spec gm_id]]
-    set density [sizer::lookup {*}$at id_w {*}$where]
-    set per_width [sizer::lookup {*}$at cgg_w {*}$where]
+# C_i against a second simulation. The unit's input device is simulated
+# under hsa at tt with the unit's width and length, in fingers no wider than
+# the stage's finger_width as the schematic writer draws them, with xschem's
+# junctions. VGS is looked up from the table at the unit's gm/ID, VDS and VSB
+# are the stage's. Its C_gg comes from the gate current at 1 MHz with the
+# gate driven and must be within 3% of the unit's c_i.
+proc gate_capacitance {device length width vgs vds vsb fingers} {
+    global work
+    set sign [expr {[dict get [sizer::tables::device $device] type] eq "p" ? -1 : 1}]
+    set source [expr {$sign > 0 ? 0.3 : 1.2}]
+    set deck [file join $work input.spice]
+    file mkdir $work
+    set handle [open $deck w]
+    puts $handle [join [list \
+        "* input device of the unit at tt" \
+        ".lib \"[sizer::tables::model_library]\" tt" \
+        ".temp 27" \
+        "VG g 0 [expr {$source + $sign * $vgs}] ac 0" \
+        "VD d 0 [expr {$source + $sign * $vds}]" \
+        "VS s 0 $source" \
+        "VB b 0 [expr {$source - $sign * $vsb}]" \
+        "x1 d g s b sky130_fd_pr__$device L=$length [schematic_geometry $device $width $fingers]" \
+        .control \
+        "alter VG acmag=1" \
+        "ac lin 1 1meg 1meg" \
+        "print -imag(i(vg))/(2*pi*1e6)" \
+        .endc .end] \n]
+    close $handle
+    set output [sizer::spice::run [file join $work run] $deck]
+    sizer::tables::check_mode $output $deck
+    if {![regexp -line {^-imag\(i\(vg\)\)/\(2\*pi\*1e6\) = (\S+)$} $output -> value] || ![sizer::finite $value]} {
+        error "ngspice printed no gate capacitance:\n$output"
+    }
+    return $value
+}
+
+test input_capacitance {c_i of the unit against the AC C_gg of its input device} -body {
     set unit [sizer::model::unit $stage tt]
-    near [dict get $unit c_i] [expr {$per_width * [dict get $currents input] / $density}] 1e-6
+    set input [dict get $unit devices input]
+    set spec [dict get $stage devices input]
+    set device [dict get $input device]
+    set length [dict get $input length]
+    set width [dict get $input width]
+    set fingers [expr {max(1, int(ceil($width / [dict get $stage finger_width])))}]
+    set vgs [sizer::lookup tt $device vgs $length [dict get $spec vds] [dict get $spec vsb] gm_id [dict get $input gm_id]]
+    set simulated [gate_capacitance $device $length [format %.4f $width] $vgs [dict get $spec vds] \
+        [dict get $spec vsb] $fingers]
+    set error [expr {[dict get $unit c_i] / $simulated - 1.0}]
+    puts [format "c_i %.5g F, AC C_gg %.5g F of %s W %.4f um nf %d L %g um at VGS %.4f V, %+.2f%%" \
+        [dict get $unit c_i] $simulated $device $width $fingers $length $vgs [expr {100 * $error}]]
+    expr {abs($error) <= 0.03}
 } -result 1
 
 test other_corner_density {at ss_hot and ff_cold the drawn widths carry the same current density} -body {
