@@ -155,6 +155,15 @@ proc agrees {name device quantity fraction} {
     expr {abs($error) <= $fraction}
 }
 
+# Simulation below the table; the figures go to the log
+proc below {name device quantity} {
+    set expected [result $name $quantity]
+    set value [table $device $quantity]
+    puts [format "%-20s %-7s table %-12.5g simulation %-12.5g %+.2f%%" \
+        $name $quantity $value $expected [expr {100 * ($value / $expected - 1.0)}]]
+    expr {$expected < $value}
+}
+
 # the single finger that the table was swept as
 foreach device [dict keys $points] {
     test ${device}_cgg "$device: Cgg from the gate current" -body {
@@ -203,7 +212,7 @@ foreach device [dict keys $points] {
     }
     foreach quantity {cdd_w cdb_w} {
         test ${name}_${quantity}_shared "$device at nf = $fingers: $quantity below the table's" -body {
-            expr {[result $name $quantity] < [table $device $quantity]}
+            below $name $device $quantity
         } -result 1
     }
 }
