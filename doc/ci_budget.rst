@@ -16,7 +16,7 @@ Step                            Seconds     Command
 ==============================  ==========  =====================================
 netlists (xschem, 1 cell)       0.2         ``make netlists``
 layouts (Magic, 1 cell)         1.0         ``make layouts``
-device tables, 3 corners        57          ``make tables``
+device tables, 4 corners        50          ``make tables``
 own tests (247)                 112         ``make test``
 sign-off, whole                 103         ``signoff run signoff/mdac4.toml``
    drc (Magic and KLayout)      9           as reported by the run
@@ -24,15 +24,21 @@ sign-off, whole                 103         ``signoff run signoff/mdac4.toml``
    pex                          2           as reported by the run
    latch bench, 3 corners       100         spec check, corners side by side
    faults (1 entry)             2           as reported by the run
-total                           274
+total                           266
 ==============================  ==========  =====================================
 
-The device tables for four corners (``tests/cases/tables/four_corners.toml``,
-which adds sf at 1.3 V and -40 C) took 66 s on two cores, so a fourth CI corner
-fits the three-minute limit of the tables. Of the own tests,
-``tests/latch_tau.test`` takes about 31 s, because it runs the latch bench and
-an operating point on the schematic netlist at tt, and the tests of the device
-tables load every table (about 3 s each).
+The device tables row was measured again at commit 6d04d83, when the sweeps
+moved to hsa and 5 um fingers and the limits file gained its fourth corner,
+ss_cold. ``rm -rf build/tables; taskset -c 0,1 make tables`` took 49.4 s and
+50.0 s in two runs, well inside the three minutes allowed for the tables. The
+earlier recipe (6 um, no hsa, commit 6953bd4) took 37.5 s for the same four
+corners on the same machine, and 57 s for three corners in the timed run of
+b634fdf, so the machines differ and the total mixes the two runs. The other
+rows are from b634fdf.
+
+Of the own tests, ``tests/latch_tau.test`` takes about 31 s, because it runs
+the latch bench and an operating point on the schematic netlist at tt, and
+the tests of the device tables load every table (about 3 s each).
 
 Latch bench
 -----------

@@ -6,7 +6,7 @@ as in the gm/ID method. ``sizer tables`` sweeps nfet_01v8_lvt, pfet_01v8_lvt
 and nfet_03v3_nvt with ngspice at every corner of
 ``signoff/mdac4.limits.toml`` and writes one table a corner and device to
 ``build/tables/CORNER/DEVICE.tsv``. ``make`` runs it whenever the sizer's
-table code or the limits file changes. ``sizer::lookup`` then interpolates
+table code, the limits file or the stage file changes. ``sizer::lookup`` then interpolates
 any quantity at a given L, VDS and VSB, either at a VGS or at a gm/ID.
 
 Corners
@@ -30,12 +30,32 @@ Sweep
 
 Each device is drawn once for every L of its grid, all on the same four
 nodes, so one nested DC sweep (VGS inner, VDS outer) covers the whole L axis.
-VSB is stepped with ``alter`` between sweeps. Every device is 6 um wide with
-nf = 1, and its junctions are xschem's defaults for one finger
-(ad = as = 0.29 W, pd = ps = 2 (W + 0.29)). 6 um sits inside a W-bin of every
-device ([5, 7) um for the low-threshold devices, [4, 101) um for the native),
-so no rounding can move it into the next bin. Every quantity per width is
-divided by 6 um.
+VSB is stepped with ``alter`` between sweeps. Every device is one finger
+(nf = 1) of the width that the layouts draw, the ``finger_width`` of
+``sizer/stages/mdac4.tcl`` (5 um today), and every quantity per width is
+divided by that width. The junctions and diffusion squares are the ones that
+xschem's sky130 symbols write for one finger: ad = as = 0.29 W,
+pd = ps = 2 (W + 0.29) and nrd = nrs = 0.29/W. The model's own default,
+nrd = nrs = 0.14/W, would give about half the diffusion resistance that the
+schematics see.
+
+The sweeps run under ngspice's ``ngbehavior=hsa``, which the kit's spinit
+sets and under which sign-off and every bench run the models.
+``sizer::spice::run`` writes a ``.spiceinit`` with ``set ngbehavior=hsa`` and
+``set num_threads=1`` into the run folder, and the build stops unless ngspice
+reports the compatibility modes ``hs a`` in its output. Without hsa the kit's
+models read nf, ad and as differently, and the native's vth at tt, L = 0.6 um
+and 5 um reads -53 mV instead of +36 mV.
+
+Under hsa ngspice picks a model bin by W/nf, with wmin <= W/nf < wmax. 5 um is
+the lower edge of the [5, 7) um bin of both low-threshold devices and lands in
+it (nlowvt_model.13 and plowvt_model.13 at L = 0.5 um, the same bin as an
+nf = 8 device of 40 um), and it lies inside the native's [4, 101) um bin. The
+models are continuous across that edge: ID at 4.999 um and at 5 um differs by
+less than 0.15% at tt. The schematic writer draws ceil(W / finger_width)
+fingers, so most drawn fingers are a little narrower than 5 um and fall into
+the [3, 5) um bin. The input pair's check below, at 4.8 um fingers, agrees
+with the table within 1%.
 
 =============  ============================================  =============
 Device         L (um)                                        VGS (V)
@@ -58,8 +78,8 @@ vds, the intrinsic capacitances and the overlap and junction capacitances of
 every instance.
 
 Each corner and device is one ngspice run with one thread, in its own folder
-``build/tables/run/CORNER/DEVICE/`` (deck ``sweep.spice`` and
-``ngspice.log``). ``sizer tables`` starts them as child processes
+``build/tables/run/CORNER/DEVICE/`` (deck ``sweep.spice``, ``.spiceinit`` and
+``sweep.log``). ``sizer tables`` starts them as child processes
 (``sizer tables -only CORNER/DEVICE``), as many at a time as ``nproc``
 reports or as ``-jobs N`` says. A failed run names its deck and the end of
 its log, the others still finish, and ``sizer tables`` then exits 1. A table
@@ -85,9 +105,9 @@ cdb_w   -cdb + capbd                        drain to bulk
 ======  ==================================  ===================================
 
 The kit's devices also carry source and drain diffusion resistors outside
-the BSIM4 core (about 11 ohm each for nfet_01v8_lvt at 6 um, 36 ohm for the
+the BSIM4 core (about 27 ohm each for nfet_01v8_lvt at 5 um, 91 ohm for the
 pfet), and ngspice's gm, gds and gmbs belong to the core. For
-nfet_01v8_lvt at 40 uA that gm is 0.6% above the gm seen at the terminals,
+nfet_01v8_lvt at 50 uA that gm is 1.3% above the gm seen at the terminals,
 and the gap grows with current. We find the two resistors of each instance
 at its point of largest current, from the terminal voltages against the
 core's vgs and vds, and divide gm by
@@ -109,14 +129,16 @@ Key         Value
 generator   the command that wrote it
 corner      corner name
 device      device name
+polarity    nfet or pfet, and for the pfet that voltages and currents
+            are magnitudes
 model       model library and section
 temp        temperature
 vdd         the corner's supply, which the sweep does not use
 passives    the corner's res and cap, which FET tables do not depend on
-instance    W, nf and junction geometry of the swept device
+instance    W, nf, junctions, nrd and nrs of the swept device
+width       the finger width and the stage file it was read from
+spiceinit   the start-up lines of the run folder (hsa, one thread)
 gm          where gm is taken
-polarity    nfet or pfet, and for the pfet that voltages and currents
-            are magnitudes
 l, vds,     every grid value of that axis
 vsb, vgs
 order       the row order, VGS fastest, then VDS, then L, then VSB
@@ -186,68 +208,104 @@ line, and a missing key is reported at the last line of the header.
 Second simulation
 -----------------
 
-``tests/sizer_tables_ac.test`` compares the tt tables with ngspice runs of a
-single device that loads the whole model section, is biased from a source at
-0.3 V (nfet) or 1.2 V (pfet) instead of ground, and takes VGS from the table
-at gm/ID = 12. Capacitances come from the imaginary part of terminal currents
-at 1 MHz with one terminal driven at a time: Cgg from the gate current with
-the gate driven, Cgd from the gate current with the drain driven (the Miller
-current), Cgs the same with the source driven, Cdd from the drain current
-with the drain driven and Cdb from the drain current with the bulk driven.
-gm, gds and gmbs come from .op runs with VGS, VDS or VSB moved by 1 mV either
-way, and ID from the .op itself. The capacitances must agree within 5%,
-gm/ID and ID/W within 1% and gm/gds and gmb/gm within 3%. The figures below
-are from that test.
+``tests/sizer_tables_ac.test`` compares the tt tables with ngspice runs in one
+deck that loads the whole model section and runs under hsa through
+``sizer::spice::run``. Each device is simulated twice at one point, once as
+the table's single finger and once with eight fingers of the same width
+(W = 40 um, nf = 8) whose ad, as, pd, ps, nrd and nrs are the expressions of
+the kit's xschem symbol, copied unchanged, as a schematic netlist carries
+them. Every instance is biased from a source at 0.3 V (nfet) or 1.2 V (pfet)
+instead of ground and takes VGS from the table at gm/ID = 12. Capacitances
+come from the imaginary part of terminal currents at 1 MHz with one terminal
+driven at a time: Cgg from the gate current with the gate driven, Cgd from
+the gate current with the drain driven (the Miller current), Cgs the same
+with the source driven, Cdd from the drain current with the drain driven and
+Cdb from the drain current with the bulk driven. gm, gds and gmbs come from
+.op runs with VGS, VDS or VSB moved by 1 mV either way, ID from the .op
+itself, and fT from that gm and Cgg.
 
-==============  ==============  =========  ==========  ==========  ======
-Device          Point           Quantity   Table       Simulation  Error
-==============  ==============  =========  ==========  ==========  ======
-nfet_01v8_lvt   L 0.5 um,       Cgg/W      3.013 fF    3.003 fF    +0.36%
-                VDS 0.6 V,      Cgd/W      0.2616 fF   0.2618 fF   -0.06%
-                VSB 0.2 V       Cgs/W      2.505 fF    2.492 fF    +0.51%
-                                Cdd/W      0.6581 fF   0.6584 fF   -0.05%
-                                Cdb/W      0.5388 fF   0.5445 fF   -1.05%
-                                gm/ID      12          11.997      +0.03%
-                                ID/W       6.385 uA    6.378 uA    +0.10%
-                                gm/gds     66.22       66.54       -0.48%
-                                gmb/gm     0.1544      0.1544      +0.00%
-pfet_01v8_lvt   L 0.5 um,       Cgg/W      1.603 fF    1.600 fF    +0.14%
-                VDS 0.6 V,      Cgd/W      0.02022 fF  0.02032 fF  -0.48%
-                VSB 0.2 V       Cgs/W      0.9396 fF   0.9368 fF   +0.30%
-                                Cdd/W      0.4332 fF   0.4332 fF   -0.01%
-                                Cdb/W      0.5046 fF   0.5068 fF   -0.44%
-                                gm/ID      12          12.000      +0.00%
-                                ID/W       0.8864 uA   0.8858 uA   +0.07%
-                                gm/gds     21.77       21.77       -0.00%
-                                gmb/gm     0.1979      0.1979      +0.00%
-nfet_03v3_nvt   L 0.6 um,       Cgg/W      1.413 fF    1.410 fF    +0.21%
-                VDS 0.6 V,      Cgd/W      0.2716 fF   0.2718 fF   -0.10%
-                VSB 0.2 V       Cgs/W      1.054 fF    1.050 fF    +0.35%
-                                Cdd/W      0.5814 fF   0.5813 fF   +0.02%
-                                Cdb/W      0.3504 fF   0.3530 fF   -0.74%
-                                gm/ID      12          11.995      +0.05%
-                                ID/W       5.007 uA    5.002 uA    +0.10%
-                                gm/gds     11.07       11.06       +0.09%
-                                gmb/gm     0.1381      0.1381      +0.03%
-==============  ==============  =========  ==========  ==========  ======
+The single finger must agree within 5% for the capacitances and fT, 1% for
+gm/ID and ID/W and 3% for gm/gds and gmb/gm. The eight fingers must agree
+within 2% for ID/W, gm/ID, gm/gds, gmb/gm, Cgg, Cgs, Cgd and fT. Their
+drains and sources are shared between neighbouring fingers (ad is
+4 x 5 um x 0.29 against 8 x 5 um x 0.29 for eight single fingers), so the
+drain junction per width is far below the table's, and Cdd and Cdb are only
+held below the table's values. The figures below are from
+``tclsh tests/all.tcl sizer_tables_ac`` at commit 202bf03, and the error is
+table against simulation.
 
-Per width means per um of W. With the core's gm instead of the terminal gm,
-gm/ID came out 0.6% high for nfet_01v8_lvt, which this test would still have
-passed at 1%. The pfet's Cgd is small because its overlap capacitance is
-20 aF/um in the kit.
+==============  ==========  =========  ==========  ==========  ========  ========
+Device          Point       Quantity   Table       nf = 1      Error     nf = 8
+==============  ==========  =========  ==========  ==========  ========  ========
+nfet_01v8_lvt   L 0.5 um,   Cgg/W      3.013 fF    2.991 fF    +0.73%    +0.73%
+                VDS 0.6 V,  Cgd/W      0.2612 fF   0.2615 fF   -0.12%    -0.12%
+                VSB 0.2 V   Cgs/W      2.497 fF    2.472 fF    +1.04%    +1.04%
+                            Cdd/W      0.6582 fF   0.6584 fF   -0.04%    +32.6%
+                            Cdb/W      0.5395 fF   0.5487 fF   -1.68%    +37.4%
+                            gm/ID      12          11.996      +0.03%    +0.02%
+                            ID/W       6.149 uA    6.144 uA    +0.09%    +0.09%
+                            gm/gds     72.15       72.26       -0.15%    +0.32%
+                            gmb/gm     0.1550      0.1550      +0.01%    +0.09%
+                            fT         3.892 GHz   3.921 GHz   -0.74%    -0.76%
+pfet_01v8_lvt   L 0.5 um,   Cgg/W      1.612 fF    1.608 fF    +0.26%    +0.26%
+                VDS 0.6 V,  Cgd/W      0.02021 fF  0.02040 fF  -0.93%    -0.93%
+                VSB 0.2 V   Cgs/W      0.9522 fF   0.9470 fF   +0.55%    +0.55%
+                            Cdd/W      0.4347 fF   0.4346 fF   +0.01%    +61.3%
+                            Cdb/W      0.5062 fF   0.5100 fF   -0.75%    +46.5%
+                            gm/ID      12          12.000      -0.00%    -0.00%
+                            ID/W       0.8255 uA   0.8253 uA   +0.03%    +0.03%
+                            gm/gds     22.08       22.08       -0.01%    -0.01%
+                            gmb/gm     0.1979      0.1979      +0.00%    -0.00%
+                            fT         0.9777 GHz  0.9803 GHz  -0.26%    -0.26%
+nfet_03v3_nvt   L 0.6 um,   Cgg/W      1.408 fF    1.403 fF    +0.33%    +0.25%
+                VDS 0.6 V,  Cgd/W      0.2723 fF   0.2728 fF   -0.17%    -0.17%
+                VSB 0.2 V   Cgs/W      1.031 fF    1.025 fF    +0.58%    +0.45%
+                            Cdd/W      0.5839 fF   0.5835 fF   +0.06%    +47.1%
+                            Cdb/W      0.3605 fF   0.3644 fF   -1.09%    +102%
+                            gm/ID      12          11.996      +0.03%    +0.54%
+                            ID/W       3.862 uA    3.859 uA    +0.08%    -1.19%
+                            gm/gds     10.27       10.26       +0.05%    +0.15%
+                            gmb/gm     0.1767      0.1767      -0.01%    +0.07%
+                            fT         5.234 GHz   5.252 GHz   -0.34%    -1.03%
+==============  ==========  =========  ==========  ==========  ========  ========
+
+Per width means per um of W. The low-threshold devices read the same at
+nf = 8 as at nf = 1 for everything but the drain junction. The native's
+threshold shift in the kit has terms in 1/W of the whole device, so its
+nf = 8 device draws 1.2% more current than eight single fingers would. With
+the core's gm instead of the terminal gm, gm/ID would come out 1.2% high for
+nfet_01v8_lvt at this point, which the 1% limit catches. The pfet's Cgd is
+small because its overlap capacitance is 20 aF/um in the kit.
+
+The same test run against the tt tables of the earlier recipe (6 um, the
+model's nrd and nrs, no hsa, as built by commit 6953bd4, with the table
+folder pointed at them and a polarity line added to the nfet tables) failed
+26 of its 60 cases: ID/W was 5.6% off for both
+low-threshold devices, gm/gds 8.2% for nfet_01v8_lvt, Cgs 8.1% for the pfet,
+and the native's ID/W a factor of three.
+
+``tests/sizer_mdac4.test`` checks the unit's input capacitance c_i, which is
+Cgg/W times the unit's width, against a second simulation as well. The unit's
+input device (pfet_01v8_lvt, W 66.94 um, L 0.5 um) is drawn with 14 fingers as
+the schematic writer would draw it, biased at the VGS that the table gives for
+its gm/ID of 16 with VDS 0.45 V and VSB 0, and its Cgg is taken from the gate
+current at 1 MHz under hsa. c_i is 84.23 fF against 84.71 fF simulated
+(-0.58%, ``tclsh tests/all.tcl sizer_mdac4`` at commit 202bf03), and the test
+allows 3%.
 
 ``tests/sizer_tables_built.test`` loads every table that ``make`` built, at
 every corner of the limits file, and checks that gm/ID stays below q/kT at
-the corner's temperature and reaches at least half of it, and that every
-capacitance, ID/W and fT is positive.
+the corner's temperature and reaches at least half of it, that every
+capacitance, ID/W and fT is positive, and that the header records the
+stage's finger width, nrd and nrs of 0.29/W and hsa.
 
 Figures
 -------
 
 The figures show gm/ID against ID/W and gm/gds against gm/ID for every L at
-tt, VDS = 0.6 V and VSB = 0. They were made from the tables at tt with
-``tclsh sizer/bin/sizer plot -corner tt -out doc/figures``, which needs
-gnuplot.
+tt, VDS = 0.6 V and VSB = 0. They were made from the tables of ``make tables``
+at commit 6d04d83 with ``tclsh sizer/bin/sizer plot -corner tt -out
+doc/figures``, which needs gnuplot.
 
 .. image:: figures/tables_nfet_01v8_lvt_tt.png
 
@@ -255,6 +313,6 @@ gnuplot.
 
 .. image:: figures/tables_nfet_03v3_nvt_tt.png
 
-The native's gm/ID flattens at 25 1/V for L = 0.5 um and 30 1/V for 0.6 um,
+The native's gm/ID flattens at 25 1/V for L = 0.5 um and 34 1/V from 0.6 um,
 because its subthreshold slope is poor at short L, so a look-up above those
 values at short L is an error even where longer devices reach it.
