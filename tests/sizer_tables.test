@@ -135,40 +135,66 @@ test not_a_number {an argument that is not a number} -body {
 
 # garbled tables, each made from the hand table by one edit
 test garbled_letter {a value that is not a number} -body {
-    garbled {lreplace $lines 11 11 [string map {1.4e-15 1.4e-l5} [lindex $lines 11]]}
-} -match glob -result {*nfet_01v8_lvt.tsv:12: cgg_w is '1.4e-l5', not a finite number}
+    garbled {lreplace $lines 12 12 [string map {1.4e-15 1.4e-l5} [lindex $lines 12]]}
+} -match glob -result {*nfet_01v8_lvt.tsv:13: cgg_w is '1.4e-l5', not a finite number}
 
 test garbled_infinite {a value that is infinite} -body {
-    garbled {lreplace $lines 12 12 [string map {3e+09 Inf} [lindex $lines 12]]}
-} -match glob -result {*nfet_01v8_lvt.tsv:13: ft is 'Inf', not a finite number}
+    garbled {lreplace $lines 13 13 [string map {3e+09 Inf} [lindex $lines 13]]}
+} -match glob -result {*nfet_01v8_lvt.tsv:14: ft is 'Inf', not a finite number}
 
 test garbled_column {a column missing from the header and from every row} -body {
     garbled {lmap line $lines {expr {[string match #* $line] ? $line : [regsub {\t[^\t]+$} $line {}]}}}
-} -match glob -result {*nfet_01v8_lvt.tsv:9: the columns are wrong (missing cdb_w; expected in the order l vds *)}
+} -match glob -result {*nfet_01v8_lvt.tsv:10: the columns are wrong (missing cdb_w; expected in the order l vds *)}
 
 test garbled_field {a row with one field fewer} -body {
-    garbled {lreplace $lines 14 14 [regsub {\t[^\t]+$} [lindex $lines 14] {}]}
-} -match glob -result {*nfet_01v8_lvt.tsv:15: 15 fields, expected 16}
+    garbled {lreplace $lines 15 15 [regsub {\t[^\t]+$} [lindex $lines 15] {}]}
+} -match glob -result {*nfet_01v8_lvt.tsv:16: 15 fields, expected 16}
 
 test garbled_short {the last row missing} -body {
     garbled {lrange $lines 0 end-1}
 } -match glob -result {*nfet_01v8_lvt.tsv: 31 rows, the grid needs 32}
 
 test garbled_order {two rows swapped} -body {
-    garbled {lreplace $lines 10 11 [lindex $lines 11] [lindex $lines 10]}
-} -match glob -result {*nfet_01v8_lvt.tsv:11: expected the row at L = 0.5, VDS = 0.2, VSB = 0, VGS = 0.41}
+    garbled {lreplace $lines 11 12 [lindex $lines 12] [lindex $lines 11]}
+} -match glob -result {*nfet_01v8_lvt.tsv:12: expected the row at L = 0.5, VDS = 0.2, VSB = 0, VGS = 0.41}
 
 test garbled_device {a header naming another device} -body {
     garbled {lreplace $lines 2 2 "# device\tpfet_01v8_lvt"}
-} -match glob -result {*nfet_01v8_lvt.tsv: the header is for pfet_01v8_lvt at corner garbled, not nfet_01v8_lvt at corner garbled}
+} -match glob -result {*nfet_01v8_lvt.tsv:3: the header is for pfet_01v8_lvt at corner garbled, not nfet_01v8_lvt at corner garbled}
 
 test garbled_axis {an axis that does not rise} -body {
-    garbled {lreplace $lines 6 6 "# vgs\t0.4 0.42 0.41 0.43"}
-} -match glob -result {*nfet_01v8_lvt.tsv: the vgs axis '0.4 0.42 0.41 0.43' is not a rising list of numbers}
+    garbled {lreplace $lines 7 7 "# vgs\t0.4 0.42 0.41 0.43"}
+} -match glob -result {*nfet_01v8_lvt.tsv:8: the vgs axis '0.4 0.42 0.41 0.43' is not a rising list of finite numbers}
+
+# string is double takes nan and inf, and nan compares false with everything
+test garbled_axis_nan {an axis that ends in nan} -body {
+    garbled {lreplace $lines 7 7 "# vgs\t0.4 0.41 0.42 nan"}
+} -match glob -result {*nfet_01v8_lvt.tsv:8: the vgs axis '0.4 0.41 0.42 nan' is not a rising list of finite numbers}
+
+test garbled_axis_inf {an axis that ends in inf} -body {
+    garbled {lreplace $lines 5 5 "# vds\t0.2 inf"}
+} -match glob -result {*nfet_01v8_lvt.tsv:6: the vds axis '0.2 inf' is not a rising list of finite numbers}
 
 test garbled_header {a header without its vsb line} -body {
-    garbled {lreplace $lines 5 5}
-} -match glob -result {*nfet_01v8_lvt.tsv: the header has no 'vsb' line}
+    garbled {lreplace $lines 6 6}
+} -match glob -result {*nfet_01v8_lvt.tsv:8: the header ends without a 'vsb' line}
+
+# the second l line would take over and the rows would fail against it
+test garbled_key_twice {a header key given twice} -body {
+    garbled {linsert $lines 8 "# l\t0.5 2"}
+} -match glob -result {*nfet_01v8_lvt.tsv:9: the header gives 'l' again, after line 5}
+
+test garbled_no_polarity {a header without its polarity line} -body {
+    garbled {lreplace $lines 3 3}
+} -match glob -result {*nfet_01v8_lvt.tsv:8: the header ends without a 'polarity' line}
+
+test garbled_polarity {an nfet table that says pfet} -body {
+    garbled {lreplace $lines 3 3 "# polarity\tpfet, every voltage and current is a magnitude"}
+} -match glob -result {*nfet_01v8_lvt.tsv:4: the polarity is 'pfet, every voltage and current is a magnitude', but nfet_01v8_lvt wants nfet}
+
+test garbled_polarity_word {a polarity that is neither nfet nor pfet} -body {
+    garbled {lreplace $lines 3 3 "# polarity\tnmos"}
+} -match glob -result {*nfet_01v8_lvt.tsv:4: the polarity is 'nmos', but nfet_01v8_lvt wants nfet}
 
 test garbled_header_line {a header line that is not a key and a value} -body {
     garbled {linsert $lines 1 "# made on a good day"}
@@ -201,7 +227,7 @@ test limits_corners {the corners of the locked limits file} -body {
         dict with corner {}
         list $name $process $vdd $temp
     }
-} -result {{tt tt 1.4 27} {ss_hot ss 1.3 85} {ff_cold ff 1.5 -40}}
+} -result {{tt tt 1.4 27} {ss_hot ss 1.3 85} {ff_cold ff 1.5 -40} {ss_cold ss 1.3 -40}}
 
 test limits_garbled {a line without '=' stops the reader} -body {
     sizer::tables::corners [file join $cases garbled.toml]
@@ -239,30 +265,80 @@ test toml_values {strings, numbers, booleans, arrays and inline tables} -body {
     sizer::toml::parse "a = \"x # y\" # note\nb = -40\nc = \[1, 2.5e3\]\nd = {e = true, f = 'g'}\n\[t\]\nh = 0\n"
 } -result {a {x # y} b -40 c {1 2.5e3} d {e true f g} t {h 0}}
 
-# the decks: a new corner needs no code
+# the finger width of the stage file
+test finger_width_mdac4 {the tables are swept at the mdac4 stage's finger width} -body {
+    sizer::tables::finger_width
+} -result 5
+
+test finger_width_other_stage {the finger width follows the stage file} -body {
+    set saved $sizer::tables::stage
+    set sizer::tables::stage [file join $root tests cases synthetic_stage.tcl]
+    try {
+        sizer::tables::finger_width
+    } finally {
+        set sizer::tables::stage $saved
+    }
+} -result 4
+
+test finger_width_no_stage {a stage file that is not there} -body {
+    set saved $sizer::tables::stage
+    set sizer::tables::stage [file join $work none.tcl]
+    try {
+        sizer::tables::finger_width
+    } finally {
+        set sizer::tables::stage $saved
+    }
+} -returnCodes error -match glob -result {cannot read the finger width: stage file */none.tcl cannot be read}
+
+# the decks: a new corner needs no code. At a 4 um finger the junctions are
+# 4 x 0.29 = 1.16 um2 and 2 (4 + 0.29) = 8.58 um, nrd and nrs 0.29/4 squares.
 test deck_fourth_corner {the fourth corner of the timing file gets its own section and temperature} -body {
     set corner [sizer::tables::corner sf_cold [file join $cases four_corners.toml]]
-    set deck [sizer::tables::deck $corner nfet_01v8_lvt [sizer::tables::model_library]]
+    set deck [sizer::tables::deck $corner nfet_01v8_lvt [sizer::tables::model_library] 4]
     list \
         [regexp {\n\.include "[^"]*/continuous/parameters_fet_sf\.spice"\n} $deck] \
         [regexp {corners/} $deck] \
         [regexp {\n\.temp -40\n} $deck] \
-        [regexp -all -line {^x\d+ d g 0 b sky130_fd_pr__nfet_01v8_lvt l=[0-9.]+ w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58$} $deck] \
+        [regexp -all -line {^x\d+ d g 0 b sky130_fd_pr__nfet_01v8_lvt l=[0-9.]+ w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725$} $deck] \
         [regexp {\ndc VG 0 1.5 0.01 VD 0.05 1.5 0.05\n} $deck] \
         [regexp -all -line {^alter VB dc=-?[0-9.]+$} $deck]
 } -result {1 0 1 10 1 5}
 
 test deck_pfet {the pfet is swept with negative gate and drain and a positive bulk} -body {
     set deck [sizer::tables::deck [sizer::tables::corner tt [file join $cases four_corners.toml]] \
-        pfet_01v8_lvt [sizer::tables::model_library]]
+        pfet_01v8_lvt [sizer::tables::model_library] 5]
     list [regexp {\ndc VG 0 -1.5 -0.01 VD -0.05 -1.5 -0.05\n} $deck] [regexp {\nalter VB dc=0.8\n} $deck]
 } -result {1 1}
 
 test deck_native {the native is swept from a negative VGS up to L = 0.9 um} -body {
     set deck [sizer::tables::deck [sizer::tables::corner tt [file join $cases four_corners.toml]] \
-        nfet_03v3_nvt [sizer::tables::model_library]]
+        nfet_03v3_nvt [sizer::tables::model_library] 5]
     list [regexp {\ndc VG -0.6 1.5 0.01 } $deck] [regexp -all {l=0.9 } $deck] [regexp -all {l=1 } $deck]
 } -result {1 1 0}
+
+# the header of every device names its polarity, the finger and the mode
+test header_lines {polarity, width, nrd and hsa in the header of every device} -body {
+    set corner [sizer::tables::corner tt [file join $cases four_corners.toml]]
+    lmap device [sizer::tables::device_names] {
+        set header [sizer::tables::header $corner $device [sizer::tables::model_library] 5]
+        list [lindex [regexp -inline -line {^# polarity\t(\w+)} $header] 1] \
+            [regexp -line {^# instance\tw=5 nf=1 .* nrd=0.058 nrs=0.058 } $header] \
+            [regexp -line {^# width\t5 um,} $header] \
+            [regexp -line {^# spiceinit\t.*set ngbehavior=hsa} $header]
+    }
+} -result {{nfet 1 1 1} {pfet 1 1 1} {nfet 1 1 1}}
+
+# the mode that ngspice reports for a sweep
+foreach {name output result} {
+    hsa "Note: Compatibility modes selected: hs a\n\nCircuit: * sweep\n" {0 {}}
+    hs "Note: Compatibility modes selected: hs\n" {1 {ngspice ran sweep.spice in compatibility mode 'hs', not hsa}}
+    ps "Note: Compatibility modes selected: ps\n" {1 {ngspice ran sweep.spice in compatibility mode 'ps', not hsa}}
+    none "Circuit: * sweep\n" {1 {ngspice reported no compatibility mode for sweep.spice, which must run under hsa}}
+} {
+    test mode_$name "a sweep whose output names the mode: $name" -body {
+        list [catch {sizer::tables::check_mode $output sweep.spice} message] $message
+    } -result $result
+}
 
 test model_section_unknown {a section that the library does not have} -body {
     sizer::tables::model_lines [sizer::tables::model_library] nokit
