@@ -135,7 +135,23 @@ proc sizer::model::operate {source corner device length vds vsb density range} {
     variable quantities
     lassign $range low high
     set at_low [{*}$source $corner $device id_w $length $vds $vsb gm_id $low]
-    set at_high [{*}$source $corner $device id_w $length $vds $vsb gm_id $high]
+
+    # A table can stop short of the top of the range (pfet_01v8_lvt at L 0.35 um
+    # and ss_hot peaks near gm/ID 22), so the top comes down to what it reaches.
+    if {[catch {{*}$source $corner $device id_w $length $vds $vsb gm_id $high} at_high]} {
+        set reached $low
+        set beyond $high
+        for {set i 0} {$i < 60 && ($beyond - $reached) > 1e-9 * $beyond} {incr i} {
+            set middle [expr {0.5 * ($reached + $beyond)}]
+            if {[catch {{*}$source $corner $device id_w $length $vds $vsb gm_id $middle}]} {
+                set beyond $middle
+            } else {
+                set reached $middle
+            }
+        }
+        set high $reached
+        set at_high [{*}$source $corner $device id_w $length $vds $vsb gm_id $high]
+    }
     if {$density > $at_low || $density < $at_high} {
         fail [format "%s at %s: ID/W of %.4g A/um is outside gm/ID %g to %g (L %g um)" \
             $device $corner $density $low $high $length] {SIZER RANGE}

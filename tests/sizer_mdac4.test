@@ -87,11 +87,12 @@ test other_corner_density {at ss_hot and ff_cold the drawn widths carry the same
     set result
 } -result {1 1 1 1}
 
-# With a 0.5 pF load, a pair at L = 0.5 um draws less current at its N* than one
-# at 0.35 um but misses settling at ss_hot, so it must be rejected.
+# With a 0.4 pF load, a pair at L = 0.5 um draws less current at its N* than one
+# at 0.35 um but misses settling at ss_hot, so it must be rejected. (At 0.5 pF,
+# on the tables swept under hsa, the 0.35 um unit misses too, with 2.29 ns.)
 test slow_unit_rejected {the least-current real unit that misses settling is not chosen} -body {
     set two $stage
-    dict set two load 0.5e-12
+    dict set two load 0.4e-12
     dict set two devices input gm_id 16
     dict set two devices ncas length 0.5
     dict set two devices pcas length 0.5

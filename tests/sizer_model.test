@@ -230,6 +230,35 @@ test operate_outside {a current density beyond the gm/ID range is an error} -bod
     fails {sizer::model::operate [dict get $stage source] tt pfet_01v8_lvt 0.5 0.5 0 1.0 {2 30}}
 } -result {1 {SIZER RANGE}}
 
+# A source that stops at gm/ID 18, as a table stops at its peak: with the range
+# up to 30 the bisection must still find gm/ID 20 / sqrt(2) = 14.142 for twice
+# the drawn density, and a density that needs more than 18 is out of range
+proc capped {args} {
+    global stage
+    if {[lindex $args end] > 18.0} {
+        error "gm/ID = [lindex $args end] 1/V is above the largest in the table"
+    }
+    {*}[dict get $stage source] {*}$args
+}
+
+test operate_capped_source {the top of the range comes down to what the source reaches} -body {
+    set density [expr {2.4e-4 / (0.5 * 200.0)}]
+    set point [sizer::model::operate capped tt pfet_01v8_lvt 0.5 0.5 0 $density {2 30}]
+    near [dict get $point gm_id] 14.1421 1e-4
+} -result 1
+
+test operate_capped_beyond {a density that needs gm/ID 20 when the source stops at 18} -body {
+    set density [expr {2.4e-4 / (0.5 * 400.0)}]
+    list {*}[fails {sizer::model::operate capped tt pfet_01v8_lvt 0.5 0.5 0 $density {2 30}}] \
+        [catch {sizer::model::operate capped tt pfet_01v8_lvt 0.5 0.5 0 $density {2 30}} message] \
+        [string match {*outside gm/ID 2 to 18*} $message]
+} -result {1 {SIZER RANGE} 1 1}
+
+test operate_capped_low {a source that fails at the bottom of the range passes its error on} -body {
+    catch {sizer::model::operate capped tt pfet_01v8_lvt 0.5 0.5 0 1e-6 {19 30}} message
+    set message
+} -match glob -result {gm/ID = 19* is above the largest in the table}
+
 test synthetic_unknown_device {a device the laws do not hold} -body {
     fails {{*}[dict get $stage source] tt nokit id_w 0.5 0.5 0 gm_id 10}
 } -result {1 {SIZER INPUT}}
