@@ -29,8 +29,8 @@ Plan review
        the sizer's figures if it passes. A half-N fault (width and tail
        current halved, tau near 3.6 ns) is added beside it.
      - ``sizer predict`` prints both cases (doc/sizer.rst). With a 0.5 pF
-       load the half-width pair settles to 0.002% at ss_hot and the half-N
-       pair to 0.19%. Both ``[[fault]]`` entries wait for the amplifier
+       load the half-width pair settles to 0.0015% at ss_hot and the half-N
+       pair to 0.16% (commit 1fbe9d5, tables under hsa). Both ``[[fault]]`` entries wait for the amplifier
        (``unbuilt:fault:half_input_pair``)
    * - R2
      - 4 um2 input devices give 3.9 mV a pair and 7.7 mV after the
@@ -159,7 +159,8 @@ Case S1 was then worked through the sizer's model, as the table says.
        for that load, and the slice networks are made small enough to keep
        the current row.
      - still open. ``sizer size`` with C_L of 2.5 pF finds no unit that
-       settles (best tau 2.44 ns at ss_hot against 2.26 ns, at 5.8 mA), so
+       settles (best tau 2.52 ns at ss_hot against 2.26 ns, at 5.8 mA, on
+       the tables under hsa at commit 1fbe9d5), so
        the load, the budget or the topology must change before the amplifier
        is drawn (``unbuilt:cell:ota``, ``mdac4:spec:settling``)
    * - S2

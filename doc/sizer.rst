@@ -195,49 +195,53 @@ Sizing the stage
 ----------------
 
 The results below are from ``sizer size`` and ``sizer predict`` on
-``sizer/stages/mdac4.tcl`` with the device tables of ``make tables``. The stage
+``sizer/stages/mdac4.tcl`` at commit 1fbe9d5, with the device tables of
+``make tables`` (swept under hsa, four corners). The stage
 file tries 72 units: input gm/ID of 12, 14 and 16, input L of 0.35 um, 0.4 um
 and 0.5 um, cascode L of 0.35 um and 0.5 um, MIM sides of 5.4 um and 6.0 um and
 cascode branches of 0.35 and 0.5 of the input current.
 
 With C_L = 2.5 pF no unit passes. The fastest (input gm/ID 12, L 0.35 um,
-cascodes at 0.35 um, 6.0 um MIM, f = 0.35) reaches tau = 2.44 ns at ss_hot
+cascodes at 0.35 um, 6.0 um MIM, f = 0.35) reaches tau = 2.52 ns at ss_hot
 with N* = 215 and 5.8 mA, against 2.26 ns and 1.6 mA. None of the units meets
 the settling check at its N* with that load, so in this model the load, the
 budget or the topology must change before the amplifier is drawn.
 
-With C_L = 0.5 pF (``sizer size -load 0.5e-12``) seven units pass, and the
-least current is drawn by input gm/ID 16 at L = 0.35 um, cascodes at 0.5 um,
-5.4 um MIM and f = 0.35, at N* = 49.4 and 1.33 mA.
+With C_L = 0.5 pF (``sizer size -load 0.5e-12``) four units pass, and the
+least current is drawn by input gm/ID 16 at L = 0.35 um, cascodes at 0.35 um,
+5.4 um MIM and f = 0.35, at N* = 53.8 and 1.45 mA.
 
 =======  ======  ======  ======  ======  =======  =====  =====  =========
 Corner   C_j fF  G_tau   g_m mS  C_i pF  tau ns   Gain   Swing  Noise uV
 =======  ======  ======  ======  ======  =======  =====  =====  =========
-tt       124.8   13.93   7.90    2.170   2.047    4887   359    199.9
-ss_hot   145.2   13.11   7.38    2.294   2.186    4489   314    198.0
-ff_cold  105.0   15.00   8.80    2.040   1.851    5381   412    197.7
+tt       124.8   15.08   8.61    2.457   2.032    3809   363    207.6
+ss_hot   145.2   14.15   8.05    2.598   2.164    3541   317    205.4
+ff_cold  105.0   16.28   9.60    2.308   1.840    4171   415    205.6
+ss_cold  145.2   12.99   9.85    2.262   1.596    4561   411    162.2
 =======  ======  ======  ======  ======  =======  =====  =====  =========
 
-Swing is in mV a side. The input pair of this unit is 2.5 mm wide, and C_i is
-about twice C_s, so G_tau is 13 to 15 rather than the plan's 11.
+Swing is in mV a side. The input pair of this unit is 2.8 mm wide, and C_i is
+more than twice C_s, so G_tau is 13 to 16 rather than the plan's 11.
 
 For that unit ``sizer predict -load 0.5e-12`` gives the two input-pair faults:
 
 ==============================  =======  ======  ======  =======  ========
 Case                            Corner   G_tau   g_m mS  tau ns   Error %
 ==============================  =======  ======  ======  =======  ========
-as drawn                        ss_hot   13.11   7.38    2.186    0.0168
-half width, tail unchanged      tt       9.97    7.09    1.621    0.0008
-half width, tail unchanged      ss_hot   9.52    6.62    1.759    0.0020
-half width, tail unchanged      ff_cold  10.51   8.07    1.405    0.0001
-half N                          tt       9.59    3.95    2.800    0.1131
-half N                          ss_hot   9.16    3.69    3.035    0.1912
-half N                          ff_cold  10.14   4.40    2.489    0.0484
+as drawn                        ss_hot   14.15   8.05    2.164    0.0154
+half width, tail unchanged      tt       10.60   7.74    1.580    0.0006
+half width, tail unchanged      ss_hot   10.10   7.23    1.709    0.0015
+half width, tail unchanged      ff_cold  11.21   8.82    1.372    0.0001
+half width, tail unchanged      ss_cold  9.36    9.12    1.232    0.0000
+half N                          tt       10.16   4.31    2.721    0.0928
+half N                          ss_hot   9.68    4.03    2.940    0.1562
+half N                          ff_cold  10.78   4.80    2.424    0.0394
+half N                          ss_cold  9.10    4.92    2.219    0.0191
 ==============================  =======  ======  ======  =======  ========
 
 As design review R1 found, the pair at half width settles faster at every
 corner (g_m falls about 10% while C_i nearly halves), so the settling row
-cannot catch it. The pair at half N misses the 0.1% row at tt and ss_hot.
+cannot catch it. The pair at half N misses the 0.1% row at ss_hot only.
 
 Latch counts
 ------------
