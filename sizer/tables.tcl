@@ -146,7 +146,7 @@ proc sizer::tables::corners {{path ""}} {
             error "$path: corner '$name' is given twice"
         }
         foreach key {vdd temp} {
-            if {![string is double -strict [dict get $corner $key]]} {
+            if {![sizer::finite [dict get $corner $key]]} {
                 error "$path: corner '$name' has $key = '[dict get $corner $key]', not a number"
             }
         }
@@ -451,7 +451,7 @@ proc sizer::tables::header {corner name library width} {
     lappend lines \
         "# passives\t[join $passives { and }], which the FET tables do not depend on" \
         "# instance\t[instance_geometry $width] (um), xschem's junctions, nrd and nrs for one finger" \
-        "# width\t$width um, the finger_width of $stage, and every _w column is per um of W" \
+        "# width\t$width um, the finger_width of [string map [list $sizer::root/ {}] $stage], and every _w column is per um of W" \
         "# spiceinit\t[join $sizer::spice::init {, }]" \
         "# gm\tat the terminals, through the kit's source and drain resistors"
     foreach axis {l vds vsb vgs} {

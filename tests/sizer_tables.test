@@ -242,6 +242,10 @@ foreach {name text message} {
         {*: corner name 'tt/x' is not a plain word}
     text_temp "\[\[corner\]\]\nname = \"tt\"\nprocess = \"tt\"\nvdd = 1.4\ntemp = \"hot\"\n"
         {*: corner 'tt' has temp = 'hot', not a number}
+    nan_temp "\[\[corner\]\]\nname = \"tt\"\nprocess = \"tt\"\nvdd = 1.4\ntemp = \"nan\"\n"
+        {*: corner 'tt' has temp = 'nan', not a number}
+    inf_vdd "\[\[corner\]\]\nname = \"tt\"\nprocess = \"tt\"\nvdd = \"inf\"\ntemp = 27\n"
+        {*: corner 'tt' has vdd = 'inf', not a number}
     no_corner "kind = \"analog\"\n"
         {* has no \[\[corner\]\] table}
     key_twice "\[\[corner\]\]\nname = \"tt\"\nname = \"ss\"\n"
