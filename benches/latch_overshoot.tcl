@@ -81,7 +81,7 @@ foreach mode $overshoot::modes {
 
     if {[catch {
         set output [sizer::spice::run $run [file join $run overshoot.sp]]
-        dict set results $mode [overshoot::figures $output $names]
+        dict set results $mode [offset::figures $output $names]
     } message]} {
         fail "$mode: $message"
     }

@@ -59,15 +59,15 @@ test charges_missing {no piece gated by INP} -body {
 } -returnCodes error -result {no piece of the input device (gate INP, channel on xp) in the netlist}
 
 test figures_read {meas lines with their trailing fields} -body {
-    overshoot::figures "xp_max              =  1.681881e+00 at=  7.275000e-10\nnoise = 3\nclock_fall          =  5.500000e-10" {xp_max clock_fall}
+    offset::figures "xp_max              =  1.681881e+00 at=  7.275000e-10\nnoise = 3\nclock_fall          =  5.500000e-10" {xp_max clock_fall}
 } -result {xp_max 1.681881e+00 clock_fall 5.500000e-10}
 
 test figures_missing {a meas that failed and printed nothing} -body {
-    overshoot::figures "xp_max = 1.7" {xp_max om_max}
+    offset::figures "xp_max = 1.7" {xp_max om_max}
 } -returnCodes error -result {ngspice printed no om_max}
 
 test figures_garbled {a value that is not a number} -body {
-    overshoot::figures "xp_max = nan" {xp_max}
+    offset::figures "xp_max = nan" {xp_max}
 } -returnCodes error -result {xp_max is not a number: 'nan'}
 
 test read_missing {no netlist at the path} -body {

@@ -85,12 +85,13 @@ proc offset::pair_sigma {avt width length} {
     expr {sqrt(2.0) * $avt / sqrt($width * $length)}
 }
 
-# Figures that ngspice printed, every one of names required
+# Figures that ngspice printed (print or meas, whose lines may go on with at=),
+# every one of names required
 proc offset::figures {log names} {
     variable number
     set figures {}
     foreach line [split $log \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value] && $name in $names} {
+        if {[regexp {^(\w+)\s+=\s+(\S+)} $line -> name value] && $name in $names} {
             # string is double takes nan and inf, which ngspice prints for a failed run
             if {![regexp $number $value]} {
                 error "$name is not a number: '$value'"

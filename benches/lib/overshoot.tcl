@@ -1,7 +1,8 @@
 # Netlist variants and readings for the study of the latch's overshoot
 
+source [file join [file dirname [info script]] offset.tcl]
+
 namespace eval overshoot {
-    variable number {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$}
     variable modes {drawn tail_off reset_early}
 }
 
@@ -88,24 +89,4 @@ proc overshoot::pair_charges {lines instance} {
         error "no piece of the input device (gate INP, channel on xp) in the netlist"
     }
     return [dict create xp $xp gate $gate]
-}
-
-# Values that ngspice's meas printed, every one of names required
-proc overshoot::figures {log names} {
-    variable number
-    set figures {}
-    foreach line [split $log \n] {
-        if {[regexp {^(\w+)\s+=\s+(\S+)} $line -> name value] && $name in $names} {
-            if {![regexp $number $value]} {
-                error "$name is not a number: '$value'"
-            }
-            dict set figures $name $value
-        }
-    }
-    foreach name $names {
-        if {![dict exists $figures $name]} {
-            error "ngspice printed no $name"
-        }
-    }
-    return $figures
 }
