@@ -31,6 +31,8 @@ make check    # our own tests, then signoff run signoff/mdac4.toml
 
 The SKY130 kit is read from `$PDK_ROOT/sky130A`. CI (`.ci/run`) installs the Debian packages it needs and checks that the other tools are on the path.
 
+Our own ngspice runs (device tables, studies, tests) go through `sizer/spice.tcl`, which runs each deck from a copy in its own folder with a `.spiceinit` that sets `ngbehavior=hsa` and one thread, as sign-off does for sky130. Without hsa the kit's models read multi-finger devices differently.
+
 ## Sizer
 
 The sizer is run as `sizer/bin/sizer COMMAND` from the top of the repository.
