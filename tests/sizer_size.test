@@ -313,6 +313,10 @@ test size_load_nan {a load of nan is a usage error} -body {
     list $status [string match {*-load needs C_L in farads, not 'nan'*} $output]
 } -result {2 1}
 
+test size_load_negative {a load just below zero is a usage error, zero is taken} -body {
+    list [lindex [sizer_run size -load -1e-15 $base] 0] [lindex [sizer_run size -load 0 $base] 0]
+} -result {2 0}
+
 test size_load_inf {a load of inf is a usage error} -body {
     lassign [sizer_run predict -load inf $base] status output
     list $status [string match {*-load needs C_L in farads, not 'inf'*} $output]
