@@ -66,13 +66,15 @@ nfet_03v3_nvt  0.5, 0.6, 0.7, 0.8, 0.9                       -0.6 to 1.5
 =============  ============================================  =============
 
 VGS moves in 10 mV steps, VDS from 0.05 V to 1.5 V in 50 mV steps and VSB
-from 0 to 0.8 V in 0.2 V steps, for every device. The pfet is swept with
+from 0 to 1.0 V in 0.2 V steps, for every device. VSB reaches 1.0 V because
+the summing-node reset switch sits at VSUM, which the NMOS-input unit puts
+near 0.8 V to 0.9 V. The pfet is swept with
 negative gate and drain voltages and a positive bulk, and its table holds
 magnitudes. The native stops at L = 0.9 um because the kit has no model bin
 for it beyond 0.908 um, and it starts at VGS = -0.6 V because its threshold
 is near -0.19 V at L = 0.5 um and tt.
 
-A low-threshold table has 226,500 rows and the native's 158,250. With every
+A low-threshold table has 271,800 rows and the native's 189,900. With every
 row the sweep records ID, gm, gds, gmbs, vth, vdsat, the core's own vgs and
 vds, the intrinsic capacitances and the overlap and junction capacitances of
 every instance.

@@ -32,7 +32,7 @@ namespace eval sizer::tables {
     }
     variable vgs_step 0.01
     variable vds {0.05 1.5 0.05}
-    variable vsb {0 0.8 0.2}
+    variable vsb {0 1.0 0.2}
 
     variable quantities {id_w gm_id gm_gds gmb_gm vth vdsat ft cgg_w cgs_w cgd_w cdd_w cdb_w}
     variable columns [concat {l vds vsb vgs} $quantities]

@@ -306,7 +306,7 @@ test deck_fourth_corner {the fourth corner of the timing file gets its own secti
         [regexp -all -line {^x\d+ d g 0 b sky130_fd_pr__nfet_01v8_lvt l=[0-9.]+ w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725$} $deck] \
         [regexp {\ndc VG 0 1.5 0.01 VD 0.05 1.5 0.05\n} $deck] \
         [regexp -all -line {^alter VB dc=-?[0-9.]+$} $deck]
-} -result {1 0 1 10 1 5}
+} -result {1 0 1 10 1 6}
 
 test deck_pfet {the pfet is swept with negative gate and drain and a positive bulk} -body {
     set deck [sizer::tables::deck [sizer::tables::corner tt [file join $cases four_corners.toml]] \
