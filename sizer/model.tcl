@@ -2,7 +2,10 @@
 namespace eval sizer::model {
     variable boltzmann 1.380649e-23
     variable roles {input tail sink ncas pcas psrc}
-    variable quantities {id_w gm_gds gmb_gm vdsat cgg_w cdd_w}
+    variable quantities {id_w gm_gds gmb_gm vdsat vgs cgg_w cgs_w cdd_w cdb_w}
+
+    # operating points already found, by their arguments
+    variable points {}
 }
 
 proc sizer::model::fail {message {code {SIZER INPUT}}} {
@@ -130,8 +133,18 @@ proc sizer::model::refine {points taus best} {
     expr {$n1 * exp($step * 0.5 * ($t0 - $t2) / $curvature)}
 }
 
-# Operating point at a fixed current density, found by bisection on gm/ID
+# Operating point at a fixed current density, found by bisection on gm/ID.
+# Candidates share most of their devices, so each point is found once.
 proc sizer::model::operate {source corner device length vds vsb density range} {
+    variable points
+    set key [list $source $corner $device $length $vds $vsb $density $range]
+    if {![dict exists $points $key]} {
+        dict set points $key [find_point {*}$key]
+    }
+    dict get $points $key
+}
+
+proc sizer::model::find_point {source corner device length vds vsb density range} {
     variable quantities
     lassign $range low high
     set at_low [{*}$source $corner $device id_w $length $vds $vsb gm_id $low]
@@ -167,7 +180,7 @@ proc sizer::model::operate {source corner device length vds vsb density range} {
         }
     }
     set gm_id [expr {0.5 * ($low + $high)}]
-    set point [dict create gm_id $gm_id]
+    set point [dict create gm_id $gm_id vds $vds vsb $vsb]
     foreach quantity $quantities {
         dict set point $quantity [{*}$source $corner $device $quantity $length $vds $vsb gm_id $gm_id]
     }
@@ -180,12 +193,53 @@ proc sizer::model::cascode {gm gds gmb_gm boost below} {
     expr {$r + (1.0 + (1.0 + $boost) * $gm * (1.0 + $gmb_gm) * $r) * $below}
 }
 
-# Drain currents of one unit by role, per device
+# Drain currents of one unit by role, per device. The folding device carries
+# the pair's current and the branch's.
 proc sizer::model::currents {stage} {
     lassign [take $stage {unit_current fold}] current fold
     set branch [expr {$fold * $current}]
-    dict create input $current tail [expr {2.0 * $current}] sink [expr {$current + $branch}] \
-        ncas $branch pcas $branch psrc $branch
+    set result [dict create input $current tail [expr {2.0 * $current}] \
+        sink $branch ncas $branch pcas $branch psrc $branch]
+    dict set result [dict get $stage folding] [expr {$current + $branch}]
+    return $result
+}
+
+# |V_DS| and |V_SB| of every role at a corner with the outputs at VCM + shift.
+# The rail devices sit at their own V_DS, the cascodes take what is left to
+# the output and the pair what is left between the folding node and the tail.
+proc sizer::model::bias {stage corner {shift 0.0}} {
+    set vdd [dict get $stage corners $corner vdd]
+    set output [expr {[dict get $stage vcm] + $shift}]
+    foreach role {tail sink psrc} {
+        set $role [dict get $stage devices $role vds]
+    }
+    set result [dict create \
+        tail [list $tail 0.0] sink [list $sink 0.0] psrc [list $psrc 0.0] \
+        ncas [list [expr {$output - $sink}] $sink] \
+        pcas [list [expr {$vdd - $psrc - $output}] $psrc]]
+    if {[dict get $stage topology] eq "nmos_input"} {
+        dict set result input [list [expr {$vdd - $psrc - $tail}] $tail]
+    } else {
+        dict set result input [list [expr {$vdd - $tail - $sink}] $tail]
+    }
+    dict for {role pair} $result {
+        if {[lindex $pair 0] < 0.05} {
+            fail [format "%s at %s has V_DS of %.3f V with the outputs at %.3f V" \
+                $role $corner [lindex $pair 0] $output] {SIZER RANGE}
+        }
+    }
+    return $result
+}
+
+# A look-up outside a table leaves the candidate unevaluated, not the run
+proc sizer::model::guarded {what script} {
+    if {[catch {uplevel 1 $script} result options]} {
+        if {[lindex [dict get $options -errorcode] 0] eq "SIZER"} {
+            return -options $options $result
+        }
+        fail "$what: $result" {SIZER RANGE}
+    }
+    return $result
 }
 
 # One unit (N = 1) at a corner. Widths are fixed at the design corner, and
@@ -196,64 +250,209 @@ proc sizer::model::unit {stage corner {changes {}}} {
     set design [dict get $stage design_corner]
     set range [dict get $stage gm_id_range]
     set currents [currents $stage]
+    set drawn [bias $stage $design]
+    set here [bias $stage $corner]
     set devices {}
     foreach role $roles {
         set spec [dict get $stage devices $role]
         set device [dict get $spec device]
-        lassign [take $spec {gm_id length vds? vsb? boost?}] gm_id length vds vsb boost
+        lassign [take $spec {gm_id length boost?}] gm_id length boost
         set current [dict get $currents $role]
-        set width [expr {$current / [{*}$source $design $device id_w $length $vds $vsb gm_id $gm_id]}]
+        lassign [dict get $drawn $role] vds vsb
+        set density [guarded "$role at $design" {{*}$source $design $device id_w $length $vds $vsb gm_id $gm_id}]
+        set width [expr {$current / $density}]
         if {[dict exists $changes $role width]} {
             set width [expr {$width * [dict get $changes $role width]}]
         }
         if {[dict exists $changes $role current]} {
             set current [expr {$current * [dict get $changes $role current]}]
         }
-        set point [operate $source $corner $device $length $vds $vsb [expr {$current / $width}] $range]
-        set gm [expr {[dict get $point gm_id] * $current}]
-        dict set point gm $gm
-        dict set point gds [expr {$gm / [dict get $point gm_gds]}]
-        dict set point width $width
-        dict set point length $length
-        dict set point current $current
-        dict set point device $device
-        dict set point boost $boost
-        dict set point cgg [expr {[dict get $point cgg_w] * $width}]
-        dict set point cdd [expr {[dict get $point cdd_w] * $width}]
-        dict set devices $role $point
+        lassign [dict get $here $role] vds vsb
+        set point [guarded "$role at $corner" {operate $source $corner $device $length $vds $vsb \
+            [expr {$current / $width}] $range}]
+        foreach name {width length current device boost} {
+            dict set point $name [set $name]
+        }
+        dict set devices $role [derive $point]
     }
-    unit_figures $stage $corner $devices
+
+    # the cascodes again at both ends of the output swing
+    set ends {}
+    set swing [dict get $stage swing]
+    foreach shift [list [expr {-$swing}] $swing] {
+        set moved $devices
+        set shifted [bias $stage $corner $shift]
+        foreach role {ncas pcas} {
+            set point [dict get $devices $role]
+            lassign [dict get $shifted $role] vds vsb
+            set again [guarded "$role at $corner, outputs at VCM [format %+.3f $shift] V" \
+                {operate $source $corner [dict get $point device] [dict get $point length] $vds $vsb \
+                    [expr {[dict get $point current] / [dict get $point width]}] $range}]
+            dict set moved $role [derive [dict merge $point $again]]
+        }
+        lappend ends $moved
+    }
+    unit_figures $stage $corner $devices $ends
 }
 
-proc sizer::model::unit_figures {stage corner devices} {
+# gm, gds and the capacitances of a device from its densities
+proc sizer::model::derive {point} {
+    set current [dict get $point current]
+    set width [dict get $point width]
+    set gm [expr {[dict get $point gm_id] * $current}]
+    dict set point gm $gm
+    dict set point gds [expr {$gm / [dict get $point gm_gds]}]
+    foreach name {cgg cgs cdd cdb} {
+        dict set point $name [expr {[dict get $point ${name}_w] * $width}]
+    }
+    return $point
+}
+
+# Output resistance of one side from the devices at one output voltage
+proc sizer::model::output_resistance {stage devices} {
     foreach role {input sink ncas pcas psrc} {
         set $role [dict get $devices $role]
     }
-    set r_sink [expr {1.0 / ([dict get $sink gds] + [dict get $input gds])}]
-    set r_down [cascode [dict get $ncas gm] [dict get $ncas gds] [dict get $ncas gmb_gm] [dict get $ncas boost] $r_sink]
-    set r_up [cascode [dict get $pcas gm] [dict get $pcas gds] [dict get $pcas gmb_gm] [dict get $pcas boost] \
-        [expr {1.0 / [dict get $psrc gds]}]]
-    set r_o [expr {$r_down * $r_up / ($r_down + $r_up)}]
-    set g_m [dict get $input gm]
+    set below_down [expr {1.0 / [dict get $sink gds]}]
+    set below_up [expr {1.0 / [dict get $psrc gds]}]
+    if {[dict get $stage folding] eq "sink"} {
+        set below_down [expr {1.0 / ([dict get $sink gds] + [dict get $input gds])}]
+    } else {
+        set below_up [expr {1.0 / ([dict get $psrc gds] + [dict get $input gds])}]
+    }
+    set r_down [cascode [dict get $ncas gm] [dict get $ncas gds] [dict get $ncas gmb_gm] [dict get $ncas boost] $below_down]
+    set r_up [cascode [dict get $pcas gm] [dict get $pcas gds] [dict get $pcas gmb_gm] [dict get $pcas boost] $below_up]
+    expr {$r_down * $r_up / ($r_down + $r_up)}
+}
 
-    # output range on one side, each device kept a headroom above its vdsat
+# Pole of the folding node: the cascode's g_m + g_mb against the drains of
+# the pair and the folding device and the cascode's source. The tables hold
+# no source junction, so the cascode's drain junction (same area) stands in.
+proc sizer::model::folding_pole {stage devices} {
+    set cascode [dict get $devices [dict get $stage cascode]]
+    set folding [dict get $devices [dict get $stage folding]]
+    set capacitance [expr {[dict get $devices input cdd] + [dict get $folding cdd]
+        + [dict get $cascode cgs] + [dict get $cascode cdb]}]
+    set conductance [expr {[dict get $cascode gm] * (1.0 + [dict get $cascode gmb_gm])}]
+    dict create omega [expr {$conductance / $capacitance}] capacitance $capacitance conductance $conductance
+}
+
+proc sizer::model::unit_figures {stage corner devices {ends {}}} {
+    set input [dict get $devices input]
+    set g_m [dict get $input gm]
+    set r_o [output_resistance $stage $devices]
+    set gains [list [expr {$g_m * $r_o}]]
+    foreach end $ends {
+        lappend gains [expr {$g_m * [output_resistance $stage $end]}]
+    }
+
+    # output range on one side, each cascode kept a headroom above its vdsat
     lassign [take $stage {vcm headroom?}] vcm headroom
     set vdd [dict get $stage corners $corner vdd]
-    set low [expr {[dict get $sink vdsat] + [dict get $ncas vdsat] + 2.0 * $headroom}]
-    set high [expr {$vdd - [dict get $psrc vdsat] - [dict get $pcas vdsat] - 2.0 * $headroom}]
+    set low [expr {[dict get $devices sink vds] + [dict get $devices ncas vdsat] + $headroom}]
+    set high [expr {$vdd - [dict get $devices psrc vds] - [dict get $devices pcas vdsat] - $headroom}]
 
-    # supply current: the tail and both PMOS sources
-    set current [expr {[dict get $devices tail current] + 2.0 * [dict get $psrc current]}]
+    # the rail devices and the pair in saturation, with the same headroom
+    set margins {}
+    foreach role {tail sink psrc input} {
+        set point [dict get $devices $role]
+        lappend margins [expr {[dict get $point vds] - [dict get $point vdsat] - $headroom}]
+    }
+    set tightest [least $margins]
+
+    # the summing node sits V_GS above the tail, or below it for a PMOS pair
+    set tail [dict get $stage devices tail vds]
+    if {[dict get $stage topology] eq "nmos_input"} {
+        set vsum [expr {$tail + [dict get $input vgs]}]
+    } else {
+        set vsum [expr {$vdd - $tail - [dict get $input vgs]}]
+    }
+
+    set supply [expr {2.0 * [dict get $devices psrc current]}]
+    if {[dict get $stage topology] eq "pmos_input"} {
+        set supply [expr {$supply + [dict get $devices tail current]}]
+    }
+    set branch [dict get $devices [dict get $stage cascode] current]
     dict create \
         g_m $g_m \
         c_i [dict get $input cgg] \
-        c_M [expr {[dict get $ncas cdd] + [dict get $pcas cdd]}] \
+        c_M [expr {[dict get $devices ncas cdd] + [dict get $devices pcas cdd]}] \
         r_o $r_o \
-        gain [expr {$g_m * $r_o}] \
-        K_th [kth [dict get $stage gamma] $g_m [dict get $sink gm] [dict get $psrc gm]] \
+        gain [lindex $gains [least $gains]] \
+        gains $gains \
+        K_th [kth [dict get $stage gamma] $g_m [dict get $devices sink gm] [dict get $devices psrc gm]] \
         swing [expr {min($vcm - $low, $high - $vcm)}] \
-        current $current \
+        saturation [lindex $margins $tightest] \
+        saturation_role [lindex {tail sink psrc input} $tightest] \
+        vsum $vsum \
+        pole [folding_pole $stage $devices] \
+        switch [reset_switch $stage $corner $vsum] \
+        pair_current [dict get $input current] \
+        branch_current $branch \
+        current $supply \
         devices $devices
+}
+
+# The summing-node switch at a corner, per um of width. Its gate is boosted
+# to VDD + VSUM and its source is VSUM, so V_GS is VDD and V_SB is VSUM. The
+# on resistance is the chord at the tables' least V_DS of 50 mV, and the
+# capacitance on the summing node is its drain's with the gate at 0 V in hold.
+proc sizer::model::reset_switch {stage corner vsum} {
+    set source [dict get $stage source]
+    set device [dict get $stage reset_switch device]
+    set length [dict get $stage reset_switch length]
+    set vdd [dict get $stage corners $corner vdd]
+    set id_w [guarded "reset switch at $corner" {{*}$source $corner $device id_w $length 0.05 $vsum vgs $vdd}]
+    set cdd_w [guarded "reset switch at $corner" {{*}$source $corner $device cdd_w $length 0.05 $vsum vgs 0.0}]
+    if {$id_w <= 0} {
+        fail "reset switch at $corner carries no current with V_GS of $vdd V" {SIZER RANGE}
+    }
+    dict create resistance_w [expr {0.05 / $id_w}] capacitance_w $cdd_w
+}
+
+# Width of the reset switch for N units: at the weakest corner its R_on C_sum
+# must let a step of R/2 at a bottom plate fall to track_error of R at the
+# output within the track time. C_sum holds the switch's own drain, so
+# W = r C_0 / (t - r c), which has no answer when t <= r c.
+proc sizer::model::switch_width {stage units N} {
+    lassign [take $stage {track track_error sampling_cj feedback_cj ck?}] track error sampling feedback wiring
+    set limit [expr {$track / log(($sampling / $feedback) / $error)}]
+    set widths {}
+    set names [dict keys $units]
+    foreach corner $names {
+        set unit [dict get $units $corner]
+        set caps [capacitors $stage $corner]
+        set fixed [expr {[dict get $caps C_s] + [dict get $caps C_f] + $N * [dict get $unit c_i] + $wiring}]
+        set r [dict get $unit switch resistance_w]
+        set c [dict get $unit switch capacitance_w]
+        if {$limit <= $r * $c} {
+            fail [format "the reset switch cannot settle the summing node at %s: R_on C_drain is %.3g ns, the limit %.3g ns" \
+                $corner [expr {$r * $c * 1e9}] [expr {$limit * 1e9}]] {SIZER RANGE}
+        }
+        lappend widths [expr {$r * $fixed / ($limit - $r * $c)}]
+    }
+    set at [greatest $widths]
+    dict create width [lindex $widths $at] corner [lindex $names $at] tau_limit $limit
+}
+
+# Settling of the largest residue step with slewing. The summing node jumps by
+# V_o/G_tau, so the pair's current moves by g_m V_o/G_tau, at most its own
+# current. Beyond the branch current I_F the cascode cuts off and the output
+# slews at I_F/C_L,total until the error is G_tau I_F/g_m, where the pair is
+# linear again, and then settles with tau to the error allowed.
+proc sizer::model::slewing {values} {
+    lassign [take $values {step error G_tau load g_m branch pair}] step error G_tau load g_m branch pair
+    set tau [expr {$load * $G_tau / $g_m}]
+    set change [expr {min($g_m * $step / $G_tau, $pair)}]
+    set slew_time 0.0
+    set linear_from $step
+    if {$change > $branch} {
+        set linear_from [expr {$G_tau * $branch / $g_m}]
+        set slew_time [expr {($step - $linear_from) * $load / $branch}]
+    }
+    set linear_time [expr {$linear_from > $error ? $tau * log($linear_from / $error) : 0.0}]
+    dict create jump [expr {$step / $G_tau}] change $change slew_time $slew_time \
+        linear_time $linear_time settle_time [expr {$slew_time + $linear_time}]
 }
 
 # Capacitor array at a corner from the MIM unit's area and perimeter
@@ -270,11 +469,22 @@ proc sizer::model::capacitors {stage corner} {
         C_s [expr {[dict get $stage sampling_cj] * $C_j}]
 }
 
-# The amplifier of N units in the stage at one corner
-proc sizer::model::amplifier {stage corner unit N} {
+# The load of a following stage at a corner: its array of load_cj C_j and the
+# fixed part (slices and wiring)
+proc sizer::model::load {stage corner} {
     set caps [capacitors $stage $corner]
+    expr {[dict get $stage load_cj] * [dict get $caps C_j] + [dict get $stage load]}
+}
+
+# The amplifier of N units with a reset switch of the given width, at one corner
+proc sizer::model::amplifier {stage corner unit N width} {
+    set caps [capacitors $stage $corner]
+    set C_k [dict get $stage ck]
+    if {$width > 0} {
+        set C_k [expr {$C_k + $width * [dict get $unit switch capacitance_w]}]
+    }
     set values [dict merge $caps [dict create \
-        C_k [dict get $stage ck] C_L [dict get $stage load] \
+        C_k $C_k C_L [load $stage $corner] \
         g_m [expr {$N * [dict get $unit g_m]}] \
         C_i [expr {$N * [dict get $unit c_i]}] \
         C_M [expr {$N * [dict get $unit c_M]}]]]
@@ -287,11 +497,20 @@ proc sizer::model::amplifier {stage corner unit N} {
     dict set result noise_sampling [expr {sqrt([dict get $power sampling])}]
     dict set result noise [expr {sqrt([dict get $power hold] + [dict get $power sampling] + $next * $next)}]
     dict set result N $N
-    dict set result K_th [dict get $unit K_th]
-    dict set result gain [dict get $unit gain]
-    dict set result swing [dict get $unit swing]
+    dict set result switch_width $width
+    foreach name {K_th gain swing saturation saturation_role vsum} {
+        dict set result $name [dict get $unit $name]
+    }
     dict set result current [expr {$N * [dict get $unit current]}]
     set time [expr {[dict get $stage hold] - [dict get $stage dead_time]}]
     dict set result error_pct [settling_error [dict get $result tau] $time]
+
+    set error [expr {[dict get $stage settle_to] * [dict get $stage reference] / 2.0}]
+    set step [slewing [dict create step [dict get $stage swing] error $error \
+        G_tau [dict get $result G_tau] load [dict get $result load] g_m [dict get $result g_m] \
+        branch [expr {$N * [dict get $unit branch_current]}] pair [expr {$N * [dict get $unit pair_current]}]]]
+    dict set result slew_time [dict get $step slew_time]
+    dict set result settle_time [dict get $step settle_time]
+    dict set result pole [expr {[dict get $unit pole omega] * [dict get $result tau]}]
     return $result
 }

@@ -1,13 +1,29 @@
 # Stage descriptions and the corners they are sized over
 namespace eval sizer::stage {
     variable numbers {
-        mim_side cj_units feedback_cj sampling_cj ck load vcm swing headroom hold dead_time
+        mim_side cj_units feedback_cj sampling_cj ck load load_cj vcm swing headroom hold dead_time
+        track track_error reference settle_to pole_ratio
         tau_limit noise_limit margin current_limit gain_limit next_stage_noise gamma
         unit_current fold finger_width
     }
-    variable zero_allowed {ck headroom margin next_stage_noise}
-    variable device_keys {gm_id length vds vsb boost}
-    variable polarity {input p tail p sink n ncas n pcas p psrc p}
+    variable zero_allowed {ck load load_cj headroom margin next_stage_noise}
+    variable device_keys {gm_id length vds boost}
+
+    # Roles of each topology with their polarity. The folding device carries
+    # the pair's current and the branch's, and its cascode sits on the folding
+    # node. Only the devices on a rail take a V_DS, because the others' follow
+    # from it, VCM and VDD.
+    variable topologies {
+        pmos_input {
+            polarity {input p tail p sink n ncas n pcas p psrc p}
+            folding sink cascode ncas
+        }
+        nmos_input {
+            polarity {input n tail n psrc p pcas p ncas n sink n}
+            folding psrc cascode pcas
+        }
+    }
+    variable rails {tail sink psrc}
     variable types {nfet_01v8_lvt n pfet_01v8_lvt p nfet_03v3_nvt n}
     variable capacitor_corners {typical high low}
 }
@@ -89,7 +105,7 @@ proc sizer::stage::read {path} {
 
 proc sizer::stage::keys {} {
     variable numbers
-    concat {corners design_corner devices grid gm_id_range mim synthetic synthetic_corner device vary} $numbers
+    concat {corners design_corner devices topology reset_switch grid gm_id_range mim synthetic synthetic_corner device vary} $numbers
 }
 
 # A command that the reader does not know is a misspelt or unknown key
@@ -108,7 +124,8 @@ proc sizer::stage::build {path entries} {
     variable numbers
     variable zero_allowed
     variable device_keys
-    variable polarity
+    variable topologies
+    variable rails
     variable types
     variable capacitor_corners
     set stage [dict create devices {} mim {} vary {}]
@@ -146,6 +163,25 @@ proc sizer::stage::build {path entries} {
                     fail "$label must be lookup or synthetic, not '$kind'"
                 }
                 dict set stage device_source $kind
+            }
+            topology {
+                expect $label $arguments 1
+                set kind [lindex $arguments 0]
+                if {![dict exists $topologies $kind]} {
+                    fail "$label must be one of [join [dict keys $topologies] {, }], not '$kind'"
+                }
+                dict set stage topology $kind
+            }
+            reset_switch {
+                expect $label $arguments 2
+                lassign $arguments type length
+                if {![dict exists $types $type]} {
+                    fail "$label: unknown device '$type'"
+                }
+                if {[dict get $types $type] ne "n"} {
+                    fail "$label: the summing-node switch is an NMOS with a boosted gate, not $type"
+                }
+                dict set stage reset_switch [dict create device $type length [number "$label length" $length]]
             }
             grid {
                 expect $label $arguments 3
@@ -189,6 +225,10 @@ proc sizer::stage::build {path entries} {
                 if {[llength $arguments] < 2 || [llength $arguments] % 2} {
                     fail "$label needs ROLE TYPE and then names with values"
                 }
+                if {![dict exists $stage topology]} {
+                    fail "$label comes before the topology that gives its roles"
+                }
+                set polarity [dict get $topologies [dict get $stage topology] polarity]
                 set arguments [lassign $arguments role type]
                 if {![dict exists $polarity $role]} {
                     fail "$label: unknown role '$role' (roles are [dict keys $polarity])"
@@ -200,16 +240,23 @@ proc sizer::stage::build {path entries} {
                     fail "$label $role: unknown device '$type'"
                 }
                 if {[dict get $types $type] ne [dict get $polarity $role]} {
-                    fail "$label $role: $type has the wrong polarity for this role"
+                    fail "$label $role: $type has the wrong polarity for this role in the [dict get $stage topology] topology"
                 }
-                set spec [dict create device $type vds 0 vsb 0 boost 0]
+                set spec [dict create device $type boost 0]
                 foreach {key value} $arguments {
                     if {$key ni $device_keys} {
                         fail "$label $role: unknown key '$key'"
                     }
-                    dict set spec $key [number "$label $role $key" $value [expr {$key in {vds vsb boost}}]]
+                    if {$key eq "vds" && $role ni $rails} {
+                        fail "$label $role: its V_DS follows from the rail devices, VCM and VDD, so it takes no vds"
+                    }
+                    dict set spec $key [number "$label $role $key" $value [expr {$key eq "boost"}]]
                 }
-                foreach key {gm_id length} {
+                set needed {gm_id length}
+                if {$role in $rails} {
+                    lappend needed vds
+                }
+                foreach key $needed {
                     if {![dict exists $spec $key]} {
                         fail "$label $role has no $key"
                     }
@@ -228,7 +275,8 @@ proc sizer::stage::build {path entries} {
                     }
                 }
                 foreach value $values {
-                    number "$label $paths" $value [expr {[lindex [split [lindex $paths 0] .] end] in {vds vsb boost}}]
+                    number "$label $paths" $value [expr {[lindex [split [lindex $paths 0] .] end] eq "boost"
+                        || [lindex $paths 0] in $zero_allowed}]
                 }
                 dict set stage vary $paths $values
             }
@@ -240,12 +288,12 @@ proc sizer::stage::build {path entries} {
     }
 
     # everything present
-    foreach name [concat $numbers {corners design_corner device_source grid gm_id_range}] {
+    foreach name [concat $numbers {corners design_corner device_source topology reset_switch grid gm_id_range}] {
         if {![dict exists $stage $name]} {
             fail "$path: $name is not given"
         }
     }
-    foreach role [dict keys $polarity] {
+    foreach role [dict keys [dict get $topologies [dict get $stage topology] polarity]] {
         if {![dict exists $stage devices $role]} {
             fail "$path: device $role is not given"
         }
@@ -288,7 +336,7 @@ proc sizer::stage::build {path entries} {
             if {[catch {sizer::synthetic::check $laws} message]} {
                 fail "$path: $message"
             }
-            dict for {role spec} [dict get $stage devices] {
+            foreach spec [concat [dict values [dict get $stage devices]] [list [dict get $stage reset_switch]]] {
                 if {![dict exists $laws devices [dict get $spec device]]} {
                     fail "$path: no synthetic law for [dict get $spec device]"
                 }
@@ -296,6 +344,8 @@ proc sizer::stage::build {path entries} {
             dict set stage source [list sizer::synthetic::device $laws]
         }
     }
+    dict set stage folding [dict get $topologies [dict get $stage topology] folding]
+    dict set stage cascode [dict get $topologies [dict get $stage topology] cascode]
     dict set stage path $path
     return $stage
 }

@@ -4,16 +4,18 @@ namespace eval sizer::synthetic {
 }
 
 # laws: {devices {TYPE {kp .. cg .. cd .. cov .. intrinsic .. gmb .. vth ..}} corners {CORNER {kp F ..}}}
-#   id_w = kp / (L gm_id^2), cgg_w = cg L, gm_gds = intrinsic L, vdsat = 2 / gm_id
+#   id_w = kp / (L gm_id^2), cgg_w = cg L, gm_gds = intrinsic L, vdsat = 2 / gm_id,
+#   vgs = vth + 2 / gm_id. By VGS only ID/W (triode below V_DS = V_GS - vth) and
+#   the capacitances are given.
 proc sizer::synthetic::device {laws corner device quantity length vds vsb by value} {
     variable keys
     if {![dict exists $laws devices $device]} {
         return -code error -errorcode {SIZER INPUT} "synthetic devices have no $device"
     }
-    if {$by ne "gm_id"} {
-        return -code error -errorcode {SIZER INPUT} "synthetic devices are looked up by gm_id only, not $by"
+    if {$by ni {gm_id vgs}} {
+        return -code error -errorcode {SIZER INPUT} "synthetic devices are looked up by gm_id or vgs, not $by"
     }
-    if {$value <= 0 || $length <= 0} {
+    if {($by eq "gm_id" && $value <= 0) || $length <= 0} {
         return -code error -errorcode {SIZER INPUT} "synthetic $device needs gm_id and L above zero"
     }
     set law [dict get $laws devices $device]
@@ -22,6 +24,21 @@ proc sizer::synthetic::device {laws corner device quantity length vds vsb by val
         if {[dict exists $laws corners $corner $key]} {
             set $key [expr {[set $key] * [dict get $laws corners $corner $key]}]
         }
+    }
+    if {$by eq "vgs"} {
+        set overdrive [expr {max(0.0, $value - $vth)}]
+        switch -- $quantity {
+            id_w {
+                if {$vds >= $overdrive} {
+                    return [expr {$kp * $overdrive * $overdrive / (4.0 * $length)}]
+                }
+                return [expr {$kp / (2.0 * $length) * ($overdrive * $vds - $vds * $vds / 2.0)}]
+            }
+            cgg_w {return [expr {$cg * $length}]}
+            cdd_w {return $cd}
+            cdb_w {return [expr {$cd - $cov}]}
+        }
+        return -code error -errorcode {SIZER INPUT} "synthetic devices give no '$quantity' by vgs"
     }
     set id_w [expr {$kp / ($length * $value * $value)}]
     set cgg_w [expr {$cg * $length}]
@@ -32,6 +49,7 @@ proc sizer::synthetic::device {laws corner device quantity length vds vsb by val
         gmb_gm  {return $gmb}
         vth     {return $vth}
         vdsat   {return [expr {2.0 / $value}]}
+        vgs     {return [expr {$vth + 2.0 / $value}]}
         ft      {return [expr {$value * $id_w / (2.0 * acos(-1) * $cgg_w)}]}
         cgg_w   {return $cgg_w}
         cgs_w   {return [expr {$cgg_w * 2.0 / 3.0}]}

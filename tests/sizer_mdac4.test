@@ -26,7 +26,7 @@ test drawn_gm_id {at the design corner every role comes back at its drawn gm/ID}
 # under hsa at tt with the unit's width and length, in fingers no wider than
 # the stage's finger_width as the schematic writer draws them, with xschem's
 # junctions. VGS is looked up from the table at the unit's gm/ID, VDS and VSB
-# are the stage's. Its C_gg comes from the gate current at 1 MHz with the
+# are the unit's at tt. Its C_gg comes from the gate current at 1 MHz with the
 # gate driven and must be within 3% of the unit's c_i.
 proc gate_capacitance {device length width vgs vds vsb fingers} {
     global work
@@ -61,14 +61,13 @@ proc gate_capacitance {device length width vgs vds vsb fingers} {
 test input_capacitance {c_i of the unit against the AC C_gg of its input device} -body {
     set unit [sizer::model::unit $stage tt]
     set input [dict get $unit devices input]
-    set spec [dict get $stage devices input]
     set device [dict get $input device]
     set length [dict get $input length]
     set width [dict get $input width]
     set fingers [expr {max(1, int(ceil($width / [dict get $stage finger_width])))}]
-    set vgs [sizer::lookup tt $device vgs $length [dict get $spec vds] [dict get $spec vsb] gm_id [dict get $input gm_id]]
-    set simulated [gate_capacitance $device $length [format %.4f $width] $vgs [dict get $spec vds] \
-        [dict get $spec vsb] $fingers]
+    set vgs [sizer::lookup tt $device vgs $length [dict get $input vds] [dict get $input vsb] gm_id [dict get $input gm_id]]
+    set simulated [gate_capacitance $device $length [format %.4f $width] $vgs [dict get $input vds] \
+        [dict get $input vsb] $fingers]
     set error [expr {[dict get $unit c_i] / $simulated - 1.0}]
     puts [format "c_i %.5g F, AC C_gg %.5g F of %s W %.4f um nf %d L %g um at VGS %.4f V, %+.2f%%" \
         [dict get $unit c_i] $simulated $device $width $fingers $length $vgs [expr {100 * $error}]]
@@ -87,23 +86,42 @@ test other_corner_density {at ss_hot and ff_cold the drawn widths carry the same
     set result
 } -result {1 1 1 1}
 
-# With a 0.4 pF load, a pair at L = 0.5 um draws less current at its N* than one
-# at 0.35 um but misses settling at ss_hot, so it must be rejected. (At 0.5 pF,
-# on the tables swept under hsa, the 0.35 um unit misses too, with 2.29 ns.)
-test slow_unit_rejected {the least-current real unit that misses settling is not chosen} -body {
+# Design review T3 on the tables: with C_j of 120 fF and 165 fF, the larger
+# unit settles faster into a fixed 2.5 pF and slower when the load is eight
+# C_j of the following stage and 0.6 pF. The unit is the stage file's as
+# written, at the N that its budget allows.
+proc taus_by_load {sides load load_cj} {
+    global stage
     set two $stage
-    dict set two load 0.4e-12
-    dict set two devices input gm_id 16
-    dict set two devices ncas length 0.5
-    dict set two devices pcas length 0.5
-    dict set two mim_side 5.4
-    dict set two fold 0.35
-    dict set two vary {input.length {0.5 0.35}}
-    set choice [sizer::size::choose $two]
-    set results [dict get $choice results]
-    list [dict get [lindex $results [dict get $choice chosen]] stage devices input length] \
-        [expr {[dict get [lindex $results 0] current] < [dict get [lindex $results 1] current]}] \
-        [expr {"settling" in [dict get [lindex $results 0] failures]}]
-} -result {0.35 1 1}
+    dict set two load $load
+    dict set two load_cj $load_cj
+    dict set two vary [list mim_side $sides]
+    set results [dict get [sizer::size::choose $two] results]
+    set taus {}
+    foreach result $results {
+        set caps [sizer::model::capacitors [dict get $result stage] tt]
+        dict set taus [format %.0f [expr {[dict get $caps C_j] * 1e15}]] [dict get $result tau]
+    }
+    expr {[dict get $taus 165] < [dict get $taus 120] ? 165 : 120}
+}
+
+test load_follows_cj_tables {the faster unit capacitor follows the load, in both orders} -body {
+    list [taus_by_load {5.29 6.24} 2.5e-12 0] [taus_by_load {5.29 6.24} 0.6e-12 8] \
+        [taus_by_load {6.24 5.29} 2.5e-12 0] [taus_by_load {6.24 5.29} 0.6e-12 8]
+} -result {165 120 165 120}
+
+# The pair's common-mode input sits V_GS above the tail at every corner, not
+# below VDD as in the PMOS-input unit
+test vsum_corners {VSUM is the tail's V_DS plus the pair's V_GS at each corner} -body {
+    set result {}
+    foreach corner {tt ss_hot ff_cold ss_cold} {
+        set unit [sizer::model::unit $stage $corner]
+        set input [dict get $unit devices input]
+        set vgs [sizer::lookup $corner [dict get $input device] vgs [dict get $input length] \
+            [dict get $input vds] [dict get $input vsb] gm_id [dict get $input gm_id]]
+        lappend result [near [dict get $unit vsum] [expr {[dict get $stage devices tail vds] + $vgs}] 1e-9]
+    }
+    set result
+} -result {1 1 1 1}
 
 cleanupTests

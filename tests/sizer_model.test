@@ -161,7 +161,11 @@ test refine_vertex {parabola in ln N on a curve whose least is at N = 7} -body {
 #   down = 250 k + (1 + 11 x 100 uS x 1.2 x 250 k) x 87.209 k = 29.116 Mohm
 #   up = 300 k + (1 + 11 x 100 uS x 1.2 x 300 k) x 750 k = 298.05 Mohm
 #   R_o = 26.525 Mohm, gain = 200 uS x 26.525 Mohm = 5305
-#   swing = 0.65 - (2/16 + 2/20 + 2 x 0.025) = 0.375 V, the high side leaves 0.475 V
+#   swing: low = 0.2 + 2/20 + 0.025 = 0.325 V, high = 1.4 - 0.2 - 2/20 - 0.025 = 1.075 V,
+#          so 0.325 V below VCM and 0.425 V above it
+#   saturation: tail 0.4 - 2/8 - 0.025 = 0.125, sink and psrc 0.2 - 2/16 - 0.025 = 0.05,
+#          input (1.4 - 0.4 - 0.2) - 2/20 - 0.025 = 0.675, so 0.05 V at the sink
+#   VSUM = 1.4 - 0.4 - (0.45 + 2/20) = 0.45 V
 #   current = 20 uA + 2 x 5 uA = 30 uA
 set stage [sizer::stage::read [file join $cases synthetic_stage.tcl]]
 dict set stage devices input gm_id 20
@@ -170,9 +174,36 @@ test unit_hand {one synthetic unit at tt against the hand calculation} -body {
     set unit [sizer::model::unit $stage tt]
     list [near [dict get $unit g_m] 200e-6] [near [dict get $unit c_i] 41.667e-15 1e-4] \
         [near [dict get $unit c_M] 11.667e-15 1e-4] [near [dict get $unit K_th] 1.7342 1e-4] \
-        [near [dict get $unit gain] 5305 1e-3] [near [dict get $unit swing] 0.375] \
-        [near [dict get $unit current] 30e-6]
-} -result {1 1 1 1 1 1 1}
+        [near [dict get $unit gain] 5305 1e-3] [near [dict get $unit swing] 0.325] \
+        [near [dict get $unit current] 30e-6] [near [dict get $unit saturation] 0.05] \
+        [dict get $unit saturation_role] [near [dict get $unit vsum] 0.45]
+} -result {1 1 1 1 1 1 1 1 sink 1}
+
+# The gain held over the swing. A source whose gm/gds falls as V_DS drops
+# under 0.3 V (the synthetic law times min(1, V_DS / 0.3 V)) puts the NMOS
+# cascode at 0.45 - 0.28 = 0.17 V at the low end of the swing, at tt:
+#   input gm/gds 30 (0.8 V), sink 50 x 2/3 = 33.3 (0.2 V), psrc 60 x 2/3 = 40 (0.2 V)
+#   r_sink = 1 / (7.2 uS + 6.667 uS) = 72.115 kohm, r_psrc = 500 kohm
+#   centre: ncas 25 (0.45 V), pcas 30 (0.55 V), gain 4302.07
+#   low end: ncas 25 x 0.17 / 0.3, pcas 30 (0.83 V), gain 2563.24
+#   high end: ncas 25 (0.73 V), pcas 30 x 0.27 / 0.3, gain 4251.11
+proc sloped {args} {
+    global stage
+    set value [{*}[dict get $stage source] {*}$args]
+    if {[lindex $args 2] eq "gm_gds"} {
+        set value [expr {$value * min(1.0, [lindex $args 4] / 0.3)}]
+    }
+    return $value
+}
+
+test gain_over_swing_hand {the gain is the least of the centre and both ends of the swing} -body {
+    set one $stage
+    dict set one source sloped
+    set unit [sizer::model::unit $one tt]
+    lassign [dict get $unit gains] centre low high
+    list [near $centre 4302.073 1e-6] [near $low 2563.238 1e-6] [near $high 4251.107 1e-6] \
+        [near [dict get $unit gain] 2563.238 1e-6]
+} -result {1 1 1 1}
 
 # widths stay as drawn at tt, so with kp at 0.7 the pair runs at 20 sqrt(0.7) = 16.733
 test unit_other_corner {the pair's gm/ID at ss_hot for the width drawn at tt} -body {
@@ -199,7 +230,7 @@ test capacitors_hand {C_j, C_f and C_s from the area and perimeter terms} -body 
 } -result {1 1 1 1}
 
 # The stage at tt (300.15 K) with N = 40 units of g_m 100 uS, c_i 10 fF, c_M 5 fF
-# and K_th 1.5, C_k 60 fF, C_L 0.5 pF and 40 uV from the next stage:
+# and K_th 1.5, C_k 60 fF (no reset switch), C_L 0.5 pF and 40 uV from the next stage:
 #   G_tau = (249.696 + 998.784 + 400 + 60) / 249.696 = 6.842240
 #   C_L,total = 249.696 (1 - 1/6.842240) + 200 + 500 = 913.203 fF
 #   tau = 6.842240 x 913.203 fF / 4 mS = 1.562088 ns
@@ -207,24 +238,156 @@ test capacitors_hand {C_j, C_f and C_s from the area and perimeter terms} -body 
 #   sampling = 2 kT G_tau C_f / C_s^2, 119.140 uV
 #   total = sqrt(76.300^2 + 119.140^2 + 40^2) = 147.024 uV (141.479 uV without the next stage)
 #   error after 20 - 1 ns: 100 exp(-19 / 1.562088) = 5.2190e-4 % (1.4506e-4 % after 21 ns)
-set made_up {g_m 100e-6 c_i 10e-15 c_M 5e-15 K_th 1.5 gain 5000 swing 0.3 current 30e-6}
+#   step of 0.28 V: the pair's current moves by 4 mS x 0.28 / 6.842240 = 163.7 uA, less
+#   than the branches' 40 x 5 uA, so no slewing and 1.562088 ns x ln(0.28 / 0.4 mV) = 10.23336 ns
+set made_up {g_m 100e-6 c_i 10e-15 c_M 5e-15 K_th 1.5 gain 5000 swing 0.3 current 30e-6
+    saturation 0.1 saturation_role tail vsum 0.6 pair_current 10e-6 branch_current 5e-6 pole {omega 1e10}}
 
 test amplifier_hand {G_tau and tau of the stage at N = 40 against the hand figures} -body {
-    set figures [sizer::model::amplifier $stage tt $made_up 40]
+    set figures [sizer::model::amplifier $stage tt $made_up 40 0]
     list [near [dict get $figures G_tau] 6.842240 1e-6] [near [dict get $figures tau] 1.562088e-9 1e-6]
 } -result {1 1}
 
 test noise_total_hand {hold, sampling and next-stage noise summed in power} -body {
-    set figures [sizer::model::amplifier $stage tt $made_up 40]
+    set figures [sizer::model::amplifier $stage tt $made_up 40 0]
     list [near [dict get $figures noise_hold] 76.30044e-6 1e-5] \
         [near [dict get $figures noise_sampling] 119.14044e-6 1e-5] \
         [near [dict get $figures noise] 147.02449e-6 1e-5]
 } -result {1 1 1}
 
 test settling_error_dead_time {the error is taken at the hold time less the dead time} -body {
-    set figures [sizer::model::amplifier $stage tt $made_up 40]
+    set figures [sizer::model::amplifier $stage tt $made_up 40 0]
     near [dict get $figures error_pct] 5.218988e-4 1e-5
 } -result 1
+
+test amplifier_settle_time_hand {no slewing, so the settling time is tau ln(V_o / error)} -body {
+    set figures [sizer::model::amplifier $stage tt $made_up 40 0]
+    list [dict get $figures slew_time] [near [dict get $figures settle_time] 10.23336e-9 1e-5] \
+        [near [dict get $figures pole] 15.62088 1e-6]
+} -result {0.0 1 1}
+
+# The following stage's array follows C_j: 8 x 124.848 fF + 0.5 pF = 1.498784 pF at tt
+test load_follows_cj {C_L is load_cj C_j at the corner plus the fixed part} -body {
+    set eight $stage
+    dict set eight load_cj 8
+    list [near [sizer::model::load $eight tt] 1.498784e-12] [near [sizer::model::load $stage tt] 0.5e-12] \
+        [near [dict get [sizer::model::amplifier $eight tt $made_up 40 0] C_L] 1.498784e-12]
+} -result {1 1 1}
+
+# Slewing, worked by hand: g_m 5 mS, G_tau 7, C_L,total 2 pF, I_F 100 uA, a pair of
+# 500 uA, V_o 0.28 V a side and 0.4 mV allowed (0.1% of R = 0.8 V, a side).
+#   jump 0.28 / 7 = 40 mV, so the pair moves by 200 uA, twice I_F, and the output slews
+#   the pair is linear again at an error of 7 x 100 uA / 5 mS = 0.14 V
+#   slewing: (0.28 - 0.14) V x 2 pF / 100 uA = 2.8 ns
+#   tau = 2 pF x 7 / 5 mS = 2.8 ns, linear: 2.8 ns x ln(0.14 / 0.4 mV) = 16.40221 ns
+#   settled after 19.20221 ns. Without slewing: 2.8 ns x ln(0.28 / 0.4 mV) = 18.34302 ns
+set slew {step 0.28 error 0.4e-3 G_tau 7.0 load 2e-12 g_m 5e-3 branch 100e-6 pair 500e-6}
+
+test slewing_hand {the largest step slews, then settles linearly} -body {
+    set result [sizer::model::slewing $slew]
+    list [near [dict get $result change] 200e-6] [near [dict get $result slew_time] 2.8e-9] \
+        [near [dict get $result linear_time] 16.40221e-9 1e-6] [near [dict get $result settle_time] 19.20221e-9 1e-6]
+} -result {1 1 1 1}
+
+test slewing_threshold {a branch just below and just above the pair's current change} -body {
+    set below [sizer::model::slewing [dict merge $slew {branch 199.8e-6}]]
+    set above [sizer::model::slewing [dict merge $slew {branch 200.2e-6}]]
+    list [expr {[dict get $below slew_time] > 0}] [dict get $above slew_time] \
+        [near [dict get $above settle_time] 18.34302e-9 1e-6]
+} -result {1 0.0 1}
+
+test slewing_pair_limit {the change stops at the pair's own current} -body {
+    set result [sizer::model::slewing [dict merge $slew {pair 150e-6}]]
+    list [near [dict get $result change] 150e-6] [near [dict get $result slew_time] 2.8e-9]
+} -result {1 1}
+
+test slewing_missing {slewing without the load is refused} -body {
+    fails {sizer::model::slewing [dict remove $slew load]}
+} -result {1 {SIZER INPUT}}
+
+test slewing_garbled {a branch current that is not a number is refused} -body {
+    fails {sizer::model::slewing [dict merge $slew {branch 100uA}]}
+} -result {1 {SIZER INPUT}}
+
+# Folding node of an NMOS-input unit: the pair's drain 100 fF, the folding
+# source's 50 fF and the cascode's source 30 fF + 20 fF, against the PMOS
+# cascode's 2 mS (1 + 0.25): 2.5 mS / 200 fF = 1.25e10 rad/s. In a PMOS-input
+# unit the NMOS sink and cascode take those places.
+set fold_devices {
+    input {cdd 100e-15}
+    psrc {cdd 50e-15} pcas {cgs 30e-15 cdb 20e-15 gm 2e-3 gmb_gm 0.25}
+    sink {cdd 80e-15} ncas {cgs 10e-15 cdb 10e-15 gm 1e-3 gmb_gm 0.0}
+}
+
+test pole_hand {the folding-node pole of each topology} -body {
+    set nmos [sizer::model::folding_pole {folding psrc cascode pcas} $fold_devices]
+    set pmos [sizer::model::folding_pole {folding sink cascode ncas} $fold_devices]
+    list [near [dict get $nmos omega] 1.25e10] [near [dict get $nmos capacitance] 200e-15] \
+        [near [dict get $pmos omega] 5e9]
+} -result {1 1 1}
+
+# Node voltages: every rail device at its own V_DS, the cascodes to the output
+# and the pair between the folding node and the tail
+test bias_nmos_hand {V_DS and V_SB of an NMOS-input unit at 1.3 V, at VCM and 0.28 V above} -body {
+    set nmos $stage
+    dict set nmos topology nmos_input
+    dict set nmos devices tail vds 0.2
+    dict set nmos devices sink vds 0.2
+    dict set nmos devices psrc vds 0.15
+    set centre [sizer::model::bias $nmos ss_hot]
+    set high [sizer::model::bias $nmos ss_hot 0.28]
+    lmap pair [list [dict get $centre input] [dict get $centre pcas] [dict get $centre ncas] \
+        [dict get $high pcas] [dict get $high ncas] [dict get $high psrc]] {
+        lmap value $pair {format %.3f $value}
+    }
+} -result {{0.950 0.200} {0.500 0.150} {0.450 0.200} {0.220 0.150} {0.730 0.200} {0.150 0.000}}
+
+test bias_pmos_hand {the PMOS pair sits between the tail and the folding sink} -body {
+    lmap value [dict get [sizer::model::bias $stage tt] input] {format %.3f $value}
+} -result {0.800 0.400}
+
+test bias_cascode_squeezed {a cascode left under 50 mV at the end of the swing cannot be evaluated} -body {
+    fails {sizer::model::bias $stage ss_hot 0.9}
+} -result {1 {SIZER RANGE}}
+
+# Reset switch of the synthetic nfet at L 0.5 um, V_GS = VDD, V_DS = 50 mV (triode):
+#   tt: ID/W = 6e-4 / (2 x 0.5) x (1.0 x 0.05 - 0.05^2 / 2) = 29.25 uA/um, R W = 1709.40 ohm um
+#   ss_hot: kp x 0.7 and VDD 1.3 V, ID/W = 18.375 uA/um, R W = 2721.09 ohm um
+#   limit: 23 ns / ln(4 / 1e-4) = 2.170500 ns
+#   N = 40, tt: C_0 = 998.784 + 249.696 + 40 x 41.667 + 60 fF = 2975.147 fF, W = 2.34681 um
+#   ss_hot: C_0 = 3345.653 fF (high capacitors, C_gg x 1.1), W = 4.20488 um, the wider
+test switch_hand {the reset switch per um at two corners} -body {
+    set tt [dict get [sizer::model::unit $stage tt] switch]
+    set hot [dict get [sizer::model::unit $stage ss_hot] switch]
+    list [near [dict get $tt resistance_w] 1709.402 1e-6] [near [dict get $hot resistance_w] 2721.088 1e-6] \
+        [near [dict get $tt capacitance_w] 2e-15]
+} -result {1 1 1}
+
+proc switch_in_order {order} {
+    global stage
+    set units {}
+    foreach corner $order {
+        dict set units $corner [sizer::model::unit $stage $corner]
+    }
+    set switch [sizer::model::switch_width $stage $units 40]
+    list [near [dict get $switch width] 4.204883 1e-5] [dict get $switch corner] \
+        [near [dict get $switch tau_limit] 2.170500e-9 1e-6]
+}
+
+test switch_width_hand {the widest switch of two corners, in both orders} -body {
+    list [switch_in_order {tt ss_hot}] [switch_in_order {ss_hot tt}]
+} -result {{1 ss_hot 1} {1 ss_hot 1}}
+
+test switch_width_tt {the width that tt alone needs} -body {
+    set switch [sizer::model::switch_width $stage [dict create tt [sizer::model::unit $stage tt]] 40]
+    near [dict get $switch width] 2.346806 1e-5
+} -result 1
+
+test switch_impossible {a track time shorter than the switch's own R C cannot be met} -body {
+    set short $stage
+    dict set short track 20e-12
+    fails {sizer::model::switch_width $short [dict create tt [sizer::model::unit $short tt]] 40}
+} -result {1 {SIZER RANGE}}
 
 test operate_outside {a current density beyond the gm/ID range is an error} -body {
     fails {sizer::model::operate [dict get $stage source] tt pfet_01v8_lvt 0.5 0.5 0 1.0 {2 30}}
@@ -272,11 +435,11 @@ test optimum_n_analytic {grid N* within half a step of the analytic N*, refined 
     set caps [sizer::model::capacitors $stage tt]
     dict with caps {}
     set A [expr {$C_f + $C_s + [dict get $stage ck]}]
-    set B [expr {$C_f + [dict get $stage load]}]
+    set B [expr {$C_f + [sizer::model::load $stage tt]}]
     set analytic [expr {sqrt(($A * $B - $C_f * $C_f) / ([dict get $unit c_i] * [dict get $unit c_M]))}]
     set result [sizer::size::evaluate $stage]
     set step [expr {log(2.0) / [lindex [dict get $stage grid] 2]}]
-    list [expr {abs(log([dict get $result N] / $analytic)) <= 0.5 * $step}] \
+    list [expr {abs(log([dict get $result optimum] / $analytic)) <= 0.5 * $step}] \
         [near [dict get $result refined] $analytic 0.01]
 } -result {1 1}
 

@@ -2,6 +2,7 @@
 corners ../../signoff/mdac4.limits.toml
 design_corner tt
 devices lookup
+topology nmos_input
 
 # cap_mim_m3_1 in F/um2 and F/um, from the kit's typical, high and low r+c corners
 mim typical 2.00e-15 0.19e-15
@@ -12,11 +13,13 @@ cj_units 2
 feedback_cj 2
 sampling_cj 8
 
-# The load is the input of a following stage (array and eight slices), not the
-# 0.5 pF of the first plan. C_k is an estimate of the summing-node switches and
-# wiring until the array is extracted.
-load 2.5e-12
-ck 60e-15
+# The load is the input of a following stage: its array of eight C_j at the
+# corner and 0.6 pF of slices and wiring until the load bench measures it.
+# C_k is the top-plate wiring, an estimate until the array is extracted, and
+# the reset switch that the sizer sizes.
+load_cj 8
+load 0.6e-12
+ck 40e-15
 
 vcm 0.65
 swing 0.28
@@ -24,10 +27,17 @@ headroom 0.025
 hold 20e-9
 dead_time 1e-9
 
+# 25 ns of track less the non-overlap and the early end of PH1E
+track 23e-9
+track_error 1e-4
+
+reference 0.8
+settle_to 1e-3
 tau_limit 2.6e-9
 noise_limit 250e-6
 margin 0.15
 gain_limit 2900
+pole_ratio 3
 next_stage_noise 40e-6
 
 # 2 mA for the stage less 0.2 mA of boosters and bias, 0.15 mA of latches,
@@ -39,20 +49,21 @@ unit_current 10e-6
 fold 0.5
 finger_width 5
 
-grid 1 2000 8
-gm_id_range 4 22
+grid 1 4000 8
+gm_id_range 4 28
 
-# Operating points (|V_DS|, |V_SB|) at VSUM = 0.35 V and VCM = 0.65 V. The
-# booster loop gain is an assumption until the boosters are designed.
-device input pfet_01v8_lvt gm_id 16 length 0.5 vds 0.45
-device tail pfet_01v8_lvt gm_id 10 length 1 vds 0.3
-device sink nfet_01v8_lvt gm_id 12 length 1 vds 0.25
-device ncas nfet_01v8_lvt gm_id 16 length 0.5 vds 0.35 vsb 0.25 boost 10
-device pcas pfet_01v8_lvt gm_id 16 length 0.5 vds 0.35 vsb 0.3 boost 10
-device psrc pfet_01v8_lvt gm_id 12 length 1 vds 0.3
+# The rail devices' V_DS set the folding node, the tail and the cascodes'
+# sources. The boosters' loop gain is a target for the booster design.
+device input nfet_01v8_lvt gm_id 18 length 0.35
+device tail nfet_03v3_nvt gm_id 14 length 0.8 vds 0.2
+device psrc pfet_01v8_lvt gm_id 12 length 0.5 vds 0.2
+device pcas pfet_01v8_lvt gm_id 16 length 0.5 boost 100
+device ncas nfet_01v8_lvt gm_id 18 length 0.5 boost 100
+device sink nfet_01v8_lvt gm_id 14 length 2 vds 0.2
+reset_switch nfet_01v8_lvt 0.35
 
-vary input.gm_id {12 14 16}
-vary input.length {0.35 0.4 0.5}
-vary {ncas.length pcas.length} {0.35 0.5}
+vary input.gm_id {15 18 21}
+vary input.length {0.35 0.5}
+vary {ncas.boost pcas.boost} {30 100}
+vary fold {0.3 0.4 0.55}
 vary mim_side {5.4 6.0}
-vary fold {0.35 0.5}

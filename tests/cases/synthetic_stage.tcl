@@ -2,6 +2,7 @@
 corners synthetic_corners.toml
 design_corner tt
 devices synthetic
+topology pmos_input
 
 synthetic pfet_01v8_lvt {kp 2.4e-4 cg 1e-14 cd 2e-15 cov 3e-16 intrinsic 60 gmb 0.2 vth 0.45}
 synthetic nfet_01v8_lvt {kp 6e-4 cg 1e-14 cd 2e-15 cov 3e-16 intrinsic 50 gmb 0.2 vth 0.4}
@@ -18,11 +19,17 @@ sampling_cj 8
 
 ck 60e-15
 load 0.5e-12
+load_cj 0
 vcm 0.65
 swing 0.28
 headroom 0.025
 hold 20e-9
 dead_time 1e-9
+track 23e-9
+track_error 1e-4
+reference 0.8
+settle_to 1e-3
+pole_ratio 3
 tau_limit 2.6e-9
 noise_limit 250e-6
 margin 0.15
@@ -37,11 +44,12 @@ finger_width 4
 grid 1 1000 8
 gm_id_range 2 30
 
-device input pfet_01v8_lvt gm_id 20 length 0.5 vds 0.5
+device input pfet_01v8_lvt gm_id 20 length 0.5
 device tail pfet_01v8_lvt gm_id 8 length 1 vds 0.4
-device sink nfet_01v8_lvt gm_id 16 length 1 vds 0.25
-device ncas nfet_01v8_lvt gm_id 20 length 0.5 vds 0.4 vsb 0.25 boost 10
-device pcas pfet_01v8_lvt gm_id 20 length 0.5 vds 0.4 vsb 0.25 boost 10
-device psrc pfet_01v8_lvt gm_id 16 length 1 vds 0.25
+device sink nfet_01v8_lvt gm_id 16 length 1 vds 0.2
+device ncas nfet_01v8_lvt gm_id 20 length 0.5 boost 10
+device pcas pfet_01v8_lvt gm_id 20 length 0.5 boost 10
+device psrc pfet_01v8_lvt gm_id 16 length 1 vds 0.2
+reset_switch nfet_01v8_lvt 0.5
 
 vary input.gm_id {12 16 20}
