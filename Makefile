@@ -52,7 +52,7 @@ figures: doc/figures/tau_vs_n.png
 doc/figures/tau_vs_n.png: doc/figures/tau_vs_n.gp tests/cases/synthetic_stage.tcl tests/cases/synthetic_corners.toml $(wildcard sizer/*.tcl)
 	@mkdir -p build/figures
 	tclsh sizer/bin/sizer sweep tests/cases/synthetic_stage.tcl > build/figures/tau_vs_n.dat
-	gnuplot -e "data='build/figures/tau_vs_n.dat'; output='$@'; nstar=$$(awk '/^# N\*/ {print $$3}' build/figures/tau_vs_n.dat)" $<
+	gnuplot -e "data='build/figures/tau_vs_n.dat'; output='$@'; nstar=$$(awk '/^# N\*/ {print $$3}' build/figures/tau_vs_n.dat); drawn=$$(awk '/^# N\*/ {print $$7}' build/figures/tau_vs_n.dat)" $<
 
 clean:
 	rm -rf build
