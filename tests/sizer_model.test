@@ -205,6 +205,32 @@ test gain_over_swing_hand {the gain is the least of the centre and both ends of 
         [near [dict get $unit gain] 2563.238 1e-6]
 } -result {1 1 1 1}
 
+# The same laws as an NMOS-input unit at tt, input nfet at gm/ID 20 and L 0.5,
+# tail nfet, sink nfet at gm/ID 16 and L 1 carrying I_F, psrc pfet at gm/ID 16
+# and L 1 carrying I + I_F (the folding source), cascodes as above:
+#   input: ID/W = 6e-4 / (0.5 x 400) = 3 uA/um, W = 3.3333 um, c_i = 16.667 fF,
+#          g_m = 200 uS, gm/gds 25
+#   up = 300 k + (1 + 11 x 100 uS x 1.2 x 300 k) / (240 uS / 60 + 200 uS / 25) = 33.383 Mohm
+#   down = 250 k + (1 + 11 x 100 uS x 1.2 x 250 k) x 50 / 80 uS = 207.125 Mohm
+#   R_o = 28.7496 Mohm, gain = 5749.92
+#   K_th = 0.667 (1 + (80 uS + 240 uS) / 200 uS) = 1.7342
+#   current: both folding sources, 2 x 15 uA = 30 uA
+#   VSUM = tail V_DS + vth + 2 / gm/ID = 0.2 + 0.4 + 0.1 = 0.7 V
+test unit_nmos_hand {an NMOS-input synthetic unit at tt against the hand calculation} -body {
+    set nmos $stage
+    dict set nmos topology nmos_input
+    dict set nmos folding psrc
+    dict set nmos cascode pcas
+    dict set nmos devices input device nfet_01v8_lvt
+    dict set nmos devices tail device nfet_01v8_lvt
+    dict set nmos devices tail vds 0.2
+    set unit [sizer::model::unit $nmos tt]
+    list [near [dict get $unit c_i] 16.6667e-15 1e-5] [near [dict get $unit gain] 5749.924 1e-6] \
+        [near [dict get $unit K_th] 1.7342 1e-4] [near [dict get $unit current] 30e-6] \
+        [near [dict get $unit devices psrc current] 15e-6] [near [dict get $unit devices sink current] 5e-6] \
+        [near [dict get $unit vsum] 0.7] [near [dict get $unit branch_current] 5e-6]
+} -result {1 1 1 1 1 1 1 1}
+
 # widths stay as drawn at tt, so with kp at 0.7 the pair runs at 20 sqrt(0.7) = 16.733
 test unit_other_corner {the pair's gm/ID at ss_hot for the width drawn at tt} -body {
     set unit [sizer::model::unit $stage ss_hot]
