@@ -12,22 +12,26 @@ namespace eval sizer::tables {
     # (ad = as = 0.29 W, pd = ps = 2 (W + 0.29), nrd = nrs = 0.29/W).
     variable junction_length 0.29
 
-    # The native device has no model bin beyond L = 0.908 um.
+    # The extra lengths below 0.35 um keep linear interpolation in L within
+    # about 2% at tt, where ID/W and gm/gds bend most. Each sweep starts
+    # where gm/ID has flattened in weak inversion, because the models'
+    # gm/ID only rises as VGS falls and has no peak of its own. The native
+    # device has no model bin beyond L = 0.908 um.
     variable devices {
         nfet_01v8_lvt {
             type n
-            lengths {0.35 0.4 0.5 0.6 0.8 1 1.5 2 3 4}
-            vgs {0 1.5}
+            lengths {0.15 0.165 0.18 0.2 0.225 0.25 0.28 0.35 0.4 0.5 0.6 0.8 1 1.5 2 3 4}
+            vgs {-0.2 1.5}
         }
         pfet_01v8_lvt {
             type p
             lengths {0.35 0.4 0.5 0.6 0.8 1 1.5 2 3 4}
-            vgs {0 1.5}
+            vgs {-0.4 1.5}
         }
         nfet_03v3_nvt {
             type n
             lengths {0.5 0.6 0.7 0.8 0.9}
-            vgs {-0.6 1.5}
+            vgs {-0.8 1.5}
         }
     }
     variable vgs_step 0.01

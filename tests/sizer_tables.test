@@ -304,21 +304,31 @@ test deck_fourth_corner {the fourth corner of the timing file gets its own secti
         [regexp {corners/} $deck] \
         [regexp {\n\.temp -40\n} $deck] \
         [regexp -all -line {^x\d+ d g 0 b sky130_fd_pr__nfet_01v8_lvt l=[0-9.]+ w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725$} $deck] \
-        [regexp {\ndc VG 0 1.5 0.01 VD 0.05 1.5 0.05\n} $deck] \
+        [regexp {\ndc VG -0.2 1.5 0.01 VD 0.05 1.5 0.05\n} $deck] \
         [regexp -all -line {^alter VB dc=-?[0-9.]+$} $deck]
-} -result {1 0 1 10 1 5}
+} -result {1 0 1 17 1 5}
 
-test deck_pfet {the pfet is swept with negative gate and drain and a positive bulk} -body {
+test deck_pfet {the pfet is swept from a gate 0.4 V above its source, with a negative drain and a positive bulk} -body {
     set deck [sizer::tables::deck [sizer::tables::corner tt [file join $cases four_corners.toml]] \
         pfet_01v8_lvt [sizer::tables::model_library] 5]
-    list [regexp {\ndc VG 0 -1.5 -0.01 VD -0.05 -1.5 -0.05\n} $deck] [regexp {\nalter VB dc=0.8\n} $deck]
+    list [regexp {\ndc VG 0.4 -1.5 -0.01 VD -0.05 -1.5 -0.05\n} $deck] [regexp {\nalter VB dc=0.8\n} $deck]
 } -result {1 1}
 
 test deck_native {the native is swept from a negative VGS up to L = 0.9 um} -body {
     set deck [sizer::tables::deck [sizer::tables::corner tt [file join $cases four_corners.toml]] \
         nfet_03v3_nvt [sizer::tables::model_library] 5]
-    list [regexp {\ndc VG -0.6 1.5 0.01 } $deck] [regexp -all {l=0.9 } $deck] [regexp -all {l=1 } $deck]
+    list [regexp {\ndc VG -0.8 1.5 0.01 } $deck] [regexp -all {l=0.9 } $deck] [regexp -all {l=1 } $deck]
 } -result {1 1 0}
+
+# The specification keeps the pfet at L = 0.35 um or more
+test deck_shortest {the nfet is swept from L = 0.15 um, the pfet from 0.35 um} -body {
+    set corner [sizer::tables::corner tt [file join $cases four_corners.toml]]
+    lmap device {nfet_01v8_lvt pfet_01v8_lvt} {
+        set deck [sizer::tables::deck $corner $device [sizer::tables::model_library] 5]
+        set lengths [lmap {- length} [regexp -all -inline -line {^x\d+ .* l=([0-9.]+) } $deck] {set length}]
+        lindex [lsort -real $lengths] 0
+    }
+} -result {0.15 0.35}
 
 # the header of every device names its polarity, the finger and the mode
 test header_lines {polarity, width, nrd and hsa in the header of every device} -body {
