@@ -65,6 +65,50 @@ foreach corner [sizer::tables::corners] {
     }
 }
 
+# The models' gm/ID rises as VGS falls and levels off in weak inversion
+# without a peak of its own, so a sweep must start where it has levelled
+# off. Over the first 0.1 V of every block at tt it may rise by 0.1% at
+# most (at the earlier starts of 0 V, 0 V and -0.6 V it rose by up to 0.54%,
+# 10.5% and 0.44%). The figures go to the log.
+foreach device [sizer::tables::device_names] {
+    test plateau_tt_$device "the $device sweep at tt starts where gm/ID has levelled off" -body {
+        set table [sizer::tables::load tt $device]
+        set vgs [dict get $table axes vgs]
+        set above [lsearch -real $vgs [format %.6g [expr {[lindex $vgs 0] + 0.1}]]]
+        set worst 0.0
+        dict for {key block} [dict get $table blocks] {
+            set gm_id [sizer::tables::column $table $block gm_id]
+            set worst [expr {max($worst, [lindex $gm_id 0] / [lindex $gm_id $above] - 1.0)}]
+        }
+        puts [format "%-14s gm/ID rises by at most %.4f%% over VGS = %g to %g V" \
+            $device [expr {100 * $worst}] [lindex $vgs 0] [lindex $vgs $above]]
+        list [expr {$above > 0}] [expr {$worst < 0.001}]
+    } -result {1 1}
+}
+
+# Every device reaches gm/ID = 25 at tt at every L, VDS and VSB of its
+# grid. The least tops are 25.7 for nfet_01v8_lvt (L 0.15 um, VDS 1.5 V),
+# 27.5 for pfet_01v8_lvt and 25.4 for nfet_03v3_nvt (L 0.5 um, VDS 1.5 V).
+foreach device [sizer::tables::device_names] {
+    test top_tt_$device "the $device table at tt reaches gm/ID = 25 at every L" -body {
+        set table [sizer::tables::load tt $device]
+        set lengths [dict get $table axes l]
+        set short {}
+        set least Inf
+        dict for {key block} [dict get $table blocks] {
+            set gm_id [sizer::tables::column $table $block gm_id]
+            set top [lindex $gm_id [sizer::tables::extreme $gm_id greatest]]
+            set least [expr {min($least, $top)}]
+            set length [lindex $lengths [lindex [split $key ,] 0]]
+            if {$top < 25 && $length ni $short} {
+                lappend short $length
+            }
+        }
+        puts [format "%-14s least top of gm/ID %.2f" $device $least]
+        set short
+    } -result {}
+}
+
 test plot {sizer plot draws one PNG a device at tt} -body {
     set result {}
     foreach png [sizer::tables::plot tt $work] {
