@@ -22,6 +22,16 @@ set points {
 }
 set devices {nfet_01v8_lvt pfet_01v8_lvt nfet_03v3_nvt}
 set short {nfet_01v8_lvt_l150 nfet_01v8_lvt_l180 nfet_01v8_lvt_l250}
+
+# nfet_01v8_lvt halfway between the short lengths of the grid, at gm/ID =
+# 20, where linear interpolation in L is least exact
+set middles {}
+foreach {low high} {0.15 0.165 0.165 0.18 0.18 0.2 0.2 0.225 0.225 0.25 0.25 0.28 0.28 0.35} {
+    set length [format %.6g [expr {($low + $high) / 2}]]
+    set name nfet_01v8_lvt_m[string map {. {}} $length]
+    dict set points $name [dict create device nfet_01v8_lvt length $length vds 0.6 vsb 0.2 gm_id 20]
+    lappend middles $name
+}
 set target_gm_id 12.0
 set finger [sizer::tables::finger_width]
 
@@ -43,8 +53,9 @@ foreach name [dict keys $points] {
 
 proc table {point quantity} {
     global points target_gm_id
+    set gm_id $target_gm_id
     dict with points $point {}
-    sizer::lookup tt $device $quantity $length $vds $vsb gm_id $target_gm_id
+    sizer::lookup tt $device $quantity $length $vds $vsb gm_id $gm_id
 }
 
 # Every instance on its own nodes in one deck, which loads the whole model
@@ -252,6 +263,16 @@ foreach name $short {
     } -result 1
     test ${name}_cgg "nfet_01v8_lvt at L = $length um: Cgg from the gate current" -body {
         agrees $name $name cgg_w 0.05
+    } -result 1
+}
+
+foreach name $middles {
+    set length [dict get $points $name length]
+    test ${name}_id_w "nfet_01v8_lvt at L = $length um, between grid points: ID/W" -body {
+        agrees $name $name id_w 0.03
+    } -result 1
+    test ${name}_gm_gds "nfet_01v8_lvt at L = $length um, between grid points: gm/gds" -body {
+        agrees $name $name gm_gds 0.03
     } -result 1
 }
 
