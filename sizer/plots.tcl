@@ -46,13 +46,15 @@ proc sizer::tables::plot {corner out} {
         close $handle
 
         set png [file join $out tables_${device}_$corner.png]
+        # past the last color the colors come again, dashed
         set left {}
         set right {}
         set index 0
         foreach length $curves {
             set color [lindex $colors [expr {$index % [llength $colors]}]]
-            lappend left "'$data_file' index $index using 1:2 with lines lw 1.5 lc rgb '$color' title '$length'"
-            lappend right "'$data_file' index $index using 2:3 with lines lw 1.5 lc rgb '$color' title '$length'"
+            set dash [expr {$index / [llength $colors] + 1}]
+            lappend left "'$data_file' index $index using 1:2 with lines lw 1.5 dt $dash lc rgb '$color' title '$length'"
+            lappend right "'$data_file' index $index using 2:3 with lines lw 1.5 dt $dash lc rgb '$color' title '$length'"
             incr index
         }
         set script [join [list \
@@ -60,7 +62,7 @@ proc sizer::tables::plot {corner out} {
             "set output '$png'" \
             "set multiplot layout 1,2 title '$device at $corner, VDS = $plot_vds V, VSB = $plot_vsb V' noenhanced" \
             "set grid" \
-            "set key top right title 'L (um)'" \
+            "set key bottom left title 'L (um)' maxrows 9" \
             "set logscale x" \
             "set format x '10^{%L}'" \
             "set xlabel 'I_D/W (A/um)'" \
