@@ -57,25 +57,45 @@ fingers, so most drawn fingers are a little narrower than 5 um and fall into
 the [3, 5) um bin. The input pair's check below, at 4.8 um fingers, agrees
 with the table within 1%.
 
-=============  ============================================  =============
-Device         L (um)                                        VGS (V)
-=============  ============================================  =============
-nfet_01v8_lvt  0.35, 0.4, 0.5, 0.6, 0.8, 1, 1.5, 2, 3, 4     0 to 1.5
-pfet_01v8_lvt  0.35, 0.4, 0.5, 0.6, 0.8, 1, 1.5, 2, 3, 4     0 to 1.5
-nfet_03v3_nvt  0.5, 0.6, 0.7, 0.8, 0.9                       -0.6 to 1.5
-=============  ============================================  =============
+=============  =============================================  =============
+Device         L (um)                                         VGS (V)
+=============  =============================================  =============
+nfet_01v8_lvt  0.15, 0.165, 0.18, 0.2, 0.225, 0.25, 0.28,     -0.2 to 1.5
+               0.35, 0.4, 0.5, 0.6, 0.8, 1, 1.5, 2, 3, 4
+pfet_01v8_lvt  0.35, 0.4, 0.5, 0.6, 0.8, 1, 1.5, 2, 3, 4      -0.4 to 1.5
+nfet_03v3_nvt  0.5, 0.6, 0.7, 0.8, 0.9                        -0.8 to 1.5
+=============  =============================================  =============
 
 VGS moves in 10 mV steps, VDS from 0.05 V to 1.5 V in 50 mV steps and VSB
 from 0 to 0.8 V in 0.2 V steps, for every device. The pfet is swept with
-negative gate and drain voltages and a positive bulk, and its table holds
-magnitudes. The native stops at L = 0.9 um because the kit has no model bin
-for it beyond 0.908 um, and it starts at VGS = -0.6 V because its threshold
-is near -0.19 V at L = 0.5 um and tt.
+negative drain voltages and a positive bulk, and its table holds magnitudes,
+so its VGS of -0.4 V is a gate 0.4 V above the source. The pfet stays at
+L = 0.35 um or more, as the project's requirements ask. The native stops at
+L = 0.9 um because the kit has no model bin for it beyond 0.908 um.
 
-A low-threshold table has 226,500 rows and the native's 158,250. With every
-row the sweep records ID, gm, gds, gmbs, vth, vdsat, the core's own vgs and
-vds, the intrinsic capacitances and the overlap and junction capacitances of
-every instance.
+The nfet_01v8_lvt table has 436,050 rows, the pfet's 286,500 and the
+native's 173,250. With every row the sweep records ID, gm, gds, gmbs, vth,
+vdsat, the core's own vgs and vds, the intrinsic capacitances and the
+overlap and junction capacitances of every instance.
+
+Every sweep starts far enough below threshold that gm/ID has levelled off.
+In the kit's models gm/ID only rises as VGS falls, towards its
+weak-inversion value, and has no peak of its own. None of the three models
+carries gate or GIDL current (igcmod = 0, agidl = 0), and the table's ID is
+the channel current. The greatest gm/ID of every block of a table is
+therefore at its first VGS point, and the look-up's search above the peak
+takes the whole sweep. At tt, gm/ID rises by at most 0.02% over the first
+0.1 V of the nfet_01v8_lvt sweeps, 0.05% for the pfet and 0.04% for the
+native. From the earlier starts (0 V, 0 V and -0.6 V) it rose by up to
+0.54%, 10.5% and 0.44%, so part of the top of weak inversion lay below the
+sweep. Every device reaches gm/ID = 25 at tt at every L, VDS and VSB of its
+grid. The least tops are 25.7 for nfet_01v8_lvt (L = 0.15 um,
+VDS = 1.5 V), 27.5 for the pfet and 25.4 for the native (L = 0.5 um,
+VDS = 1.5 V). These figures are from ``tclsh tests/all.tcl
+sizer_tables_built`` at commit 5958679, whose tests hold the rise below 0.1%
+and the tops at 25 or more. The figures of the earlier starts are from the
+same tests (commit 9af772f) run against the tables of commit cf7584d, where
+the three rise tests fail.
 
 Each corner and device is one ngspice run with one thread, in its own folder
 ``build/tables/run/CORNER/DEVICE/`` (deck ``sweep.spice``, ``.spiceinit`` and
@@ -84,6 +104,58 @@ Each corner and device is one ngspice run with one thread, in its own folder
 reports or as ``-jobs N`` says. A failed run names its deck and the end of
 its log, the others still finish, and ``sizer tables`` then exits 1. A table
 is written under a temporary name and renamed when it is complete.
+``rm -rf build/tables; taskset -c 0,1 make tables`` took 74.6 s and 71.8 s
+at commit 2f31f90, inside the three minutes allowed for the tables. Most of
+it is the nfet_01v8_lvt runs, with 17 lengths of 171 VGS points each.
+
+Short channels
+--------------
+
+The amplifier's nfet_01v8_lvt input pair may use short channels, so its
+table starts at L = 0.15 um, the kit's shortest. Between 0.15 and 0.35 um
+ID/W and gm/gds bend strongly with L (at gm/ID = 12, gm/gds goes from 23 at
+0.18 um to 42 at 0.25 um), and linear interpolation needs the seven lengths
+below 0.35 um. Halfway between them, at gm/ID = 20, VDS = 0.6 V and
+VSB = 0.2 V, the table is within 1.6% of a simulation in ID/W and 1.5% in
+gm/gds (the second simulation below, which allows 3%).
+
+The kit's L bins for nfet_01v8_lvt have their lower edges at 0.15, 0.18,
+0.25, 0.5, 1, 2, 4 and 8 um, and ngspice picks a bin with lmin <= L < lmax.
+The 5 um finger at L = 0.15 um lands in nlowvt_model.16, the
+[0.15, 0.18) x [5, 7) um bin, as ngspice reports under hsa in the second
+simulation. The grid points 0.18 and 0.25 um are lower edges, so the table
+holds the bin above at each of them.
+
+At tt the bins meet without a step. No quantity changes by more than about
+0.01% from 0.01 nm below 0.18 or 0.25 um to the edge itself, and the table
+agrees with simulations just below the edges as it does at 0.15 um. At the
+other three corners the bins do not meet, and the model jumps at the edges.
+The kit's ss and ff sections cause it, not the temperature. A one-off deck,
+not kept in the repository, found no jump for tt at -40 and 85 C and jumps
+for ss and ff at 27 C. The table below gives the larger jump of each
+quantity at gm/ID = 12 and 20, as the value at the edge over the value just
+below it. VGS is the one that the tt table gives at the edge, with
+VDS = 0.6 V and VSB = 0.2 V.
+
+=======  ========  =======  ======  =======  =====
+Corner   Edge      ID/W     gm/ID   gm/gds   Cgg
+=======  ========  =======  ======  =======  =====
+ss_hot   0.18 um   +3.0%    -1.3%   +8.1%    -0.6%
+ss_hot   0.25 um   +7.7%    -1.5%   +5.5%    +0.3%
+ff_cold  0.18 um   -17.9%   +4.6%   -12.2%   +0.2%
+ff_cold  0.25 um   -5.2%    +1.0%   -7.9%    -0.1%
+ss_cold  0.18 um   +20.0%   -4.3%   +11.7%   -0.5%
+ss_cold  0.25 um   +5.9%    -0.6%   +5.4%    +0.3%
+=======  ========  =======  ======  =======  =====
+
+At ss_hot, ff_cold and ss_cold the table is therefore not continuous with
+the model below 0.18 and 0.25 um. It matches the model at its grid points,
+but just below each edge it gives the bin above, so a look-up there is off
+by up to the jump (ID/W by 20% at ss_cold just below 0.18 um). A device
+drawn at a grid length has no such error. The edges at 0.5, 1, 2 and 4 um, which the
+grid had before, were not measured here. The figures are from ``tclsh
+tests/all.tcl sizer_tables_ac`` at commit 5958679, whose bin-edge tests
+hold the list of quantities that jump by more than 2% at each corner.
 
 Reading ngspice
 ---------------
@@ -185,14 +257,15 @@ VSB = 0.2 V and gm/ID = 12 at tt is
 
    sizer::lookup tt nfet_01v8_lvt cgg_w 0.5 0.6 0.2 gm_id 12   ;# 3.01e-15
 
-Each table is read and checked once a process, which takes about 3 s, and
-kept while its file is unchanged. A look-up takes the grid points on either
-side of L, VDS and VSB (one point where the value lies on the grid) and
-interpolates linearly between them. In each of these up to eight columns it
+Each table is read and checked once a process, which takes about 4 s for
+nfet_01v8_lvt and 2 s for the others, and kept while its file is unchanged.
+A look-up takes the grid points on either side of L, VDS and VSB (one point
+where the value lies on the grid) and interpolates linearly between them. In each of these up to eight columns it
 interpolates linearly along VGS, or, for a look-up by gm/ID, between the two
-rows whose gm/ID brackets VALUE. gm/ID is searched from its peak in weak
-inversion upwards in VGS only, because below the peak the same value comes
-again at a lower VGS.
+rows whose gm/ID brackets VALUE. gm/ID is searched from its greatest value
+upwards in VGS only, because below a peak the same value would come again
+at a lower VGS. In the kit's models the greatest value is at the first VGS
+point (see Sweep).
 
 A request outside the grid is an error that names the axis, the value and the
 range, and so is a gm/ID above the peak or below the least value of any of
@@ -277,6 +350,36 @@ the core's gm instead of the terminal gm, gm/ID would come out 1.2% high for
 nfet_01v8_lvt at this point, which the 1% limit catches. The pfet's Cgd is
 small because its overlap capacitance is 20 aF/um in the kit.
 
+nfet_01v8_lvt is also simulated as a single finger at L = 0.15 um and just
+below the bin edges, at 0.17999 and 0.24999 um, with VDS = 0.6 V,
+VSB = 0.2 V and gm/ID = 12, and halfway between the short lengths of the
+grid at gm/ID = 20. ngspice's ``showmod`` names the model bin of every
+instance, and the one at 0.15 um must be nlowvt_model.16 with its limits
+around 0.15 um and 5 um. ID/W must agree within 1%, gm/gds within 3% and Cgg
+within 5% at the first three points, and ID/W and gm/gds within 3% halfway
+between grid points. The figures below are from ``tclsh tests/all.tcl
+sizer_tables_ac`` at commit 5958679, in which the rows of the table above
+came out unchanged.
+
+=============  ========  ==========  ==========  ======
+Point          Quantity  Table       Simulation  Error
+=============  ========  ==========  ==========  ======
+L 0.15 um      ID/W      19.91 uA    19.89 uA    +0.09%
+               gm/gds    15.27       15.28       -0.06%
+               Cgg/W     1.200 fF    1.182 fF    +1.53%
+L 0.17999 um   ID/W      17.92 uA    17.90 uA    +0.10%
+               gm/gds    23.08       23.07       +0.04%
+               Cgg/W     1.369 fF    1.349 fF    +1.48%
+L 0.24999 um   ID/W      12.17 uA    12.16 uA    +0.09%
+               gm/gds    41.99       42.05       -0.13%
+               Cgg/W     1.738 fF    1.718 fF    +1.15%
+=============  ========  ==========  ==========  ======
+
+Halfway between grid points the error of ID/W lies between -1.61%
+(0.315 um) and +1.38% (0.1575 um), and that of gm/gds between -1.46%
+(0.2125 um) and +0.59% (0.1575 um). The same test file runs the bin-edge
+decks of the section on short channels at every corner.
+
 The same test run against the tt tables of the earlier recipe (6 um, the
 model's nrd and nrs, no hsa, as built by commit 6953bd4, with the table
 folder pointed at them and a polarity line added to the nfet tables) failed
@@ -297,15 +400,18 @@ allows 3%.
 every corner of the limits file, and checks that gm/ID stays below q/kT at
 the corner's temperature and reaches at least half of it, that every
 capacitance, ID/W and fT is positive, and that the header records the
-stage's finger width, nrd and nrs of 0.29/W and hsa.
+stage's finger width, nrd and nrs of 0.29/W and hsa. At tt it also checks
+that every sweep starts where gm/ID has levelled off and that every L
+reaches gm/ID = 25, as given under Sweep.
 
 Figures
 -------
 
 The figures show gm/ID against ID/W and gm/gds against gm/ID for every L at
 tt, VDS = 0.6 V and VSB = 0. They were made from the tables of ``make tables``
-at commit 6d04d83 with ``tclsh sizer/bin/sizer plot -corner tt -out
-doc/figures``, which needs gnuplot.
+at commit 2f31f90 with ``tclsh sizer/bin/sizer plot -corner tt -out
+doc/figures`` at commit 845625b, which needs gnuplot. Past the tenth L the
+colors come again, dashed.
 
 .. image:: figures/tables_nfet_01v8_lvt_tt.png
 
