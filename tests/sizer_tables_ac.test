@@ -293,7 +293,17 @@ test nfet_01v8_lvt_l150_bin "nfet_01v8_lvt at L = 0.15 um, 5 um: its model bin h
 # value at the edge over the value below it, less one.
 set edges {0.18 0.25}
 set edge_gm_id {12 20}
+set edge_runs {}
 proc edge_jumps {corner} {
+    global edge_runs
+    set name [dict get $corner name]
+    if {![dict exists $edge_runs $name]} {
+        dict set edge_runs $name [run_edges $corner]
+    }
+    dict get $edge_runs $name
+}
+
+proc run_edges {corner} {
     global work edges edge_gm_id finger
     set library [sizer::tables::model_library]
     set model sky130_fd_pr__nfet_01v8_lvt
@@ -392,6 +402,21 @@ foreach corner [sizer::tables::corners] {
         }
         edge_misses $corner
     } -result $expected
+}
+
+# What the tables should give: every quantity continuous within 1% across
+# the edges, so that the table just below an edge stands for the model
+# there. The kit's ss and ff models break this, so those corners are listed
+# misses (tests/misses).
+foreach corner [sizer::tables::corners] {
+    set name [dict get $corner name]
+    test bin_edges_continuous_$name "nfet_01v8_lvt at $name: no quantity jumps by more than 1% at L = 0.18 and 0.25 um" -body {
+        set largest 0.0
+        foreach jump [edge_jumps $corner] {
+            set largest [expr {max($largest, abs([lindex $jump 3]))}]
+        }
+        expr {$largest <= 0.01 ? "continuous" : [format "jumps by %.1f%%" [expr {100 * $largest}]]}
+    } -result continuous
 }
 
 cleanupTests

@@ -61,6 +61,6 @@ doc/sizer_tables.rst and doc/sizer.rst describe the tables and the model.
 | `models/` | the Verilog-A model (not written yet) |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design notes, the design review and the CI budget |
-| `tests/` | our tests (`tclsh tests/all.tcl`), with own inputs in `tests/cases`, inputs from elsewhere in `tests/fixtures` and fault patches in `tests/faults` |
+| `tests/` | our tests (`tclsh tests/all.tcl`), with own inputs in `tests/cases`, inputs from elsewhere in `tests/fixtures`, fault patches in `tests/faults` and the cases that fail for a reason on record in `tests/misses` |
 
 `signoff/mdac4.limits.toml` is a copy of the locked specification and is never edited here.
