@@ -17,7 +17,7 @@ Step                            Seconds     Command
 ==============================  ==========  =====================================
 netlists (xschem, 1 cell)       0.1         ``make netlists``
 layouts (Magic, 1 cell)         0.9         ``make layouts``
-device tables, 4 corners [#]_   75          ``make tables``
+device tables, 4 corners [#]_   94          ``make tables``
 own tests (417)                 93          ``make test``
 sign-off, whole                 74          ``signoff run signoff/mdac4.toml``
    drc (Magic and KLayout)      5           as reported by the run
@@ -28,17 +28,20 @@ sign-off, whole                 74          ``signoff run signoff/mdac4.toml``
 total                           219
 ==============================  ==========  =====================================
 
-.. [#] A run of the tables alone at commit 2f31f90,
-   ``rm -rf build/tables; taskset -c 0,1 make tables``, which took 74.6 s
-   and 71.8 s. In the run of ea2f718 that the other rows and the total come
-   from, the tables took 51 s.
+.. [#] A run of the tables alone at commit 58ea53b,
+   ``rm -rf build/tables; taskset -c 0,1 make tables``, which took 93.9 s
+   (74.6 s and 71.8 s at commit 2f31f90, before VSB reached 1.0 V). In the
+   run of ea2f718 that the other rows and the total come from, the tables
+   took 51 s.
 
 The device tables are swept under hsa with 5 um fingers since commit 6d04d83.
 ``rm -rf build/tables; taskset -c 0,1 make tables`` took 49.4 s and 50.0 s at
 that commit, and the earlier recipe (6 um, no hsa, commit 6953bd4) took 37.5 s
 for the same four corners on the same machine. Since commit f3bfc32
 nfet_01v8_lvt is swept at 17 lengths from 0.15 um and every device from a
-lower VGS, which brings the tables to 74.6 s and 71.8 s at commit 2f31f90.
+lower VGS, which brings the tables to 74.6 s and 71.8 s at commit 2f31f90,
+and VSB reaches 1.0 V since commit db80f73, which brings them to 93.9 s at
+commit 58ea53b.
 All of these are inside the three minutes allowed for the tables.
 
 Of the own tests, ``tests/latch_tau.test`` runs the latch bench and an

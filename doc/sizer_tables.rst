@@ -107,8 +107,9 @@ reports or as ``-jobs N`` says. A failed run names its deck and the end of
 its log, the others still finish, and ``sizer tables`` then exits 1. A table
 is written under a temporary name and renamed when it is complete.
 ``rm -rf build/tables; taskset -c 0,1 make tables`` took 74.6 s and 71.8 s
-at commit 2f31f90, inside the three minutes allowed for the tables. Most of
-it is the nfet_01v8_lvt runs, with 17 lengths of 171 VGS points each.
+at commit 2f31f90, and 93.9 s at commit 58ea53b, where VSB reaches 1.0 V,
+inside the three minutes allowed for the tables. Most of it is the
+nfet_01v8_lvt runs, with 17 lengths of 171 VGS points each.
 
 Short channels
 --------------
