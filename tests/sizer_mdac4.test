@@ -88,11 +88,14 @@ test other_corner_density {at ss_hot and ff_cold the drawn widths carry the same
 
 # Design review T3 on the tables: with C_j of 120 fF and 165 fF, the larger
 # unit settles faster into a fixed 2.5 pF and slower when the load is eight
-# C_j of the following stage and 0.6 pF. The unit is the stage file's as
-# written, at the N that its budget allows.
+# C_j of the following stage and 0.6 pF. The unit is the stage file's with
+# the pair at L = 0.35 um, whose C_i is a large part of G_tau as in the
+# review's case, at the N that its budget allows. (With the pair at 0.15 um
+# both units come within 0.1% of each other into the fixed load.)
 proc taus_by_load {sides load load_cj} {
     global stage
     set two $stage
+    dict set two devices input length 0.35
     dict set two load $load
     dict set two load_cj $load_cj
     dict set two vary [list mim_side $sides]
