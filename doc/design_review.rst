@@ -28,9 +28,10 @@ Plan review
      - The half-width fault is planted as written and listed as a miss with
        the sizer's figures if it passes. A half-N fault (width and tail
        current halved, tau near 3.6 ns) is added beside it.
-     - ``sizer predict`` prints both cases (doc/sizer.rst). With a 0.5 pF
-       load the half-width pair settles to 0.0015% at ss_hot and the half-N
-       pair to 0.16% (commit 1fbe9d5, tables under hsa). Both ``[[fault]]`` entries wait for the amplifier
+     - ``sizer predict`` prints both cases (doc/sizer.rst). For the
+       NMOS-input unit at the drawn N the half-width pair settles to 0.0013%
+       at ss_hot and the half-N pair to 0.118% (commit 5155688). Both
+       ``[[fault]]`` entries wait for the amplifier
        (``unbuilt:fault:half_input_pair``)
    * - R2
      - 4 um2 input devices give 3.9 mV a pair and 7.7 mV after the
@@ -158,11 +159,12 @@ Case S1 was then worked through the sizer's model, as the table says.
        a following stage (array and eight slices), the amplifier is sized
        for that load, and the slice networks are made small enough to keep
        the current row.
-     - still open. ``sizer size`` with C_L of 2.5 pF finds no unit that
-       settles (best tau 2.52 ns at ss_hot against 2.26 ns, at 5.8 mA, on
-       the tables under hsa at commit 1fbe9d5), so
-       the load, the budget or the topology must change before the amplifier
-       is drawn (``unbuilt:cell:ota``, ``mdac4:spec:settling``)
+     - the sizer's load follows the stage (eight C_j at the corner plus
+       0.6 pF of slices and wiring). With it no PMOS-input unit settles
+       within 1.6 mA (best tau 2.79 ns at ss_hot), and the NMOS-input unit
+       drawn by ``sizer size`` reaches 1.46 ns at ss_hot with N = 57.1 at
+       1.6 mA (commit 5155688, doc/sizer.rst). The benches with a simulated
+       following stage are not built yet (``mdac4:spec:settling``)
    * - S2
      - A latch 40 mV off lets an input lie 140 mV from its segment centre,
        so the residue reaches ±0.56 V and one output 0.93 V. At 1.3 V that
@@ -174,5 +176,81 @@ Case S1 was then worked through the sizer's model, as the table says.
      - The residue and settling benches add end-segment inputs of ±0.94 V,
        which give residues of ±0.56 V without forcing a latch, and the DC
        gain of 69 dB is required over that range.
-     - not built yet: the ``residue`` and ``settling`` benches
-       (``mdac4:spec:gain_error``, ``mdac4:spec:settling``)
+     - the sizer holds the DC gain at both ends of ±0.28 V a side at every
+       corner (``gain_over_swing_hand`` in tests/sizer_model.test), which
+       asks boosters of loop gain 100 of the drawn unit. The ``residue`` and
+       ``settling`` benches are not built yet (``mdac4:spec:gain_error``,
+       ``mdac4:spec:settling``)
+
+Review of the amplifier change
+------------------------------
+
+With the input of a following stage as load (S1) no PMOS-input unit settled,
+so the plan moved to an nfet_01v8_lvt pair at VSUM, a load that follows C_j
+and the N of least tau within the current budget. That change was read once
+more, hunting faults at limits, errors and mode changes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - In track the amplifier runs open loop against the output reset
+       switches, so its offset (about 1.7 mV at 1 sigma) times g_m R_on (46
+       at ss_hot) puts about 0.23 V on C_f's output plate for a 3-sigma
+       part, and every residue carries it. CI's corners carry no mismatch.
+     - breaks gain error and the residue range
+     - C_f is disconnected from the output in track and its output plate
+       held at VCM by its own switch. The outputs are shorted together while
+       the CMFB holds their common mode.
+     - not built yet: the ``ota`` schematic with those switches, and the
+       ``residue`` bench's end-segment conversions repeated with a 5 mV source
+       in series with one amplifier input (``unbuilt:cell:ota``,
+       ``mdac4:spec:gain_error``)
+   * - T2
+     - The summing node jumps by V_o/G_tau at the start of hold, so the
+       pair's current moves by more than the folding branch carries. The
+       cascode cuts off, the output slews at I_F/C_L,total and the booster
+       runs to a rail. A following stage's bottom plates throw about 0.3 pC
+       back onto the output.
+     - breaks settling at cold and on end-segment codes
+     - The sizer's settling check includes slewing, with I_F among its
+       choices. The folding nodes and booster outputs are clamped, each C_j's
+       bottom plates are shorted after hold, and the settling bench loads the
+       outputs with a following ``capdac``.
+     - the slewing time in ``sizer size`` and the hand case
+       ``slewing_hand`` in tests/sizer_model.test (2.8 ns of slewing,
+       19.202 ns in all). The clamps, the shorting switches and the
+       ``settling`` bench with a following array are not built yet
+       (``unbuilt:cell:ota``, ``unbuilt:cell:capdac``,
+       ``mdac4:spec:settling``)
+   * - T3
+     - With C_L held at 2.5 pF, 165 fF units beat 120 fF units, and the order
+       reverses when the load follows C_j. A C_k of 15 fF is below the
+       junctions of the summing switches alone.
+     - breaks the unit choice and its margin
+     - C_L is eight C_j at the corner plus 0.6 pF of slices and wiring,
+       C_k comes from the reset switches that the sizer sizes plus the
+       top-plate wiring, and with no unit keeping the margin the sizer stops
+       with an error.
+     - ``load_follows_cj_choice`` in tests/sizer_size.test and
+       ``load_follows_cj_tables`` in tests/sizer_mdac4.test, in both orders,
+       and the hand cases ``load_follows_cj``, ``switch_hand`` and
+       ``amplifier_hand`` in tests/sizer_model.test. The ``load`` bench that
+       will replace the 0.6 pF is not built yet (``unbuilt:cell:capdac``)
+   * - T4
+     - VSUM follows the pair's V_GS, so a PMOS or transmission-gate reset
+       switch loses its overdrive at some crossings, and a summing node can
+       be left millivolts off VSUM after a full-scale input change.
+     - breaks gain and settling after a large input change
+     - NMOS reset switches with the gate boosted to VDD + VSUM, sized at the
+       weakest crossing.
+     - the reset switch in ``sizer size``, sized at the widest of the
+       corners (``switch_width_hand`` in both orders). The switch cell, the
+       ``residue`` bench with a full-scale change and the crossings study are
+       not built yet (``unbuilt:cell:capdac``, ``unbuilt:study:crossings``)

@@ -4,37 +4,52 @@ Sizer: equations, choice of N and the schematic writer
 The sizer designs the amplifier of the stage from the amplifier-scaling and
 noise equations of the Pipeline ADC note (sections "Amplifier Scaling" and
 "Amplifier Noise"). We describe one unit amplifier by its devices, scale it by
-N, find the N that gives the least settling time constant and then pick the
-unit that meets every check at that N with the least current. The same package
-counts latch decisions for the note's section "Number of Latch Operation" and
-writes device sizes into xschem schematics.
+N, find N*, the N of least settling time constant, and draw the N of least tau
+that the current budget allows. Of the units that meet every check there, the
+one with the least tau is drawn. The same package counts latch decisions for
+the note's section "Number of Latch Operation" and writes device sizes into
+xschem schematics.
 
 The unit amplifier
 ------------------
 
 The unit is one slice of the single-stage folded cascode of the architecture
-plan ("MDAC4 stage and sizer architecture", section Circuit). It has a PMOS
-input pair at VSUM, NMOS folding sinks and cascodes, and PMOS sources and
-cascodes. Each device is given by its role, its device type, its gm/ID and L at
-the design corner and its operating point (abs(V_DS), abs(V_SB)).
+plan ("MDAC4 stage and sizer architecture", section Circuit). The stage file
+names its topology. In ``nmos_input`` an nfet_01v8_lvt pair at VSUM folds into
+PMOS sources at the top, with PMOS cascodes above the outputs and NMOS
+cascodes and sinks below. ``pmos_input`` is the mirror image, a PMOS pair
+folding into NMOS sinks. Each device is given by its role, its device type,
+its gm/ID and L at the design corner and, for the devices on a rail, its
+V_DS.
 
-=====  ==================  ============================================
-Role   Current a device    Purpose
-=====  ==================  ============================================
-input  I                   input pair, sets g_m and C_i
-tail   2I                  tail source of the pair
-sink   I(1 + f)            NMOS folding sink
-ncas   fI                  NMOS cascode at the output
-pcas   fI                  PMOS cascode at the output
-psrc   fI                  PMOS source at the top
-=====  ==================  ============================================
+=====  ==========  ==========  ==================  ==================================
+Role   nmos_input  pmos_input  Current a device    Purpose
+=====  ==========  ==========  ==================  ==================================
+input  n           p           I                   input pair, sets g_m and C_i
+tail   n           p           2I                  tail of the pair (may be native)
+psrc   p           p           I(1 + f) or fI      source at the top (folding in nmos_input)
+pcas   p           p           fI                  PMOS cascode at the output
+ncas   n           n           fI                  NMOS cascode at the output
+sink   n           n           fI or I(1 + f)      sink at the bottom (folding in pmos_input)
+=====  ==========  ==========  ==================  ==================================
 
-I is the unit current of one input device and f the fraction of it that flows
-in each cascode branch. The supply current of a unit is 2I(1 + f). Widths are
-fixed at the design corner from I / (I_D/W) at the given gm/ID. At every other
-corner the same width carries the same current, so the sizer finds the gm/ID
-that gives that current density by bisection. The bias comes from IBIAS
-through mirrors, so the currents do not move with the corner.
+I is the unit current of one input device and f (``fold``) the fraction of
+it that flows in each cascode branch, so the branch current I_F is fI. The
+folding device carries the pair's current and the branch's. The supply current
+of a unit is 2I(1 + f) in both topologies. Widths are fixed at the design
+corner from I / (I_D/W) at the given gm/ID. At every other corner the same
+width carries the same current, so the sizer finds the gm/ID that gives that
+current density by bisection. The bias comes from IBIAS through mirrors, so
+the currents do not move with the corner.
+
+Only the tail, the sink and the source take a V_DS in the stage file. The
+others follow at each corner from VDD and VCM: the cascodes take what is left
+between their rail device and the output (ncas VCM - V_DS,sink, pcas
+VDD - V_DS,psrc - VCM) with that rail device's V_DS as their V_SB, and the
+pair takes what is left between the folding node and the tail, with the tail's
+V_DS as its V_SB. VSUM, the pair's gate, is the tail's V_DS plus the pair's
+V_GS at that corner (below VDD by the same amount in ``pmos_input``), so it
+follows the corner as the bias cell's replica will make it.
 
 From one unit we take
 
@@ -46,11 +61,14 @@ From one unit we take
 
 N units give g_m N, C_i = N c_i, C_M = N c_M and R_o = r_o/N. The DC gain
 g_m r_o does not depend on N. A booster with loop gain A_b multiplies the
-cascode's g_m + g_mb by 1 + A_b.
+cascode's g_m + g_mb by 1 + A_b. The gain is held over the swing (design
+review S2): it is computed with the outputs at VCM and at VCM ± ``swing``,
+where one cascode has 0.28 V less V_DS, and the least of the three counts.
 
-The output swing is the smaller of the two distances from VCM to the rails
-that the two stacked devices leave, each device keeping its V_dsat plus a
-headroom. The gain and the swing must hold at every corner.
+The swing is the smaller of the two distances from VCM to where a cascode
+reaches its V_dsat plus the headroom, with its rail device at its own V_DS.
+Every rail device and the pair must also keep the headroom above V_dsat. The
+gain, the swing and the headroom must hold at every corner.
 
 Settling
 --------
@@ -77,6 +95,70 @@ tau N g_m C_f = (A + N c_i)(B + N c_M) - C_f². Its derivative in N vanishes at
 which is the note's sqrt(AB/(c_i c_M)) less the C_f² term. tau is K/N + P N
 plus a constant, which is symmetric in ln N about N*. The curve is flat near
 the optimum, so a grid point close to N* in ln N gives almost the least tau.
+
+The load of a following stage
+-----------------------------
+
+C_L is the input of a following stage of the same design: its array of eight
+C_j at the corner plus 0.6 pF a side of slices and wiring (``load_cj`` and
+``load``), until the ``load`` bench measures it. A larger C_j therefore pays
+for the load it adds to the next stage (design review T3).
+
+C_k is the top-plate wiring (``ck``, an estimate until the array is
+extracted) plus the drain of the summing-node reset switch that the sizer
+sizes. That switch is an NMOS whose gate is boosted to VDD + VSUM with its
+source at VSUM (design review T4), so it sees V_GS = VDD and V_SB = VSUM. Its
+on resistance is the chord at 50 mV of V_DS from the tables, and its
+capacitance on the summing node is the drain's with the gate at 0 V. A step of
+R/2 at a bottom plate at the start of track reaches the output as G R/2, so
+the switch must bring the summing node to ``track_error`` of R at the output
+within the track time:
+
+.. code-block:: none
+
+   R_on C_sum <= t_track / ln(G / track_error),  C_sum = C_s + C_f + C_i + C_k
+
+With 23 ns of track and 0.01% of R that is 2.17 ns. C_sum holds the switch's
+own drain, so the width is W = r C_0 / (t - r c) with r and c per um, and the
+widest of the corners is drawn. The switch is sized again at every N, because
+C_i moves its load. For this NMOS only the nfet's corner, the temperature and
+VDD matter, and the CI corners hold the slow nfet at 1.3 V at both ends of
+the temperature range, so the weakest crossing of the ranges is among them.
+
+Slewing
+-------
+
+At the start of hold each summing node jumps by V_o/G_tau for the largest
+residue V_o of 0.28 V a side, so the pair's current moves by g_m V_o/G_tau,
+at most its own current. Where that exceeds I_F the cascode cuts off (design
+review T2) and the output slews at I_F/C_L,total until the error has fallen
+to G_tau I_F/g_m, where the pair is linear again. The output then settles
+with tau to 0.1% of R (``settle_to`` of ``reference``, 0.4 mV a side):
+
+.. code-block:: none
+
+   t_slew   = (V_o - G_tau I_F/g_m) C_L,total / I_F
+   t_settle = t_slew + tau ln((G_tau I_F/g_m) / 0.4 mV)
+
+Without slewing t_settle is tau ln(V_o / 0.4 mV). t_settle must be at most
+the hold time less the dead time, divided by 1 + margin. I_F is one of the
+sizer's choices, because a small branch saves current and costs slewing.
+
+Folding-node pole
+-----------------
+
+The folding node holds the pair's drain, the folding device's drain and the
+cascode's source, and the cascode's g_m + g_mb drives it. Its pole must lie at
+least ``pole_ratio`` (3) times above 1/tau at every corner, so the sizer holds
+omega_f tau >= 3 with
+
+.. code-block:: none
+
+   omega_f = g_m,cas (1 + g_mb/g_m) / (C_dd,input + C_dd,folding + C_gs,cas + C_sb,cas)
+
+The tables hold no source junction, so the cascode's drain junction, of the
+same area, stands in for C_sb. omega_f does not depend on N, and tau is taken
+at the drawn N.
 
 Noise
 -----
@@ -114,38 +196,50 @@ point with the least tau of the worst corner. A least at either end of the grid
 is an error, because the true optimum then lies outside it. The sizer also
 prints N* from a parabola in ln N through the least point and its neighbours.
 
-The stage file lists the values that the unit may take (inversion levels,
-channel lengths, MIM unit size). Every combination is evaluated at its own N*,
-and it passes when, at every corner,
+N* is set by capacitance ratios, so for a fast unit it can lie far above what
+the current budget allows. The sizer draws N* where N* times the unit's
+supply current fits ``current_limit``, and otherwise the largest N that fits,
+where tau is still falling with N. Every check is taken at that drawn N, at
+every corner:
 
 - tau is at most tau_limit / (1 + margin) (design review R3),
+- the settling time with slewing is at most (hold - dead_time) / (1 + margin),
 - the amplifier current is at most current_limit,
-- the DC gain is at least gain_limit,
-- the swing is at least the swing needed,
+- the DC gain is at least gain_limit at VCM and at both ends of the swing,
+- the swing is at least the swing needed, and every rail device and the pair
+  keep the headroom above V_dsat,
+- the folding-node pole is at least pole_ratio / tau,
 - the total noise is at most noise_limit / (1 + margin).
 
-Of the units that pass, the one with the least current is chosen. A unit that
-cannot be evaluated because a current density lies outside the tables is
-listed as not evaluated. ``sizer size`` prints every candidate with its figures
-at the worst corner and what it fails, then the chosen unit at every corner and
-its device sizes. ``sizer sweep`` prints tau against N at every corner for the
-chosen unit, as columns for plotting.
+The stage file lists the values that the unit may take (inversion levels,
+channel lengths, booster gain, branch current, MIM unit size). Of the units
+that pass, the one with the least tau is drawn. A unit that cannot be
+evaluated because a current density or a voltage lies outside the tables is
+listed as not evaluated. When no unit passes, ``sizer size`` prints the best
+one (the fewest failed checks, then the least tau) with what it fails, and
+exits with status 1. ``sizer size`` prints every candidate with N*, tau* at
+N*, the drawn N and its tau and the other figures at the worst corner, then
+the drawn unit at every corner and its device sizes. ``sizer sweep`` prints
+tau against N at every corner for the drawn unit, as columns for plotting.
 
 Fault predictions
 -----------------
 
-``sizer predict`` evaluates the chosen unit at N* as drawn and with two faults
-(design review R1):
+``sizer predict`` evaluates the drawn unit at the drawn N as drawn and with
+two faults (design review R1):
 
 - The input pair at half width with the tail current unchanged. Its current
   density doubles, so gm/ID falls, and C_i halves.
 - The input pair at half N, with width and tail current halved. gm/ID stays
-  the same, g_m and C_i halve, and the cascode branches carry the current that
-  the pair no longer takes (fI + I/2), because the common-mode feedback holds
-  the output.
+  the same, g_m and C_i halve, and the folding device keeps its current, so
+  the cascode branches carry the current that the pair no longer takes
+  (fI + I/2) and the common-mode feedback moves the other current source to
+  match.
 
-It prints G_tau, g_m, C_i, tau and the settling error at 20 ns for each case
-at every corner, so the sign-off fault entries can start from a prediction.
+The reset switch stays as drawn in both. It prints G_tau, g_m, C_i, tau, the
+settling time with slewing and the settling error at 20 ns for each case at
+every corner, so the sign-off fault entries can start from a prediction. When
+no unit passes it predicts for the best one and says so.
 
 Stage description
 -----------------
@@ -153,11 +247,9 @@ Stage description
 A stage file is a Tcl script read in a safe interpreter. Each line is a key and
 its values, and ``#`` starts a comment. Lengths are in um and everything else is
 in SI units. ``sizer/stages/mdac4.tcl`` is the stage we build. It reads its
-corners from the limits file, takes the devices from the device tables, and
-sets C_L to 2.5 pF, the input of a following stage rather than the 0.5 pF of
-the first plan. ``sizer size -load 0.5e-12`` sizes for another load, and every
-command prints the C_L it used and where it came from. C_k is an estimate until
-the array is extracted.
+corners from the limits file and takes the devices from the device tables.
+``sizer size -load 0.5e-12`` replaces the fixed part of the load, and every
+command prints the C_L it used and where it came from.
 
 ==================  ===========================================================
 Key                 Meaning
@@ -165,18 +257,25 @@ Key                 Meaning
 corners             limits file whose [[corner]] tables give vdd, temp and cap
 design_corner       corner at which widths are drawn
 devices             ``lookup`` for the device tables, ``synthetic`` for square-law devices
+topology            ``nmos_input`` or ``pmos_input``, which sets the roles' polarity
 mim                 capacitor corner, F/um² and F/um of one cap_mim_m3_1 unit
 mim_side            side of the square MIM unit, um
 cj_units            MIM units in one C_j
 feedback_cj         C_f in units of C_j
 sampling_cj         C_s in units of C_j
-load, ck            C_L and C_k
-vcm, swing          output common mode and the swing needed a side
+load_cj, load       C_L = load_cj C_j + load
+ck                  top-plate wiring, to which the reset switch's drain is added
+reset_switch        device and L of the summing-node reset switch (an NMOS)
+track, track_error  track time, and the summing-node error left, in R at the output
+vcm, swing          output common mode, and the swing needed a side (the largest residue)
 headroom            V_DS kept above V_dsat
 hold, dead_time     hold phase and the part of it lost to edges and switches
-tau_limit, margin   settling limit and the margin taken from it and from noise
+reference           R, differential
+settle_to           residue error allowed, in R
+tau_limit, margin   settling limit and the margin taken from it, the settling time and noise
 noise_limit         input-referred noise limit
 gain_limit          least DC gain
+pole_ratio          least folding-node pole times tau
 current_limit       most amplifier current
 next_stage_noise    next stage's sampling noise referred to this input
 gamma               thermal noise coefficient
@@ -184,64 +283,104 @@ unit_current, fold  I and f of the unit
 finger_width        widest finger, for nf
 grid                N_min, N_max and steps an octave
 gm_id_range         gm/ID bounds of the bisection
-device              role, type, then gm_id, length, vds, vsb and boost
+device              role, type, then gm_id, length, boost and (rail devices only) vds
 vary                one or more names (``input.gm_id``, ``mim_side``) and their values
 ==================  ===========================================================
 
 A misspelt key, a missing one, a key given twice, a device of the wrong
-polarity for its role or a ``vary`` on a name that the stage lacks is an error.
+polarity for its role in the topology, a V_DS on a device whose V_DS follows
+from the others, a PMOS reset switch or a ``vary`` on a name that the stage
+lacks is an error.
 
 Sizing the stage
 ----------------
 
 The results below are from ``sizer size`` and ``sizer predict`` on
-``sizer/stages/mdac4.tcl`` at commit 1fbe9d5, with the device tables of
-``make tables`` (swept under hsa, four corners). The stage
-file tries 72 units: input gm/ID of 12, 14 and 16, input L of 0.35 um, 0.4 um
-and 0.5 um, cascode L of 0.35 um and 0.5 um, MIM sides of 5.4 um and 6.0 um and
-cascode branches of 0.35 and 0.5 of the input current.
+``sizer/stages/mdac4.tcl`` at commit 5155688, with the device tables of
+``make tables`` (swept under hsa, four corners, nfet_01v8_lvt from
+L = 0.15 um). The stage file tries 144 NMOS-input units: input gm/ID of 15,
+18 and 21, input L of 0.15 um, 0.18 um, 0.25 um and 0.35 um, booster loop
+gains of 50 and 100, branches of 0.3, 0.4 and 0.5 of the pair's current and
+MIM sides of 5.4 um and 6.0 um. The tail is a native nfet_03v3_nvt at
+V_DS = 0.2 V, the folding sources are pfet_01v8_lvt at gm/ID 12 and
+V_DS = 0.2 V, and the load is eight C_j plus 0.6 pF.
 
-With C_L = 2.5 pF no unit passes. The fastest (input gm/ID 12, L 0.35 um,
-cascodes at 0.35 um, 6.0 um MIM, f = 0.35) reaches tau = 2.52 ns at ss_hot
-with N* = 215 and 5.8 mA, against 2.26 ns and 1.6 mA. None of the units meets
-the settling check at its N* with that load, so in this model the load, the
-budget or the topology must change before the amplifier is drawn.
+59 units pass, all with boosters of loop gain 100. Every unit with a loop
+gain of 50 misses the gain of 2900 at the high end of the swing, where the
+PMOS cascode has 0.17 V of V_DS at 1.3 V (12 of them also miss the folding
+pole). Of the units with 100, twelve with a branch of 0.3 and a short pair
+put the folding pole under 3/tau, and one misses tau. The boosters to be
+designed therefore need a loop gain of about 100 (40 dB) over the swing at
+every corner.
 
-With C_L = 0.5 pF (``sizer size -load 0.5e-12``) four units pass, and the
-least current is drawn by input gm/ID 16 at L = 0.35 um, cascodes at 0.35 um,
-5.4 um MIM and f = 0.35, at N* = 53.8 and 1.45 mA.
+The drawn unit has its input at gm/ID 18 and L = 0.15 um, a branch of 0.4
+and 5.4 um MIM units. Its N* is 469.5 (487.2 from the parabola) with
+tau* = 0.569 ns, far above the budget, so N = 57.14 is drawn, the most that
+1.6 mA allows, where tau is 1.459 ns at ss_hot against 2.26 ns.
 
-=======  ======  ======  ======  ======  =======  =====  =====  =========
-Corner   C_j fF  G_tau   g_m mS  C_i pF  tau ns   Gain   Swing  Noise uV
-=======  ======  ======  ======  ======  =======  =====  =====  =========
-tt       124.8   15.08   8.61    2.457   2.032    3809   363    207.6
-ss_hot   145.2   14.15   8.05    2.598   2.164    3541   317    205.4
-ff_cold  105.0   16.28   9.60    2.308   1.840    4171   415    205.6
-ss_cold  145.2   12.99   9.85    2.262   1.596    4561   411    162.2
-=======  ======  ======  ======  ======  =======  =====  =====  =========
+=======  ======  ======  =====  ======  ======  ======  ======  =====  =====  ======  =====  ========
+Corner   C_j fF  C_L pF  G_tau  g_m mS  C_i pF  tau ns  t_s ns  Gain   Swing  VSUM V  Pole   Noise uV
+=======  ======  ======  =====  ======  ======  ======  ======  =====  =====  ======  =====  ========
+tt       124.8   1.599   5.61   10.29   0.111   1.168   8.16    8644   336    0.841   3.3    123.6
+ss_hot   145.2   1.762   5.52   8.98    0.110   1.459   10.00   3570   319    0.869   3.4    124.6
+ff_cold  105.0   1.440   5.73   11.97   0.114   0.918   6.58    12351  356    0.816   3.5    120.0
+ss_cold  145.2   1.762   5.53   11.86   0.112   1.098   7.92    6597   355    0.934   4.0    103.5
+=======  ======  ======  =====  ======  ======  ======  ======  =====  =====  ======  =====  ========
 
-Swing is in mV a side. The input pair of this unit is 2.8 mm wide, and C_i is
-more than twice C_s, so G_tau is 13 to 16 rather than the plan's 11.
+t_s is the settling time of the largest residue with slewing (1.43 ns to
+1.79 ns of it slewing), against 16.5 ns. The gain is the least of VCM and
+both ends of ±0.28 V, swing is in mV a side, and Pole is omega_f tau. C_k is
+40.7 fF to 40.9 fF, of which the reset switch (1.28 um at L = 0.15 um, sized
+at ss_hot) adds under 1 fF. VSUM comes out 0.82 V to 0.93 V, above the plan's
+0.56 V to 0.75 V, because the pair's V_GS with its body effect is near
+0.62 V to 0.73 V over the tail's 0.2 V.
 
-For that unit ``sizer predict -load 0.5e-12`` gives the two input-pair faults:
+======  ==============  =======  ====  ===  =====  =====
+Role    Device          W um     L um  nf   gm/ID  I uA
+======  ==============  =======  ====  ===  =====  =====
+input   nfet_01v8_lvt   96.84    0.15  20   18.00  571.4
+tail    nfet_03v3_nvt   611.60   0.80  123  14.00  1142.9
+psrc    pfet_01v8_lvt   1276.96  0.50  256  12.00  800.0
+pcas    pfet_01v8_lvt   559.36   0.50  112  14.00  228.6
+ncas    nfet_01v8_lvt   134.61   0.50  27   18.00  228.6
+sink    nfet_01v8_lvt   246.02   2.00  50   14.00  228.6
+reset   nfet_01v8_lvt   1.28     0.15  1    \-     \-
+======  ==============  =======  ====  ===  =====  =====
 
-==============================  =======  ======  ======  =======  ========
-Case                            Corner   G_tau   g_m mS  tau ns   Error %
-==============================  =======  ======  ======  =======  ========
-as drawn                        ss_hot   14.15   8.05    2.164    0.0154
-half width, tail unchanged      tt       10.60   7.74    1.580    0.0006
-half width, tail unchanged      ss_hot   10.10   7.23    1.709    0.0015
-half width, tail unchanged      ff_cold  11.21   8.82    1.372    0.0001
-half width, tail unchanged      ss_cold  9.36    9.12    1.232    0.0000
-half N                          tt       10.16   4.31    2.721    0.0928
-half N                          ss_hot   9.68    4.03    2.940    0.1562
-half N                          ff_cold  10.78   4.80    2.424    0.0394
-half N                          ss_cold  9.10    4.92    2.219    0.0191
-==============================  =======  ======  ======  =======  ========
+Widths and currents are a device's at N = 57.14 and gm/ID is at tt.
 
-As design review R1 found, the pair at half width settles faster at every
-corner (g_m falls about 10% while C_i nearly halves), so the settling row
-cannot catch it. The pair at half N misses the 0.1% row at ss_hot only.
+``sizer predict`` at the same commit gives the two input-pair faults at the
+drawn N:
+
+==============================  =======  ======  ======  ======  ======  ========
+Case                            Corner   G_tau   g_m mS  tau ns  t_s ns  Error %
+==============================  =======  ======  ======  ======  ======  ========
+as drawn                        ss_hot   5.52    8.98    1.459   10.00   0.0002
+half width, tail unchanged      tt       5.39    8.55    1.350   9.22    0.0001
+half width, tail unchanged      ss_hot   5.33    7.51    1.684   11.33   0.0013
+half width, tail unchanged      ff_cold  5.47    9.90    1.057   7.37    0.0000
+half width, tail unchanged      ss_cold  5.34    9.60    1.310   9.12    0.0001
+half N                          tt       5.39    5.14    2.242   14.69   0.0209
+half N                          ss_hot   5.33    4.49    2.817   18.45   0.1177
+half N                          ff_cold  5.46    5.98    1.747   11.45   0.0019
+half N                          ss_cold  5.33    5.93    2.119   13.88   0.0128
+==============================  =======  ======  ======  ======  ======  ========
+
+At the drawn N C_i is only a small part of G_tau, so the pair at half width
+now settles more slowly (tau up 15% at ss_hot), but it still settles to
+0.0013% of R and the settling row will not catch it. The pair at half N
+misses the 0.1% row at ss_hot only, by 18%.
+
+For comparison, ``sizer size sizer/stages/mdac4_pmos.tcl`` at the same
+commit tries 72 PMOS-input units with the same load, budget and checks
+(input gm/ID 12, 16 and 20, L 0.35 um and 0.5 um, booster gains of 30 and
+100, branches of 0.3, 0.5 and 0.75, MIM sides of 5.4 um and 6.0 um). None
+passes. The best (input gm/ID 12, L = 0.35 um, branch 0.3, 5.4 um MIM units)
+reaches tau = 2.792 ns at ss_hot and a settling error of 0.11% of R with
+N = 61.54 at 1.6 mA (N* = 181, tau* = 2.146 ns), and misses both settling
+checks. At ss_hot the drawn NMOS pair has 1.33 times the g_m of that PMOS
+pair (8.98 mS against 6.74 mS) with a fifth of its C_i (0.110 pF against
+0.580 pF), so the same budget settles 1.9 times faster.
 
 Latch counts
 ------------
@@ -289,13 +428,21 @@ leaves half a file.
 What the model leaves out
 -------------------------
 
-- The folding node's pole and the boosters' doublet. Settling is one pole.
-- Slewing. The plan's settling budget puts it out of reach for the steps needed.
-- The input pair's headroom above VSUM and the tail's V_DS.
+- The boosters' doublet and the common-mode feedback's loop. Settling is one
+  pole, with the folding-node pole held three times above it.
+- The boosters' loop gain is a stage-file figure (``boost``), not a designed
+  booster. The boosters must reach it at every corner and over the swing.
+- The pair's current change during slewing is taken as linear in the summing
+  node's jump up to the pair's own current, and the kick-back of a following
+  stage whose bottom plates still hold the previous code is not in the step.
+- The reset switch's narrow width is looked up in tables swept at the stage's
+  finger width, and its on resistance is the chord at 50 mV. The series
+  resistance of the bottom-plate input switches is not in the track check.
+- The cascode's source junction is taken equal to its drain junction.
 - Flicker noise and the noise of the cascodes, the tail, the common-mode
   feedback and the references.
-- Wiring and common-mode feedback capacitance at the output, unless they are
-  counted into C_L.
+- Common-mode feedback capacitance at the output, unless it is counted into
+  C_L.
 - The MIM edge bias of the kit (m3_dw and tol_m3).
 - Mismatch. The capacitor and latch budgets are the sub-ADC's and the array's.
 
@@ -312,11 +459,29 @@ and its N* against the analytic optimum. Further hand cases cover C_j from the
 MIM area and perimeter terms (124.848 fF at the typical corner), the total
 noise with the next stage's 40 uV (147.02 uV for a unit of 100 uS, 10 fF and
 5 fF at N = 40), the settling error 19 ns into the hold phase, and both
-input-pair faults (g_m, C_i, G_tau, tau and the current). The worst-corner
-picks are tested with unequal values at two corners in both orders. The sign-off fault ``gtau_without_ci``
-removes C_i from G_tau and must fail the hand-calculated G_tau test.
+input-pair faults (g_m, C_i, G_tau, tau and the current).
+
+The newer parts have their own hand cases. A slewing step (g_m 5 mS,
+G_tau 7, C_L,total 2 pF, I_F 100 uA, 0.28 V) slews for 2.8 ns and settles
+after 19.202 ns, and a branch just above the pair's 200 uA change does not
+slew. The folding-node pole of each topology is 1.25e10 rad/s and 5e9 rad/s
+for hand-made devices. The node voltages of both topologies, the reset switch
+of the synthetic nfet (1709.40 ohm um at tt, a width of 4.2049 um set at
+ss_hot for N = 40, in both orders of the corners), the gain held over the
+swing with a gm/gds that falls under 0.3 V (2563 at the low end against 4302
+at VCM) and a load of eight C_j are each worked out in the test's comments.
+The N drawn is tested with a budget 0.1% below and above N* times the unit
+current. The unit choice is tested in both orders of the candidates: the
+least tau of those that pass, the fastest unit rejected for a folding pole
+under 3/tau, the best failing unit by the fewest failures, and C_j of 120 fF
+against 165 fF, where the faster unit follows the load (on synthetic units
+and on the device tables). The worst-corner picks are tested with unequal
+values at two corners in both orders, and every check has a case just past its
+limit. The sign-off fault ``gtau_without_ci`` removes C_i from G_tau and must
+fail the hand-calculated G_tau test.
 
 .. figure:: figures/tau_vs_n.png
 
-   tau against N for the synthetic unit of the tests, with N* marked. Made by
+   tau against N for the synthetic unit of the tests, with N* and the N drawn
+   within the 1.6 mA budget marked. Made by
    ``make figures``.

@@ -40,9 +40,9 @@ The sizer is run as `sizer/bin/sizer COMMAND` from the top of the repository.
 | Command | Does |
 |---|---|
 | `sizer tables` | sweeps the three devices at every corner of the limits file into `build/tables` (`make tables`) |
-| `sizer size STAGE` | picks N* and the unit amplifier for a stage file such as `sizer/stages/mdac4.tcl`, and prints the candidates |
-| `sizer predict STAGE` | prints tau and the settling error of the chosen unit, as drawn and with the input-pair faults |
-| `sizer sweep STAGE` | prints tau against N for the chosen unit |
+| `sizer size STAGE` | picks the unit amplifier and the N drawn within the current budget for a stage file such as `sizer/stages/mdac4.tcl`, and prints every candidate with N*, tau* and the drawn N with its tau |
+| `sizer predict STAGE` | prints tau and the settling of the drawn unit, as drawn and with the input-pair faults |
+| `sizer sweep STAGE` | prints tau against N for the drawn unit |
 | `sizer latches BITS` | counts latch decisions for flash, pipeline and SAR converters |
 | `sizer write SCHEMATIC SIZES` | writes W, L, nf and m into named instances of an xschem schematic |
 | `sizer plot` | draws the gm/ID figures of the tables |
