@@ -34,7 +34,7 @@ build/gds/%.gds: layout/%.tcl build/netlist/%.spice layout/common.tcl
 tables: build/tables/stamp
 
 build/tables/stamp: sizer/bin/sizer sizer/sizer.tcl sizer/toml.tcl sizer/tables.tcl sizer/spice.tcl \
-		sizer/stage.tcl sizer/stages/mdac4.tcl signoff/mdac4.limits.toml
+		sizer/stage.tcl sizer/stages/mdac4.tcl sizer/stages/mdac4_common.tcl signoff/mdac4.limits.toml
 	@tclsh sizer/bin/sizer tables
 	@touch $@
 

@@ -246,14 +246,18 @@ Stage description
 
 A stage file is a Tcl script read in a safe interpreter. Each line is a key and
 its values, and ``#`` starts a comment. Lengths are in um and everything else is
-in SI units. ``sizer/stages/mdac4.tcl`` is the stage we build. It reads its
-corners from the limits file and takes the devices from the device tables.
+in SI units. ``sizer/stages/mdac4.tcl`` is the stage we build and
+``sizer/stages/mdac4_pmos.tcl`` the PMOS-input unit kept to compare with it.
+Both include ``sizer/stages/mdac4_common.tcl``, which holds what the stage
+asks of its amplifier: the corners from the limits file, the capacitors, the
+load, the timing and every limit. The devices come from the device tables.
 ``sizer size -load 0.5e-12`` replaces the fixed part of the load, and every
 command prints the C_L it used and where it came from.
 
 ==================  ===========================================================
 Key                 Meaning
 ==================  ===========================================================
+include             another stage file, read in place (its paths from its own folder)
 corners             limits file whose [[corner]] tables give vdd, temp and cap
 design_corner       corner at which widths are drawn
 devices             ``lookup`` for the device tables, ``synthetic`` for square-law devices

@@ -63,6 +63,27 @@ proc sizer::stage::corners {path} {
 # Reads a stage file in a safe interpreter, so it can hold comments and plain Tcl
 proc sizer::stage::read {path} {
     variable entries
+    variable files
+    set entries {}
+    set files {}
+    set reader [interp create -safe]
+    foreach name [keys] {
+        interp alias $reader $name {} sizer::stage::entry $name
+    }
+    interp alias $reader include {} sizer::stage::include $reader
+    interp alias $reader unknown {} sizer::stage::unknown_key
+    set status [catch {evaluate $reader $path} message options]
+    interp delete $reader
+    if {$status} {
+        return -options $options $message
+    }
+    build $path $entries
+}
+
+# Runs one file in the reader, one command at a time, so that an error names
+# the line its command starts on
+proc sizer::stage::evaluate {reader path} {
+    variable files
     if {![file readable $path]} {
         fail "stage file $path cannot be read"
     }
@@ -70,13 +91,7 @@ proc sizer::stage::read {path} {
     set script [::read $fh]
     close $fh
 
-    set entries {}
-    set reader [interp create -safe]
-    foreach name [keys] {
-        interp alias $reader $name {} sizer::stage::entry $name
-    }
-    interp alias $reader unknown {} sizer::stage::unknown_key
-    # one command at a time, so that an error names the line its command starts on
+    lappend files $path
     set command ""
     set start 1
     set number 0
@@ -89,18 +104,33 @@ proc sizer::stage::read {path} {
         if {![info complete $command]} {
             continue
         }
-        set status [catch {$reader eval $command} message]
-        if {$status} {
-            interp delete $reader
+        if {[catch {$reader eval $command} message]} {
             fail "$path:$start: $message"
         }
         set command ""
     }
-    interp delete $reader
     if {[string trim $command] ne ""} {
         fail "$path:$start: the command that starts here never ends (a missing close-brace, bracket or quote)"
     }
-    build $path $entries
+    set files [lrange $files 0 end-1]
+}
+
+# include FILE reads another stage file in place, its path taken from the
+# folder of the file that includes it
+proc sizer::stage::include {reader args} {
+    variable files
+    if {[llength $args] != 1} {
+        fail "include takes 1 value, not [llength $args]"
+    }
+    set file [lindex $args 0]
+    if {[file pathtype $file] eq "relative"} {
+        set file [file join [file dirname [lindex $files end]] $file]
+    }
+    if {[llength $files] >= 8} {
+        fail "includes nest deeper than 8 files, which a file that includes itself would do"
+    }
+    evaluate $reader $file
+    return
 }
 
 proc sizer::stage::keys {} {
@@ -110,13 +140,14 @@ proc sizer::stage::keys {} {
 
 # A command that the reader does not know is a misspelt or unknown key
 proc sizer::stage::unknown_key {name args} {
-    fail "unknown key '$name' (keys are [join [lsort [keys]] {, }])"
+    fail "unknown key '$name' (keys are [join [lsort [concat [keys] include]] {, }])"
 }
 
 # One line of a stage file, kept in order
 proc sizer::stage::entry {name args} {
     variable entries
-    lappend entries [list $name $args]
+    variable files
+    lappend entries [list $name $args [lindex $files end]]
     return
 }
 
@@ -132,8 +163,8 @@ proc sizer::stage::build {path entries} {
     set laws [dict create devices {} corners {}]
     set seen {}
     foreach entry $entries {
-        lassign $entry name arguments
-        set label "$path: $name"
+        lassign $entry name arguments origin
+        set label "$origin: $name"
         switch -- $name {
             mim - synthetic - synthetic_corner - device - vary {}
             default {
@@ -148,7 +179,7 @@ proc sizer::stage::build {path entries} {
                 expect $label $arguments 1
                 set file [lindex $arguments 0]
                 if {[file pathtype $file] eq "relative"} {
-                    set file [file join [file dirname $path] $file]
+                    set file [file join [file dirname $origin] $file]
                 }
                 dict set stage corners [corners $file]
             }

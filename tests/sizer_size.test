@@ -154,6 +154,56 @@ test stage_no_switch {a stage without its reset switch} -body {
     list [catch {sizer::stage::read $path} message] $message
 } -cleanup {removeFile noswitch.tcl $cases} -match glob -result {1 {*reset_switch is not given}}
 
+# include reads another stage file in place, from the including file's
+# folder. The first lines go to FOLDER/common.tcl, whose corners file lies one
+# folder up, and the rest to FOLDER/inner/stage.tcl after the given lines.
+proc split_stage {name first rest} {
+    global base cases
+    set fh [open $base]
+    set lines [split [read $fh] \n]
+    close $fh
+    set folder [file join $cases $name]
+    file mkdir [file join $folder inner]
+    set common [string map {{corners synthetic_corners.toml} {corners ../synthetic_corners.toml}} \
+        [join [lrange $lines 0 [expr {$first - 1}]] \n]]
+    set fh [open [file join $folder common.tcl] w]
+    puts $fh $common
+    close $fh
+    set fh [open [file join $folder inner stage.tcl] w]
+    puts $fh "$rest\n[join [lrange $lines $first end] \n]"
+    close $fh
+    return [file join $folder inner stage.tcl]
+}
+
+test stage_include {a stage split into two files reads as the whole, corners from the included file's folder} -body {
+    set path [split_stage included 20 "include ../common.tcl"]
+    set whole [sizer::stage::read $path]
+    list [dict get $whole load] [dict keys [dict get $whole corners]] [dict get $whole devices input gm_id]
+} -cleanup {file delete -force [file join $cases included]} -result {0.5e-12 {tt ss_hot} 20}
+
+test stage_include_missing {an include of a file that is not there names it with the line} -body {
+    set path [split_stage includemissing 20 "include ../no_such_common.tcl"]
+    list [catch {sizer::stage::read $path} message] $message
+} -cleanup {file delete -force [file join $cases includemissing]} -match glob -result {1 {*stage.tcl:1: stage file */no_such_common.tcl cannot be read}}
+
+test stage_include_twice {a key in both files is given twice} -body {
+    set path [split_stage includetwice 20 "include ../common.tcl\nload 1e-12"]
+    list [catch {sizer::stage::read $path} message] $message
+} -cleanup {file delete -force [file join $cases includetwice]} -match glob -result {1 {*load is given twice}}
+
+test stage_include_itself {a file that includes itself stops} -body {
+    set path [split_stage includeitself 20 "include stage.tcl"]
+    list [catch {sizer::stage::read $path} message] [string match {*nest deeper than 8 files*} $message]
+} -cleanup {file delete -force [file join $cases includeitself]} -result {1 1}
+
+test stage_include_error_line {an error inside the included file names that file and line} -body {
+    set path [split_stage includebad 20 "include ../common.tcl"]
+    set fh [open [file join $cases includebad common.tcl] a]
+    puts $fh "lod 2e-12"
+    close $fh
+    list [catch {sizer::stage::read $path} message] [string match {*stage.tcl:1: *common.tcl:21: unknown key 'lod'*} $message]
+} -cleanup {file delete -force [file join $cases includebad]} -result {1 1}
+
 test stage_vary_typo {vary on a name the stage does not have} -body {
     set path [variant typo.tcl {{^vary .*$} {vary input.gmid {12 16}}}]
     list [catch {sizer::stage::read $path} message] $message
