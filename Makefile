@@ -2,10 +2,11 @@
 
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC  ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS    := latch
+CELLS    := latch ota bias
+LAID_OUT := latch
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-LAYOUTS  := $(CELLS:%=build/gds/%.gds)
+LAYOUTS  := $(LAID_OUT:%=build/gds/%.gds)
 
 .PHONY: all netlists layouts tables test check signoff figures clean
 
