@@ -8,9 +8,9 @@ LAID_OUT := latch
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS  := $(LAID_OUT:%=build/gds/%.gds)
 
-.PHONY: all netlists layouts tables test check signoff figures clean
+.PHONY: all netlists layouts tables sizes test check signoff figures clean
 
-all: netlists layouts tables
+all: netlists layouts tables build/sizer/predictions.tsv
 
 netlists: $(NETLISTS)
 
@@ -39,7 +39,17 @@ build/tables/stamp: sizer/bin/sizer sizer/sizer.tcl sizer/toml.tcl sizer/tables.
 	@tclsh sizer/bin/sizer tables
 	@touch $@
 
-test: netlists tables
+# the drawn unit's sizes and predictions, see doc/sizer.rst
+SIZER := sizer/bin/sizer $(wildcard sizer/*.tcl) $(wildcard sizer/stages/*.tcl) $(wildcard xschem/*.roles)
+build/sizer/predictions.tsv build/sizer/ota.sizes &: build/tables/stamp $(SIZER)
+	@mkdir -p build/sizer
+	tclsh sizer/bin/sizer size -out build/sizer > build/sizer/size.txt
+
+# writes the sizes into the committed schematics, which CI does not remake
+sizes: build/sizer/ota.sizes
+	tclsh sizer/bin/sizer write xschem/ota.sch build/sizer/ota.sizes
+
+test: netlists tables build/sizer/predictions.tsv
 	tclsh tests/all.tcl
 
 check: all test signoff

@@ -185,14 +185,23 @@ proc sizer::size::best {results indices} {
     fastest $results $tied
 }
 
-# ?-load C_L? ?STAGE?
-proc sizer::size::arguments {arguments} {
-    set load {}
-    if {[lindex $arguments 0] eq "-load"} {
-        set arguments [lassign $arguments - load]
-        if {![sizer::finite $load] || $load < 0} {
-            return -code error -errorcode {SIZER USAGE} "-load needs the fixed part of C_L in farads, not '$load'"
+# ?-load C_L? ?-out DIR? ?STAGE?
+proc sizer::size::arguments {arguments {allowed {-load}}} {
+    set options [dict create -load {} -out {}]
+    while {[string match -* [lindex $arguments 0]]} {
+        set arguments [lassign $arguments option]
+        if {$option ni $allowed} {
+            return -code error -errorcode {SIZER USAGE} "unknown option '$option'"
         }
+        if {[llength $arguments] == 0} {
+            return -code error -errorcode {SIZER USAGE} "$option needs a value"
+        }
+        set arguments [lassign $arguments value]
+        dict set options $option $value
+    }
+    set load [dict get $options -load]
+    if {$load ne "" && (![sizer::finite $load] || $load < 0)} {
+        return -code error -errorcode {SIZER USAGE} "-load needs the fixed part of C_L in farads, not '$load'"
     }
     if {[llength $arguments] > 1} {
         return -code error -errorcode {SIZER USAGE} "too many arguments"
@@ -204,7 +213,97 @@ proc sizer::size::arguments {arguments} {
         dict set stage load $load
         dict set stage load_from "the command line"
     }
+    dict set stage out [dict get $options -out]
     return $stage
+}
+
+# Roles file: INSTANCE ROLE FRACTION a line, the instances that the drawn
+# roles size in a schematic
+proc sizer::size::roles {path} {
+    if {![file readable $path]} {
+        return -code error -errorcode {SIZER INPUT} "roles file $path cannot be read"
+    }
+    set fh [open $path]
+    set lines [split [read $fh] \n]
+    close $fh
+    set result {}
+    set number 0
+    foreach line $lines {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[llength $line] != 3} {
+            return -code error -errorcode {SIZER INPUT} "$path:$number: expected INSTANCE ROLE FRACTION"
+        }
+        lassign $line instance role fraction
+        if {$role ni $sizer::model::roles} {
+            return -code error -errorcode {SIZER INPUT} "$path:$number: unknown role '$role' (roles are $sizer::model::roles)"
+        }
+        if {![sizer::finite $fraction] || $fraction <= 0} {
+            return -code error -errorcode {SIZER INPUT} "$path:$number: the fraction of $instance must be above zero, not '$fraction'"
+        }
+        if {[dict exists $result $instance]} {
+            return -code error -errorcode {SIZER INPUT} "$path:$number: $instance is given twice"
+        }
+        dict set result $instance [list $role $fraction]
+    }
+    if {[dict size $result] == 0} {
+        return -code error -errorcode {SIZER INPUT} "$path names no instance"
+    }
+    return $result
+}
+
+# W, L and nf of every instance of a roles file for the drawn result. The
+# finger is rounded to 10 nm, so W is a whole number of equal fingers.
+proc sizer::size::instance_sizes {result roles} {
+    set stage [dict get $result stage]
+    set N [dict get $result N]
+    set design [dict get $stage design_corner]
+    set finger [dict get $stage finger_width]
+    set lines {}
+    dict for {instance entry} $roles {
+        lassign $entry role fraction
+        set point [dict get $result units $design devices $role]
+        set width [expr {$fraction * $N * [dict get $point width]}]
+        set fingers [expr {max(1, int(ceil($width / $finger - 1e-9)))}]
+        set each [expr {max(0.42, round($width / $fingers * 100.0) / 100.0)}]
+        lappend lines [format "%s W=%.2f L=%g nf=%d" $instance [expr {$each * $fingers}] [dict get $point length] $fingers]
+    }
+    return $lines
+}
+
+proc sizer::size::relative {path} {
+    string map [list $sizer::root/ {}] [file normalize $path]
+}
+
+# Sizes for every schematic with a roles file beside it, and the predictions
+# that the benches compare with
+proc sizer::size::write_out {result folder} {
+    file mkdir $folder
+    set stage [dict get $result stage]
+    set schematics [file join $sizer::root xschem]
+    foreach path [lsort [glob -nocomplain -directory $schematics *.roles]] {
+        set name [file rootname [file tail $path]]
+        set fh [open [file join $folder $name.sizes] w]
+        puts $fh "# $name: written by sizer size from [relative [dict get $stage path]], not to be edited"
+        puts $fh [join [instance_sizes $result [roles $path]] \n]
+        close $fh
+    }
+    set fh [open [file join $folder predictions.tsv] w]
+    puts $fh "# written by sizer size from [relative [dict get $stage path]] at N = [format %.4f [dict get $result N]], not to be edited"
+    puts $fh [join {corner tau_s noise_hold_v settle_time_s G_tau C_s_F C_f_F C_k_F C_L_F vsum_V} \t]
+    dict for {corner figures} [dict get $result corners] {
+        set caps [sizer::model::capacitors $stage $corner]
+        puts $fh [join [list $corner \
+            [format %.6g [dict get $figures tau]] [format %.6g [dict get $figures noise_hold]] \
+            [format %.6g [dict get $figures settle_time]] [format %.6g [dict get $figures G_tau]] \
+            [format %.6g [dict get $caps C_s]] [format %.6g [dict get $caps C_f]] \
+            [format %.6g [dict get $figures C_k]] [format %.6g [dict get $figures C_L]] \
+            [format %.6g [dict get $figures vsum]]] \t]
+    }
+    close $fh
 }
 
 proc sizer::size::heading {stage} {
@@ -329,7 +428,7 @@ proc sizer::size::chosen {choice {why ""}} {
 }
 
 proc sizer::size::run_size {args} {
-    set stage [arguments $args]
+    set stage [arguments $args {-load -out}]
     set choice [choose $stage]
     heading $stage
     puts ""
@@ -340,6 +439,10 @@ proc sizer::size::run_size {args} {
         set result [lindex [dict get $choice results] $chosen]
         puts "chosen: candidate [expr {$chosen + 1}] ([describe [dict get $result stage choice]]), the least tau of those that pass"
         details $result
+        if {[dict get $stage out] ne ""} {
+            write_out $result [dict get $stage out]
+            puts "sizes and predictions written to [dict get $stage out]"
+        }
         return
     }
     set best [dict get $choice best]
@@ -434,6 +537,6 @@ proc sizer::size::run_sweep {args} {
     }
 }
 
-sizer::command size sizer::size::run_size "?-load C_L? ?STAGE?" "choose the unit amplifier and N, and print the candidates"
+sizer::command size sizer::size::run_size "?-load C_L? ?-out DIR? ?STAGE?" "choose the unit amplifier and N, and print the candidates"
 sizer::command predict sizer::size::run_predict "?-load C_L? ?STAGE?" "tau and settling at the drawn N, and for the input-pair faults"
 sizer::command sweep sizer::size::run_sweep "?-load C_L? ?STAGE?" "tau against N for the chosen unit, as columns"

@@ -26,7 +26,7 @@ C {iopin.sym} -400 360 0 0 {name=p15 lab=VDD}
 C {iopin.sym} -400 400 0 0 {name=p16 lab=VSS}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 0 0 0 {name=MT
 L=0.8
-W=611.6
+W=611.31
 nf=123
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -44,7 +44,7 @@ C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 160 0 0 0 {name=MIP
 L=0.15
-W=96.84
+W=96.80
 nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -62,7 +62,7 @@ C {lab_pin.sym} 180 30 0 0 {name=l7 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 180 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 0 0 0 {name=MIM
 L=0.15
-W=96.84
+W=96.80
 nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -80,7 +80,7 @@ C {lab_pin.sym} 340 30 0 0 {name=l11 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 340 0 0 0 {name=l12 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 0 0 0 {name=MSP
 L=0.5
-W=1276.96
+W=1277.44
 nf=256
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -98,7 +98,7 @@ C {lab_pin.sym} 500 -30 0 0 {name=l15 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 500 0 0 0 {name=l16 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 0 0 0 {name=MSM
 L=0.5
-W=1276.96
+W=1277.44
 nf=256
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -116,7 +116,7 @@ C {lab_pin.sym} 660 -30 0 0 {name=l19 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 660 0 0 0 {name=l20 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=MCP
 L=0.5
-W=559.36
+W=558.88
 nf=112
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -134,7 +134,7 @@ C {lab_pin.sym} 820 -30 0 0 {name=l23 sig_type=std_logic lab=foldp}
 C {lab_pin.sym} 820 0 0 0 {name=l24 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 120 0 0 {name=MCM
 L=0.5
-W=559.36
+W=558.88
 nf=112
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -152,7 +152,7 @@ C {lab_pin.sym} 20 90 0 0 {name=l27 sig_type=std_logic lab=foldm}
 C {lab_pin.sym} 20 120 0 0 {name=l28 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 160 120 0 0 {name=MNP
 L=0.5
-W=134.61
+W=134.73
 nf=27
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -170,7 +170,7 @@ C {lab_pin.sym} 180 150 0 0 {name=l31 sig_type=std_logic lab=snp}
 C {lab_pin.sym} 180 120 0 0 {name=l32 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 120 0 0 {name=MNM
 L=0.5
-W=134.61
+W=134.73
 nf=27
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -188,7 +188,7 @@ C {lab_pin.sym} 340 150 0 0 {name=l35 sig_type=std_logic lab=snm}
 C {lab_pin.sym} 340 120 0 0 {name=l36 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 120 0 0 {name=MKP
 L=2
-W=123.01
+W=123.00
 nf=25
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -206,7 +206,7 @@ C {lab_pin.sym} 500 150 0 0 {name=l39 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 500 120 0 0 {name=l40 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 120 0 0 {name=MKM
 L=2
-W=123.01
+W=123.00
 nf=25
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
