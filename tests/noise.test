@@ -50,7 +50,9 @@ test slope_rising {none at 1 kHz up to 20 nV/sqrt(Hz) at 1 MHz} -body {
 test ngspice_kt_c {an ngspice .noise of 1 kohm into 1 pF: 64.047 uV within 2%} -body {
     set folder [file join $work rc]
     sizer::spice::run $folder [file join $cases noise_rc.sp]
-    within [noise::rms [noise::load [file join $folder noise.txt]]] 64.047e-6 0.02
+    set rms [noise::rms [noise::load [file join $folder noise.txt]]]
+    puts [format "ngspice kT/C: %.3f uV rms from 1 kHz to 10 GHz" [expr {$rms * 1e6}]]
+    within $rms 64.047e-6 0.02
 } -result 1
 
 test ngspice_density {ngspice writes V/sqrt(Hz): sqrt(4kTR) = 4.0714 nV/sqrt(Hz) at 1 kHz} -body {

@@ -55,6 +55,7 @@ test ngspice_rc {an ngspice transient of 2 kohm and 1 pF: tau = 2 ns within 2%} 
     set folder [file join $work rc]
     sizer::spice::run $folder [file join $cases settle_rc.sp]
     set tau [settle::tau [settle::load [file join $folder step.txt]]]
+    puts [format "ngspice RC step: tau = %.4f ns" [expr {$tau * 1e9}]]
     within $tau 2e-9 0.02
 } -result 1
 

@@ -141,6 +141,7 @@ usage: sizer bench NAME ?-corner CORNER?}}
 # one real run, on the latch netlist that make netlists writes
 test latch_real {sizer bench latch -corner tt prints tau_l_ps and no verdict} -body {
     lassign [bench latch -corner tt] status output
+    puts $output
     list $status [regexp -line {^tau_l_ps = [0-9.]+$} $output] [regexp -line {^row |^Not a sign-off|SIGNOFF} $output]
 } -result {0 1 0}
 
