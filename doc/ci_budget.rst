@@ -48,6 +48,12 @@ Of the own tests, ``tests/latch_tau.test`` runs the latch bench and an
 operating point on the schematic netlist at tt, ``tests/latch_stress.test``
 runs one decision for its second reading, and the tests of the device tables
 load every table and simulate one nf=8 device of each kind.
+``tests/sizer_bench.test`` runs the latch bench once more through
+``sizer bench`` at tt. At commit b91b1f1 it took 23.3 s
+(``taskset -c 4,5 tclsh tests/all.tcl sizer_bench``), and the settling,
+noise and ``sizer_fit`` tests took under a second together. The whole of
+``taskset -c 4,5 tclsh tests/all.tcl`` ran 577 tests in 199 s at that commit,
+on a tree with the tables built. The table above was not measured again.
 
 Latch bench
 -----------

@@ -1,0 +1,157 @@
+Benches: the settling fit, the noise integral and ``sizer bench``
+=================================================================
+
+The sizer predicts the settling time constant and the hold-phase noise of the
+stage, and the sign-off rows ``tau_prediction`` and ``noise_prediction`` hold
+those predictions to within 25% of ngspice. The ``sizer`` bench that will
+simulate the stage is not written yet. Its post script,
+``benches/sizer_fit.tcl``, and the two libraries it uses are, and this page
+describes them with the command that runs any sign-off bench while we design.
+
+Running a bench
+---------------
+
+``sizer/bin/sizer bench NAME ?-corner CORNER?`` runs
+``signoff sim signoff/mdac4.toml NAME --schematic --corner CORNER`` from the
+top of the repository and prints each figure of the run as
+``name = value``. The corner is tt unless given, and it must be one of the
+corners of ``signoff/mdac4.limits.toml``. The command compares nothing with a
+limit. It leaves out the rows that ``signoff sim`` judges and its closing
+line.
+
+The figures are read from the summary line that ``signoff sim`` prints for the
+run (``latch tt: name=value, ...``), so they carry its five significant digits.
+A name that the run printed more than once comes as ``LEAST..GREATEST`` and a
+failed measure as ``none``, exactly as ``signoff sim`` gives them. When the run
+makes more than one group (a bench with mismatch rows), each group follows a
+line ``# NAME LABEL``.
+
+The command exits with 2 for an unknown option or a missing value, and with 1
+when the corner is unknown, when ``signoff`` is not on the path, when
+``signoff sim`` exits non-zero (with its last lines), when it leaves figures
+out of its summary (it lists at most 30) and when no figure holds a number.
+Note that ``signoff sim`` also exits non-zero when a row that is not a stretch
+row misses its limit, so such a run fails here too.
+
+At commit b91b1f1 ``sizer/bin/sizer bench latch -corner tt`` printed
+``tau_l_ps = 41.02`` with the trip point, the delays and the device voltages,
+in the log of ``tclsh tests/all.tcl sizer_bench`` (``build/tests/sizer_bench.out``).
+
+Reading ngspice output
+----------------------
+
+Both libraries read files that ngspice's ``wrdata`` writes with
+``set wr_singlescale`` and ``set wr_vecnames`` (``benches/lib/wrdata.tcl``).
+The first line names the columns, with the scale first, and every further line
+is one point. A file fails when it is missing, when the header does not start
+with the expected scale, when the named column is missing, when a line holds
+a different number of values, when a value is not a finite decimal number
+(``nan``, ``inf`` or ``1e400``), when the scale does not rise from line to
+line, or when fewer than two points remain.
+
+=============  ===========  ===================  ===================================
+File           Scale        Column               Written by the deck as
+=============  ===========  ===================  ===================================
+``step.txt``   time         ``vout``             ``let vout = v(outp) - v(outn)``,
+                                                 ``wrdata step.txt vout``
+``noise.txt``  frequency    ``onoise_spectrum``  ``setplot noise1``,
+                                                 ``wrdata noise.txt onoise_spectrum``
+=============  ===========  ===================  ===================================
+
+Settling time constant
+----------------------
+
+``benches/lib/settle.tcl`` fits tau to a step response. The record must start
+at the step. The initial value is the first sample and the final value the
+mean of the samples in the last 2% of the record. The error is
+|final - v(t)|, and the fit is the least-squares line of ln(error) against t
+over the samples whose error lies between 10% and 0.1% of the step. tau is
+minus the inverse of its slope. Rising and falling steps are fitted alike.
+
+The final value is only right when the output has settled well before the
+end, so the error must reach 0.1% of the step by the middle of the record.
+For a single pole that asks for a record of at least 13.8 tau. A record that
+stops while the output still moves reads a final value that moves with it,
+and its error then falls to 0.1% only in the last samples. The fit also fails
+on a step of zero, on fewer than five samples in the window and on an error
+that grows across the window.
+
+The deck of the ``sizer`` bench must therefore write a hold phase longer than
+the 20 ns of the settling row, at least 35 ns for a tau of 2.5 ns.
+
+Integrated noise
+----------------
+
+``benches/lib/noise.tcl`` integrates the output noise density. ngspice's
+``onoise_spectrum`` is in V/sqrt(Hz) (``set sqrnoise``, which gives V²/Hz, is
+never set in our decks). The power density is integrated with the trapezoid
+rule on the points as given, and the result is the square root. The sign-off
+band is 1 kHz to 10 GHz, and the deck sets the points with ``dec N``. The
+trapezoid on a linear frequency axis reads high where the density falls, by
+0.1% of the rms in the kT/C test below at 20 points a decade. The integral fails on a density
+that is negative or nan, on a frequency that does not rise and on fewer than
+two points.
+
+The ``sizer`` post script
+-------------------------
+
+``tclsh benches/sizer_fit.tcl PREDICTIONS ?STEP NOISE?`` reads ``step.txt``
+and ``noise.txt`` from ``$SIGNOFF_DIR`` unless two paths are given, and the
+sizer's predictions for ``$SIGNOFF_CORNER`` from a file of whitespace-separated
+rows ``corner tau_s noise_hold_v`` with ``#`` comments. It prints four
+figures:
+
+=====================  ========================================================
+Figure                 Meaning
+=====================  ========================================================
+``tau_ps``             tau fitted to the step, in ps
+``tau_error_pct``      100 (predicted - simulated) / simulated for tau
+``noise_hold_uv``      integrated differential output noise divided by G = 4,
+                       in uV rms at the input
+``noise_error_pct``    100 (predicted - simulated) / simulated for the noise
+=====================  ========================================================
+
+A prediction above the simulation gives a positive error. The script exits
+with 1 when the corner has no row, a corner is given twice, a prediction is
+not above zero, or a file or column is missing, and with 2 when the paths are
+not given and ``$SIGNOFF_DIR`` is not set.
+
+Tests
+-----
+
+The tests are ``tests/settle.test``, ``tests/noise.test``,
+``tests/sizer_fit.test`` and ``tests/sizer_bench.test``. The hand cases are
+worked out in their comments.
+
+- Settling: 0.5 V (1 - exp(-t/1 ns)), 1 kohm and 1 pF, every 0.1 ns to 20 ns
+  (``tests/cases/settle_rc_1ns.txt``) fits to 1 ns within 0.5%. The window
+  holds five samples every 0.9 tau and four every 1.2 tau, which must fail.
+  The error reaches 0.1% at 6.91 tau, so a record of 13.5 tau fails and one of
+  14.2 tau passes. A record that ends 1% short of its final value fails.
+- Noise: a flat 10 nV/sqrt(Hz) at each decade from 1 kHz to 10 GHz
+  (``tests/cases/noise_flat_10nv.txt``) gives sqrt(1e-16 (1e10 - 1e3)) =
+  1.0000 mV. A density falling from 20 nV/sqrt(Hz) at 1 kHz to none at 1 MHz
+  and the same spectrum rising both give 14.135 uV.
+- kT/C: with R = 1 kohm, C = 1 pF and 300.15 K, sqrt(kT/C) is 64.374 uV. The
+  pole is at 159.15 MHz and 1.0131% of the power lies above 10 GHz, so the
+  band holds 64.047 uV, and the test allows 2%.
+- Post script: the two hand files with predictions 1% above (tt), 1% below
+  (ss_hot) and equal (ff_cold) give ``tau_ps = 1000.00``,
+  ``noise_hold_uv = 250.00`` and errors of 1.00, -1.00 and 0.00%.
+- ``sizer bench``: a stand-in ``signoff`` (``tests/cases/signoff_stub``) is
+  put first on the path for the figures, a failing run, a run with no figure,
+  a cut summary, a bad corner and the usage errors, and the real latch bench
+  runs once at tt.
+
+Two tests simulate with ngspice through ``sizer/spice.tcl``. At commit
+b91b1f1 ``taskset -c 4,5 tclsh tests/all.tcl`` printed these results into
+``build/tests/settle.out`` and ``build/tests/noise.out``:
+
+==========================================  ==========  ==========
+Simulation                                  Expected    ngspice
+==========================================  ==========  ==========
+RC step, 2 kohm and 1 pF a side, 1 V fall   2.0000 ns   2.0000 ns
+kT/C, 1 kohm into 1 pF, 1 kHz to 10 GHz     64.047 uV   64.116 uV
+==========================================  ==========  ==========
+
+The ``sizer`` bench itself was not run, because its deck does not exist yet.
