@@ -28,7 +28,8 @@ proc sizer::bench::arguments {arguments} {
 proc sizer::bench::figures {name output} {
     set groups [dict create]
     foreach line [split $output \n] {
-        if {[string first "$name " $line] != 0 || [set colon [string first ": " $line]] < 0} {
+        set colon [string first ": " $line]
+        if {[string first "$name " $line] != 0 || $colon < 0} {
             continue
         }
         set label [string range $line [string length "$name "] [expr {$colon - 1}]]
@@ -45,8 +46,7 @@ proc sizer::bench::figures {name output} {
 
 # A value that holds a number, alone or as a range
 proc sizer::bench::numeric {value} {
-    set number {[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?}
-    regexp "^$number\(\\.\\.$number\)?(\\(.*\\))?\$" $value
+    regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?(\.\.[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?)?(\(sigma [^)]*\))?$} $value
 }
 
 proc sizer::bench::run {args} {
