@@ -360,7 +360,7 @@ C {lab_pin.sym} 20 390 0 0 {name=l75 sig_type=std_logic lab=xc}
 C {lab_pin.sym} 20 360 0 0 {name=l76 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 160 360 0 0 {name=MK1
 L=0.5
-W=2.7
+W=5.6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -24,6 +24,7 @@ C {ipin.sym} -400 280 0 0 {name=p13 lab=VRP}
 C {ipin.sym} -400 320 0 0 {name=p14 lab=VBB}
 C {iopin.sym} -400 360 0 0 {name=p15 lab=VDD}
 C {iopin.sym} -400 400 0 0 {name=p16 lab=VSS}
+C {iopin.sym} -400 440 0 0 {name=p17 lab=CMFB}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 0 0 0 {name=MT
 L=0.8
 W=611.31
@@ -237,7 +238,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 820 90 0 0 {name=l45 sig_type=std_logic lab=snp}
-C {lab_pin.sym} 780 120 0 0 {name=l46 sig_type=std_logic lab=vcmfb}
+C {lab_pin.sym} 780 120 0 0 {name=l46 sig_type=std_logic lab=CMFB}
 C {lab_pin.sym} 820 150 0 0 {name=l47 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 120 0 0 {name=l48 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 240 0 0 {name=MKCM
@@ -255,7 +256,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 20 210 0 0 {name=l49 sig_type=std_logic lab=snm}
-C {lab_pin.sym} -20 240 0 0 {name=l50 sig_type=std_logic lab=vcmfb}
+C {lab_pin.sym} -20 240 0 0 {name=l50 sig_type=std_logic lab=CMFB}
 C {lab_pin.sym} 20 270 0 0 {name=l51 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 240 0 0 {name=l52 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 500 0 0 {name=MBP1T
@@ -845,11 +846,11 @@ C {lab_pin.sym} 820 1300 0 0 {name=l184 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1420 0 0 {name=CCP model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X
 }
 C {lab_pin.sym} 0 1390 0 0 {name=l185 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 0 1450 0 0 {name=l186 sig_type=std_logic lab=vcmfb}
+C {lab_pin.sym} 0 1450 0 0 {name=l186 sig_type=std_logic lab=CMFB}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 160 1420 0 0 {name=CCM model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X
 }
 C {lab_pin.sym} 160 1390 0 0 {name=l187 sig_type=std_logic lab=OUTM}
-C {lab_pin.sym} 160 1450 0 0 {name=l188 sig_type=std_logic lab=vcmfb}
+C {lab_pin.sym} 160 1450 0 0 {name=l188 sig_type=std_logic lab=CMFB}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 320 1420 0 0 {name=CSP model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X
 }
 C {lab_pin.sym} 320 1390 0 0 {name=l189 sig_type=std_logic lab=ap}
@@ -1054,7 +1055,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 340 1630 0 0 {name=l233 sig_type=std_logic lab=bp}
 C {lab_pin.sym} 300 1660 0 0 {name=l234 sig_type=std_logic lab=PH2}
-C {lab_pin.sym} 340 1690 0 0 {name=l235 sig_type=std_logic lab=vcmfb}
+C {lab_pin.sym} 340 1690 0 0 {name=l235 sig_type=std_logic lab=CMFB}
 C {lab_pin.sym} 340 1660 0 0 {name=l236 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 1660 0 0 {name=MW6P
 L=0.35
@@ -1072,7 +1073,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 500 1690 0 0 {name=l237 sig_type=std_logic lab=bp}
 C {lab_pin.sym} 460 1660 0 0 {name=l238 sig_type=std_logic lab=ph2b}
-C {lab_pin.sym} 500 1630 0 0 {name=l239 sig_type=std_logic lab=vcmfb}
+C {lab_pin.sym} 500 1630 0 0 {name=l239 sig_type=std_logic lab=CMFB}
 C {lab_pin.sym} 500 1660 0 0 {name=l240 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 1660 0 0 {name=MW7N
 L=0.15
@@ -1126,7 +1127,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 20 1750 0 0 {name=l249 sig_type=std_logic lab=bm}
 C {lab_pin.sym} -20 1780 0 0 {name=l250 sig_type=std_logic lab=PH2}
-C {lab_pin.sym} 20 1810 0 0 {name=l251 sig_type=std_logic lab=vcmfb}
+C {lab_pin.sym} 20 1810 0 0 {name=l251 sig_type=std_logic lab=CMFB}
 C {lab_pin.sym} 20 1780 0 0 {name=l252 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 1780 0 0 {name=MW8P
 L=0.35
@@ -1144,5 +1145,5 @@ spiceprefix=X
 }
 C {lab_pin.sym} 180 1810 0 0 {name=l253 sig_type=std_logic lab=bm}
 C {lab_pin.sym} 140 1780 0 0 {name=l254 sig_type=std_logic lab=ph2b}
-C {lab_pin.sym} 180 1750 0 0 {name=l255 sig_type=std_logic lab=vcmfb}
+C {lab_pin.sym} 180 1750 0 0 {name=l255 sig_type=std_logic lab=CMFB}
 C {lab_pin.sym} 180 1780 0 0 {name=l256 sig_type=std_logic lab=VDD}

@@ -39,6 +39,8 @@ L 4 80 -110 100 -110 {}
 B 5 97.5 -112.5 102.5 -107.5 {name=OUTP dir=out}
 L 4 80 -90 100 -90 {}
 B 5 97.5 -92.5 102.5 -87.5 {name=OUTM dir=out}
+L 4 80 -70 100 -70 {}
+B 5 97.5 -72.5 102.5 -67.5 {name=CMFB dir=inout}
 L 4 0 -150 0 -130 {}
 B 5 -2.5 -152.5 2.5 -147.5 {name=VDD dir=inout}
 L 4 0 130 0 150 {}
@@ -57,6 +59,7 @@ T {VRP} -75 84 0 0 0.15 0.15 {}
 T {VBB} -75 104 0 0 0.15 0.15 {}
 T {OUTP} 45 -116 0 0 0.15 0.15 {}
 T {OUTM} 45 -96 0 0 0.15 0.15 {}
+T {CMFB} 45 -76 0 0 0.15 0.15 {}
 T {VDD} 5 -128 0 0 0.15 0.15 {}
 T {VSS} 5 116 0 0 0.15 0.15 {}
 T {@symname} -30 -6 0 0 0.25 0.25 {}

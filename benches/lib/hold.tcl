@@ -1,0 +1,202 @@
+# The hold-phase network of the sizer bench: decks and figures
+
+namespace eval hold {
+    # the largest residue a side, the stage's gain and the error allowed a side
+    variable residue 0.28
+    variable gain 4.0
+    variable allowed 0.4e-3
+    variable vcm 0.65
+    # track until 10 ns, hold from 11 ns for a stretched 40 ns
+    variable hold_start 11e-9
+    variable hold_end 51e-9
+    # the operating point that .noise needs (design review R7)
+    variable op_limit 10e-3
+}
+
+# The sizer's figures at a corner from the predictions that sizer size -out wrote
+proc hold::network {path corner} {
+    if {![file isfile $path]} {
+        error "no predictions file $path (make build/sizer/predictions.tsv)"
+    }
+    set handle [open $path r]
+    set lines [split [string trimright [read $handle] \n] \n]
+    close $handle
+    set header {}
+    set number 0
+    foreach line $lines {
+        incr number
+        if {[string match #* $line] || [string trim $line] eq ""} {
+            continue
+        }
+        set fields [split $line \t]
+        if {$header eq ""} {
+            set header $fields
+            foreach name {corner tau_s noise_hold_v settle_time_s C_s_F C_f_F C_k_F C_L_F vsum_V} {
+                if {$name ni $header} {
+                    error "$path:$number: the header has no column $name"
+                }
+            }
+            continue
+        }
+        if {[llength $fields] != [llength $header]} {
+            error "$path:$number: [llength $fields] fields under a header of [llength $header]"
+        }
+        set row {}
+        foreach name $header value $fields {
+            if {$name ne "corner" && ![sizer::finite $value]} {
+                error "$path:$number: $name is not a number: '$value'"
+            }
+            dict set row $name $value
+        }
+        if {[dict get $row corner] eq $corner} {
+            return $row
+        }
+    }
+    error "$path has no prediction for corner $corner"
+}
+
+proc hold::write {path text} {
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts $handle $text
+    close $handle
+}
+
+# Sources, bias, network and the amplifier, shared by both decks
+proc hold::circuit {network vdd header netlist bias} {
+    variable vcm
+    dict with network {}
+    return [join [list \
+        ".include \"$header\"" ".include \"$netlist\"" ".include \"$bias\"" \
+        "VDD vdd 0 $vdd" "IB vdd ibias 10u" "VCM vcm 0 $vcm" \
+        "XB ibias vbt vbp vbn vbnc vsum vrn vrp vbb vdd 0 bias" \
+        "CSP bp sp $C_s_F" "CSM bm sm $C_s_F" "CFP sp outp $C_f_F" "CFM sm outm $C_f_F" \
+        "CKP sp 0 $C_k_F" "CKM sm 0 $C_k_F" "CLP outp 0 $C_L_F" "CLM outm 0 $C_L_F" \
+        "X1 sm sp vcm ph1 ph2 vbn vbnc vbt vbp vrn vrp vbb outp outm cmfb vdd 0 ota"] \n]
+}
+
+# The bottom plates of C_s step by the residue over the gain, so each output
+# moves by the largest residue. Bench switches hold the summing nodes at
+# VSUM in track.
+proc hold::step_deck {network vdd header netlist bias} {
+    variable residue
+    variable gain
+    variable vcm
+    variable hold_start
+    variable hold_end
+    set step [expr {$residue / $gain}]
+    set track_end [expr {$hold_start - 1e-9}]
+    return [join [list \
+        "* sizer bench: the largest residue step in the hold-phase network" \
+        [circuit $network $vdd $header $netlist $bias] \
+        "VP1 ph1 0 pwl(0 $vdd $track_end $vdd [expr {$track_end + 100e-12}] 0)" \
+        "VP2 ph2 0 pwl(0 0 $hold_start 0 [expr {$hold_start + 100e-12}] $vdd)" \
+        "VSP bp 0 pwl(0 $vcm $hold_start $vcm [expr {$hold_start + 100e-12}] [expr {$vcm - $step}])" \
+        "VSM bm 0 pwl(0 $vcm $hold_start $vcm [expr {$hold_start + 100e-12}] [expr {$vcm + $step}])" \
+        "SRP sp vsum ph1 0 reset" "SRM sm vsum ph1 0 reset" \
+        ".model reset sw vt=[expr {$vdd / 2}] vh=0.01 ron=100 roff=1e12" \
+        ".ic v(cmfb)=0.55 v(outp)=$vcm v(outm)=$vcm" \
+        .control \
+        "set wr_singlescale" "set wr_vecnames" \
+        "tran 5p $hold_end $hold_start" \
+        "let vout = v(outp) - v(outm)" \
+        "wrdata step.txt vout" \
+        "meas tran fold_min_v min v(x1.foldp)" \
+        "meas tran fold_max_v max v(x1.foldp)" \
+        "meas tran gcp_min_v min v(x1.gcp)" \
+        "meas tran gcp_max_v max v(x1.gcp)" \
+        "meas tran gnp_min_v min v(x1.gnp)" \
+        "meas tran gnp_max_v max v(x1.gnp)" \
+        .endc .end] \n]
+}
+
+# .noise in hold. The summing nodes reach DC through 100 Gohm to VSUM. The
+# common-mode feedback node's off switches leak nanoamperes, which no
+# 100 Gohm path can hold, so a 1 GH inductor ties it at DC to what its
+# capacitors hold it at in steady state, VBNC plus the output common mode
+# less VCM. Above 1 kHz that path is open and adds no noise.
+proc hold::noise_deck {network vdd header netlist bias} {
+    variable vcm
+    return [join [list \
+        "* sizer bench: hold-phase noise at the output" \
+        [circuit $network $vdd $header $netlist $bias] \
+        "VP1 ph1 0 0" "VP2 ph2 0 $vdd" "VSP bp 0 $vcm ac 1" "VSM bm 0 $vcm" \
+        "RSP sp vsum 100g" "RSM sm vsum 100g" \
+        "ECM cmref 0 vol='v(vbnc) + (v(outp) + v(outm)) / 2 - v(vcm)'" \
+        "LCM cmfb cmref 1g" \
+        .control \
+        "set wr_singlescale" "set wr_vecnames" \
+        op \
+        "print v(outp) v(outm) v(sp) v(sm) v(vsum)" \
+        "noise v(outp,outm) VSP dec 20 1k 10g" \
+        "setplot noise1" \
+        "wrdata noise.txt onoise_spectrum" \
+        .endc .end] \n]
+}
+
+# ngspice prints errors and failed measures without always failing
+proc hold::check {output deck} {
+    foreach line [split $output \n] {
+        if {[regexp -nocase {^\s*error|failed!\s*$|no such vector} $line]} {
+            error "$deck: ngspice reported '$line'"
+        }
+    }
+}
+
+proc hold::printed {output name} {
+    if {![regexp -line "^$name\\s+=\\s+(\\S+)" $output -> value] || ![sizer::finite $value]} {
+        error "ngspice printed no $name"
+    }
+    return $value
+}
+
+# tau, the settling time to the error allowed and the extremes of the
+# folding node and the cascode gates
+proc hold::step_figures {path network output} {
+    variable allowed
+    variable hold_start
+    set samples [settle::load $path]
+    set tau [settle::tau $samples]
+    set final [lindex $samples end 1]
+    set settled $hold_start
+    foreach sample $samples {
+        lassign $sample time value
+        if {abs($value - $final) > 2.0 * $allowed} {
+            set settled $time
+        }
+    }
+    set figures [dict create \
+        tau_ps [format %.2f [expr {$tau * 1e12}]] \
+        tau_error_pct [format %.2f [expr {100.0 * ([dict get $network tau_s] - $tau) / $tau}]] \
+        settle_ns [format %.3f [expr {($settled - $hold_start) * 1e9}]] \
+        settle_predicted_ns [format %.3f [expr {[dict get $network settle_time_s] * 1e9}]]]
+    foreach name {fold_min_v fold_max_v gcp_min_v gcp_max_v gnp_min_v gnp_max_v} {
+        dict set figures $name [format %.4f [printed $output $name]]
+    }
+    return $figures
+}
+
+# The output noise referred to the input by the stage's gain, against the
+# sizer's hold-phase noise, once the operating point holds
+proc hold::noise_figures {path network output} {
+    variable gain
+    variable op_limit
+    variable vcm
+    set vsum [printed $output {v\(vsum\)}]
+    foreach node {outp outm} {
+        set offset [expr {[printed $output "v\\($node\\)"] - $vcm}]
+        if {abs($offset) > $op_limit} {
+            error [format "the operating point is void: %s sits %.1f mV from VCM" $node [expr {$offset * 1e3}]]
+        }
+    }
+    foreach node {sp sm} {
+        set offset [expr {[printed $output "v\\($node\\)"] - $vsum}]
+        if {abs($offset) > $op_limit} {
+            error [format "the operating point is void: %s sits %.1f mV from VSUM" $node [expr {$offset * 1e3}]]
+        }
+    }
+    set noise [expr {[noise::rms [noise::load $path]] / $gain}]
+    dict create \
+        noise_hold_uv [format %.2f [expr {$noise * 1e6}]] \
+        noise_error_pct [format %.2f [expr {100.0 * ([dict get $network noise_hold_v] - $noise) / $noise}]]
+}
