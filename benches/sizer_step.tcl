@@ -29,11 +29,20 @@ if {[catch {
     hold::write $noise [hold::noise_deck $network $env(SIGNOFF_VDD) $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $bias]
     set output [sizer::spice::run [file join $folder noise] $noise]
     hold::check $output $noise
-    set figures [dict merge $figures [hold::noise_figures [file join $folder noise noise.txt] $network $output]]
 } message]} {
     puts stderr "sizer bench: $message"
     exit 1
 }
 dict for {name value} $figures {
+    puts "$name = $value"
+}
+
+# A void operating point leaves the noise figures out, so their rows fail
+# with the reason in the log, while the step's figures stand
+if {[catch {hold::noise_figures [file join $folder noise noise.txt] $network $output} noise_figures]} {
+    puts stderr "sizer bench: no noise figures: $noise_figures"
+    exit 0
+}
+dict for {name value} $noise_figures {
     puts "$name = $value"
 }

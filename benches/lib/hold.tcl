@@ -200,3 +200,104 @@ proc hold::noise_figures {path network output} {
         noise_hold_uv [format %.2f [expr {$noise * 1e6}]] \
         noise_error_pct [format %.2f [expr {100.0 * ([dict get $network noise_hold_v] - $noise) / $noise}]]
 }
+
+# The hold-phase operating point of the noise deck, as lines: the summing
+# nodes at VSUM through 100 Gohm and the common-mode feedback node on its 1 GH
+# path, with PH2 on
+proc hold::static {vdd} {
+    variable vcm
+    list "VP1 ph1 0 0" "VP2 ph2 0 $vdd" \
+        "RSP sp vsum 100g" "RSM sm vsum 100g" \
+        "ECM cmref 0 vol='v(vbnc) + (v(outp) + v(outm)) / 2 - v(vcm)'" \
+        "LCM cmfb cmref 1g"
+}
+
+# The bare amplifier and its bias with the bench's DC paths, for the ota bench
+proc hold::bare {network vdd header netlist bias} {
+    variable vcm
+    join [list \
+        ".include \"$header\"" ".include \"$netlist\"" ".include \"$bias\"" \
+        "VDD vdd 0 $vdd" "IB vdd ibias 10u" "VCM vcm 0 $vcm" \
+        "XB ibias vbt vbp vbn vbnc vsum vrn vrp vbb vdd 0 bias" \
+        "VP1 ph1 0 0" "VP2 ph2 0 $vdd" \
+        "ECM cmref 0 vol='v(vbnc) + (v(outp) + v(outm)) / 2 - v(vcm)'" \
+        "LCM cmfb cmref 1g" \
+        "CLP outp 0 [dict get $network C_L_F]" "CLM outm 0 [dict get $network C_L_F]" \
+        "X1 inp inm vcm ph1 ph2 vbn vbnc vbt vbp vrn vrp vbb outp outm cmfb vdd 0 ota"] \n
+}
+
+# DC gain at VCM and at both ends of the swing. A servo through 1 GH sets the
+# differential input that holds the output at each point, and an AC run at
+# 10 Hz, where the servo is open, gives the gain there. The supply current
+# of the amplifier and its bias is read at VCM.
+proc hold::gain_deck {network vdd header netlist bias} {
+    variable residue
+    return [join [list \
+        "* ota bench: DC gain at VCM and at both ends of the swing" \
+        ".param target=0" \
+        [bare $network $vdd $header $netlist $bias] \
+        "ESV servo 0 vol='1000 * (target - v(outp) + v(outm))'" \
+        "LSV servo servof 1g" "CSV servof 0 1" \
+        "VAC acin 0 dc 0 ac 1" \
+        "EIP inp 0 vol='v(vsum) + (v(servof) + v(acin)) / 2'" \
+        "EIM inm 0 vol='v(vsum) - (v(servof) + v(acin)) / 2'" \
+        .control \
+        "op" \
+        "let current_ma = -1000 * i(vdd)" \
+        "print current_ma" \
+        "foreach point [expr {-2 * $residue}] 0 [expr {2 * $residue}]" \
+        "  alterparam target = \$point" \
+        "  reset" \
+        "  ac lin 1 10 10" \
+        "  let gain = abs(v(outp) - v(outm))" \
+        "  let vod = real(v(outp) - v(outm))" \
+        "  print gain" \
+        "end" \
+        .endc .end] \n]
+}
+
+# Loop gain of the hold-phase network, broken at the amplifier's inputs: the
+# summing nodes keep their capacitors and DC paths, a test source drives the
+# inputs, and the loop gain is what comes back to the summing nodes.
+proc hold::loop_deck {network vdd header netlist bias} {
+    dict with network {}
+    return [join [list \
+        "* ota bench: loop gain of the hold-phase network" \
+        [bare [dict merge $network {C_L_F 1e-18}] $vdd $header $netlist $bias] \
+        "CSP vcm sp $C_s_F" "CSM vcm sm $C_s_F" "CFP sp outp $C_f_F" "CFM sm outm $C_f_F" \
+        "CKP sp 0 $C_k_F" "CKM sm 0 $C_k_F" "CLP2 outp 0 $C_L_F" "CLM2 outm 0 $C_L_F" \
+        "RSP sp vsum 100g" "RSM sm vsum 100g" \
+        "VAC acin 0 dc 0 ac 1" \
+        "EIP inp 0 vol='v(vsum) + v(acin) / 2'" \
+        "EIM inm 0 vol='v(vsum) - v(acin) / 2'" \
+        .control \
+        "ac dec 50 1k 10g" \
+        "let loop = (v(sm) - v(sp)) / v(acin)" \
+        "let loopmag = mag(loop)" \
+        "let phase = 180 * cph(loop) / pi" \
+        "meas ac crossing_hz when loopmag=1 fall=1" \
+        "meas ac loop_phase find phase when loopmag=1 fall=1" \
+        "meas ac dc_loop_gain find loopmag at=1k" \
+        .endc .end] \n]
+}
+
+
+# The loop gain is minus the signal that returns, so the phase margin is the
+# returned signal's phase at the crossing, brought into 0 to 360 degrees
+proc hold::margin {phase} {
+    expr {$phase - 360.0 * floor($phase / 360.0)}
+}
+
+# The three gains that the gain deck prints, in order
+proc hold::gains {output} {
+    set values [lmap {- value} [regexp -all -inline -line {^gain = (\S+)$} $output] {set value}]
+    if {[llength $values] != 3} {
+        error "ngspice printed [llength $values] gains, not 3"
+    }
+    foreach value $values {
+        if {![sizer::finite $value]} {
+            error "ngspice printed a gain of '$value'"
+        }
+    }
+    return $values
+}

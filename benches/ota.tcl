@@ -1,0 +1,46 @@
+# ota bench: DC gain over the swing, the supply current and the loop of the
+# hold-phase network at one corner
+set here [file dirname [file normalize [info script]]]
+lappend auto_path [file dirname $here]
+package require sizer
+source [file join $here lib settle.tcl]
+source [file join $here lib noise.tcl]
+source [file join $here lib hold.tcl]
+
+if {[catch {
+    foreach name {SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![info exists env($name)]} {
+            error "$name is not set; this bench runs under signoff"
+        }
+    }
+    set network [hold::network [file join $sizer::root build sizer predictions.tsv] $env(SIGNOFF_CORNER)]
+    set folder $env(SIGNOFF_DIR)
+    set bias [file join $sizer::root build netlist bias.spice]
+    set figures {}
+
+    set deck [file join $folder gain.spice]
+    hold::write $deck [hold::gain_deck $network $env(SIGNOFF_VDD) $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $bias]
+    set output [sizer::spice::run [file join $folder gain] $deck]
+    hold::check $output $deck
+    set gains [hold::gains $output]
+    foreach name {gain_low gain_mid gain_high} value $gains {
+        dict set figures $name [format %.0f $value]
+    }
+    dict set figures gain_min [format %.0f [tcl::mathfunc::min {*}$gains]]
+    dict set figures current_ma [format %.4f [hold::printed $output current_ma]]
+
+    set deck [file join $folder loop.spice]
+    hold::write $deck [hold::loop_deck $network $env(SIGNOFF_VDD) $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $bias]
+    set output [sizer::spice::run [file join $folder loop] $deck]
+    hold::check $output $deck
+    set phase [hold::printed $output loop_phase]
+    dict set figures crossing_mhz [format %.2f [expr {[hold::printed $output crossing_hz] / 1e6}]]
+    dict set figures phase_margin_deg [format %.1f [hold::margin $phase]]
+    dict set figures loop_gain_1k [format %.0f [hold::printed $output dc_loop_gain]]
+} message]} {
+    puts stderr "ota bench: $message"
+    exit 1
+}
+dict for {name value} $figures {
+    puts "$name = $value"
+}

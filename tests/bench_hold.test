@@ -1,0 +1,107 @@
+package require tcltest 2.5
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+lappend auto_path $root
+package require sizer
+foreach part {settle noise hold} {
+    source [file join $root benches lib $part.tcl]
+}
+
+proc fails {script} {
+    list [catch {uplevel 1 $script} message] $message
+}
+
+set header "corner\ttau_s\tnoise_hold_v\tsettle_time_s\tG_tau\tC_s_F\tC_f_F\tC_k_F\tC_L_F\tvsum_V"
+set row "tt\t1.2e-09\t4.5e-05\t8e-09\t5.6\t1e-12\t2.5e-13\t4e-14\t1.6e-12\t0.84"
+
+test network_row {the row of a corner, read under its header} -body {
+    set path [makeFile "# made here\n$header\n$row\n[string map {tt ss_hot} $row]\n" good.tsv $cases]
+    set network [hold::network $path ss_hot]
+    list [dict get $network corner] [dict get $network C_L_F] [dict get $network vsum_V]
+} -cleanup {removeFile good.tsv $cases} -result {ss_hot 1.6e-12 0.84}
+
+test network_missing_file {no predictions file} -body {
+    lindex [fails {hold::network [file join $cases no_such.tsv] tt}] 0
+} -result 1
+
+test network_missing_corner {a corner with no row} -body {
+    set path [makeFile "$header\n$row\n" one.tsv $cases]
+    fails {hold::network $path ff_cold}
+} -cleanup {removeFile one.tsv $cases} -match glob -result {1 {*has no prediction for corner ff_cold}}
+
+test network_missing_column {a header without C_L} -body {
+    set path [makeFile "[string map {C_L_F C_X_F} $header]\n$row\n" column.tsv $cases]
+    fails {hold::network $path tt}
+} -cleanup {removeFile column.tsv $cases} -match glob -result {1 {*the header has no column C_L_F}}
+
+test network_garbled {a capacitance that is not a number} -body {
+    set path [makeFile "$header\n[string map {1.6e-12 1.6pF} $row]\n" garbled.tsv $cases]
+    fails {hold::network $path tt}
+} -cleanup {removeFile garbled.tsv $cases} -match glob -result {1 {*:2: C_L_F is not a number: '1.6pF'}}
+
+test check_errors {an error line and a failed measure fail, a gmin warning does not} -body {
+    list [lindex [fails {hold::check "x = 1\nError: no such vector foo\n" deck}] 0] \
+        [lindex [fails {hold::check "meas tran fold_min_v failed!\n" deck}] 0] \
+        [lindex [fails {hold::check "Warning: Dynamic gmin stepping failed\nx = 1\n" deck}] 0]
+} -result {1 1 0}
+
+test printed_missing {a figure that ngspice did not print} -body {
+    lindex [fails {hold::printed "other = 1\n" fold_min_v}] 1
+} -result {ngspice printed no fold_min_v}
+
+# The margin is the returned phase brought into 0 to 360 degrees: a loop whose
+# return lags 97.5 degrees past inversion has 82.5 degrees, however ngspice
+# unwraps it
+test margin_hand {82.5 degrees from the phase printed in three windings} -body {
+    list [hold::margin 82.5] [hold::margin -277.5] [hold::margin 442.5]
+} -result {82.5 82.5 82.5}
+
+test gains_count {three gains are read in order, two or a garbled one fail} -body {
+    list [hold::gains "gain = 2500\ngain = 3100\ngain = 2400\n"] \
+        [lindex [fails {hold::gains "gain = 2500\ngain = 3100\n"}] 0] \
+        [lindex [fails {hold::gains "gain = 2500\ngain = nan\ngain = 1\n"}] 0]
+} -result {{2500 3100 2400} 1 1}
+
+# A step of 0.56 V that settles with tau 1 ns from 11 ns: it stays beyond
+# 0.8 mV of its final value until 11 ns + 1 ns ln(0.56 / 0.8 mV) = 17.551 ns
+proc step_file {name tau} {
+    global cases
+    set lines [list "time vout"]
+    for {set i 0} {$i <= 4000} {incr i} {
+        set time [expr {11e-9 + $i * 10e-12}]
+        lappend lines [format "%.6e %.9e" $time [expr {0.56 * (1.0 - exp(-($time - 11e-9) / $tau))}]]
+    }
+    makeFile [join $lines \n] $name $cases
+}
+
+test step_figures_hand {tau and the settling time of an exponential step, and the folding node's extremes} -body {
+    set path [step_file step.txt 1e-9]
+    set output [join [lmap name {fold_min_v fold_max_v gcp_min_v gcp_max_v gnp_min_v gnp_max_v} {set name "$name = 0.5"}] \n]
+    set figures [hold::step_figures $path {tau_s 1.1e-9 settle_time_s 8e-9} $output]
+    list [dict get $figures tau_ps] [dict get $figures tau_error_pct] [dict get $figures settle_ns] \
+        [dict get $figures settle_predicted_ns] [dict get $figures fold_min_v]
+} -cleanup {removeFile step.txt $cases} -result {1000.00 10.00 6.550 8.000 0.5000}
+
+# The noise figure stands only where the operating point holds: outputs
+# within 10 mV of VCM and summing nodes within 10 mV of VSUM (design review R7)
+proc noise_with {outp sp} {
+    global cases
+    set path [makeFile "frequency onoise_spectrum\n1e3 4e-8\n1e10 4e-8\n" flat.txt $cases]
+    set output "v(outp) = $outp\nv(outm) = 0.65\nv(sp) = $sp\nv(sm) = 0.84\nv(vsum) = 0.84\n"
+    set status [catch {hold::noise_figures $path {noise_hold_v 1e-3} $output} result]
+    removeFile flat.txt $cases
+    list $status $result
+}
+
+test noise_op_holds {9.9 mV off VCM stands, 10.1 mV is void} -body {
+    list [lindex [noise_with 0.6599 0.84] 0] [noise_with 0.6601 0.84] [lindex [noise_with 0.65 0.8501] 0]
+} -match glob -result {0 {1 {*outp sits 10.1 mV from VCM}} 1}
+
+# flat 40 nV/sqrt(Hz) over 1 kHz to 10 GHz is 4 mV rms at the output, 1 mV at the input
+test noise_hand {a flat spectrum referred to the input by the gain of 4} -body {
+    lindex [noise_with 0.65 0.84] 1
+} -result {noise_hold_uv 1000.00 noise_error_pct 0.00}
+
+cleanupTests
