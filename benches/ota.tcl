@@ -28,6 +28,7 @@ if {[catch {
     }
     dict set figures gain_min [format %.0f [tcl::mathfunc::min {*}$gains]]
     dict set figures current_ma [format %.4f [hold::printed $output current_ma]]
+    dict set figures cm_offset_mv [format %.1f [hold::printed $output cm_offset_mv]]
 
     set deck [file join $folder loop.spice]
     hold::write $deck [hold::loop_deck $network $env(SIGNOFF_VDD) $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $bias]
