@@ -3,10 +3,10 @@ Benches: the settling fit, the noise integral and ``sizer bench``
 
 The sizer predicts the settling time constant and the hold-phase noise of the
 stage, and the sign-off rows ``tau_prediction`` and ``noise_prediction`` hold
-those predictions to within 25% of ngspice. The ``sizer`` bench that will
-simulate the stage is not written yet. Its post script,
-``benches/sizer_fit.tcl``, and the two libraries it uses are, and this page
-describes them with the command that runs any sign-off bench while we design.
+those predictions to within 25% of ngspice. The ``sizer`` and ``ota`` benches
+simulate the amplifier and its bias (doc/ota.rst). This page describes the
+settling fit and the noise integral they use, the hold-phase network they
+build, and the command that runs any sign-off bench while we design.
 
 Running a bench
 ---------------
@@ -64,7 +64,7 @@ Settling time constant
 ``benches/lib/settle.tcl`` fits tau to a step response. The record must start
 at the step. The initial value is the first sample and the final value the
 mean of the samples in the last 2% of the record. The error is
-|final - v(t)|, and the fit is the least-squares line of ln(error) against t
+``abs(final - v(t))``, and the fit is the least-squares line of ln(error) against t
 over the samples whose error lies between 10% and 0.1% of the step. tau is
 minus the inverse of its slope. Rising and falling steps are fitted alike.
 
@@ -92,35 +92,67 @@ trapezoid on a linear frequency axis reads high where the density falls, by
 that is negative or nan, on a frequency that does not rise and on fewer than
 two points.
 
-The ``sizer`` post script
--------------------------
+The hold-phase benches
+----------------------
 
-``tclsh benches/sizer_fit.tcl PREDICTIONS ?STEP NOISE?`` reads ``step.txt``
-and ``noise.txt`` from ``$SIGNOFF_DIR`` unless two paths are given, and the
-sizer's predictions for ``$SIGNOFF_CORNER`` from a file of whitespace-separated
-rows ``corner tau_s noise_hold_v`` with ``#`` comments. It prints four
-figures:
+``benches/sizer_step.tcl`` and ``benches/ota.tcl`` are sign-off benches of the
+``command`` kind, so each writes its own decks for the corner it is run at,
+with the capacitors that the sizer gives for that corner. They read the
+columns ``tau_s``, ``noise_hold_v``, ``settle_time_s``, ``C_s_F``, ``C_f_F``,
+``C_k_F``, ``C_L_F`` and ``vsum_V`` of ``build/sizer/predictions.tsv``, which
+``sizer size -out build/sizer`` writes (``make build/sizer/predictions.tsv``).
+The decks and their reading are in ``benches/lib/hold.tcl``.
 
-=====================  ========================================================
-Figure                 Meaning
-=====================  ========================================================
-``tau_ps``             tau fitted to the step, in ps
-``tau_error_pct``      100 (predicted - simulated) / simulated for tau
-``noise_hold_uv``      integrated differential output noise divided by G = 4,
-                       in uV rms at the input
-``noise_error_pct``    100 (predicted - simulated) / simulated for the noise
-=====================  ========================================================
+The ``sizer`` bench holds the amplifier (``ota``, inputs on the summing
+nodes) and its bias in the hold-phase network of bench capacitors: C_s from a
+step source to each summing node, C_f from each output back to its summing
+node, C_k on the summing nodes and C_L on the outputs. Bench switches hold the
+summing nodes at VSUM until 10 ns, PH2 rises at 11 ns, and the bottom plates
+step by 0.07 V a side, so each output moves by the largest residue, 0.28 V.
+The record runs to 91 ns, a stretched hold against which the settling is
+taken. It prints:
 
-A prediction above the simulation gives a positive error. The script exits
-with 1 when the corner has no row, a corner is given twice, a prediction is
-not above zero, or a file or column is missing, and with 2 when the paths are
-not given and ``$SIGNOFF_DIR`` is not set.
+=========================  ====================================================
+Figure                     Meaning
+=========================  ====================================================
+``tau_ps``                 tau fitted to the differential step, in ps
+``tau_error_pct``          100 (predicted - simulated) / simulated for tau
+``settle_ns``              time from the start of hold until the output stays
+                           within 0.1% of R (0.8 mV differential) of its value
+                           at 91 ns
+``settle_predicted_ns``    the sizer's settling time with slewing
+``fold_min_v``, ``_max``   extremes of the folding node during the step
+``gcp_*``, ``gnp_*``       extremes of the PMOS and NMOS cascode gates (the
+                           boosters' outputs) during the step
+``noise_hold_uv``          .noise at the output in hold, 1 kHz to 10 GHz,
+                           divided by G = 4, in uV rms at the input
+``noise_error_pct``        100 (predicted - simulated) / simulated for the noise
+=========================  ====================================================
+
+For .noise the summing nodes reach DC through 100 Gohm to VSUM (design review
+R7). The switched-capacitor feedback node's off switches leak nanoamperes,
+which no 100 Gohm path can hold, so a 1 GH inductor ties it at DC to what its
+capacitors hold it at in steady state, VBNC plus the output common mode less
+VCM. Above 1 kHz that path is open and adds no noise. The noise figures are
+left out, with the reason in the log, unless the outputs sit within 10 mV of
+VCM and the summing nodes within 10 mV of VSUM, so their rows then fail.
+
+The ``ota`` bench drives the amplifier's inputs directly. A servo through
+1 GH sets the differential input that holds the output at -0.56 V, 0 and
++0.56 V, and an AC run at 10 Hz, where the servo is open, gives the DC gain at
+each (``gain_low``, ``gain_mid``, ``gain_high`` and the least, ``gain_min``).
+The operating point gives ``current_ma`` (amplifier and bias from VDD) and
+``cm_offset_mv`` (output common mode less VCM). The loop of the hold-phase
+network is broken at the amplifier's inputs, where a test source drives them
+while the summing nodes keep their capacitors: the loop gain is minus the
+signal that returns, which gives ``crossing_mhz``, ``phase_margin_deg`` and
+``loop_gain_1k``.
 
 Tests
 -----
 
 The tests are ``tests/settle.test``, ``tests/noise.test``,
-``tests/sizer_fit.test`` and ``tests/sizer_bench.test``. The hand cases are
+``tests/bench_hold.test`` and ``tests/sizer_bench.test``. The hand cases are
 worked out in their comments.
 
 - Settling: 0.5 V (1 - exp(-t/1 ns)), 1 kohm and 1 pF, every 0.1 ns to 20 ns
@@ -135,9 +167,13 @@ worked out in their comments.
 - kT/C: with R = 1 kohm, C = 1 pF and 300.15 K, sqrt(kT/C) is 64.374 uV. The
   pole is at 159.15 MHz and 1.0131% of the power lies above 10 GHz, so the
   band holds 64.047 uV, and the test allows 2%.
-- Post script: the two hand files with predictions 1% above (tt), 1% below
-  (ss_hot) and equal (ff_cold) give ``tau_ps = 1000.00``,
-  ``noise_hold_uv = 250.00`` and errors of 1.00, -1.00 and 0.00%.
+- Hold-phase benches: an exponential step of 0.56 V with tau 1 ns from 11 ns
+  gives ``tau_ps = 1000.00`` and ``settle_ns = 6.550`` (1 ns ln(0.56 / 0.8 mV)),
+  and a prediction 10% above reads +10.00%. A flat 40 nV/sqrt(Hz) at the
+  output is 1 mV at the input. Outputs 9.9 mV from VCM keep the noise figure
+  and 10.1 mV void it. The margin is the returned phase in 0 to 360 degrees
+  (82.5 degrees from 82.5, -277.5 and 442.5), and the predictions file is
+  refused without a column, with a garbled number or without the corner.
 - ``sizer bench``: a stand-in ``signoff`` (``tests/cases/signoff_stub``) is
   put first on the path for the figures, a failing run, a run with no figure,
   a cut summary, a bad corner and the usage errors, and the real latch bench
@@ -154,4 +190,4 @@ RC step, 2 kohm and 1 pF a side, 1 V fall   2.0000 ns   2.0000 ns
 kT/C, 1 kohm into 1 pF, 1 kHz to 10 GHz     64.047 uV   64.116 uV
 ==========================================  ==========  ==========
 
-The ``sizer`` bench itself was not run, because its deck does not exist yet.
+The hold-phase benches' figures at every corner are in doc/ota.rst.

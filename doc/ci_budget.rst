@@ -51,7 +51,7 @@ load every table and simulate one nf=8 device of each kind.
 ``tests/sizer_bench.test`` runs the latch bench once more through
 ``sizer bench`` at tt. At commit b91b1f1 it took 23.3 s
 (``taskset -c 4,5 tclsh tests/all.tcl sizer_bench``), and the settling,
-noise and ``sizer_fit`` tests took under a second together. The whole of
+noise and post-script tests took under a second together. The whole of
 ``taskset -c 4,5 tclsh tests/all.tcl`` ran 577 tests in 199 s at that commit,
 on a tree with the tables built. The table above was not measured again.
 

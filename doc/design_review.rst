@@ -208,10 +208,11 @@ more, hunting faults at limits, errors and mode changes.
      - C_f is disconnected from the output in track and its output plate
        held at VCM by its own switch. The outputs are shorted together while
        the CMFB holds their common mode.
-     - not built yet: the ``ota`` schematic with those switches, and the
-       ``residue`` bench's end-segment conversions repeated with a 5 mV source
-       in series with one amplifier input (``unbuilt:cell:ota``,
-       ``mdac4:spec:gain_error``)
+     - the output short in track is in ``xschem/ota.sch`` (MSON/MSOP,
+       doc/ota.rst). The C_f switches belong to the array, and the
+       ``residue`` bench's end-segment conversions with a 5 mV source in
+       series with one amplifier input are not built yet
+       (``unbuilt:cell:capdac``, ``mdac4:spec:gain_error``)
    * - T2
      - The summing node jumps by V_o/G_tau at the start of hold, so the
        pair's current moves by more than the folding branch carries. The
@@ -225,9 +226,11 @@ more, hunting faults at limits, errors and mode changes.
        outputs with a following ``capdac``.
      - the slewing time in ``sizer size`` and the hand case
        ``slewing_hand`` in tests/sizer_model.test (2.8 ns of slewing,
-       19.202 ns in all). The clamps, the shorting switches and the
-       ``settling`` bench with a following array are not built yet
-       (``unbuilt:cell:ota``, ``unbuilt:cell:capdac``,
+       19.202 ns in all). The clamps are in ``xschem/ota.sch``, and the
+       ``sizer`` bench prints the folding node and booster outputs during the
+       largest step, which stay off the rails at every corner (doc/ota.rst).
+       The shorting switches and the ``settling`` bench with a following
+       array are not built yet (``unbuilt:cell:capdac``,
        ``mdac4:spec:settling``)
    * - T3
      - With C_L held at 2.5 pF, 165 fF units beat 120 fF units, and the order

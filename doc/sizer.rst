@@ -1,5 +1,5 @@
 Sizer: equations, choice of N and the schematic writer
-=====================================================
+======================================================
 
 The sizer designs the amplifier of the stage from the amplifier-scaling and
 noise equations of the Pipeline ADC note (sections "Amplifier Scaling" and

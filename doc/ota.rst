@@ -1,0 +1,167 @@
+Amplifier and bias
+==================
+
+The stage's amplifier (``xschem/ota.sch``) is a fully differential folded
+cascode with an nfet_01v8_lvt input pair at VSUM, drawn at the unit and N that
+``sizer size`` chooses (doc/sizer.rst). Its bias (``xschem/bias.sch``) makes
+every gate voltage from the 10 uA of IBIAS. Both are schematics only: their
+layouts are the next step, so their sign-off rows hold the schematics.
+
+Circuit
+-------
+
+The input pair MIP/MIM sits on the tail MT. Each input drain is a folding
+node, fed by a PMOS source (MSP/MSM) that carries the pair's current and the
+branch's. The branch runs through a PMOS cascode (MCP/MCM) to the output and
+through an NMOS cascode (MNP/MNM) to a sink (MKP/MKM). The sinks' gates are
+the common-mode feedback node CMFB, so the whole branch current is under the
+feedback and any error of the bias mirrors becomes a gate voltage, not an
+output offset.
+
+Four gain boosters hold the cascodes' sources at references 0.2 V from the
+rails (VRP and VRN). The two PMOS cascodes have boosters with an nfet_01v8_lvt
+pair, because their inputs sit 0.2 V under VDD. The NMOS cascodes have
+boosters with a native nfet_03v3_nvt pair, because their inputs sit 0.2 V
+over VSS. Each booster is a five-transistor amplifier with a PMOS mirror load.
+
+The common-mode feedback is switched-capacitor. CCP/CCM (98 fF) couple the
+outputs to CMFB. In PH1 CSP/CSM (50 fF) are charged between VCM and VBNC, and
+in PH2 they are switched in parallel with CCP/CCM, so in steady state CMFB
+sits at VBNC plus the output common mode less VCM. The outputs are shorted
+together in PH1 (design review T1). The switches are transmission gates, and
+the amplifier makes PH1 and PH2's complements itself.
+
+Clamps (design review T2): MQP/MQM keep each folding node within a threshold
+of VDD, MBPxQ keeps each PMOS cascode gate under its booster's tail plus a
+threshold, and MQNP/MQNM keep each NMOS cascode gate over VRP less a
+threshold. None conducts at the operating point.
+
+The bias cell mirrors IBIAS to 10 uA branches. The folding sources, the tail
+and the sinks' reference VBNC come from replicas of 1/80, 1/114 and 1/23 of
+their devices, each held at a V_DS of 0.2 V by a cascode whose gate is a
+matched device over a 20 kohm xhigh-poly resistor carrying 10 uA. VSUM is an
+input device at the pair's current density over the same 0.2 V, as the
+sizer's VSUM is the tail's V_DS plus the pair's V_GS. VRN and VRP are 10 uA
+through 20 kohm from each rail.
+
+Every element of both cells is a kit device (nfet_01v8_lvt,
+pfet_01v8_lvt at L of 0.35 um or more, nfet_03v3_nvt, cap_mim_m3_1 and
+res_xhigh_po_0p35).
+
+========  ============================  ======================================
+Port      Cell                          Use
+========  ============================  ======================================
+INP, INM  ota                           inputs, the summing nodes
+OUTP      ota                           OUTP = A (INP - INM)
+OUTM      ota                           the other output
+CMFB      ota                           feedback node, for the benches' DC path
+VCM       ota                           output common mode
+PH1, PH2  ota                           track and hold clocks
+IBIAS     bias                          10 uA into the cell
+VBT, VBP  bias to ota                   tail and folding-source gates
+VBNC      bias to ota                   the sinks' gate at VCM, CMFB's reference
+VRN, VRP  bias to ota                   booster references, 0.2 V from VSS and VDD
+VBB       bias to ota                   booster tails
+VSUM      bias                          the summing nodes' reset level
+========  ============================  ======================================
+
+Sizes
+-----
+
+The sizer's roles reach ``xschem/ota.sch`` through ``xschem/ota.roles`` (the
+instance and the part of a role's width it takes): ``make sizes`` runs
+``sizer size -out build/sizer`` and then ``sizer write``, and
+``tests/sizer_ota.test`` holds the committed schematic to what ``sizer size``
+prints. The boosters, switches, clamps, capacitors and bias replicas are sized
+by hand in the schematics.
+
+======  ==============  =======  ====  ===  ====================================
+Device  Type            W um     L um  nf   Note
+======  ==============  =======  ====  ===  ====================================
+MIP     nfet_01v8_lvt   96.80    0.15  20   input, 571 uA, gm/ID 18 at tt
+MT      nfet_01v8_lvt   621.25   1     125  tail, 1.14 mA at V_DS 0.2 V
+MSP     pfet_01v8_lvt   1277.44  0.5   256  folding source, 800 uA
+MCP     pfet_01v8_lvt   558.88   0.5   112  PMOS cascode, 229 uA
+MNP     nfet_01v8_lvt   134.73   0.5   27   NMOS cascode
+MKP     nfet_01v8_lvt   43.11    0.5   9    sink, gate on CMFB
+MBP1A   nfet_01v8_lvt   3        1     2    PMOS-cascode booster pair, 40 uA tail
+MBN1A   nfet_03v3_nvt   60       0.9   12   NMOS-cascode booster pair, 20 uA tail
+CCP     cap_mim_m3_1    7 x 7    \-    \-   98 fF
+CSP     cap_mim_m3_1    5 x 5    \-    \-   50 fF
+======  ==============  =======  ====  ===  ====================================
+
+Bench figures
+-------------
+
+The ``ota`` and ``sizer`` benches (doc/benches.rst) ran on the schematic
+netlists with ``signoff sim signoff/mdac4.toml ota --schematic --corner C``
+and the same for ``sizer``, at commit 5c7b7c9. The sizer's figures are from
+``build/sizer/predictions.tsv`` of the same commit.
+
+=========================  ======  ======  =======  =======
+Figure                     tt      ss_hot  ff_cold  ss_cold
+=========================  ======  ======  =======  =======
+DC gain at VCM             2797    1731    3603     376
+DC gain at ±0.28 V a side  2227    524     3320     228
+output common mode, mV     -3.0    4.3     -1.5     -0.3
+current, ota and bias, mA  1.686   1.723   1.666    1.619
+loop crossing, MHz         75.4    63.8    94.8     93.6
+phase margin, degrees      76.3    76.9    77.0     79.7
+=========================  ======  ======  =======  =======
+
+=============================  ======  ======  =======  =======
+Figure                         tt      ss_hot  ff_cold  ss_cold
+=============================  ======  ======  =======  =======
+tau fitted, ns                 6.01    15.21   5.72     8.52
+tau predicted, ns              1.168   1.459   0.918    1.098
+tau_error_pct                  -80.6   -90.4   -84.0    -87.1
+settled to 0.1% of R, ns       31.2    49.2    25.9     35.1
+predicted with slewing, ns     8.16    10.00   6.58     7.92
+folding node lowest, V         1.182   1.071   1.305    1.084
+folding node highest, V        1.277   1.157   1.395    1.164
+PMOS cascode gate lowest, V    0.690   0.521   0.792    0.351
+PMOS cascode gate highest, V   0.766   0.644   0.857    0.411
+NMOS cascode gate lowest, V    0.749   0.768   0.737    0.818
+NMOS cascode gate highest, V   0.787   0.801   0.781    0.852
+hold noise at the input, uV    79.9    84.0    74.4     55.4
+predicted, uV                  45.1    46.8    42.6     38.2
+noise_error_pct                -44.2   -44.8   -43.2    -31.7
+=============================  ======  ======  =======  =======
+
+The phase margin of the hold-phase loop is 76 to 80 degrees and the
+current of amplifier, boosters and bias stays under the 1.8 mA of the budget.
+The rest is not met yet:
+
+- Settling. Each step rises with about the predicted time constant, then
+  overshoots by about 9% (50 mV at tt, 9 ns into hold) and comes back with a
+  time constant of several ns. That is the doublet of the PMOS cascodes'
+  boosters: each drives the gate of a 559 um cascode (about 2.4 pF) with
+  0.3 mS, a closed-loop bandwidth near 20 MHz, below the main loop's 64 MHz
+  to 95 MHz crossing. A booster five times faster costs about 0.4 mA for the
+  two, and one attempt at twice the current without a compensation capacitor
+  (this commit) halved the tail at tt but did not remove it. A smaller PMOS
+  cascode (gm/ID 12 at 0.35 um, about a third of the gate) would make the
+  booster's task easier, and the sizer does not weigh the boosters' speed yet.
+  Because of the doublet the fit between 10% and 0.1% of the step measures
+  the tail, so ``tau_error_pct`` reads -80% to -90%.
+- DC gain over the swing. The boosters reach a loop gain of 20 to 40, not the
+  100 that the sizer asked for (doc/sizer.rst), so the gain at the ends of
+  ±0.28 V is 2227 at tt and 524 at ss_hot against 2900, and only ff_cold
+  holds it. At ss_cold the PMOS cascodes' boosters run out of headroom: their
+  input pair's sources sit near 0.26 V under gates at 1.08 V while their
+  outputs must pull the cascode gates down to 0.35 V, so their input devices
+  leave saturation and the DC gain falls to 376 at VCM.
+- Noise. The simulated hold noise is 32% to 45% above the sizer's, which
+  counts only the pair, the folding sources and the sinks. The boosters, the
+  switched-capacitor network and the bias are not in the model.
+- The common-mode step of the ``ota`` bench (100 mV) is not in the bench yet.
+  Two scratch decks, not committed, were tried: with the 1 GH DC path on CMFB
+  the run diverged (672 V at 36 ns, tt), and without it, at ss_cold, a 0.3 V
+  kick through 1 pF onto each output left the common mode at 0.79 V, 0.12 V
+  over where it started, 40 ns later. Neither is understood yet.
+- VBNC is trimmed by the width of its replica (MK1, 2.8 um) so that the output
+  common mode sits within 5 mV of VCM at all four corners. A change of the
+  folding sources or the tail moves it again.
+
+What is left is listed in ``signoff/pending``: the layouts, the rows that the
+schematic misses, and the benches not written yet.

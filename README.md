@@ -2,7 +2,7 @@
 
 This repository holds the first stage of a pipeline ADC on SKY130 and the Tcl sizer that designs it. The stage, `mdac4`, is a gain-of-4 switched-capacitor MDAC with eight unit capacitors, a feedback capacitor of two units and a thermometer sub-ADC of eight dynamic latches. It runs at 20 MS/s from 1.3 V to 1.5 V. Everything is drawn at transistor level with the kit's low-threshold devices and MIM capacitors.
 
-The cells are built one at a time. The dynamic latch is the first that goes from schematic to a signed-off layout. Every cell, row and view that is not built or not met yet is listed, with its reason, in `signoff/pending`.
+The cells are built one at a time. The dynamic latch is the first that goes from schematic to a signed-off layout. The amplifier and its bias are drawn as schematics, sized by the sizer, and simulated by the `ota` and `sizer` benches (doc/ota.rst). Every cell, row and view that is not built or not met yet is listed, with its reason, in `signoff/pending`.
 
 ## Getting started
 
@@ -48,7 +48,7 @@ The sizer is run as `sizer/bin/sizer COMMAND` from the top of the repository.
 | `sizer plot` | draws the gm/ID figures of the tables |
 | `sizer bench NAME` | runs one sign-off bench on the schematics at a corner (`-corner`, tt by default) and prints its figures without judging them |
 
-doc/sizer_tables.rst and doc/sizer.rst describe the tables and the model, and doc/benches.rst the settling fit, the noise integral and `sizer bench`.
+doc/sizer_tables.rst and doc/sizer.rst describe the tables and the model, doc/benches.rst the settling fit, the noise integral, the hold-phase benches and `sizer bench`, and doc/ota.rst the amplifier. `make sizes` writes the sizes that `sizer size` chooses into `xschem/ota.sch`.
 
 ## Layout of the repository
 
