@@ -300,14 +300,16 @@ Sizing the stage
 ----------------
 
 The results below are from ``sizer size`` and ``sizer predict`` on
-``sizer/stages/mdac4.tcl`` at commit 5155688, with the device tables of
+``sizer/stages/mdac4.tcl`` at commit 183bcd7, with the device tables of
 ``make tables`` (swept under hsa, four corners, nfet_01v8_lvt from
 L = 0.15 um). The stage file tries 144 NMOS-input units: input gm/ID of 15,
 18 and 21, input L of 0.15 um, 0.18 um, 0.25 um and 0.35 um, booster loop
 gains of 50 and 100, branches of 0.3, 0.4 and 0.5 of the pair's current and
-MIM sides of 5.4 um and 6.0 um. The tail is a native nfet_03v3_nvt at
-V_DS = 0.2 V, the folding sources are pfet_01v8_lvt at gm/ID 12 and
-V_DS = 0.2 V, and the load is eight C_j plus 0.6 pF.
+MIM sides of 5.4 um and 6.0 um. The tail is an nfet_01v8_lvt at L = 1 um
+and V_DS = 0.2 V (a native tail mirrored too poorly, doc/ota.rst), the
+folding sources are pfet_01v8_lvt at gm/ID 12 and V_DS = 0.2 V, the sinks
+nfet_01v8_lvt at gm/ID 12 and L = 0.5 um under the common-mode feedback, and
+the load is eight C_j plus 0.6 pF.
 
 59 units pass, all with boosters of loop gain 100. Every unit with a loop
 gain of 50 misses the gain of 2900 at the high end of the swing, where the
@@ -325,10 +327,10 @@ tau* = 0.569 ns, far above the budget, so N = 57.14 is drawn, the most that
 =======  ======  ======  =====  ======  ======  ======  ======  =====  =====  ======  =====  ========
 Corner   C_j fF  C_L pF  G_tau  g_m mS  C_i pF  tau ns  t_s ns  Gain   Swing  VSUM V  Pole   Noise uV
 =======  ======  ======  =====  ======  ======  ======  ======  =====  =====  ======  =====  ========
-tt       124.8   1.599   5.61   10.29   0.111   1.168   8.16    8644   336    0.841   3.3    123.6
-ss_hot   145.2   1.762   5.52   8.98    0.110   1.459   10.00   3570   319    0.869   3.4    124.6
-ff_cold  105.0   1.440   5.73   11.97   0.114   0.918   6.58    12351  356    0.816   3.5    120.0
-ss_cold  145.2   1.762   5.53   11.86   0.112   1.098   7.92    6597   355    0.934   4.0    103.5
+tt       124.8   1.599   5.61   10.29   0.111   1.168   8.16    8584   336    0.841   3.3    123.4
+ss_hot   145.2   1.762   5.52   8.98    0.110   1.459   10.00   3554   319    0.869   3.4    124.5
+ff_cold  105.0   1.440   5.73   11.97   0.114   0.918   6.58    12264  356    0.816   3.5    119.9
+ss_cold  145.2   1.762   5.53   11.86   0.112   1.098   7.92    6572   355    0.934   4.0    103.4
 =======  ======  ======  =====  ======  ======  ======  ======  =====  =====  ======  =====  ========
 
 t_s is the settling time of the largest residue with slewing (1.43 ns to
@@ -343,11 +345,11 @@ at ss_hot) adds under 1 fF. VSUM comes out 0.82 V to 0.93 V, above the plan's
 Role    Device          W um     L um  nf   gm/ID  I uA
 ======  ==============  =======  ====  ===  =====  =====
 input   nfet_01v8_lvt   96.84    0.15  20   18.00  571.4
-tail    nfet_03v3_nvt   611.60   0.80  123  14.00  1142.9
+tail    nfet_01v8_lvt   621.79   1.00  125  14.00  1142.9
 psrc    pfet_01v8_lvt   1276.96  0.50  256  12.00  800.0
 pcas    pfet_01v8_lvt   559.36   0.50  112  14.00  228.6
 ncas    nfet_01v8_lvt   134.61   0.50  27   18.00  228.6
-sink    nfet_01v8_lvt   246.02   2.00  50   14.00  228.6
+sink    nfet_01v8_lvt   43.10    0.50  9    12.00  228.6
 reset   nfet_01v8_lvt   1.28     0.15  1    \-     \-
 ======  ==============  =======  ====  ===  =====  =====
 
