@@ -3,23 +3,15 @@
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file dirname $here]
 package require sizer
-source [file join $here lib settle.tcl]
-source [file join $here lib noise.tcl]
 source [file join $here lib hold.tcl]
 
 if {[catch {
-    foreach name {SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_HEADER SIGNOFF_NETLIST} {
-        if {![info exists env($name)]} {
-            error "$name is not set; this bench runs under signoff"
-        }
-    }
-    set network [hold::network [file join $sizer::root build sizer predictions.tsv] $env(SIGNOFF_CORNER)]
-    set folder $env(SIGNOFF_DIR)
-    set bias [file join $sizer::root build netlist bias.spice]
+    set run [hold::setup]
+    dict with run {}
     set figures {}
 
     set deck [file join $folder gain.spice]
-    hold::write $deck [hold::gain_deck $network $env(SIGNOFF_VDD) $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $bias]
+    hold::write $deck [hold::gain_deck $network $vdd $header $netlist $bias]
     set output [sizer::spice::run [file join $folder gain] $deck]
     hold::check $output $deck
     set gains [hold::gains $output]
@@ -31,7 +23,7 @@ if {[catch {
     dict set figures cm_offset_mv [format %.1f [hold::printed $output cm_offset_mv]]
 
     set deck [file join $folder loop.spice]
-    hold::write $deck [hold::loop_deck $network $env(SIGNOFF_VDD) $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $bias]
+    hold::write $deck [hold::loop_deck $network $vdd $header $netlist $bias]
     set output [sizer::spice::run [file join $folder loop] $deck]
     hold::check $output $deck
     set phase [hold::printed $output loop_phase]

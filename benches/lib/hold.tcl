@@ -1,4 +1,6 @@
 # The hold-phase network of the sizer bench: decks and figures
+source [file join [file dirname [info script]] settle.tcl]
+source [file join [file dirname [info script]] noise.tcl]
 
 namespace eval hold {
     # the largest residue a side, the stage's gain and the error allowed a side
@@ -13,6 +15,21 @@ namespace eval hold {
     variable hold_end 91e-9
     # the operating point that .noise needs (design review R7)
     variable op_limit 10e-3
+}
+
+# What a hold-phase bench needs from signoff and the sizer: the corner's
+# network, the run folder, the supply, the header, the netlist and the bias
+proc hold::setup {} {
+    global env
+    foreach name {SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![info exists env($name)]} {
+            error "$name is not set; this bench runs under signoff"
+        }
+    }
+    dict create \
+        network [network [file join $sizer::root build sizer predictions.tsv] $env(SIGNOFF_CORNER)] \
+        folder $env(SIGNOFF_DIR) vdd $env(SIGNOFF_VDD) header $env(SIGNOFF_HEADER) \
+        netlist $env(SIGNOFF_NETLIST) bias [file join $sizer::root build netlist bias.spice]
 }
 
 # The sizer's figures at a corner from the predictions that sizer size -out wrote

@@ -1,4 +1,5 @@
 # Latch regeneration time constant from resolution times
+source [file join [file dirname [info script]] fit.tcl]
 
 namespace eval regen {
     variable number {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$}
@@ -101,13 +102,5 @@ proc regen::tau {pairs limit} {
         error "points at or below $limit V span less than a decade"
     }
 
-    set mean_x [expr {[tcl::mathop::+ {*}$xs] / $count}]
-    set mean_y [expr {[tcl::mathop::+ {*}$ys] / $count}]
-    set sxy 0.0
-    set sxx 0.0
-    foreach x $xs y $ys {
-        set sxy [expr {$sxy + ($x - $mean_x) * ($y - $mean_y)}]
-        set sxx [expr {$sxx + ($x - $mean_x) ** 2}]
-    }
-    return [expr {-$sxy / $sxx}]
+    return [expr {-[fit::slope $xs $ys]}]
 }

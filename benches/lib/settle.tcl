@@ -1,5 +1,6 @@
 # Settling time constant of a step response
 source [file join [file dirname [info script]] wrdata.tcl]
+source [file join [file dirname [info script]] fit.tcl]
 
 namespace eval settle {
     # the fit's window, as error in parts of the step
@@ -81,16 +82,7 @@ proc settle::tau {samples} {
             $count [expr {100 * $upper}] [expr {100 * $lower}] $least_samples]
     }
 
-    # least-squares line
-    set mean_x [expr {[tcl::mathop::+ {*}$xs] / $count}]
-    set mean_y [expr {[tcl::mathop::+ {*}$ys] / $count}]
-    set sxy 0.0
-    set sxx 0.0
-    foreach x $xs y $ys {
-        set sxy [expr {$sxy + ($x - $mean_x) * ($y - $mean_y)}]
-        set sxx [expr {$sxx + ($x - $mean_x) ** 2}]
-    }
-    set slope [expr {$sxy / $sxx}]
+    set slope [fit::slope $xs $ys]
     if {$slope >= 0} {
         error [format "the error does not fall between %g%% and %g%% of the step" \
             [expr {100 * $upper}] [expr {100 * $lower}]]
