@@ -1,5 +1,5 @@
-# ota bench: DC gain over the swing, the supply current and the loop of the
-# hold-phase network at one corner
+# ota bench: DC gain over the swing, the supply current, the loop of the
+# hold-phase network and a common-mode step at one corner
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file dirname $here]
 package require sizer
@@ -30,6 +30,12 @@ if {[catch {
     dict set figures crossing_mhz [format %.2f [expr {[hold::printed $output crossing_hz] / 1e6}]]
     dict set figures phase_margin_deg [format %.1f [hold::margin $phase]]
     dict set figures loop_gain_1k [format %.0f [hold::printed $output dc_loop_gain]]
+
+    set deck [file join $folder common.spice]
+    hold::write $deck [hold::common_deck $network $vdd $header $netlist $bias]
+    set output [sizer::spice::run [file join $folder common] $deck]
+    hold::check $output $deck
+    set figures [dict merge $figures [hold::common_figures [file join $folder common common.txt]]]
 } message]} {
     puts stderr "ota bench: $message"
     exit 1

@@ -146,7 +146,12 @@ The operating point gives ``current_ma`` (amplifier and bias from VDD) and
 network is broken at the amplifier's inputs, where a test source drives them
 while the summing nodes keep their capacitors: the loop gain is minus the
 signal that returns, which gives ``crossing_mhz``, ``phase_margin_deg`` and
-``loop_gain_1k``.
+``loop_gain_1k``. Last, from the steady state of the operating point (a bench
+switch holds CMFB where its capacitors would and opens at 0.5 ns), a 0.3 V
+step at 1 ns through 1 pF onto each output moves the common mode by about
+100 mV, and the bench prints the move (``common_step_mv``) and the time from
+the kick until the common mode stays within 1 mV of where it stood
+(``common_settle_ns``).
 
 Tests
 -----
@@ -173,7 +178,10 @@ worked out in their comments.
   output is 1 mV at the input. Outputs 9.9 mV from VCM keep the noise figure
   and 10.1 mV void it. The margin is the returned phase in 0 to 360 degrees
   (82.5 degrees from 82.5, -277.5 and 442.5), and the predictions file is
-  refused without a column, with a garbled number or without the corner.
+  refused without a column, with a garbled number or without the corner. A
+  common-mode record that jumps by 0.1 V at 1 ns and decays with 2 ns settles
+  within 1 mV 9.21 ns after the kick (to the record's 20 ps), and one that
+  has not settled or has no sample before the kick fails.
 - ``sizer bench``: a stand-in ``signoff`` (``tests/cases/signoff_stub``) is
   put first on the path for the figures, a failing run, a run with no figure,
   a cut summary, a bad corner and the usage errors, and the real latch bench

@@ -95,8 +95,15 @@ Bench figures
 
 The ``ota`` and ``sizer`` benches (doc/benches.rst) ran on the schematic
 netlists with ``signoff sim signoff/mdac4.toml ota --schematic --corner C``
-and the same for ``sizer``, at commit 5c7b7c9. The sizer's figures are from
-``build/sizer/predictions.tsv`` of the same commit.
+and the same for ``sizer``, at commit 5c7b7c9, on the schematics that are
+unchanged since. The common-mode step was added to the ``ota`` bench later and
+its two rows come from ``sizer bench ota -corner C`` on the same schematics.
+The sizer's figures are from ``build/sizer/predictions.tsv`` of the same
+commit. ``tests/ota_bench.test`` runs the ``ota`` bench at every corner and
+holds the margin (at least 60 degrees), the current (at most 1.8 mA), the
+output common mode (within 10 mV of VCM), the gain over the swing (at least
+2900) and the common-mode step (within 1 mV in 19 ns); the misses are listed
+in ``tests/misses``.
 
 =========================  ======  ======  =======  =======
 Figure                     tt      ss_hot  ff_cold  ss_cold
@@ -107,6 +114,8 @@ output common mode, mV     -3.0    4.3     -1.5     -0.3
 current, ota and bias, mA  1.686   1.723   1.666    1.619
 loop crossing, MHz         75.4    63.8    94.8     93.6
 phase margin, degrees      76.3    76.9    77.0     79.7
+common-mode step, mV       103.6   97.3    110.4    97.4
+settled within 1 mV, ns    14.5    7.7     13.1     28.2
 =========================  ======  ======  =======  =======
 
 =============================  ======  ======  =======  =======
@@ -154,11 +163,13 @@ The rest is not met yet:
 - Noise. The simulated hold noise is 32% to 45% above the sizer's, which
   counts only the pair, the folding sources and the sinks. The boosters, the
   switched-capacitor network and the bias are not in the model.
-- The common-mode step of the ``ota`` bench (100 mV) is not in the bench yet.
-  Two scratch decks, not committed, were tried: with the 1 GH DC path on CMFB
-  the run diverged (672 V at 36 ns, tt), and without it, at ss_cold, a 0.3 V
-  kick through 1 pF onto each output left the common mode at 0.79 V, 0.12 V
-  over where it started, 40 ns later. Neither is understood yet.
+- The common mode. A step of about 100 mV, from a 0.3 V step through 1 pF
+  onto each output, settles within 1 mV in 7.7 ns to 14.5 ns, but at ss_cold
+  it takes 28.2 ns, longer than the hold. The bench starts from the steady
+  state: a bench switch holds CMFB at VBNC plus the output common mode less
+  VCM for the operating point and opens at 0.5 ns. With the 1 GH inductor of
+  the .noise deck in its place the transient diverged (672 V at 36 ns, tt, in
+  a scratch deck that is not committed).
 - VBNC is trimmed by the width of its replica (MK1, 2.8 um) so that the output
   common mode sits within 5 mV of VCM at all four corners. A change of the
   folding sources or the tail moves it again.

@@ -104,4 +104,36 @@ test noise_hand {a flat spectrum referred to the input by the gain of 4} -body {
     lindex [noise_with 0.65 0.84] 1
 } -result {noise_hold_uv 1000.00 noise_error_pct 0.00}
 
+# A common-mode record that stands at 0.65 V, jumps by 0.1 V at 1 ns and
+# decays with 2 ns: it comes within 1 mV at 1 ns + 2 ns ln(100) = 10.21 ns,
+# 9.210 ns after the kick
+proc common_file {name tau {until 41e-9}} {
+    global cases
+    set lines [list "time common"]
+    for {set time 0.0} {$time <= $until} {set time [expr {$time + 20e-12}]} {
+        set value 0.65
+        if {$time >= 1e-9} {
+            set value [expr {0.65 + 0.1 * exp(-($time - 1e-9) / $tau)}]
+        }
+        lappend lines [format "%.6e %.9e" $time $value]
+    }
+    makeFile [join $lines \n] $name $cases
+}
+
+test common_hand {the step and the settling time of a common-mode kick, to the 20 ps of the record} -body {
+    set path [common_file common.txt 2e-9]
+    set figures [hold::common_figures $path]
+    list [dict get $figures common_step_mv] [expr {abs([dict get $figures common_settle_ns] - 9.210) <= 0.02}]
+} -cleanup {removeFile common.txt $cases} -result {100.0 1}
+
+test common_not_settled {a record that ends before the common mode settles fails} -body {
+    set path [common_file slow.txt 20e-9]
+    lindex [fails {hold::common_figures $path}] 1
+} -cleanup {removeFile slow.txt $cases} -match glob -result {*still more than 1 mV*}
+
+test common_no_start {a record that starts after the kick fails} -body {
+    set path [makeFile "time common\n2e-9 0.7\n3e-9 0.65\n" late.txt $cases]
+    lindex [fails {hold::common_figures $path}] 1
+} -cleanup {removeFile late.txt $cases} -match glob -result {*no sample before the kick*}
+
 cleanupTests

@@ -5,9 +5,11 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 
 # The amplifier's own budgets, which no row of the specification holds: the
 # hold-phase loop's margin, the current of amplifier, boosters and bias, the
-# output common mode that .noise needs (design review R7) and the DC gain over
-# the swing. The ota bench runs once at each corner through sizer bench.
-set limits {phase_margin_deg {min 60} current_ma {max 1.8} cm_offset_mv {min -10 max 10} gain_min {min 2900}}
+# output common mode that .noise needs (design review R7), the DC gain over
+# the swing and a 100 mV common-mode step settled within the hold less its
+# dead time. The ota bench runs once at each corner through sizer bench.
+set limits {phase_margin_deg {min 60} current_ma {max 1.8} cm_offset_mv {min -10 max 10} gain_min {min 2900}
+    common_settle_ns {max 19}}
 
 proc bench {corner} {
     global root

@@ -231,16 +231,23 @@ proc hold::static {vdd} {
         "LCM cmfb cmref 1g"
 }
 
-# The bare amplifier and its bias with the bench's DC paths, for the ota bench
-proc hold::bare {network vdd header netlist bias} {
+# The bare amplifier and its bias with the bench's DC paths, for the ota
+# bench. The feedback node's path is the 1 GH inductor, or for a transient a
+# bench switch that holds it only for the operating point and opens at 0.5 ns.
+proc hold::bare {network vdd header netlist bias {path inductor}} {
     variable vcm
+    set lines [list "LCM cmfb cmref 1g"]
+    if {$path eq "switch"} {
+        set lines [list "SCM cmfb cmref release 0 dcpath" "VREL release 0 pwl(0 1 0.5n 1 0.6n 0)" \
+            ".model dcpath sw vt=0.5 vh=0.01 ron=1k roff=1e15"]
+    }
     join [list \
         ".include \"$header\"" ".include \"$netlist\"" ".include \"$bias\"" \
         "VDD vdd 0 $vdd" "IB vdd ibias 10u" "VCM vcm 0 $vcm" \
         "XB ibias vbt vbp vbnc vsum vrn vrp vbb vdd 0 bias" \
         "VP1 ph1 0 0" "VP2 ph2 0 $vdd" \
         "ECM cmref 0 vol='v(vbnc) + (v(outp) + v(outm)) / 2 - v(vcm)'" \
-        "LCM cmfb cmref 1g" \
+        {*}$lines \
         "CLP outp 0 [dict get $network C_L_F]" "CLM outm 0 [dict get $network C_L_F]" \
         "X1 inp inm vcm ph1 ph2 vbnc vbt vbp vrn vrp vbb outp outm cmfb vdd 0 ota"] \n
 }
@@ -320,4 +327,53 @@ proc hold::gains {output} {
         }
     }
     return $values
+}
+
+# A common-mode step of about 100 mV in hold: a 0.3 V step at 1 ns through
+# 1 pF onto each output, from the steady state that the operating point gives
+proc hold::common_deck {network vdd header netlist bias} {
+    join [list \
+        "* ota bench: common-mode step in hold" \
+        [bare $network $vdd $header $netlist $bias switch] \
+        "EIP inp 0 vol='v(vsum)'" "EIM inm 0 vol='v(vsum)'" \
+        "VK kick 0 pwl(0 0 1n 0 1.1n 0.3)" \
+        "CKP kick outp 1p" "CKM kick outm 1p" \
+        .control \
+        "set wr_singlescale" "set wr_vecnames" \
+        "tran 5p 41n" \
+        "let common = (v(outp) + v(outm)) / 2" \
+        "wrdata common.txt common" \
+        .endc .end] \n
+}
+
+# The common mode's largest move from where it stood before the kick, and the
+# time from the kick until it stays within 1 mV of that level
+proc hold::common_figures {path} {
+    set samples [wrdata::column $path time common]
+    set before {}
+    foreach sample $samples {
+        if {[lindex $sample 0] < 1e-9} {
+            set before [lindex $sample 1]
+        }
+    }
+    if {$before eq ""} {
+        error "$path holds no sample before the kick at 1 ns"
+    }
+    set step 0.0
+    set settled 1e-9
+    foreach sample $samples {
+        lassign $sample time value
+        if {$time < 1e-9} {
+            continue
+        }
+        set step [expr {max($step, abs($value - $before))}]
+        if {abs($value - $before) > 1e-3} {
+            set settled $time
+        }
+    }
+    if {$settled >= [lindex $samples end 0]} {
+        error "the common mode is still more than 1 mV from where it stood when the record ends"
+    }
+    dict create common_step_mv [format %.1f [expr {$step * 1e3}]] \
+        common_settle_ns [format %.3f [expr {($settled - 1e-9) * 1e9}]]
 }
