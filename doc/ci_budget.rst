@@ -44,6 +44,15 @@ and VSB reaches 1.0 V since commit db80f73, which brings them to 93.9 s at
 commit 58ea53b.
 All of these are inside the three minutes allowed for the tables.
 
+Since the amplifier joined, ``make`` also runs ``sizer size -out
+build/sizer`` (about 40 s), the own tests run the ``ota`` bench at every
+corner and the latch bench once more through ``sizer bench``, and sign-off
+runs the ``sizer`` bench (a step of 80 ns and a .noise a corner) beside the
+latch bench. A whole ``.ci/run`` on a fresh clone of commit d5d6fe3, pinned
+to two cores with an empty HOME, took 5 min 53 s of wall clock (installs
+included, 593 tests). The steps of that run were not timed one by one, so
+the table above still holds the run of ea2f718.
+
 Of the own tests, ``tests/latch_tau.test`` runs the latch bench and an
 operating point on the schematic netlist at tt, ``tests/latch_stress.test``
 runs one decision for its second reading, and the tests of the device tables
