@@ -4,35 +4,44 @@ CI budget
 A CI run must end within 60 minutes on a two-core machine, which is 7,200
 core-seconds. Every bench that joins CI must fit the table below. The times
 are wall-clock seconds of each step of ``.ci/run``, measured on a fresh clone
-of commit ea2f718 with the whole sequence pinned to two cores
-(``taskset -c 0,1``) and an empty HOME. The installs of ``.ci/run`` are not
-counted, because they depend on the package mirror. During that run a second
-CI run of the same commit used the machine's other six cores.
+of commit e7fd1df with the whole sequence pinned to two cores
+(``taskset -c 0,1``) and an empty HOME, one ``make`` target at a time and
+then ``signoff run``. The installs of ``.ci/run`` are not counted, because
+they depend on the package mirror. During that run other work used the
+machine's other cores.
 
 Steps
 -----
 
-==============================  ==========  =====================================
-Step                            Seconds     Command
-==============================  ==========  =====================================
-netlists (xschem, 1 cell)       0.1         ``make netlists``
-layouts (Magic, 1 cell)         0.9         ``make layouts``
-device tables, 4 corners [#]_   94          ``make tables``
-own tests (417)                 93          ``make test``
-sign-off, whole                 74          ``signoff run signoff/mdac4.toml``
-   drc (Magic and KLayout)      5           as reported by the run
-   lvs                          2           as reported by the run
-   pex                          2           as reported by the run
-   latch bench, 4 corners       72          spec check, corners side by side
-   faults (1 entry)             1           as reported by the run
-total                           219
-==============================  ==========  =====================================
+================================  ==========  ==========================================
+Step                              Seconds     Command
+================================  ==========  ==========================================
+netlists (xschem, 3 cells)        0.3         ``make netlists``
+layouts (Magic, 1 cell)           0.6         ``make layouts``
+device tables, 4 corners          76          ``make tables``
+sizes and predictions             35          ``make build/sizer/predictions.tsv``
+own tests (599)                   202         ``make test``
+sign-off, whole                   117         ``signoff run signoff/mdac4.toml``
+   drc (Magic and KLayout)        8           as reported by the run
+   lvs                            2           as reported by the run
+   pex                            2           as reported by the run
+   latch and sizer benches        114         spec check, 4 corners each
+   faults (1 entry)               2           as reported by the run
+total                             431
+================================  ==========  ==========================================
 
-.. [#] A run of the tables alone at commit 58ea53b,
-   ``rm -rf build/tables; taskset -c 0,1 make tables``, which took 93.9 s
-   (74.6 s and 71.8 s at commit 2f31f90, before VSB reached 1.0 V). In the
-   run of ea2f718 that the other rows and the total come from, the tables
-   took 51 s.
+Of the own tests, ``tests/ota_bench.test`` runs the ``ota`` bench at four
+corners and ``tests/sizer_bench.test`` the latch bench once more through
+``sizer bench``. A whole ``.ci/run`` on a fresh clone of commit 640b513, with
+the installs, took 6 min 15 s on the same two cores, and one of e7fd1df took
+6 min 51 s while other work ran beside it.
+
+Earlier runs
+------------
+
+The run of ea2f718, before the amplifier, took 219 s: netlists 0.1 s, layouts
+0.9 s, tables 51 s, 417 own tests 93 s and sign-off 74 s, of which the latch
+bench was 72 s.
 
 The device tables are swept under hsa with 5 um fingers since commit 6d04d83.
 ``rm -rf build/tables; taskset -c 0,1 make tables`` took 49.4 s and 50.0 s at
@@ -42,16 +51,8 @@ nfet_01v8_lvt is swept at 17 lengths from 0.15 um and every device from a
 lower VGS, which brings the tables to 74.6 s and 71.8 s at commit 2f31f90,
 and VSB reaches 1.0 V since commit db80f73, which brings them to 93.9 s at
 commit 58ea53b.
-All of these are inside the three minutes allowed for the tables.
-
-Since the amplifier joined, ``make`` also runs ``sizer size -out
-build/sizer`` (about 40 s), the own tests run the ``ota`` bench at every
-corner and the latch bench once more through ``sizer bench``, and sign-off
-runs the ``sizer`` bench (a step of 80 ns and a .noise a corner) beside the
-latch bench. A whole ``.ci/run`` on a fresh clone of commit d5d6fe3, pinned
-to two cores with an empty HOME, took 5 min 53 s of wall clock (installs
-included, 593 tests). The steps of that run were not timed one by one, so
-the table above still holds the run of ea2f718.
+All of these are inside the three minutes allowed for the tables, and the
+run above took 76 s.
 
 Of the own tests, ``tests/latch_tau.test`` runs the latch bench and an
 operating point on the schematic netlist at tt, ``tests/latch_stress.test``
@@ -62,7 +63,7 @@ load every table and simulate one nf=8 device of each kind.
 (``taskset -c 4,5 tclsh tests/all.tcl sizer_bench``), and the settling,
 noise and post-script tests took under a second together. The whole of
 ``taskset -c 4,5 tclsh tests/all.tcl`` ran 577 tests in 199 s at that commit,
-on a tree with the tables built. The table above was not measured again.
+on a tree with the tables built.
 
 Latch bench
 -----------
@@ -82,5 +83,5 @@ signoff/mdac4.toml`` ran the four corners in 67 s.
 Total
 -----
 
-About 220 s of the 3,600 s allowed, so the stage benches have nearly the whole
-budget.
+About 430 s of the 3,600 s allowed in the run of e7fd1df, so the stage
+benches have most of the budget.
