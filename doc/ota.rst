@@ -22,7 +22,8 @@ Four gain boosters hold the cascodes' sources at references 0.2 V from the
 rails (VRP and VRN). The two PMOS cascodes have boosters with an nfet_01v8_lvt
 pair, because their inputs sit 0.2 V under VDD. The NMOS cascodes have
 boosters with a native nfet_03v3_nvt pair, because their inputs sit 0.2 V
-over VSS. Each booster is a five-transistor amplifier with a PMOS mirror load.
+over VSS. Each booster is a five-transistor amplifier with a PMOS mirror load,
+and each PMOS cascode's booster has 0.3 pF of MIM at its output.
 
 The common-mode feedback is switched-capacitor. CCP/CCM (98 fF) couple the
 outputs to CMFB. In PH1 CSP/CSM (50 fF) are charged between VCM and VBNC, and
@@ -75,31 +76,31 @@ instance and the part of a role's width it takes): ``make sizes`` runs
 prints. The boosters, switches, clamps, capacitors and bias replicas are sized
 by hand in the schematics.
 
-======  ==============  =======  ====  ===  ====================================
-Device  Type            W um     L um  nf   Note
-======  ==============  =======  ====  ===  ====================================
-MIP     nfet_01v8_lvt   96.80    0.15  20   input, 571 uA, gm/ID 18 at tt
-MT      nfet_01v8_lvt   621.25   1     125  tail, 1.14 mA at V_DS 0.2 V
-MSP     pfet_01v8_lvt   1277.44  0.5   256  folding source, 800 uA
-MCP     pfet_01v8_lvt   558.88   0.5   112  PMOS cascode, 229 uA
-MNP     nfet_01v8_lvt   134.73   0.5   27   NMOS cascode
-MKP     nfet_01v8_lvt   43.11    0.5   9    sink, gate on CMFB
-MBP1A   nfet_01v8_lvt   3        1     2    PMOS-cascode booster pair, 40 uA tail
-MBN1A   nfet_03v3_nvt   60       0.9   12   NMOS-cascode booster pair, 20 uA tail
-CCP     cap_mim_m3_1    7 x 7    \-    \-   98 fF
-CSP     cap_mim_m3_1    5 x 5    \-    \-   50 fF
-======  ==============  =======  ====  ===  ====================================
+========  ==============  =============  ====  ===  ======================================
+Device    Type            W um           L um  nf   Note
+========  ==============  =============  ====  ===  ======================================
+MIP       nfet_01v8_lvt   96.80          0.15  20   input, 571 uA, gm/ID 18 at tt
+MT        nfet_01v8_lvt   621.25         1     125  tail, 1.14 mA at V_DS 0.2 V
+MSP       pfet_01v8_lvt   1277.44        0.5   256  folding source, 800 uA
+MCP       pfet_01v8_lvt   558.88         0.5   112  PMOS cascode, 229 uA
+MNP       nfet_01v8_lvt   134.73         0.5   27   NMOS cascode
+MKP       nfet_01v8_lvt   43.11          0.5   9    sink, gate on CMFB
+MBP1A     nfet_01v8_lvt   6              1     4    PMOS-cascode booster pair, 80 uA tail
+MBP1LA    pfet_01v8_lvt   16             1     4    its mirror load
+CBP1      cap_mim_m3_1    12.25 x 12.25  \-    \-   0.3 pF at that booster's output
+MBN1A     nfet_03v3_nvt   60             0.9   12   NMOS-cascode booster pair, 20 uA tail
+CCP       cap_mim_m3_1    7 x 7          \-    \-   98 fF
+CSP       cap_mim_m3_1    5 x 5          \-    \-   50 fF
+========  ==============  =============  ====  ===  ======================================
 
 Bench figures
 -------------
 
 The ``ota`` and ``sizer`` benches (doc/benches.rst) ran on the schematic
 netlists with ``signoff sim signoff/mdac4.toml ota --schematic --corner C``
-and the same for ``sizer``, at commit 5c7b7c9, on the schematics that are
-unchanged since. The common-mode step was added to the ``ota`` bench later and
-its two rows come from ``sizer bench ota -corner C`` on the same schematics.
-The sizer's figures are from ``build/sizer/predictions.tsv`` of the same
-commit. ``tests/ota_bench.test`` runs the ``ota`` bench at every corner and
+and the same for ``sizer``, at commit 8976273 (``sizer bench ota -corner C``
+gives the same figures). The sizer's figures are from
+``build/sizer/predictions.tsv`` of the same commit. ``tests/ota_bench.test`` runs the ``ota`` bench at every corner and
 holds the margin (at least 60 degrees), the current (at most 1.8 mA), the
 output common mode (within 10 mV of VCM), the gain over the swing (at least
 2900) and the common-mode step (within 1 mV in 19 ns); the misses are listed
@@ -108,64 +109,67 @@ in ``tests/misses``.
 =========================  ======  ======  =======  =======
 Figure                     tt      ss_hot  ff_cold  ss_cold
 =========================  ======  ======  =======  =======
-DC gain at VCM             2797    1731    3603     376
-DC gain at ±0.28 V a side  2227    524     3320     228
-output common mode, mV     -3.0    4.3     -1.5     -0.3
-current, ota and bias, mA  1.686   1.723   1.666    1.619
-loop crossing, MHz         75.4    63.8    94.8     93.6
-phase margin, degrees      76.3    76.9    77.0     79.7
-common-mode step, mV       103.6   97.3    110.4    97.4
-settled within 1 mV, ns    14.5    7.7     13.1     28.2
+DC gain at VCM             2395    1573    3017     377
+DC gain at ±0.28 V a side  1945    520     2802     234
+output common mode, mV     -4.3    3.1     -2.7     -1.5
+current, ota and bias, mA  1.758   1.793   1.739    1.685
+loop crossing, MHz         85.3    72.3    106.5    99.8
+phase margin, degrees      73.0    75.0    72.2     78.7
+common-mode step, mV       103.6   97.3    110.4    97.5
+settled within 1 mV, ns    13.1    7.7     12.2     28.5
 =========================  ======  ======  =======  =======
 
 =============================  ======  ======  =======  =======
 Figure                         tt      ss_hot  ff_cold  ss_cold
 =============================  ======  ======  =======  =======
-tau fitted, ns                 6.01    15.21   5.72     8.52
+tau fitted, ns                 3.75    8.49    3.59     8.62
 tau predicted, ns              1.168   1.459   0.918    1.098
-tau_error_pct                  -80.6   -90.4   -84.0    -87.1
-settled to 0.1% of R, ns       31.2    49.2    25.9     35.1
+tau_error_pct                  -68.8   -82.8   -74.4    -87.3
+settled to 0.1% of R, ns       17.8    34.1    19.3     35.3
 predicted with slewing, ns     8.16    10.00   6.58     7.92
-folding node lowest, V         1.182   1.071   1.305    1.084
-folding node highest, V        1.277   1.157   1.395    1.164
-PMOS cascode gate lowest, V    0.690   0.521   0.792    0.351
-PMOS cascode gate highest, V   0.766   0.644   0.857    0.411
-NMOS cascode gate lowest, V    0.749   0.768   0.737    0.818
-NMOS cascode gate highest, V   0.787   0.801   0.781    0.852
-hold noise at the input, uV    79.9    84.0    74.4     55.4
+folding node lowest, V         1.184   1.073   1.308    1.086
+folding node highest, V        1.272   1.149   1.391    1.158
+PMOS cascode gate lowest, V    0.691   0.530   0.790    0.356
+PMOS cascode gate highest, V   0.756   0.630   0.850    0.401
+NMOS cascode gate lowest, V    0.746   0.766   0.733    0.817
+NMOS cascode gate highest, V   0.790   0.803   0.783    0.853
+hold noise at the input, uV    70.6    74.6    65.4     50.9
 predicted, uV                  45.1    46.8    42.6     38.2
-noise_error_pct                -44.2   -44.8   -43.2    -31.7
+noise_error_pct                -36.8   -37.9   -35.4    -25.7
 =============================  ======  ======  =======  =======
 
-The phase margin of the hold-phase loop is 76 to 80 degrees and the
-current of amplifier, boosters and bias stays under the 1.8 mA of the budget.
-The rest is not met yet:
+The phase margin of the hold-phase loop is 72 to 79 degrees and the
+current of amplifier, boosters and bias stays under the 1.8 mA of the budget
+(1.793 mA at ss_hot). The rest is not met yet:
 
 - Settling. Each step rises with about the predicted time constant, then
-  overshoots by about 9% (50 mV at tt, 9 ns into hold) and comes back with a
-  time constant of several ns. That is the doublet of the PMOS cascodes'
-  boosters: each drives the gate of a 559 um cascode (about 2.4 pF) with
-  0.3 mS, a closed-loop bandwidth near 20 MHz, below the main loop's 64 MHz
-  to 95 MHz crossing. A booster five times faster costs about 0.4 mA for the
-  two, and one attempt at twice the current without a compensation capacitor
-  (this commit) halved the tail at tt but did not remove it. A smaller PMOS
-  cascode (gm/ID 12 at 0.35 um, about a third of the gate) would make the
-  booster's task easier, and the sizer does not weigh the boosters' speed yet.
-  Because of the doublet the fit between 10% and 0.1% of the step measures
-  the tail, so ``tau_error_pct`` reads -80% to -90%.
+  overshoots and comes back with a time constant of several ns. That is the
+  doublet of the PMOS cascodes' boosters: each drives the gate of a 559 um
+  cascode (about 2.4 pF), and its closed-loop bandwidth lies below the main
+  loop's 72 MHz to 106 MHz crossing. At twice the first design's current
+  (commit 5c7b7c9) the step settled in 31 ns at tt and 49 ns at ss_hot. The
+  boosters now run at 40 uA a side with L = 1 um loads, whose mirror pole sits
+  higher, and 0.3 pF at the output, which settles tt within the hold (17.8 ns)
+  but leaves ss_hot and ss_cold near 35 ns, at 0.1 mA more. A smaller PMOS
+  cascode (gm/ID 12 at 0.35 um, about a third of the gate) would ease the
+  booster, but the sizer's own gain check then fails even with a loop gain of
+  100, and the sizer does not weigh the boosters' speed yet. Because of the
+  doublet the fit between 10% and 0.1% of the step measures the tail, so
+  ``tau_error_pct`` reads -69% to -87%.
 - DC gain over the swing. The boosters reach a loop gain of 20 to 40, not the
   100 that the sizer asked for (doc/sizer.rst), so the gain at the ends of
-  ±0.28 V is 2227 at tt and 524 at ss_hot against 2900, and only ff_cold
-  holds it. At ss_cold the PMOS cascodes' boosters run out of headroom: their
+  ±0.28 V is 1945 at tt, 520 at ss_hot and 2802 at ff_cold against 2900. The
+  faster boosters cost gain: with 20 uA a side and L = 2 um loads it was 2227,
+  524 and 3320. At ss_cold the PMOS cascodes' boosters run out of headroom: their
   input pair's sources sit near 0.26 V under gates at 1.08 V while their
-  outputs must pull the cascode gates down to 0.35 V, so their input devices
-  leave saturation and the DC gain falls to 376 at VCM.
-- Noise. The simulated hold noise is 32% to 45% above the sizer's, which
+  outputs must pull the cascode gates down to 0.36 V, so their input devices
+  leave saturation and the DC gain falls to 377 at VCM.
+- Noise. The simulated hold noise is 26% to 38% above the sizer's, which
   counts only the pair, the folding sources and the sinks. The boosters, the
   switched-capacitor network and the bias are not in the model.
 - The common mode. A step of about 100 mV, from a 0.3 V step through 1 pF
-  onto each output, settles within 1 mV in 7.7 ns to 14.5 ns, but at ss_cold
-  it takes 28.2 ns, longer than the hold. The bench starts from the steady
+  onto each output, settles within 1 mV in 7.7 ns to 13.1 ns, but at ss_cold
+  it takes 28.5 ns, longer than the hold. The bench starts from the steady
   state: a bench switch holds CMFB at VBNC plus the output common mode less
   VCM for the operating point and opens at 0.5 ns. With the 1 GH inductor of
   the .noise deck in its place the transient diverged (672 V at 36 ns, tt, in
