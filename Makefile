@@ -49,7 +49,7 @@ build/sizer/predictions.tsv build/sizer/ota.sizes &: build/tables/stamp $(SIZER)
 sizes: build/sizer/ota.sizes
 	tclsh sizer/bin/sizer write xschem/ota.sch build/sizer/ota.sizes
 
-test: netlists tables build/sizer/predictions.tsv
+test: netlists layouts tables build/sizer/predictions.tsv
 	tclsh tests/all.tcl
 
 check: all test signoff
