@@ -57,7 +57,7 @@ doc/sizer_tables.rst and doc/sizer.rst describe the tables and the model, doc/be
 | `xschem/` | schematics and symbols |
 | `layout/` | Magic Tcl generators, which read the device sizes from the schematic netlists |
 | `benches/` | ngspice testbenches and the scripts that reduce their output |
-| `checks/` | our own layout check (not written yet) |
+| `checks/` | our own layout check in KLayout Python, so far the guard rings (doc/layout_check.rst) |
 | `sizer/` | the Tcl sizer |
 | `models/` | the Verilog-A model (not written yet) |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
