@@ -142,3 +142,7 @@ its 37 tests in 8 s. The latch gave the two lines shown above. With the
 lowest p+ ring cut, 20 NMOS fail (the input pair, the tail switch and the
 cross-coupled pair), and without the n+ tap all 14 PMOS fail. One run of the
 check on the latch takes 0.2 s.
+
+The whole suite, ``taskset -c 4,5 tclsh tests/all.tcl`` after ``make netlists
+layouts tables build/sizer/predictions.tsv``, ended with 636 passed, 0 failed
+and the 7 listed misses of ``tests/misses`` at commit 99e6424, in 177 s.
