@@ -163,7 +163,11 @@ current of amplifier, boosters and bias stays under the 1.8 mA of the budget
   524 and 3320. At ss_cold the PMOS cascodes' boosters run out of headroom: their
   input pair's sources sit near 0.26 V under gates at 1.08 V while their
   outputs must pull the cascode gates down to 0.36 V, so their input devices
-  leave saturation and the DC gain falls to 377 at VCM.
+  leave saturation and the DC gain falls to 377 at VCM. A variant with NMOS
+  source followers ahead of a PMOS-pair booster, tried on a scratch copy of
+  the schematic and not kept, held the gain at ss_cold (2304 at the ends of
+  the swing, 1003 at ss_hot), but its extra poles and noise left the step
+  settling in 60 ns at ss_hot and ss_cold and the hold noise near 92 uV.
 - Noise. The simulated hold noise is 26% to 38% above the sizer's, which
   counts only the pair, the folding sources and the sinks. The boosters, the
   switched-capacitor network and the bias are not in the model.
