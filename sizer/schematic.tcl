@@ -155,21 +155,12 @@ proc sizer::schematic::instances {text path} {
 # Sizes file: one instance a line, followed by KEY=VALUE for W, L, nf and m
 proc sizer::schematic::read_sizes {path} {
     variable keys
-    if {![file readable $path]} {
-        fail "sizes file $path cannot be read"
+    if {[catch {sizer::records $path "sizes file"} records]} {
+        fail $records
     }
-    set fh [open $path]
-    set lines [split [read $fh] \n]
-    close $fh
     set sizes {}
-    set number 0
-    foreach line $lines {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        set words [regexp -all -inline {\S+} $line]
+    foreach record $records {
+        lassign $record number words
         set name [lindex $words 0]
         if {[llength $words] < 2 || [string first = $name] >= 0} {
             fail "$path:$number: unparsed line, expected INSTANCE KEY=VALUE ..."

@@ -220,24 +220,13 @@ proc sizer::size::arguments {arguments {allowed {-load}}} {
 # Roles file: INSTANCE ROLE FRACTION a line, the instances that the drawn
 # roles size in a schematic
 proc sizer::size::roles {path} {
-    if {![file readable $path]} {
-        return -code error -errorcode {SIZER INPUT} "roles file $path cannot be read"
-    }
-    set fh [open $path]
-    set lines [split [read $fh] \n]
-    close $fh
     set result {}
-    set number 0
-    foreach line $lines {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        if {[llength $line] != 3} {
+    foreach record [sizer::records $path "roles file"] {
+        lassign $record number words
+        if {[llength $words] != 3} {
             return -code error -errorcode {SIZER INPUT} "$path:$number: expected INSTANCE ROLE FRACTION"
         }
-        lassign $line instance role fraction
+        lassign $words instance role fraction
         if {$role ni $sizer::model::roles} {
             return -code error -errorcode {SIZER INPUT} "$path:$number: unknown role '$role' (roles are $sizer::model::roles)"
         }

@@ -24,6 +24,28 @@ proc sizer::finite {value} {
     expr {abs(double($value)) < Inf}
 }
 
+# The lines of a text file that hold something, as {number words} pairs;
+# blank lines and lines that start with # are left out
+proc sizer::records {path what} {
+    if {![file readable $path]} {
+        return -code error -errorcode {SIZER INPUT} "$what $path cannot be read"
+    }
+    set fh [open $path]
+    set lines [split [read $fh] \n]
+    close $fh
+    set result {}
+    set number 0
+    foreach line $lines {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        lappend result [list $number [regexp -all -inline {\S+} $line]]
+    }
+    return $result
+}
+
 # Options given as pairs, over a dict of their defaults
 proc sizer::options {defaults arguments} {
     if {[llength $arguments] % 2} {

@@ -86,6 +86,11 @@ test roles_zero_fraction {a fraction just below zero and zero are refused, a sma
     set results
 } -result {1 1 0}
 
+test roles_brace {an unmatched brace is a garbled line, not a Tcl error} -body {
+    set path [roles_file brace.roles "MA input \{1\n"]
+    lrange [fails {sizer::size::roles $path}] 0 1
+} -cleanup {removeFile brace.roles $cases} -result {1 {SIZER INPUT}}
+
 test roles_twice {an instance given twice} -body {
     set path [roles_file twice.roles "MA input 1\nMA sink 1\n"]
     lindex [fails {sizer::size::roles $path}] 2
