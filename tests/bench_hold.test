@@ -41,6 +41,16 @@ test network_garbled {a capacitance that is not a number} -body {
     fails {hold::network $path tt}
 } -cleanup {removeFile garbled.tsv $cases} -match glob -result {1 {*:2: C_L_F is not a number: '1.6pF'}}
 
+test setup_outside_signoff {a hold-phase bench run without signoff's variables fails} -body {
+    set saved [array get env SIGNOFF_*]
+    foreach name [array names env SIGNOFF_*] {
+        unset env($name)
+    }
+    set result [fails {hold::setup}]
+    array set env $saved
+    set result
+} -match glob -result {1 {SIGNOFF_DIR is not set*}}
+
 test check_errors {an error line and a failed measure fail, a gmin warning does not} -body {
     list [lindex [fails {hold::check "x = 1\nError: no such vector foo\n" deck}] 0] \
         [lindex [fails {hold::check "meas tran fold_min_v failed!\n" deck}] 0] \

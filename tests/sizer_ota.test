@@ -52,6 +52,37 @@ test instance_sizes_hand {a half of the input role at N = 40 against the hand fi
     sizer::size::instance_sizes $result {MX {input 0.5} MY {input 1}}
 } -result {{MX W=166.74 L=0.5 nf=42} {MY W=333.48 L=0.5 nf=84}}
 
+# sizer size -out writes the predictions that the hold-phase benches read:
+# one row a corner under a header, which benches/lib/hold.tcl reads back
+test write_out_predictions {the predictions of the synthetic stage read back by the benches' reader} -body {
+    source [file join $root benches lib hold.tcl]
+    set stage [sizer::stage::read [file join $cases synthetic_stage.tcl]]
+    dict set stage vary {}
+    set result [sizer::size::evaluate $stage]
+    dict set result stage $stage
+    set folder [file join $root build tests sizer_ota out]
+    file delete -force $folder
+    sizer::size::write_out $result $folder
+    set hot [hold::network [file join $folder predictions.tsv] ss_hot]
+    list [expr {abs([dict get $hot tau_s] / [dict get $result corners ss_hot tau] - 1) < 1e-5}] \
+        [expr {abs([dict get $hot C_L_F] - 0.5e-12) < 1e-18}] [file exists [file join $folder ota.sizes]]
+} -result {1 1 1}
+
+proc sizer_run {args} {
+    global root
+    set status [catch {exec [info nameofexecutable] [file join $root sizer bin sizer] {*}$args 2>@1} output options]
+    if {$status} {
+        set status [lindex [dict get $options -errorcode] end]
+    }
+    list $status $output
+}
+
+test size_out_usage {-out without its folder, an unknown option and -out on predict are usage errors} -body {
+    set stage [file join $cases synthetic_stage.tcl]
+    list [lindex [sizer_run size $stage -out] 0] [lindex [sizer_run size -out] 0] \
+        [lindex [sizer_run size -bogus 1 $stage] 0] [lindex [sizer_run predict -out build $stage] 0]
+} -result {2 2 2 2}
+
 proc roles_file {name text} {
     global cases
     makeFile $text $name $cases
