@@ -59,16 +59,41 @@ proc read_subckt {path cell} {
     return [list $ports $devices]
 }
 
+# MOS devices are kinds n and p (the native nfet_03v3_nvt is an n with its
+# own generator), a resistor is r with its ends as drain and source, and a
+# MIM capacitor is c with its top plate as drain and its bottom as source.
 proc parse_device {line} {
-    if {![regexp {^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(.*)$} $line -> \
-            name drain gate source bulk model rest]} {
+    if {![regexp {^(X\S+)\s+(.*?)\s*(sky130_fd_pr__\S+)\s*(.*)$} $line -> name nodes model rest]} {
         fail "garbled device line: $line"
     }
-    if {[string match "*=*" $model]} {
-        fail "garbled device line: $line"
+    set nodes [regexp -all -inline {\S+} $nodes]
+    switch -regexp -matchvar match -- $model {
+        {^sky130_fd_pr__([np])fet_01v8_lvt$} {
+            set kind [lindex $match 1]
+            set terminals {drain gate source bulk}
+            set required {w l nf m}
+        }
+        {^sky130_fd_pr__nfet_03v3_nvt$} {
+            set kind n
+            set terminals {drain gate source bulk}
+            set required {w l nf m}
+        }
+        {^sky130_fd_pr__res_xhigh_po_0p35$} {
+            set kind r
+            set terminals {drain source bulk}
+            set required {l m}
+        }
+        {^sky130_fd_pr__cap_mim_m3_1$} {
+            set kind c
+            set terminals {drain source}
+            set required {w l m}
+        }
+        default {
+            fail "$name has model $model, which has no generator here"
+        }
     }
-    if {![regexp {^sky130_fd_pr__([np])fet_01v8_lvt$} $model -> kind]} {
-        fail "$name has model $model; only nfet_01v8_lvt and pfet_01v8_lvt are drawn"
+    if {[llength $nodes] != [llength $terminals]} {
+        fail "garbled device line: $line"
     }
     set parameters [dict create]
     set pattern {([A-Za-z_]\w*)=('[^']*'|[^\s']+)}
@@ -78,7 +103,7 @@ proc parse_device {line} {
     if {[string trim [regsub -all $pattern $rest ""]] ne ""} {
         fail "garbled parameters on $name: $rest"
     }
-    foreach key {w l nf m} {
+    foreach key $required {
         if {![dict exists $parameters $key]} {
             fail "$name has no [string toupper $key]"
         }
@@ -88,14 +113,19 @@ proc parse_device {line} {
         }
     }
     foreach key {nf m} {
-        if {![string is integer -strict [dict get $parameters $key]]} {
+        if {$key in $required && ![string is integer -strict [dict get $parameters $key]]} {
             fail "$name has a fractional [string toupper $key]"
         }
     }
-    return [dict create name $name kind $kind model $model \
-            drain $drain gate $gate source $source bulk $bulk \
-            w [dict get $parameters w] l [dict get $parameters l] \
-            nf [dict get $parameters nf] m [dict get $parameters m]]
+    set device [dict create name $name kind $kind model $model \
+            drain "" gate "" source "" bulk "" w 0 l 0 nf 1 m 1]
+    foreach terminal $terminals node $nodes {
+        dict set device $terminal $node
+    }
+    foreach key $required {
+        dict set device $key [dict get $parameters $key]
+    }
+    return $device
 }
 
 # A piece is a part of one device that is drawn as one generated cell, m times
