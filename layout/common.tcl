@@ -227,7 +227,7 @@ proc device_cell {piece side} {
     select top cell
     set outline [scaled [box values]]
     select clear
-    select area ndiffc,pdiffc
+    select area ndiffc,pdiffc,mvndiffc,mvpdiffc
     set contacts [scaled [select bbox]]
     select clear
     select area polycont
@@ -403,7 +403,9 @@ proc place_rows {pieces rows} {
 # and rows; channel k lies just under item k. Gate pins go to the channel on
 # the gate side of their row and stripes to the other one, where a supply
 # stripe must meet its own rail.
-proc channel_stubs {stack} {
+# With supply_tracks, a supply pin that does not face its own rail takes a
+# track like any other net.
+proc channel_stubs {stack {supply_tracks 0}} {
     set stubs [dict create rail {}]
     set count [llength $stack]
     for {set item 0} {$item < $count} {incr item} {
@@ -419,12 +421,11 @@ proc channel_stubs {stack} {
                 set channel [expr {$up ? $item + 1 : $item}]
                 set beyond [lindex $stack [expr {$up ? $item + 1 : $item - 1}]]
                 dict set pin from [expr {$up ? "below" : "above"}]
-                if {$net in {VDD VSS}} {
-                    if {$gate || $beyond ne $net} {
-                        fail "$name ties a [dict get $pin kind] to $net away from its rail"
-                    }
+                if {$net in {VDD VSS} && $beyond eq $net} {
                     dict set pin rail [expr {$up ? $item + 1 : $item - 1}]
                     dict lappend stubs rail $pin
+                } elseif {$net in {VDD VSS} && !$supply_tracks} {
+                    fail "$name ties a [dict get $pin kind] to $net away from its rail"
                 } else {
                     dict lappend stubs $channel $pin
                 }
@@ -434,9 +435,9 @@ proc channel_stubs {stack} {
     return $stubs
 }
 
-# m3 spines for nets in several channels, near the mean of their pins unless
-# a wish places them
-proc plan_spines {stubs wishes pitch} {
+# m3 spines for nets in several channels, and for the forced ones, near the
+# mean of their pins unless a wish places them
+proc plan_spines {stubs wishes pitch {forced {}}} {
     set channels [dict create]
     set xs [dict create]
     dict for {channel pins} $stubs {
@@ -450,7 +451,7 @@ proc plan_spines {stubs wishes pitch} {
     set nets {}
     set wanted {}
     dict for {net used} $channels {
-        if {[dict size $used] < 2} continue
+        if {[dict size $used] < 2 && $net ni $forced} continue
         set sum 0.0
         foreach x [dict get $xs $net] {
             set sum [expr {$sum + $x}]
@@ -1056,4 +1057,344 @@ proc port_label {name index layer x y} {
             [expr {($x + 50) / 5}] [expr {($y + 50) / 5}]
     label $name center $layer
     port make $index
+}
+
+# Stacks
+
+# Channels that each net's pins reach
+proc net_reach {stubs} {
+    set reach [dict create]
+    dict for {channel pins} $stubs {
+        if {$channel eq "rail"} continue
+        foreach pin $pins {
+            set net [dict get $pin net]
+            if {[dict exists $reach $net]} {
+                lassign [dict get $reach $net] low high
+                dict set reach $net [list [expr {min($low, $channel)}] [expr {max($high, $channel)}]]
+            } else {
+                dict set reach $net [list $channel $channel]
+            }
+        }
+    }
+    return $reach
+}
+
+# Rail of a supply nearest to the channels from low to high. Channel k lies
+# under item k, so a rail below the channels is reached from channel item+1.
+proc nearest_rail {stack supply low high} {
+    set best ""
+    set count [llength $stack]
+    for {set item 0} {$item < $count} {incr item} {
+        if {[lindex $stack $item] ne $supply} continue
+        if {$item >= $high} {
+            set distance [expr {$item - $high}]
+        } elseif {$item < $low} {
+            set distance [expr {$low - $item - 1}]
+        } else {
+            set distance 0
+        }
+        if {$best eq "" || $distance < $best_distance} {
+            set best $item
+            set best_distance $distance
+        }
+    }
+    if {$best eq ""} {
+        fail "the stack has no $supply rail"
+    }
+    return $best
+}
+
+# Dummy of a piece: the same finger and length, every terminal on the
+# supply of its row, which LVS drops as a shorted device
+proc dummy_piece {like nf} {
+    set supply [expr {[dict get $like kind] eq "n" ? "VSS" : "VDD"}]
+    return [dict merge $like [dict create name dummy nf $nf m 1 \
+            drain $supply gate $supply source $supply bulk $supply]]
+}
+
+# Routes and draws a stack of rows and rails, with its rings, and labels the
+# ports. Options: pairs (mirrored tracks), wishes (spine x), pitch (of
+# spines), caps (MIM capacitors in a column right of the rings).
+proc build_stack {stack ports options} {
+    set options [dict merge [dict create pairs {} wishes {} pitch 630 caps {}] $options]
+    set pairs [dict get $options pairs]
+    set caps [dict get $options caps]
+
+    set layouts [dict create]
+    foreach entry $stack {
+        if {[llength $entry] > 1} {
+            set layouts [dict merge $layouts [dict get $entry layouts]]
+        }
+    }
+
+    # spines: nets in several channels, supplies off their rails and the
+    # capacitors' nets
+    set stubs [channel_stubs $stack 1]
+    set reach [net_reach $stubs]
+    set forced {}
+    foreach net {VDD VSS} {
+        if {[dict exists $reach $net]} {
+            lappend forced $net
+        }
+    }
+    dict for {name cap} $caps {
+        foreach terminal {drain source} {
+            set net [dict get $cap $terminal]
+            if {![dict exists $reach $net]} {
+                fail "$name has $net on its [expr {$terminal eq "drain" ? "top" : "bottom"}] plate, which no device reaches"
+            }
+            lappend forced $net
+        }
+    }
+    set spines [plan_spines $stubs [dict get $options wishes] [dict get $options pitch] $forced]
+    set supply_rails [dict create]
+    foreach net {VDD VSS} {
+        if {![dict exists $reach $net]} continue
+        lassign [dict get $reach $net] low high
+        set rail [nearest_rail $stack $net $low $high]
+        dict set supply_rails $net $rail
+        if {$rail >= $high} {
+            dict set reach $net [list $low $rail]
+        } elseif {$rail < $low} {
+            dict set reach $net [list [expr {$rail + 1}] $high]
+        }
+    }
+
+    # tracks
+    set counts [dict create]
+    set channel_through [dict create]
+    set channel_pins [dict create]
+    set channel_spans [dict create]
+    set channel_tracks [dict create]
+    dict for {channel pins} $stubs {
+        if {$channel eq "rail"} continue
+        lassign [through_nets $pins $spines] through pins
+        dict set channel_through $channel $through
+        dict set channel_pins $channel $pins
+        set spans [channel_spans $pins $spines]
+        dict set channel_spans $channel $spans
+        set tracks [assign_tracks $spans $pins $pairs]
+        dict for {net x} $spines {
+            lassign [dict get $reach $net] low high
+            if {$low == $channel && $high > $channel} {
+                set tracks [raise_track $tracks $spans $pins $net]
+            }
+        }
+        dict set channel_tracks $channel $tracks
+        dict set counts $channel [track_count $tracks]
+    }
+    set heights [stack_heights $stack $counts]
+    set edges [dict get $heights edges]
+    set rails [dict get $heights levels]
+
+    # devices
+    dict for {item edge} $edges {
+        dict for {name layout} [dict get [lindex $stack $item] layouts] {
+            draw_piece $name $layout $edge
+        }
+    }
+
+    # channels
+    set levels [dict create]
+    set straights [dict create]
+    set spine_levels [dict create]
+    dict for {channel pins} $channel_pins {
+        set base [expr {[dict exists $heights bases $channel] ? [dict get $heights bases $channel] : 0}]
+        set channel_levels [route_channel $pins [dict get $channel_spans $channel] \
+                [dict get $channel_tracks $channel] $base $edges $spines {}]
+        dict set levels $channel $channel_levels
+        dict set straights $channel [route_through [dict get $stubs $channel] \
+                [dict get $channel_through $channel] $edges]
+        dict for {net -} $channel_levels {
+            if {[dict exists $spines $net]} {
+                dict lappend spine_levels $net [level_at $channel_levels $net [dict get $spines $net]]
+            }
+        }
+    }
+    foreach pin [dict get $stubs rail] {
+        route_stub $pin [dict get $edges [dict get $pin row]] [dict get $rails [dict get $pin rail]]
+    }
+
+    # supply spines end on their rail
+    dict for {net rail} $supply_rails {
+        set x [dict get $spines $net]
+        set y [dict get $rails $rail]
+        via_stack $x $y m1 m3
+        dict lappend spine_levels $net $y
+    }
+
+    # outline of the rings
+    set side 290
+    set keep 300
+    set x1 1e9
+    set x2 -1e9
+    dict for {name layout} $layouts {
+        set x1 [expr {min($x1, [dict get $layout left])}]
+        set x2 [expr {max($x2, [dict get $layout right])}]
+    }
+    dict for {channel spans} $channel_spans {
+        dict for {net span} $spans {
+            set x1 [expr {min($x1, [lindex $span 0])}]
+            set x2 [expr {max($x2, [lindex $span 1])}]
+        }
+    }
+    dict for {net x} $spines {
+        set x1 [expr {min($x1, $x - 165)}]
+        set x2 [expr {max($x2, $x + 165)}]
+    }
+    set x1 [grid [expr {$x1 - 400 - $side}]]
+    set x2 [grid [expr {$x2 + 400 + $side}]]
+
+    # capacitors, with m4 lanes to their nets' spines
+    if {[dict size $caps] > 0} {
+        set bottom [lindex [dict get $heights rings] 0 1]
+        set lanes [place_caps $caps [expr {$x2 + $keep + 2000}] $bottom]
+        foreach lane $lanes {
+            lassign $lane net y end
+            set x [dict get $spines $net]
+            rect m4 [expr {$x - 200}] [expr {$y - 200}] $end [expr {$y + 200}]
+            via3 $x $y
+            dict lappend spine_levels $net $y
+        }
+    }
+
+    dict for {net x} $spines {
+        route_spine $x [dict get $spine_levels $net]
+    }
+
+    # guard rings and rails
+    foreach ring [dict get $heights rings] {
+        lassign $ring kind y1 y2
+        if {$kind eq "n"} {
+            guard_ring $x1 $y1 $x2 $y2 psd psc
+        } else {
+            guard_ring $x1 $y1 $x2 $y2 nsd nsc
+            rect nwell [expr {$x1 - $keep}] [expr {$y1 - $keep}] [expr {$x2 + $keep}] [expr {$y2 + $keep}]
+        }
+    }
+    dict for {item y} $rails {
+        ring_rail $x1 $x2 $y
+    }
+
+    # The rails of each supply are joined on m2 over the ring sides, VSS on
+    # the left and VDD on the right.
+    foreach supply {VSS VDD} x [list [expr {$x1 + $side / 2}] [expr {$x2 - $side / 2}]] {
+        set ys {}
+        dict for {item y} $rails {
+            if {[lindex $stack $item] eq $supply} {
+                via_stack $x $y m1 m2
+                lappend ys $y
+            }
+        }
+        set ys [lsort -integer $ys]
+        if {[llength $ys] > 1} {
+            rect m2 [expr {$x - 160}] [expr {[lindex $ys 0] - 130}] [expr {$x + 160}] [expr {[lindex $ys end] + 130}]
+        }
+    }
+
+    label_ports $ports $stack $rails $spines $spine_levels $straights $channel_through $levels $channel_spans
+}
+
+# Ports in the subcircuit's order: supplies on their first rail, nets with a
+# spine on its foot, a straight net on its middle, the rest on a track
+proc label_ports {ports stack rails spines spine_levels straights channel_through levels channel_spans} {
+    set index 1
+    foreach port $ports {
+        set done 0
+        if {$port in {VDD VSS}} {
+            dict for {item y} $rails {
+                if {!$done && [lindex $stack $item] eq $port} {
+                    port_label $port $index m1 0 $y
+                    set done 1
+                }
+            }
+        } elseif {[dict exists $spines $port]} {
+            set foot [lindex [lsort -integer [dict get $spine_levels $port]] 0]
+            port_label $port $index m3 [dict get $spines $port] $foot
+            set done 1
+        } else {
+            dict for {channel middles} $straights {
+                if {!$done && [dict exists $middles $port]} {
+                    port_label $port $index m1 [dict get $channel_through $channel $port] \
+                            [dict get $middles $port]
+                    set done 1
+                }
+            }
+            dict for {channel channel_levels} $levels {
+                if {!$done && [dict exists $channel_levels $port]} {
+                    lassign [dict get $channel_spans $channel $port] left right
+                    set x [grid [expr {($left + $right) / 2.0}]]
+                    port_label $port $index m2 $x [level_at $channel_levels $port $x]
+                    set done 1
+                }
+            }
+        }
+        if {!$done} {
+            fail "port $port reaches no device"
+        }
+        incr index
+    }
+}
+
+# Capacitors
+
+# The m3 pad is wider than a spine, so spines that take a via3 need a pitch
+# of 700.
+proc via3 {x y} {
+    rect m3 [expr {$x - 190}] [expr {$y - 190}] [expr {$x + 190}] [expr {$y + 190}]
+    rect via3 [expr {$x - 160}] [expr {$y - 160}] [expr {$x + 160}] [expr {$y + 160}]
+    rect m4 [expr {$x - 200}] [expr {$y - 200}] [expr {$x + 200}] [expr {$y + 200}]
+}
+
+# Generated MIM cell and where its plates meet m4: the top plate's m4 and the
+# strip over the bottom plate's via3 on its right
+proc cap_cell {device} {
+    global device_cells
+    set key [list mim [dict get $device w] [dict get $device l]]
+    if {[info exists device_cells($key)]} {
+        return $device_cells($key)
+    }
+    set name [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
+            w [dict get $device w] l [dict get $device l] m 1 nx 1 ny 1]
+    pushstack $name
+    select top cell
+    set outline [scaled [box values]]
+    select clear
+    select area m4
+    set metal [scaled [select bbox]]
+    select clear
+    select area via3
+    set strip [scaled [select bbox]]
+    select clear
+    popstack
+    set device_cells($key) [dict create name $name outline $outline metal $metal strip $strip]
+    return $device_cells($key)
+}
+
+# Places the capacitors bottom up from y with their left edges at x, and
+# returns lanes {net y x}: a net's m4 runs at y from its spine to x. The top
+# plate's lane leaves left at the middle, and the bottom plate's rises from
+# the strip and runs left over the capacitor.
+proc place_caps {caps x y} {
+    set lanes {}
+    dict for {name device} $caps {
+        set cell [cap_cell $device]
+        lassign [dict get $cell outline] ox1 oy1 ox2 oy2
+        lassign [dict get $cell metal] mx1 my1 mx2 my2
+        lassign [dict get $cell strip] sx1 sy1 sx2 sy2
+        set cx [grid [expr {$x - $ox1}]]
+        set cy [grid [expr {$y - $oy1}]]
+        box values [expr {$cx / 5}] [expr {$cy / 5}] [expr {$cx / 5}] [expr {$cy / 5}]
+        select cell [getcell [dict get $cell name] child 0 0]
+        identify $name
+        select clear
+
+        lappend lanes [list [dict get $device drain] $cy [expr {$cx + $mx1 + 400}]]
+        set strip_x [grid [expr {$cx + ($sx1 + $sx2) / 2.0}]]
+        set lane_y [grid [expr {$cy + $my2 + 300 + 200}]]
+        rect m4 [expr {$strip_x - 200}] [expr {$cy + $sy2 - 300}] [expr {$strip_x + 200}] [expr {$lane_y + 200}]
+        lappend lanes [list [dict get $device source] $lane_y [expr {$strip_x + 200}]]
+        set y [expr {$lane_y + 200 + 2000}]
+    }
+    return $lanes
 }

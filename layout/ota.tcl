@@ -1,0 +1,89 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+guarded {
+    foreach variable {NETLIST GDS} {
+        if {![info exists ::env($variable)]} {
+            fail "$variable is not set"
+        }
+    }
+    units internal
+    snap internal
+    load ota
+
+    lassign [read_subckt $::env(NETLIST) ota] ports devices
+    set mos [dict create]
+    set caps [dict create]
+    dict for {name device} $devices {
+        if {[dict get $device kind] eq "c"} {
+            dict set caps $name $device
+        } else {
+            dict set mos $name $device
+        }
+    }
+    set pieces [make_pieces $mos {XMT 5 XMIP 2 XMIM 2 XMSP 8 XMSM 8 XMCP 4 XMCM 4 XMNP 3 XMNM 3}]
+
+    # dummies at the ends of the input pair and of the booster mirrors
+    foreach {dummy like nf} {
+        DIN1 XMIP.1 2   DIN2 XMIP.2 2
+        DBP1 XMBP1LA 1  DBP2 XMBP2LA 1
+    } {
+        dict set pieces $dummy [dummy_piece [dict get $pieces $like] $nf]
+    }
+
+    # Main NMOS: the tail in the outer rows faces the rails, the pair is
+    # ABBA between dummies, and the cascodes and sinks sit above it.
+    set main_n {
+        {n top {XMT.1 XMT.2 XMT.3} 2}
+        {n top {DIN1 XMIP.1 XMIM.1 XMIM.2 XMIP.2 DIN2} 3}
+        {n bottom {XMNP.1 XMNM.1 XMNP.2 XMNM.2 XMNP.3 XMNM.3} 3}
+        {n bottom {XMKP XMT.4 XMT.5 XMKM} 2}
+    }
+    # Folding sources in the outer rows with the cascodes between them
+    set main_p {
+        {p top {XMSP.1 XMSM.1 XMSM.2 XMSP.2} 2}
+        {p top {XMCP.1 XMCM.1 XMCM.2 XMCP.2} 2}
+        {p bottom {XMCP.3 XMCM.3 XMCM.4 XMCP.4} 2}
+        {p bottom {XMSM.3 XMSP.3 XMSP.4 XMSM.4} 2}
+    }
+    set more_p {
+        {p top {XMSP.5 XMSM.5 XMSM.6 XMSP.6} 2}
+        {p bottom {XMSM.7 XMSP.7 XMSP.8 XMSM.8} 2}
+    }
+    # boosters, clamps, clock inverters and switches
+    set boost_n {
+        {n top {XMBP1T XMBN1T XMI1N XMI2N XMBN2T XMBP2T} 3}
+        {n top {XMBP1A XMBP1B XMBP1Q XMQP XMQM XMBP2Q XMBP2B XMBP2A} 4}
+        {n bottom {XMBN1A XMBN1B XMBN2B XMBN2A} 2}
+        {n bottom {XMQNP XMW1N XMW2N XMW3N XMW4N XMSON XMW5N XMW6N XMW7N XMW8N XMQNM} 5}
+    }
+    set boost_p {
+        {p top {DBP1 XMBP1LA XMBP1LB XMBN1LA XMBN1LB XMI1P XMI2P XMBN2LB XMBN2LA XMBP2LB XMBP2LA DBP2} 6}
+        {p bottom {XMW1P XMW2P XMW3P XMW4P XMSOP XMW5P XMW6P XMW7P XMW8P} 4}
+    }
+
+    set stack {}
+    foreach {supply rows} [list VSS $main_n VDD $main_p VDD $more_p VSS $boost_n VDD $boost_p] {
+        lappend stack $supply
+        foreach row $rows {
+            lappend stack {*}[place_rows $pieces [list $row]]
+        }
+        lappend stack $supply
+    }
+
+    set placed {}
+    foreach entry $stack {
+        if {[llength $entry] > 1} {
+            lappend placed {*}[dict keys [dict get $entry layouts]]
+        }
+    }
+    check_placed $mos $pieces $placed
+
+    build_stack $stack $ports [dict create caps $caps pitch 700 \
+            pairs {foldp foldm OUTP OUTM gcp gcm gnp gnm snp snm INP INM ap am bp bm}]
+
+    select top cell
+    lassign [scaled [box values]] left bottom right top
+    puts "ota: [expr {($right - $left) / 1000.0}] um x [expr {($top - $bottom) / 1000.0}] um"
+    gds write $::env(GDS)
+}
+exit 0
