@@ -8,7 +8,7 @@ LAID_OUT := latch ota
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS  := $(LAID_OUT:%=build/gds/%.gds)
 
-.PHONY: all netlists layouts tables sizes test check signoff figures clean
+.PHONY: all netlists layouts rings tables sizes test check signoff figures clean
 
 all: netlists layouts tables build/sizer/predictions.tsv
 
@@ -30,6 +30,11 @@ build/gds/%.gds: layout/%.tcl build/netlist/%.spice layout/common.tcl
 		magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > magic.log 2>&1 \
 		|| { tail -20 magic.log >&2; exit 1; }
 	@test -s $@ || { echo "magic wrote no GDS for $*" >&2; exit 1; }
+
+# guard rings of every laid-out cell, see doc/layout_check.rst
+rings: layouts
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE, a Python with the klayout module, is not set" >&2; exit 1; }
+	@for cell in $(LAID_OUT); do $(PYTHON_EXE) checks/guard_rings.py build/gds/$$cell.gds $$cell || exit 1; done
 
 # device tables at every corner of the limits file, see doc/sizer_tables.rst
 tables: build/tables/stamp

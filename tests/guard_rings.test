@@ -98,6 +98,11 @@ test latch_no_nring {the n+ rings removed} -body {
     verdict [check latch_no_nring]
 } -match glob -result {1 {{PMOS device at}} {guard rings: FAIL, * failures}}
 
+test ota_passes {the amplifier's five rings enclose every device} -body {
+    run $python $script [file join $root build gds ota.gds] ota
+} -match regexp -result {^0 \{ota: devices [1-9]\d* NMOS and [1-9]\d* PMOS, closed rings 2 p\+ and 3 n\+
+guard rings: PASS\}$}
+
 # NMOS in a p+ ring
 test nmos_closed {closed ring} -body {
     check nmos_closed
