@@ -1113,10 +1113,13 @@ proc dummy_piece {like nf} {
 }
 
 # Routes and draws a stack of rows and rails, with its rings, and labels the
-# ports. Options: pairs (mirrored tracks), wishes (spine x), pitch (of
-# spines), caps (MIM capacitors in a column right of the rings).
+# ports. Options: pairs (mirrored tracks), balanced (pairs given mirrored
+# spans), order (nets put on their tracks bottom up), crossing (pairs that
+# swap tracks at the axis), wishes (spine x), pitch (of spines) and caps (MIM
+# capacitors in a column right of the rings).
 proc build_stack {stack ports options} {
-    set options [dict merge [dict create pairs {} wishes {} pitch 630 caps {}] $options]
+    set defaults [dict create pairs {} balanced {} order {} crossing {} wishes {} pitch 630 caps {}]
+    set options [dict merge $defaults $options]
     set pairs [dict get $options pairs]
     set caps [dict get $options caps]
 
@@ -1166,21 +1169,38 @@ proc build_stack {stack ports options} {
     set channel_pins [dict create]
     set channel_spans [dict create]
     set channel_tracks [dict create]
+    set channel_crossings [dict create]
     dict for {channel pins} $stubs {
         if {$channel eq "rail"} continue
         lassign [through_nets $pins $spines] through pins
         dict set channel_through $channel $through
         dict set channel_pins $channel $pins
         set spans [channel_spans $pins $spines]
+        set spans [balance_spans $spans [dict get $options balanced] 0]
         dict set channel_spans $channel $spans
         set tracks [assign_tracks $spans $pins $pairs]
+        set tracks [reorder_tracks $tracks [dict get $options order]]
+
+        # Spines that start here leave from the top track, and the spines
+        # that pass block a crossing under them.
         dict for {net x} $spines {
             lassign [dict get $reach $net] low high
             if {$low == $channel && $high > $channel} {
                 set tracks [raise_track $tracks $spans $pins $net]
             }
         }
+        set blocked {}
+        dict for {net x} $spines {
+            lassign [dict get $reach $net] low high
+            if {$low <= $channel && $channel <= $high} {
+                set inside [dict exists $tracks $net]
+                set bottom [expr {$low < $channel || !$inside ? -1 : [dict get $tracks $net]}]
+                set top [expr {$high > $channel || !$inside ? 1000 : [dict get $tracks $net]}]
+                lappend blocked [list $x $bottom $top]
+            }
+        }
         dict set channel_tracks $channel $tracks
+        dict set channel_crossings $channel [crossings $spans $tracks $pins [dict get $options crossing] $blocked]
         dict set counts $channel [track_count $tracks]
     }
     set heights [stack_heights $stack $counts]
@@ -1201,7 +1221,8 @@ proc build_stack {stack ports options} {
     dict for {channel pins} $channel_pins {
         set base [expr {[dict exists $heights bases $channel] ? [dict get $heights bases $channel] : 0}]
         set channel_levels [route_channel $pins [dict get $channel_spans $channel] \
-                [dict get $channel_tracks $channel] $base $edges $spines {}]
+                [dict get $channel_tracks $channel] $base $edges $spines \
+                [dict get $channel_crossings $channel]]
         dict set levels $channel $channel_levels
         dict set straights $channel [route_through [dict get $stubs $channel] \
                 [dict get $channel_through $channel] $edges]
