@@ -356,6 +356,13 @@ proc place_rows {pieces rows} {
             if {[string is integer -strict $name]} {
                 lset widths $index [expr {max([lindex $widths $index], $name)}]
             } elseif {$name ne "-"} {
+                if {![dict exists $pieces $name]} {
+                    set device [lindex [split $name .] 0]
+                    if {[llength [dict filter $pieces key $device $device.*]] == 0} {
+                        fail "$device is missing from the netlist"
+                    }
+                    fail "$name is not a piece of $device as split"
+                }
                 set piece [dict get $pieces $name]
                 if {[dict get $piece kind] ne $kind} {
                     fail "$name is placed in the wrong row"
