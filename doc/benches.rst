@@ -11,11 +11,13 @@ build, and the command that runs any sign-off bench while we design.
 Running a bench
 ---------------
 
-``sizer/bin/sizer bench NAME ?-corner CORNER?`` runs
-``signoff sim signoff/mdac4.toml NAME --schematic --corner CORNER`` from the
-top of the repository and prints each figure of the run as
-``name = value``. The corner is tt unless given, and it must be one of the
-corners of ``signoff/mdac4.limits.toml``. The command compares nothing with a
+``sizer/bin/sizer bench NAME ?-corner CORNER? ?-netlist schematic|extracted?``
+runs ``signoff sim signoff/mdac4.toml NAME --schematic --corner CORNER`` from
+the top of the repository and prints each figure of the run as
+``name = value``. With ``-netlist extracted`` it leaves ``--schematic`` out, so
+the bench runs on the cell that sign-off extracts from ``build/gds``. The
+corner is tt unless given, and it must be one of the corners of
+``signoff/mdac4.limits.toml``. The command compares nothing with a
 limit. It leaves out the rows that ``signoff sim`` judges and its closing
 line.
 
@@ -184,8 +186,8 @@ worked out in their comments.
   has not settled or has no sample before the kick fails.
 - ``sizer bench``: a stand-in ``signoff`` (``tests/cases/signoff_stub``) is
   put first on the path for the figures, a failing run, a run with no figure,
-  a cut summary, a bad corner and the usage errors, and the real latch bench
-  runs once at tt.
+  a cut summary, a bad corner, a netlist other than schematic or extracted
+  and the usage errors, and the real latch bench runs once at tt.
 
 Two tests simulate with ngspice through ``sizer/spice.tcl``. At commit
 b91b1f1 ``taskset -c 4,5 tclsh tests/all.tcl`` printed these results into

@@ -1,4 +1,4 @@
-# sizer bench: one sign-off bench on the schematics, its figures as printed
+# sizer bench: one sign-off bench on the schematics or the extracted cells, its figures as printed
 namespace eval sizer::bench {
     variable config signoff/mdac4.toml
 }
@@ -18,8 +18,12 @@ proc sizer::bench::arguments {arguments} {
     if {[llength $options] % 2} {
         usage "option '[lindex $options end]' needs a value"
     }
-    set options [sizer::options [dict create -corner tt] $options]
-    return [list $name [dict get $options -corner]]
+    set options [sizer::options [dict create -corner tt -netlist schematic] $options]
+    set netlist [dict get $options -netlist]
+    if {$netlist ni {schematic extracted}} {
+        usage "-netlist is schematic or extracted, not '$netlist'"
+    }
+    return [list $name [dict get $options -corner] $netlist]
 }
 
 # Figures of the lines "BENCH LABEL: name=value, ..." that signoff sim prints,
@@ -51,7 +55,7 @@ proc sizer::bench::numeric {value} {
 
 proc sizer::bench::run {args} {
     variable config
-    lassign [arguments $args] name corner
+    lassign [arguments $args] name corner netlist
 
     set limits [file join $sizer::root signoff mdac4.limits.toml]
     set known [lmap entry [sizer::tables::corners $limits] {dict get $entry name}]
@@ -62,7 +66,10 @@ proc sizer::bench::run {args} {
         error "signoff is not on PATH"
     }
 
-    set command [list signoff sim $config $name --schematic --corner $corner]
+    set command [list signoff sim $config $name --corner $corner]
+    if {$netlist eq "schematic"} {
+        set command [linsert $command 4 --schematic]
+    }
     set here [pwd]
     cd $sizer::root
     try {
@@ -109,5 +116,5 @@ proc sizer::bench::run {args} {
     }
 }
 
-sizer::command bench sizer::bench::run "NAME ?-corner CORNER?" \
-    "run a sign-off bench on the schematics at one corner and print its figures"
+sizer::command bench sizer::bench::run "NAME ?-corner CORNER? ?-netlist schematic|extracted?" \
+    "run a sign-off bench at one corner and print its figures"

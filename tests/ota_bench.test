@@ -7,13 +7,14 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 # hold-phase loop's margin, the current of amplifier, boosters and bias, the
 # output common mode that .noise needs (design review R7), the DC gain over
 # the swing and a 100 mV common-mode step settled within the hold less its
-# dead time. The ota bench runs once at each corner through sizer bench.
+# dead time. The ota bench runs once at each corner through sizer bench, on
+# the extracted amplifier.
 set limits {phase_margin_deg {min 60} current_ma {max 1.8} cm_offset_mv {min -10 max 10} gain_min {min 2900}
     common_settle_ns {max 19}}
 
 proc bench {corner} {
     global root
-    set status [catch {exec [info nameofexecutable] [file join $root sizer bin sizer] bench ota -corner $corner 2>@1} output]
+    set status [catch {exec [info nameofexecutable] [file join $root sizer bin sizer] bench ota -corner $corner -netlist extracted 2>@1} output]
     if {$status} {
         error "sizer bench ota -corner $corner failed:\n$output"
     }

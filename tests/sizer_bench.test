@@ -65,6 +65,22 @@ test default_corner {tt without -corner} -body {
     lindex [stub_log] 1
 } -result {sim signoff/mdac4.toml latch --schematic --corner tt}
 
+test extracted {-netlist extracted leaves --schematic out} -body {
+    stubbed figures {bench sizer -netlist extracted -corner ss_cold}
+    lindex [stub_log] 1
+} -result {sim signoff/mdac4.toml sizer --corner ss_cold}
+
+test netlist_schematic {-netlist schematic, as without it} -body {
+    stubbed figures {bench sizer -netlist schematic}
+    lindex [stub_log] 1
+} -result {sim signoff/mdac4.toml sizer --schematic --corner tt}
+
+test bad_netlist {a netlist other than schematic or extracted} -body {
+    file delete [file join $work stub.log]
+    list [stubbed figures {bench sizer -netlist layout}] [file exists [file join $work stub.log]]
+} -result {{2 {sizer bench: -netlist is schematic or extracted, not 'layout'
+usage: sizer bench NAME ?-corner CORNER? ?-netlist schematic|extracted?}} 0}
+
 test ranges_and_groups {ranges, sigma and none as signoff gives them, each group under its label} -body {
     stubbed groups {bench latch}
 } -result {0 {# latch tt
@@ -121,22 +137,22 @@ test bad_corner_not_run {signoff is not started for a bad corner} -body {
 test missing_value {-corner without its value} -body {
     stubbed figures {bench latch -corner}
 } -result {2 {sizer bench: option '-corner' needs a value
-usage: sizer bench NAME ?-corner CORNER?}}
+usage: sizer bench NAME ?-corner CORNER? ?-netlist schematic|extracted?}}
 
 test unknown_option {an option other than -corner} -body {
     stubbed figures {bench latch -samples 30}
 } -result {2 {sizer bench: unknown option '-samples'
-usage: sizer bench NAME ?-corner CORNER?}}
+usage: sizer bench NAME ?-corner CORNER? ?-netlist schematic|extracted?}}
 
 test no_name {no bench named} -body {
     stubbed figures {bench}
 } -result {2 {sizer bench: no bench named
-usage: sizer bench NAME ?-corner CORNER?}}
+usage: sizer bench NAME ?-corner CORNER? ?-netlist schematic|extracted?}}
 
 test option_as_name {an option where the name belongs} -body {
     stubbed figures {bench -corner tt}
 } -result {2 {sizer bench: '-corner' is not a bench name
-usage: sizer bench NAME ?-corner CORNER?}}
+usage: sizer bench NAME ?-corner CORNER? ?-netlist schematic|extracted?}}
 
 # one real run, on the latch netlist that make netlists writes
 test latch_real {sizer bench latch -corner tt prints tau_l_ps and no verdict} -body {

@@ -46,7 +46,7 @@ The sizer is run as `sizer/bin/sizer COMMAND` from the top of the repository.
 | `sizer latches BITS` | counts latch decisions for flash, pipeline and SAR converters |
 | `sizer write SCHEMATIC SIZES` | writes W, L, nf and m into named instances of an xschem schematic |
 | `sizer plot` | draws the gm/ID figures of the tables |
-| `sizer bench NAME` | runs one sign-off bench on the schematics at a corner (`-corner`, tt by default) and prints its figures without judging them |
+| `sizer bench NAME` | runs one sign-off bench at a corner (`-corner`, tt by default) on the schematics or the extracted cells (`-netlist schematic` or `extracted`, schematic by default) and prints its figures without judging them |
 
 doc/sizer_tables.rst and doc/sizer.rst describe the tables and the model, doc/benches.rst the settling fit, the noise integral, the hold-phase benches and `sizer bench`, and doc/ota.rst the amplifier. `make sizes` writes the sizes that `sizer size` chooses into `xschem/ota.sch`.
 
