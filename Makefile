@@ -63,7 +63,10 @@ signoff:
 	signoff run signoff/mdac4.toml
 
 # figures for doc/, committed and not remade by CI
-figures: doc/figures/tau_vs_n.png
+figures: doc/figures/tau_vs_n.png doc/figures/ota_layout.png
+
+doc/figures/ota_layout.png: doc/figures/layout.py build/gds/ota.gds
+	$(PYTHON_EXE) doc/figures/layout.py build/gds/ota.gds $@ 900
 
 doc/figures/tau_vs_n.png: doc/figures/tau_vs_n.gp tests/cases/synthetic_stage.tcl tests/cases/synthetic_corners.toml $(wildcard sizer/*.tcl)
 	@mkdir -p build/figures

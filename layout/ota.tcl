@@ -20,12 +20,21 @@ guarded {
             dict set mos $name $device
         }
     }
-    set pieces [make_pieces $mos {XMT 5 XMIP 2 XMIM 2 XMSP 8 XMSM 8 XMCP 4 XMCM 4 XMNP 3 XMNM 3}]
+    set splits {XMT 5 XMIP 2 XMIM 2 XMSP 8 XMSM 8 XMCP 4 XMCM 4 XMNP 3 XMNM 3}
+    foreach booster {BP1 BP2 BN1 BN2} {
+        foreach device {A B LA LB} {
+            lappend splits XM$booster$device 2
+        }
+    }
+    set pieces [make_pieces $mos $splits]
 
-    # dummies at the ends of the input pair and of the booster mirrors
+    # dummies at the ends of the input pair and of the boosters' pairs and
+    # mirrors
     foreach {dummy like nf} {
-        DIN1 XMIP.1 2   DIN2 XMIP.2 2
-        DBP1 XMBP1LA 1  DBP2 XMBP2LA 1
+        DIN1 XMIP.1 2     DIN2 XMIP.2 2
+        DBA1 XMBP1A.1 1   DBA2 XMBP2A.1 1
+        DNA1 XMBN1A.1 1   DNA2 XMBN2A.1 1
+        DBL1 XMBP1LA.1 1  DBL2 XMBP2LA.1 1
     } {
         dict set pieces $dummy [dummy_piece [dict get $pieces $like] $nf]
     }
@@ -49,15 +58,20 @@ guarded {
         {p top {XMSP.5 XMSM.5 XMSM.6 XMSP.6} 2}
         {p bottom {XMSM.7 XMSP.7 XMSP.8 XMSM.8} 2}
     }
-    # boosters, clamps, clock inverters and switches
+    # Boosters, clamps, clock inverters and switches. Each booster's pair
+    # and mirror is ABBA, the boosters of the two sides mirrored about the
+    # axis.
     set boost_n {
         {n top {XMBP1T XMBN1T XMI1N XMI2N XMBN2T XMBP2T} 3}
-        {n top {XMBP1A XMBP1B XMBP1Q XMQP XMQM XMBP2Q XMBP2B XMBP2A} 4}
-        {n bottom {XMBN1A XMBN1B XMBN2B XMBN2A} 2}
+        {n top {DBA1 XMBP1A.1 XMBP1B.1 XMBP1B.2 XMBP1A.2 XMBP1Q XMQP
+                XMQM XMBP2Q XMBP2A.2 XMBP2B.2 XMBP2B.1 XMBP2A.1 DBA2} 7}
+        {n bottom {DNA1 XMBN1A.1 XMBN1B.1 XMBN1B.2 XMBN1A.2
+                XMBN2A.2 XMBN2B.2 XMBN2B.1 XMBN2A.1 DNA2} 5}
         {n bottom {XMQNP XMW1N XMW2N XMW3N XMW4N XMSON XMW5N XMW6N XMW7N XMW8N XMQNM} 5}
     }
     set boost_p {
-        {p top {DBP1 XMBP1LA XMBP1LB XMBN1LA XMBN1LB XMI1P XMI2P XMBN2LB XMBN2LA XMBP2LB XMBP2LA DBP2} 6}
+        {p top {DBL1 XMBP1LA.1 XMBP1LB.1 XMBP1LB.2 XMBP1LA.2 XMBN1LA.1 XMBN1LB.1 XMBN1LB.2 XMBN1LA.2 XMI1P
+                XMI2P XMBN2LA.2 XMBN2LB.2 XMBN2LB.1 XMBN2LA.1 XMBP2LA.2 XMBP2LB.2 XMBP2LB.1 XMBP2LA.1 DBL2} 10}
         {p bottom {XMW1P XMW2P XMW3P XMW4P XMSOP XMW5P XMW6P XMW7P XMW8P} 4}
     }
 
