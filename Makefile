@@ -3,7 +3,7 @@
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC  ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS    := latch ota bias
-LAID_OUT := latch
+LAID_OUT := latch bias
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS  := $(LAID_OUT:%=build/gds/%.gds)

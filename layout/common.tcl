@@ -210,6 +210,9 @@ proc via_stack {x y from to} {
 # its contacts lie in its own coordinates
 proc device_cell {piece side} {
     global device_cells
+    if {[dict get $piece kind] eq "r"} {
+        return [resistor_cell $piece $side]
+    }
     set model [dict get $piece model]
     set key [list $model [dict get $piece finger] [dict get $piece l] [dict get $piece nf] $side]
     if {[info exists device_cells($key)]} {
@@ -270,6 +273,9 @@ proc cell_width {cell} {
 # row's contact edge on the side away from the gates.
 # Even stripes are the source; a mirrored piece counts them from the right.
 proc piece_layout {piece cell left mirror} {
+    if {[dict get $piece kind] eq "r"} {
+        return [resistor_layout $piece $cell $left]
+    }
     set width [cell_width $cell]
     lassign [dict get $cell contacts] cx1 cy1 cx2 cy2
     lassign [dict get $cell gates] gx1 gy1 gx2 gy2
@@ -357,7 +363,7 @@ proc place_rows {pieces rows} {
                 lset widths $index [expr {max([lindex $widths $index], $name)}]
             } elseif {$name ne "-"} {
                 set piece [dict get $pieces $name]
-                if {[dict get $piece kind] ne $kind} {
+                if {[row_kind $piece] ne $kind} {
                     fail "$name is placed in the wrong row"
                 }
                 if {[dict get $piece bulk] ne [dict get $supply $kind]} {
@@ -395,6 +401,101 @@ proc place_rows {pieces rows} {
         lappend result [dict create kind $kind side $side layouts $layouts]
     }
     return $result
+}
+
+# Resistors
+
+# Resistors stand in NMOS rows, on the substrate that their body is tied to.
+proc row_kind {piece} {
+    set kind [dict get $piece kind]
+    return [expr {$kind eq "r" ? "n" : $kind}]
+}
+
+# Generated cell of an upright poly resistor, and where its end pads lie in
+# its own coordinates. The model's name gives the width (0p35 is 0.35 um).
+proc resistor_cell {piece side} {
+    global device_cells
+    set model [dict get $piece model]
+    set key [list $model [dict get $piece l] $side]
+    if {[info exists device_cells($key)]} {
+        return $device_cells($key)
+    }
+    if {![regexp {_(\d+)p(\d+)$} $model -> whole fraction]} {
+        fail "$model gives no resistor width"
+    }
+
+    set name [magic::gencell_makecell sky130::$model \
+            w $whole.$fraction l [dict get $piece l] m 1 nx 1 guard 0]
+
+    pushstack $name
+    select top cell
+    set outline [box values]
+    lassign $outline x1 y1 x2 y2
+    set pads {}
+    foreach half [list [list $y1 0] [list 0 $y2]] {
+        select clear
+        box values $x1 [lindex $half 0] $x2 [lindex $half 1]
+        select area m1
+        lappend pads [scaled [select bbox]]
+    }
+    select clear
+    popstack
+
+    # The contacts box sets the width that a row gives the piece. It is
+    # widened by 305 on each side, because the resistor's marker (rpm) is
+    # at least 1.27 um wide and keeps 0.325 um from N+ diffusion. That puts
+    # the poly 0.785 um from it, where a piece gap leaves 0.48 um.
+    set outline [scaled $outline]
+    lassign $outline x1 y1 x2 y2
+    set contacts [list [expr {$x1 - 305}] $y1 [expr {$x2 + 305}] $y2]
+    set device_cells($key) [dict create name $name outline $outline \
+            contacts $contacts pads $pads nf 1 side $side]
+    return $device_cells($key)
+}
+
+# Lays out a resistor like a piece, with its end on the stripe side at
+# y = 0. An end on a supply faces the stripe side, where a supply meets its
+# rail, and otherwise the drain faces the gate side. The router takes the
+# end on the gate side as a gate pin, so that it goes to that channel.
+proc resistor_layout {piece cell left} {
+    set width [cell_width $cell]
+    lassign [dict get $cell contacts] cx1 - - -
+    lassign [dict get $cell outline] - oy1 - oy2
+    set gates_up [expr {[dict get $cell side] eq "top"}]
+    set origin_y [expr {$gates_up ? -$oy1 : -$oy2}]
+
+    set inner [dict get $piece drain]
+    set outer [dict get $piece source]
+    if {$inner in {VDD VSS}} {
+        lassign [list $outer $inner] inner outer
+    }
+
+    set origins {}
+    set pins {}
+    set bars {}
+    for {set copy 0} {$copy < [dict get $piece m]} {incr copy} {
+        set origin_x [expr {$left + $copy * ($width + [piece_gap]) - ($cx1 - 60)}]
+        lappend origins $origin_x
+        foreach pad [dict get $cell pads] upper {0 1} {
+            lassign $pad x1 y1 x2 y2
+            set box [list [expr {$origin_x + $x1}] [expr {$origin_y + $y1}] \
+                    [expr {$origin_x + $x2}] [expr {$origin_y + $y2}]]
+            set x [grid [expr {$origin_x + ($x1 + $x2) / 2.0}]]
+            if {$upper == $gates_up} {
+                lappend bars $box
+                lappend pins [dict create kind gate net $inner x $x \
+                        y1 [lindex $box 1] y2 [lindex $box 3]]
+            } else {
+                lappend pins [dict create kind sd net $outer x $x \
+                        y1 [lindex $box 1] y2 [lindex $box 3]]
+            }
+        }
+    }
+    set copies [dict get $piece m]
+    return [dict create cell [dict get $cell name] origins $origins origin_y $origin_y \
+            pins $pins bars $bars \
+            bottom [expr {$origin_y + $oy1}] top [expr {$origin_y + $oy2}] \
+            left $left right [expr {$left + $copies * $width + ($copies - 1) * [piece_gap]}]]
 }
 
 # Routing
