@@ -39,18 +39,25 @@ guarded {
         }
     }
 
-    # Both mirrors are common-centroid: the second row holds the halves in
-    # the reverse order of the first, with the diode in the middle. The
-    # cascodes sit next to the devices under them, and the resistors on
-    # the VSS rail side of the upper NMOS row.
+    # Both mirrors are common-centroid. Each row of a ring holds one half of
+    # every mirror device, the second row in the reverse order of the first,
+    # with the diode in the middle. Columns right of the diode are mirrored,
+    # so every device but the diode has a half of each orientation. The
+    # resistors stand in the upper NMOS row, the pull-ups at its right end
+    # next to the VDD strip.
     set nmos {
-        {n top {XMB0 XMNC XMI0 XMM3.1 XMM2.1 XMM0.1 XMM1.1 XMM4.1 - - - - - -} 8}
-        {n bottom {XMC3 XMT0 XR4 XMM4.2 XMM1.2 XMM0.2 XMM2.2 XMM3.2 XR0 XR1 XMC2 XMK1 XR3 XR2} 8}
+        {n top {XMB0 XMNC XMI0 XMM3.1 XMM2.1 XMM0.1 XMM1.1 XMM4.1 XMC2 XMK1 - -} 6}
+        {n bottom {XMT0 XMC3 XR1 XMM4.2 XMM1.2 XMM0.2 XMM2.2 XMM3.2 XR4 XR0 XR3 XR2} 6}
     }
     set pmos {
-        {p top {- XMP5.1 XMP4.1 XMP7.1 XMP0.1 XMP2.1 XMP6.1 XMP1.1 - -} 5}
-        {p bottom {XMS0 XMP1.2 XMP6.2 XMP2.2 XMP0.2 XMP7.2 XMP4.2 XMP5.2 XMC0 XMPC} 5}
+        {p top {XMPC XMP5.1 XMP4.1 XMP7.1 XMP0.1 XMP2.1 XMP6.1 XMP1.1 -} 5}
+        {p bottom {XMS0 XMP1.2 XMP6.2 XMP2.2 XMP0.2 XMP7.2 XMP4.2 XMP5.2 XMC0} 5}
     }
+    set placed {}
+    foreach row [concat $nmos $pmos] {
+        lappend placed {*}[lindex $row 2]
+    }
+    check_placed $devices $pieces $placed
     set stack [list VSS {*}[place_rows $pieces $nmos] VSS VDD {*}[place_rows $pieces $pmos] VDD]
 
     set layouts [dict create]
@@ -59,7 +66,6 @@ guarded {
             set layouts [dict merge $layouts [dict get $entry layouts]]
         }
     }
-    check_placed $devices $pieces [dict keys $layouts]
 
     # channels and tracks
     set stubs [channel_stubs $stack]

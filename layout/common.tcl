@@ -469,6 +469,9 @@ proc resistor_layout {piece cell left} {
     if {$inner in {VDD VSS}} {
         lassign [list $outer $inner] inner outer
     }
+    if {$inner in {VDD VSS}} {
+        fail "[dict get $piece name] has both ends on supplies"
+    }
 
     set origins {}
     set pins {}
