@@ -87,8 +87,9 @@ over diff, so a resistor or a capacitor drawn on other layers is not seen.
 Test cases
 ----------
 
-``tests/guard_rings.test`` runs the check on the latch from ``make layouts``
-(``build/gds/latch.gds``) and on GDS files that
+``tests/guard_rings.test`` runs the check on the latch and the bias cell from
+``make layouts`` (``build/gds/latch.gds``, ``build/gds/bias.gds``) and on GDS
+files that
 ``tests/cases/guard_ring_cases.py`` writes into ``build/tests/guard_rings`` at
 test time. The ring in the generated cases is 290 nm wide, and lengths are on
 the kit's 5 nm grid. The least tap spacing of the kit is 0.27 um (rule
@@ -98,6 +99,7 @@ difftap.3), which the test reads from the deck.
 Case                    Drawn                                         Result
 ======================  ============================================  ======
 latch                   ``build/gds/latch.gds`` as made               pass
+bias                    ``build/gds/bias.gds`` as made                pass
 latch_gap               the latch, 275 nm cut out of its lowest p+    fail
                         ring's left side
 latch_no_nring          the latch without its n+ tap                  fail

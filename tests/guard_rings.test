@@ -5,6 +5,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set script [file join $root checks guard_rings.py]
 set generator [file join $root tests cases guard_ring_cases.py]
 set latch [file join $root build gds latch.gds]
+set bias [file join $root build gds bias.gds]
 set work [file join $root build tests guard_rings]
 file delete -force $work
 file mkdir $work
@@ -88,6 +89,11 @@ test tap_space_from_kit {the gap cases start from the kit's least tap spacing (d
 test latch_passes {the latch's four rings enclose every device} -body {
     run $python $script $latch
 } -match regexp -result {^0 \{latch: devices [1-9]\d* NMOS and [1-9]\d* PMOS, closed rings 2 p\+ and 2 n\+
+guard rings: PASS\}$}
+
+test bias_passes {the bias cell's two rings enclose every device} -body {
+    run $python $script $bias bias
+} -match regexp -result {^0 \{bias: devices [1-9]\d* NMOS and [1-9]\d* PMOS, closed rings 1 p\+ and 1 n\+
 guard rings: PASS\}$}
 
 test latch_gap {a gap of 275 nm in the lowest p+ ring} -body {
