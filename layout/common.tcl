@@ -494,10 +494,12 @@ proc resistor_layout {piece cell left} {
             }
         }
     }
+    # The marker reaches 0.2 um past the ends, so the extent given to the
+    # stack is 225 more than the poly, to keep N+ diffusion 0.525 um away.
     set copies [dict get $piece m]
     return [dict create cell [dict get $cell name] origins $origins origin_y $origin_y \
             pins $pins bars $bars \
-            bottom [expr {$origin_y + $oy1}] top [expr {$origin_y + $oy2}] \
+            bottom [expr {$origin_y + $oy1 - 225}] top [expr {$origin_y + $oy2 + 225}] \
             left $left right [expr {$left + $copies * $width + ($copies - 1) * [piece_gap]}]]
 }
 
