@@ -43,8 +43,9 @@ guarded {
     # every mirror device, the second row in the reverse order of the first,
     # with the diode in the middle. Columns right of the diode are mirrored,
     # so every device but the diode has a half of each orientation. The
-    # resistors stand in the upper NMOS row, the pull-ups at its right end
-    # next to the VDD strip.
+    # rows carry no end dummies, since the router takes no gate to a supply.
+    # The resistors stand in the upper NMOS row, the pull-ups at its right
+    # end next to the VDD strip.
     set nmos {
         {n top {XMB0 XMNC XMI0 XMM3.1 XMM2.1 XMM0.1 XMM1.1 XMM4.1 XMC2 XMK1 - -} 6}
         {n bottom {XMT0 XMC3 XR1 XMM4.2 XMM1.2 XMM0.2 XMM2.2 XMM3.2 XR4 XR0 XR3 XR2} 6}
