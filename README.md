@@ -2,7 +2,7 @@
 
 This repository holds the first stage of a pipeline ADC on SKY130 and the Tcl sizer that designs it. The stage, `mdac4`, is a gain-of-4 switched-capacitor MDAC with eight unit capacitors, a feedback capacitor of two units and a thermometer sub-ADC of eight dynamic latches. It runs at 20 MS/s from 1.3 V to 1.5 V. Everything is drawn at transistor level with the kit's low-threshold devices and MIM capacitors.
 
-The cells are built one at a time. The dynamic latch and the bias cell go from schematic to a signed-off layout. The amplifier is drawn as a schematic so far. It and its bias are sized by the sizer and simulated by the `ota` and `sizer` benches (doc/ota.rst). Every cell, row and view that is not built or not met yet is listed, with its reason, in `signoff/pending`.
+The cells are built one at a time. The dynamic latch, the amplifier and its bias each go from schematic to a layout that passes DRC and LVS in sign-off. The amplifier and its bias are sized by the sizer, and the `ota` and `sizer` benches simulate the extracted amplifier (doc/ota.rst). Every cell, row and view that is not built or not met yet is listed, with its reason, in `signoff/pending`.
 
 ## Getting started
 
