@@ -52,6 +52,16 @@ Exit code  Meaning
 
 A cell with no device fails, because there is nothing to judge.
 
+``make rings`` builds the layouts and runs the check on every laid-out cell
+(latch, ota and bias). It is the command of the ``no_guard_ring`` fault in
+``signoff/mdac4.toml``: sign-off plants ``tests/faults/no_guard_ring.patch``,
+which leaves the tap of the amplifier's second ring out of the generator (the
+n+ ring around the folding sources and the PMOS cascodes, whose n-well stays),
+in a copy of the project and expects ``make rings`` to fail there. The
+signoff run at commit 47d9e2c passed this fault. On a copy of that commit with
+the patch applied by hand, ``make rings`` reported 480 PMOS gates outside a
+closed ring and exited with 1.
+
 Layers
 ------
 
@@ -87,9 +97,9 @@ over diff, so a resistor or a capacitor drawn on other layers is not seen.
 Test cases
 ----------
 
-``tests/guard_rings.test`` runs the check on the latch and the bias cell from
-``make layouts`` (``build/gds/latch.gds``, ``build/gds/bias.gds``) and on GDS
-files that
+``tests/guard_rings.test`` runs the check on the latch, the amplifier and the
+bias cell from ``make layouts`` (``build/gds/latch.gds``, ``build/gds/ota.gds``,
+``build/gds/bias.gds``) and on GDS files that
 ``tests/cases/guard_ring_cases.py`` writes into ``build/tests/guard_rings`` at
 test time. The ring in the generated cases is 290 nm wide, and lengths are on
 the kit's 5 nm grid. The least tap spacing of the kit is 0.27 um (rule
@@ -99,6 +109,7 @@ difftap.3), which the test reads from the deck.
 Case                    Drawn                                         Result
 ======================  ============================================  ======
 latch                   ``build/gds/latch.gds`` as made               pass
+ota                     ``build/gds/ota.gds`` as made                 pass
 bias                    ``build/gds/bias.gds`` as made                pass
 latch_gap               the latch, 275 nm cut out of its lowest p+    fail
                         ring's left side
