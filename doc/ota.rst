@@ -4,8 +4,9 @@ Amplifier and bias
 The stage's amplifier (``xschem/ota.sch``) is a fully differential folded
 cascode with an nfet_01v8_lvt input pair at VSUM, drawn at the unit and N that
 ``sizer size`` chooses (doc/sizer.rst). Its bias (``xschem/bias.sch``) makes
-every gate voltage from the 10 uA of IBIAS. Both are schematics only: their
-layouts are the next step, so their sign-off rows hold the schematics.
+every gate voltage from the 10 uA of IBIAS. Both cells are laid out by
+Magic generators that read their sizes from the schematic netlists, and both
+pass DRC and LVS in sign-off. The benches simulate the extracted amplifier.
 
 Circuit
 -------
@@ -92,6 +93,64 @@ MBN1A     nfet_03v3_nvt   60             0.9   12   NMOS-cascode booster pair, 2
 CCP       cap_mim_m3_1    7 x 7          \-    \-   98 fF
 CSP       cap_mim_m3_1    5 x 5          \-    \-   50 fF
 ========  ==============  =============  ====  ===  ======================================
+
+Layout
+------
+
+``layout/ota.tcl`` and ``layout/bias.tcl`` read the netlists that xschem
+writes and draw every device with the kit's Magic generators, through the same
+procedures of ``layout/common.tcl`` as the latch (``make layouts``). Devices
+stand in rows, and each run of rows of one kind sits inside a closed guard
+ring: a p+ tap ring around NMOS rows and an n+ tap ring in the n-well around
+PMOS rows. The ring's top and bottom sides carry the m1 rails. VSS rails are
+joined on m2 over the rings' left sides and VDD rails over their right sides.
+A row whose sources are on a supply faces its ring's rail. Between two rows
+is a channel of m2 tracks, and a net that reaches more than one channel runs
+on an m3 spine.
+
+The amplifier has five rings, bottom to top:
+
+=====  ====  ==================================================================
+Ring   Tap   Rows, bottom to top
+=====  ====  ==================================================================
+1      p+    three of the tail's five groups, the input pair, the NMOS
+             cascodes, the sinks around the tail's other two groups
+2      n+    folding sources, two rows of PMOS cascodes, folding sources
+3      n+    folding sources, two rows
+4      p+    booster tails and clock inverters, the PMOS cascodes' booster
+             pairs with the clamps, the native booster pairs, the NMOS
+             switches with the output short and the NMOS cascode clamps
+5      n+    booster mirrors and clock inverters, PMOS switches
+=====  ====  ==================================================================
+
+The input pair is ABBA, each device in two groups of 10 fingers, with a
+two-finger dummy at each end. The folding sources (eight groups a side) and
+the PMOS cascodes (four) are ABBA in every row, so each side's groups sit
+symmetric about the axis, and the NMOS cascodes alternate in three groups a
+side. Each booster's pair and mirror are ABBA, the two sides' boosters are
+mirror images about the axis, and dummies end the booster rows. A dummy has
+gate, source and drain on its ring's supply, and LVS drops it as a shorted
+device. Where a supply pin cannot face its own rail (a dummy's gate, and the
+clamps' VDD drains in ring 4) it takes a track like a signal, and the supply
+gets a spine down to its nearest rail.
+
+The six MIM capacitors stand in a column right of the rings, the largest
+(CBP1 and CBP2) at the bottom. The top plate of each reaches its net's spine
+on an m4 lane at the capacitor's middle, and the bottom plate on an m4 lane
+above it. The m3 pad of a via3 is wider than a spine, so the amplifier's
+spines keep a pitch of 0.7 um.
+
+.. image:: figures/ota_layout.png
+
+The figure (``make figures``) shows diffusion, tap, poly, li, m1 to m4 and the
+MIM layer of ``build/gds/ota.gds``.
+
+The amplifier measures 121.6 um by 122.4 um as the generator prints it, and
+the bias cell 34.0 um by 36.7 um. The bias cell has two rings, NMOS and PMOS,
+each with two rows. Each mirror's devices are split into halves, one in each
+row, the second row in the reverse order of the first, with the diode in the
+middle and a dummy at each end of every mirror. The five xhigh-poly resistors
+stand upright in the upper NMOS row.
 
 Bench figures
 -------------
@@ -182,5 +241,46 @@ current of amplifier, boosters and bias stays under the 1.8 mA of the budget
   common mode sits within 5 mV of VCM at all four corners. A change of the
   folding sources or the tail moves it again.
 
-What is left is listed in ``signoff/pending``: the layouts, the rows that the
-schematic misses, and the benches not written yet.
+Extracted figures
+-----------------
+
+Sign-off extracts the layouts with Magic, with wiring capacitance and no wire
+resistance (``parasitics = "c"``). The extracted amplifier has 2711 fF of
+wiring capacitance and the bias cell 239 fF (``ota.wiring_fF`` and
+``bias.wiring_fF``). The figures below are from the extracted amplifier, with
+the bias taken from its schematic netlist, because sign-off hands a command
+bench the extracted netlist of its own cell only. The ``sizer`` bench ran in
+``signoff run signoff/mdac4.toml`` and the ``ota`` bench in
+``tclsh tests/all.tcl ota_bench`` (``sizer bench ota -netlist extracted -corner
+C``), both at commit 19d2505. The schematic's figures of the section above
+follow in parentheses.
+
+==========================  ============  ============  ============  ============
+Figure                      tt            ss_hot        ff_cold       ss_cold
+==========================  ============  ============  ============  ============
+DC gain at VCM              2415 (2395)   1691 (1573)   2925 (3017)   400 (377)
+DC gain at ±0.28 V a side   1922 (1945)   597 (520)     2642 (2802)   251 (234)
+output common mode, mV      -4.5 (-4.3)   -2.3 (3.1)    2.1 (-2.7)    -7.0 (-1.5)
+current, ota and bias, mA   1.762         1.760         1.790         1.643
+loop crossing, MHz          78.4 (85.3)   66.4 (72.3)   98.9 (106.5)  90.8 (99.8)
+phase margin, degrees       72.4 (73.0)   73.8 (75.0)   72.3 (72.2)   76.5 (78.7)
+settled within 1 mV, ns     8.6 (13.1)    8.3 (7.7)     13.9 (12.2)   34.4 (28.5)
+tau fitted, ns              4.18 (3.75)   6.22 (8.49)   3.68 (3.59)   13.12 (8.62)
+tau_error_pct               -72.0         -76.6         -75.1         -91.6
+settled to 0.1% of R, ns    19.8 (17.8)   23.2 (34.1)   20.6 (19.3)   54.4 (35.3)
+hold noise at the input, uV 67.6 (70.6)   71.3 (74.6)   63.2 (65.4)   48.6 (50.9)
+noise_error_pct             -34.0         -35.0         -33.1         -22.1
+==========================  ============  ============  ============  ============
+
+The wiring capacitance lowers the loop crossing by 7% to 9% and leaves the
+margin within 2.2 degrees of the schematic's. The gain and the settling keep
+the schematic's faults. At ss_cold the booster doublet is slower still, and
+the step takes 54 ns to settle, where the hold allows 19 ns. The hold noise
+is 2 uV to 3 uV lower. More load capacitance narrows the noise band, which
+would explain that, but no run has separated it. The layout's two halves are
+not exact mirror images (the capacitor column stands on one side), and the
+gain at the two ends of the swing differs by 4% to 6% (2002 and 1922 at tt),
+where the schematic's are equal.
+
+What is left is listed in ``signoff/pending``: the rows and budgets that the
+extracted amplifier misses, and the benches not written yet.
