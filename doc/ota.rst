@@ -159,7 +159,7 @@ The ``ota`` and ``sizer`` benches (doc/benches.rst) ran on the schematic
 netlists with ``signoff sim signoff/mdac4.toml ota --schematic --corner C``
 and the same for ``sizer``, at commit 8976273 (``sizer bench ota -corner C``
 gives the same figures). The sizer's figures are from
-``build/sizer/predictions.tsv`` of the same commit. ``tests/ota_bench.test`` runs the ``ota`` bench at every corner and
+``build/sizer/predictions.tsv`` of the same commit. ``tests/ota_bench.test`` runs the ``ota`` bench on the extracted amplifier at every corner (figures under Extracted figures) and
 holds the margin (at least 60 degrees), the current (at most 1.8 mA), the
 output common mode (within 10 mV of VCM), the gain over the swing (at least
 2900) and the common-mode step (within 1 mV in 19 ns); the misses are listed
