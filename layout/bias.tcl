@@ -1,16 +1,7 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 guarded {
-    foreach variable {NETLIST GDS} {
-        if {![info exists ::env($variable)]} {
-            fail "$variable is not set"
-        }
-    }
-    units internal
-    snap internal
-    load bias
-
-    lassign [read_subckt $::env(NETLIST) bias] ports devices
+    lassign [start_layout bias] ports devices
 
     # Each mirror device is cut in two halves, one in each row of its ring.
     # The NMOS are first folded into two narrower fingers to allow that.
@@ -56,9 +47,6 @@ guarded {
 
     build_stack $stack $ports {}
 
-    select top cell
-    lassign [scaled [box values]] left bottom right top
-    puts "bias: [expr {($right - $left) / 1000.0}] um x [expr {($top - $bottom) / 1000.0}] um"
-    gds write $::env(GDS)
+    finish_layout bias
 }
 exit 0

@@ -13,6 +13,28 @@ proc guarded {body} {
     }
 }
 
+# Generators
+
+# Checks the environment, opens the cell and reads its subcircuit
+proc start_layout {cell} {
+    foreach variable {NETLIST GDS} {
+        if {![info exists ::env($variable)]} {
+            fail "$variable is not set"
+        }
+    }
+    units internal
+    snap internal
+    load $cell
+    return [read_subckt $::env(NETLIST) $cell]
+}
+
+proc finish_layout {cell} {
+    select top cell
+    lassign [scaled [box values]] left bottom right top
+    puts "$cell: [expr {($right - $left) / 1000.0}] um x [expr {($top - $bottom) / 1000.0}] um"
+    gds write $::env(GDS)
+}
+
 # Netlist
 
 proc read_subckt {path cell} {
@@ -283,13 +305,10 @@ proc piece_layout {piece cell left mirror} {
     set nf [dict get $piece nf]
     set origin_y [expr {[dict get $cell side] eq "top" ? -$cy1 : -$cy2}]
 
-    set origins {}
+    set origins [copy_origins $piece $cell $left]
     set pins {}
     set bars {}
-    for {set copy 0} {$copy < [dict get $piece m]} {incr copy} {
-        set origin_x [expr {$left + $copy * ($width + [piece_gap]) - ($cx1 - 60)}]
-        lappend origins $origin_x
-
+    foreach origin_x $origins {
         set index 0
         foreach x [stripes $cell] {
             set order [expr {$mirror ? $nf - $index : $index}]
@@ -312,6 +331,17 @@ proc piece_layout {piece cell left mirror} {
             pins $pins bars $bars \
             bottom [expr {$origin_y + $oy1}] top [expr {$origin_y + $oy2}] \
             left $left right [expr {$left + $copies * $width + ($copies - 1) * [piece_gap]}]]
+}
+
+# x of each copy's origin, the first copy's diffusion at left
+proc copy_origins {piece cell left} {
+    set width [cell_width $cell]
+    set first [lindex [dict get $cell contacts] 0]
+    set origins {}
+    for {set copy 0} {$copy < [dict get $piece m]} {incr copy} {
+        lappend origins [expr {$left + $copy * ($width + [piece_gap]) - ($first - 60)}]
+    }
+    return $origins
 }
 
 # Instances and gate bars of a piece, contact edge at y = edge
@@ -466,7 +496,6 @@ proc resistor_cell {piece side} {
 # end on the gate side as a gate pin, so that it goes to that channel.
 proc resistor_layout {piece cell left} {
     set width [cell_width $cell]
-    lassign [dict get $cell contacts] cx1 - - -
     lassign [dict get $cell outline] - oy1 - oy2
     set gates_up [expr {[dict get $cell side] eq "top"}]
     set origin_y [expr {$gates_up ? -$oy1 : -$oy2}]
@@ -480,12 +509,10 @@ proc resistor_layout {piece cell left} {
         fail "[dict get $piece name] has both ends on supplies"
     }
 
-    set origins {}
+    set origins [copy_origins $piece $cell $left]
     set pins {}
     set bars {}
-    for {set copy 0} {$copy < [dict get $piece m]} {incr copy} {
-        set origin_x [expr {$left + $copy * ($width + [piece_gap]) - ($cx1 - 60)}]
-        lappend origins $origin_x
+    foreach origin_x $origins {
         foreach pad [dict get $cell pads] upper {0 1} {
             lassign $pad x1 y1 x2 y2
             set box [list [expr {$origin_x + $x1}] [expr {$origin_y + $y1}] \

@@ -1,16 +1,7 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 guarded {
-    foreach variable {NETLIST GDS} {
-        if {![info exists ::env($variable)]} {
-            fail "$variable is not set"
-        }
-    }
-    units internal
-    snap internal
-    load latch
-
-    lassign [read_subckt $::env(NETLIST) latch] ports devices
+    lassign [start_layout latch] ports devices
     # The clock inverter sits on the axis. Two fingers put its clkb drain in
     # the middle, because one finger leaves clkb nearer op than om.
     set pieces [make_pieces $devices {XM3 2 XM4 2 XM5 2} {XM1 2 XM2 2}]
@@ -56,9 +47,6 @@ guarded {
             balanced {xp xm om op} order {op clkb om} crossing {xp xm INP INM} \
             wishes [list xp [expr {-4 * $pitch}] xm [expr {4 * $pitch}]]]
 
-    select top cell
-    lassign [scaled [box values]] left bottom right top
-    puts "latch: [expr {($right - $left) / 1000.0}] um x [expr {($top - $bottom) / 1000.0}] um"
-    gds write $::env(GDS)
+    finish_layout latch
 }
 exit 0

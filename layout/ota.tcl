@@ -1,16 +1,7 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 guarded {
-    foreach variable {NETLIST GDS} {
-        if {![info exists ::env($variable)]} {
-            fail "$variable is not set"
-        }
-    }
-    units internal
-    snap internal
-    load ota
-
-    lassign [read_subckt $::env(NETLIST) ota] ports devices
+    lassign [start_layout ota] ports devices
     set mos [dict create]
     set caps [dict create]
     dict for {name device} $devices {
@@ -95,9 +86,6 @@ guarded {
     build_stack $stack $ports [dict create caps $caps pitch 700 \
             pairs {foldp foldm OUTP OUTM gcp gcm gnp gnm snp snm INP INM ap am bp bm}]
 
-    select top cell
-    lassign [scaled [box values]] left bottom right top
-    puts "ota: [expr {($right - $left) / 1000.0}] um x [expr {($top - $bottom) / 1000.0}] um"
-    gds write $::env(GDS)
+    finish_layout ota
 }
 exit 0
