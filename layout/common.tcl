@@ -248,21 +248,26 @@ proc device_cell {piece side} {
             guard 0 topc [expr {$side eq "top"}] botc [expr {$side eq "bottom"}] \
             min_allc 0 min_effl 0.26]
 
-    pushstack $name
-    select top cell
-    set outline [scaled [box values]]
-    select clear
-    select area ndiffc,pdiffc,mvndiffc,mvpdiffc
-    set contacts [scaled [select bbox]]
-    select clear
-    select area polycont
-    set gates [scaled [select bbox]]
-    select clear
-    popstack
+    lassign [cell_boxes $name {ndiffc,pdiffc,mvndiffc,mvpdiffc polycont}] outline contacts gates
 
     set device_cells($key) [dict create name $name outline $outline \
             contacts $contacts gates $gates nf [dict get $piece nf] side $side]
     return $device_cells($key)
+}
+
+# Outline of a generated cell and the bounding box of each group of layers
+proc cell_boxes {name groups} {
+    pushstack $name
+    select top cell
+    set boxes [list [scaled [box values]]]
+    foreach layers $groups {
+        select clear
+        select area $layers
+        lappend boxes [scaled [select bbox]]
+    }
+    select clear
+    popstack
+    return $boxes
 }
 
 proc scaled {values} {
@@ -1517,17 +1522,7 @@ proc cap_cell {device} {
     }
     set name [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
             w [dict get $device w] l [dict get $device l] m 1 nx 1 ny 1]
-    pushstack $name
-    select top cell
-    set outline [scaled [box values]]
-    select clear
-    select area m4
-    set metal [scaled [select bbox]]
-    select clear
-    select area via3
-    set strip [scaled [select bbox]]
-    select clear
-    popstack
+    lassign [cell_boxes $name {m4 via3}] outline metal strip
     set device_cells($key) [dict create name $name outline $outline metal $metal strip $strip]
     return $device_cells($key)
 }
