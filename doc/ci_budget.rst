@@ -4,11 +4,12 @@ CI budget
 A CI run must end within 60 minutes on a two-core machine, which is 7,200
 core-seconds. Every bench that joins CI must fit the table below. The times
 are wall-clock seconds of each step of ``.ci/run``, measured on a fresh clone
-of commit e7fd1df with the whole sequence pinned to two cores
-(``taskset -c 0,1``) and an empty HOME, one ``make`` target at a time and
+of commit de6103f with the whole sequence pinned to two cores
+(``taskset -c 2,3``) and an empty HOME, one ``make`` target at a time and
 then ``signoff run``. The installs of ``.ci/run`` are not counted, because
-they depend on the package mirror. During that run other work used the
-machine's other cores.
+they depend on the package mirror. During that run a whole ``.ci/run`` of the
+same commit ran on cores 0 and 1, and ``signoff sim`` of the ``ota`` bench on
+cores 6 and 7.
 
 Steps
 -----
@@ -17,27 +18,35 @@ Steps
 Step                              Seconds     Command
 ================================  ==========  ==========================================
 netlists (xschem, 3 cells)        0.3         ``make netlists``
-layouts (Magic, 1 cell)           0.6         ``make layouts``
-device tables, 4 corners          76          ``make tables``
-sizes and predictions             35          ``make build/sizer/predictions.tsv``
-own tests (599)                   202         ``make test``
-sign-off, whole                   117         ``signoff run signoff/mdac4.toml``
-   drc (Magic and KLayout)        8           as reported by the run
-   lvs                            2           as reported by the run
-   pex                            2           as reported by the run
-   latch and sizer benches        114         spec check, 4 corners each
-   faults (1 entry)               2           as reported by the run
-total                             431
+layouts (Magic, 3 cells)          4.0         ``make layouts``
+device tables, 4 corners          87          ``make tables``
+sizes and predictions             33          ``make build/sizer/predictions.tsv``
+own tests (656)                   1044        ``make test``
+sign-off, whole                   947         ``signoff run signoff/mdac4.toml``
+   drc (Magic and KLayout)        22          as reported by the run
+   lvs                            14          as reported by the run
+   pex                            14          as reported by the run
+   latch and sizer benches        938         spec check, 4 corners each
+   faults (2 entries)             7           as reported by the run
+total                             2116
 ================================  ==========  ==========================================
 
-Of the own tests, ``tests/ota_bench.test`` runs the ``ota`` bench at four
-corners and ``tests/sizer_bench.test`` the latch bench once more through
-``sizer bench``. A whole ``.ci/run`` on a fresh clone of commit 640b513, with
-the installs, took 6 min 15 s on the same two cores, and one of e7fd1df took
-6 min 51 s while other work ran beside it.
+Since commit c36383a the amplifier has a layout, so the ``sizer`` bench in
+sign-off and the ``ota`` bench in ``tests/ota_bench.test`` run on the
+extracted amplifier. Magic extracts every finger as a device of its own, which
+gives ngspice about 1,100 transistors in place of 59, and these two benches
+now take most of the run. The whole ``.ci/run`` of commit de6103f on cores 0
+and 1, with the installs, took 2,124 s (35 min 24 s) while the stepwise run
+above went on beside it.
 
 Earlier runs
 ------------
+
+The run of e7fd1df, with the amplifier and its bias as schematics only, took
+431 s: netlists 0.3 s, layouts 0.6 s, tables 76 s, sizes 35 s, 599 own tests
+202 s and sign-off 117 s, of which the latch and sizer benches were 114 s. A
+whole ``.ci/run`` of commit 640b513, with the installs, took 6 min 15 s on the
+same two cores.
 
 The run of ea2f718, before the amplifier, took 219 s: netlists 0.1 s, layouts
 0.9 s, tables 51 s, 417 own tests 93 s and sign-off 74 s, of which the latch
@@ -83,5 +92,7 @@ signoff/mdac4.toml`` ran the four corners in 67 s.
 Total
 -----
 
-About 430 s of the 3,600 s allowed in the run of e7fd1df, so the stage
-benches have most of the budget.
+About 2,120 s of the 3,600 s allowed in the run of de6103f, which leaves
+about 1,480 s for the stage benches. Those will simulate the extracted
+amplifier with its capacitor array, so the amplifier's own benches set the
+pace of CI from now on.

@@ -255,22 +255,22 @@ bench the extracted netlist of its own cell only. The ``sizer`` bench ran in
 C``), both at commit 19d2505. The schematic's figures of the section above
 follow in parentheses.
 
-==========================  ============  ============  ============  ============
-Figure                      tt            ss_hot        ff_cold       ss_cold
-==========================  ============  ============  ============  ============
-DC gain at VCM              2415 (2395)   1691 (1573)   2925 (3017)   400 (377)
-DC gain at ±0.28 V a side   1922 (1945)   597 (520)     2642 (2802)   251 (234)
-output common mode, mV      -4.5 (-4.3)   -2.3 (3.1)    2.1 (-2.7)    -7.0 (-1.5)
-current, ota and bias, mA   1.762         1.760         1.790         1.643
-loop crossing, MHz          78.4 (85.3)   66.4 (72.3)   98.9 (106.5)  90.8 (99.8)
-phase margin, degrees       72.4 (73.0)   73.8 (75.0)   72.3 (72.2)   76.5 (78.7)
-settled within 1 mV, ns     8.6 (13.1)    8.3 (7.7)     13.9 (12.2)   34.4 (28.5)
-tau fitted, ns              4.18 (3.75)   6.22 (8.49)   3.68 (3.59)   13.12 (8.62)
-tau_error_pct               -72.0         -76.6         -75.1         -91.6
-settled to 0.1% of R, ns    19.8 (17.8)   23.2 (34.1)   20.6 (19.3)   54.4 (35.3)
-hold noise at the input, uV 67.6 (70.6)   71.3 (74.6)   63.2 (65.4)   48.6 (50.9)
-noise_error_pct             -34.0         -35.0         -33.1         -22.1
-==========================  ============  ============  ============  ============
+============================  ==============  ==============  ==============  ==============
+Figure                        tt              ss_hot          ff_cold         ss_cold
+============================  ==============  ==============  ==============  ==============
+DC gain at VCM                2415 (2395)     1691 (1573)     2925 (3017)     400 (377)
+DC gain at ±0.28 V a side     1922 (1945)     597 (520)       2642 (2802)     251 (234)
+output common mode, mV        -4.5 (-4.3)     -2.3 (3.1)      2.1 (-2.7)      -7.0 (-1.5)
+current, ota and bias, mA     1.762 (1.758)   1.760 (1.793)   1.790 (1.739)   1.643 (1.685)
+loop crossing, MHz            78.4 (85.3)     66.4 (72.3)     98.9 (106.5)    90.8 (99.8)
+phase margin, degrees         72.4 (73.0)     73.8 (75.0)     72.3 (72.2)     76.5 (78.7)
+settled within 1 mV, ns       8.6 (13.1)      8.3 (7.7)       13.9 (12.2)     34.4 (28.5)
+tau fitted, ns                4.18 (3.75)     6.22 (8.49)     3.68 (3.59)     13.12 (8.62)
+tau_error_pct                 -72.0 (-68.8)   -76.6 (-82.8)   -75.1 (-74.4)   -91.6 (-87.3)
+settled to 0.1% of R, ns      19.8 (17.8)     23.2 (34.1)     20.6 (19.3)     54.4 (35.3)
+hold noise at the input, uV   67.6 (70.6)     71.3 (74.6)     63.2 (65.4)     48.6 (50.9)
+noise_error_pct               -34.0 (-36.8)   -35.0 (-37.9)   -33.1 (-35.4)   -22.1 (-25.7)
+============================  ==============  ==============  ==============  ==============
 
 The wiring capacitance lowers the loop crossing by 7% to 9% and leaves the
 margin within 2.2 degrees of the schematic's. The gain and the settling keep
