@@ -11,7 +11,7 @@ if {[catch {
     set figures {}
 
     set deck [file join $folder gain.spice]
-    hold::write $deck [hold::gain_deck $network $vdd $header $netlist $bias]
+    hold::write $deck [hold::gain_deck $network $vdd $header $netlist]
     set output [sizer::spice::run [file join $folder gain] $deck]
     hold::check $output $deck
     set gains [hold::gains $output]
@@ -23,7 +23,7 @@ if {[catch {
     dict set figures cm_offset_mv [format %.1f [hold::printed $output cm_offset_mv]]
 
     set deck [file join $folder loop.spice]
-    hold::write $deck [hold::loop_deck $network $vdd $header $netlist $bias]
+    hold::write $deck [hold::loop_deck $network $vdd $header $netlist]
     set output [sizer::spice::run [file join $folder loop] $deck]
     hold::check $output $deck
     set phase [hold::printed $output loop_phase]
@@ -32,7 +32,7 @@ if {[catch {
     dict set figures loop_gain_1k [format %.0f [hold::printed $output dc_loop_gain]]
 
     set deck [file join $folder common.spice]
-    hold::write $deck [hold::common_deck $network $vdd $header $netlist $bias]
+    hold::write $deck [hold::common_deck $network $vdd $header $netlist]
     set output [sizer::spice::run [file join $folder common] $deck]
     hold::check $output $deck
     set figures [dict merge $figures [hold::common_figures [file join $folder common common.txt]]]

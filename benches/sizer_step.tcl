@@ -11,13 +11,13 @@ if {[catch {
 
     # the largest residue step, then .noise in hold with the bench's DC paths
     set step [file join $folder step.spice]
-    hold::write $step [hold::step_deck $network $vdd $header $netlist $bias]
+    hold::write $step [hold::step_deck $network $vdd $header $netlist]
     set output [sizer::spice::run [file join $folder step] $step]
     hold::check $output $step
     set figures [hold::step_figures [file join $folder step step.txt] $network $output]
 
     set noise [file join $folder noise.spice]
-    hold::write $noise [hold::noise_deck $network $vdd $header $netlist $bias]
+    hold::write $noise [hold::noise_deck $network $vdd $header $netlist]
     set output [sizer::spice::run [file join $folder noise] $noise]
     hold::check $output $noise
 } message]} {

@@ -51,6 +51,25 @@ test setup_outside_signoff {a hold-phase bench run without signoff's variables f
     set result
 } -match glob -result {1 {SIGNOFF_DIR is not set*}}
 
+test cells_both {a netlist that defines the amplifier and its bias} -body {
+    set path [makeFile "* two cells\n.subckt ota INP INM\n.ends\n.SUBCKT bias IBIAS VDD\n.ends\n" both.spice $cases]
+    fails {hold::cells $path {ota bias}}
+} -cleanup {removeFile both.spice $cases} -result {0 {}}
+
+test cells_no_bias {a netlist of the amplifier alone, as from cell = "ota"} -body {
+    set path [makeFile "* one cell\n.subckt ota INP INM\n.ends\n* .subckt bias in a comment\n" ota.spice $cases]
+    fails {hold::cells $path {ota bias}}
+} -cleanup {removeFile ota.spice $cases} -match glob -result {1 {the netlist */ota.spice defines no bias; the bench's cells must be ota and bias}}
+
+test cells_neither {a netlist with neither cell, and a name that only starts the same} -body {
+    set path [makeFile "* other cells\n.subckt ota2 A\n.ends\n.subckt biasx B\n.ends\n" other.spice $cases]
+    fails {hold::cells $path {ota bias}}
+} -cleanup {removeFile other.spice $cases} -match glob -result {1 {the netlist */other.spice defines no ota and no bias; *}}
+
+test cells_missing_file {no netlist at the path} -body {
+    fails {hold::cells [file join $cases no_such.spice] {ota bias}}
+} -match glob -result {1 {no netlist */no_such.spice}}
+
 test check_errors {an error line and a failed measure fail, a gmin warning does not} -body {
     list [lindex [fails {hold::check "x = 1\nError: no such vector foo\n" deck}] 0] \
         [lindex [fails {hold::check "meas tran fold_min_v failed!\n" deck}] 0] \

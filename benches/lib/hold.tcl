@@ -18,7 +18,8 @@ namespace eval hold {
 }
 
 # What a hold-phase bench needs from signoff and the sizer: the corner's
-# network, the run folder, the supply, the header, the netlist and the bias
+# network, the run folder, the supply, the header and the netlist, which
+# must hold the amplifier and its bias
 proc hold::setup {} {
     global env
     foreach name {SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_HEADER SIGNOFF_NETLIST} {
@@ -26,10 +27,30 @@ proc hold::setup {} {
             error "$name is not set; this bench runs under signoff"
         }
     }
+    cells $env(SIGNOFF_NETLIST) {ota bias}
     dict create \
         network [network [file join $sizer::root build sizer predictions.tsv] $env(SIGNOFF_CORNER)] \
         folder $env(SIGNOFF_DIR) vdd $env(SIGNOFF_VDD) header $env(SIGNOFF_HEADER) \
-        netlist $env(SIGNOFF_NETLIST) bias [file join $sizer::root build netlist bias.spice]
+        netlist $env(SIGNOFF_NETLIST)
+}
+
+# Fails unless the netlist defines each of the subcircuits
+proc hold::cells {path names} {
+    if {![file isfile $path]} {
+        error "no netlist $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set missing {}
+    foreach name $names {
+        if {![regexp -nocase -line "^\\.subckt\\s+$name\\s" $text]} {
+            lappend missing $name
+        }
+    }
+    if {[llength $missing]} {
+        error "the netlist $path defines no [join $missing { and no }]; the bench's cells must be [join $names { and }]"
+    }
 }
 
 # The sizer's figures at a corner from the predictions that sizer size -out wrote
@@ -82,11 +103,11 @@ proc hold::write {path text} {
 }
 
 # Sources, bias, network and the amplifier, shared by both decks
-proc hold::circuit {network vdd header netlist bias} {
+proc hold::circuit {network vdd header netlist} {
     variable vcm
     dict with network {}
     return [join [list \
-        ".include \"$header\"" ".include \"$netlist\"" ".include \"$bias\"" \
+        ".include \"$header\"" ".include \"$netlist\"" \
         "VDD vdd 0 $vdd" "IB vdd ibias 10u" "VCM vcm 0 $vcm" \
         "XB ibias vbt vbp vbnc vsum vrn vrp vbb vdd 0 bias" \
         "CSP bp sp $C_s_F" "CSM bm sm $C_s_F" "CFP sp outp $C_f_F" "CFM sm outm $C_f_F" \
@@ -97,7 +118,7 @@ proc hold::circuit {network vdd header netlist bias} {
 # The bottom plates of C_s step by the residue over the gain, so each output
 # moves by the largest residue. Bench switches hold the summing nodes at
 # VSUM in track.
-proc hold::step_deck {network vdd header netlist bias} {
+proc hold::step_deck {network vdd header netlist} {
     variable residue
     variable gain
     variable vcm
@@ -107,7 +128,7 @@ proc hold::step_deck {network vdd header netlist bias} {
     set track_end [expr {$hold_start - 1e-9}]
     return [join [list \
         "* sizer bench: the largest residue step in the hold-phase network" \
-        [circuit $network $vdd $header $netlist $bias] \
+        [circuit $network $vdd $header $netlist] \
         "VP1 ph1 0 pwl(0 $vdd $track_end $vdd [expr {$track_end + 100e-12}] 0)" \
         "VP2 ph2 0 pwl(0 0 $hold_start 0 [expr {$hold_start + 100e-12}] $vdd)" \
         "VSP bp 0 pwl(0 $vcm $hold_start $vcm [expr {$hold_start + 100e-12}] [expr {$vcm - $step}])" \
@@ -134,11 +155,11 @@ proc hold::step_deck {network vdd header netlist bias} {
 # 100 Gohm path can hold, so a 1 GH inductor ties it at DC to what its
 # capacitors hold it at in steady state, VBNC plus the output common mode
 # less VCM. Above 1 kHz that path is open and adds no noise.
-proc hold::noise_deck {network vdd header netlist bias} {
+proc hold::noise_deck {network vdd header netlist} {
     variable vcm
     return [join [list \
         "* sizer bench: hold-phase noise at the output" \
-        [circuit $network $vdd $header $netlist $bias] \
+        [circuit $network $vdd $header $netlist] \
         "VP1 ph1 0 0" "VP2 ph2 0 $vdd" "VSP bp 0 $vcm ac 1" "VSM bm 0 $vcm" \
         "RSP sp vsum 100g" "RSM sm vsum 100g" \
         "ECM cmref 0 vol='v(vbnc) + (v(outp) + v(outm)) / 2 - v(vcm)'" \
@@ -234,7 +255,7 @@ proc hold::static {vdd} {
 # The bare amplifier and its bias with the bench's DC paths, for the ota
 # bench. The feedback node's path is the 1 GH inductor, or for a transient a
 # bench switch that holds it only for the operating point and opens at 0.5 ns.
-proc hold::bare {network vdd header netlist bias {path inductor}} {
+proc hold::bare {network vdd header netlist {path inductor}} {
     variable vcm
     set lines [list "LCM cmfb cmref 1g"]
     if {$path eq "switch"} {
@@ -242,7 +263,7 @@ proc hold::bare {network vdd header netlist bias {path inductor}} {
             ".model dcpath sw vt=0.5 vh=0.01 ron=1k roff=1e15"]
     }
     join [list \
-        ".include \"$header\"" ".include \"$netlist\"" ".include \"$bias\"" \
+        ".include \"$header\"" ".include \"$netlist\"" \
         "VDD vdd 0 $vdd" "IB vdd ibias 10u" "VCM vcm 0 $vcm" \
         "XB ibias vbt vbp vbnc vsum vrn vrp vbb vdd 0 bias" \
         "VP1 ph1 0 0" "VP2 ph2 0 $vdd" \
@@ -256,12 +277,12 @@ proc hold::bare {network vdd header netlist bias {path inductor}} {
 # differential input that holds the output at each point, and an AC run at
 # 10 Hz, where the servo is open, gives the gain there. The supply current
 # of the amplifier and its bias is read at VCM.
-proc hold::gain_deck {network vdd header netlist bias} {
+proc hold::gain_deck {network vdd header netlist} {
     variable residue
     return [join [list \
         "* ota bench: DC gain at VCM and at both ends of the swing" \
         ".param target=0" \
-        [bare $network $vdd $header $netlist $bias] \
+        [bare $network $vdd $header $netlist] \
         "ESV servo 0 vol='1000 * (target - v(outp) + v(outm))'" \
         "LSV servo servof 1g" "CSV servof 0 1" \
         "VAC acin 0 dc 0 ac 1" \
@@ -286,11 +307,11 @@ proc hold::gain_deck {network vdd header netlist bias} {
 # Loop gain of the hold-phase network, broken at the amplifier's inputs: the
 # summing nodes keep their capacitors and DC paths, a test source drives the
 # inputs, and the loop gain is what comes back to the summing nodes.
-proc hold::loop_deck {network vdd header netlist bias} {
+proc hold::loop_deck {network vdd header netlist} {
     dict with network {}
     return [join [list \
         "* ota bench: loop gain of the hold-phase network" \
-        [bare [dict merge $network {C_L_F 1e-18}] $vdd $header $netlist $bias] \
+        [bare [dict merge $network {C_L_F 1e-18}] $vdd $header $netlist] \
         "CSP vcm sp $C_s_F" "CSM vcm sm $C_s_F" "CFP sp outp $C_f_F" "CFM sm outm $C_f_F" \
         "CKP sp 0 $C_k_F" "CKM sm 0 $C_k_F" "CLP2 outp 0 $C_L_F" "CLM2 outm 0 $C_L_F" \
         "RSP sp vsum 100g" "RSM sm vsum 100g" \
@@ -331,10 +352,10 @@ proc hold::gains {output} {
 
 # A common-mode step of about 100 mV in hold: a 0.3 V step at 1 ns through
 # 1 pF onto each output, from the steady state that the operating point gives
-proc hold::common_deck {network vdd header netlist bias} {
+proc hold::common_deck {network vdd header netlist} {
     join [list \
         "* ota bench: common-mode step in hold" \
-        [bare $network $vdd $header $netlist $bias switch] \
+        [bare $network $vdd $header $netlist switch] \
         "EIP inp 0 vol='v(vsum)'" "EIM inm 0 vol='v(vsum)'" \
         "VK kick 0 pwl(0 0 1n 0 1.1n 0.3)" \
         "CKP kick outp 1p" "CKM kick outm 1p" \
