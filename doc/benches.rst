@@ -103,7 +103,11 @@ with the capacitors that the sizer gives for that corner. They read the
 columns ``tau_s``, ``noise_hold_v``, ``settle_time_s``, ``C_s_F``, ``C_f_F``,
 ``C_k_F``, ``C_L_F`` and ``vsum_V`` of ``build/sizer/predictions.tsv``, which
 ``sizer size -out build/sizer`` writes (``make build/sizer/predictions.tsv``).
-The decks and their reading are in ``benches/lib/hold.tcl``.
+The decks and their reading are in ``benches/lib/hold.tcl``. Both benches
+name ``ota`` and ``bias`` as their cells in ``signoff/cells.toml``, so the
+netlist that sign-off hands them holds both, extracted from their layouts or,
+with ``--schematic``, from their schematics. A bench stops with an error when
+that netlist lacks either cell.
 
 The ``sizer`` bench holds the amplifier (``ota``, inputs on the summing
 nodes) and its bias in the hold-phase network of bench capacitors: C_s from a
