@@ -35,9 +35,14 @@ Since commit c36383a the amplifier has a layout, so the ``sizer`` bench in
 sign-off and the ``ota`` bench in ``tests/ota_bench.test`` run on the
 extracted amplifier. Magic extracts every finger as a device of its own, which
 gives ngspice about 1,100 transistors in place of 59, and these two benches
-now take most of the run. The whole ``.ci/run`` of commit de6103f on cores 0
-and 1, with the installs, took 2,124 s (35 min 24 s) while the stepwise run
-above went on beside it.
+now take most of the run. Alone, ``taskset -c 0,1 tclsh tests/all.tcl
+ota_bench`` took 765 s on the fresh clone of de6103f after its run, while
+other simulations used the machine's other cores. The whole ``.ci/run`` of
+commit de6103f on cores 0 and 1, with the installs, took 2,124 s (35 min 24 s)
+while the stepwise run above went on beside it.
+
+Since commit fe317bd the two benches take the bias cell extracted too. That
+adds its 27 devices to about 1,100, and was not timed apart.
 
 Earlier runs
 ------------
