@@ -68,7 +68,7 @@ test cells_neither {a netlist with neither cell, and a name that only starts the
 
 test cells_missing_file {no netlist at the path} -body {
     fails {hold::cells [file join $cases no_such.spice] {ota bias}}
-} -match glob -result {1 {no netlist */no_such.spice}}
+} -match glob -result {1 {netlist */no_such.spice cannot be read}}
 
 test check_errors {an error line and a failed measure fail, a gmin warning does not} -body {
     list [lindex [fails {hold::check "x = 1\nError: no such vector foo\n" deck}] 0] \

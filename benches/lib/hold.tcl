@@ -36,15 +36,16 @@ proc hold::setup {} {
 
 # Fails unless the netlist defines each of the subcircuits
 proc hold::cells {path names} {
-    if {![file isfile $path]} {
-        error "no netlist $path"
+    set defined {}
+    foreach record [sizer::records $path netlist] {
+        lassign [lindex $record 1] keyword name
+        if {[string equal -nocase $keyword .subckt]} {
+            lappend defined [string tolower $name]
+        }
     }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
     set missing {}
     foreach name $names {
-        if {![regexp -nocase -line "^\\.subckt\\s+$name\\s" $text]} {
+        if {[string tolower $name] ni $defined} {
             lappend missing $name
         }
     }
