@@ -2,7 +2,7 @@ package require tcltest 2.5
 namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set netlist [file join $root build netlist ota.spice]
+set netlists [file join $root build netlist]
 set magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
 set work [file join $root build tests layout]
 file delete -force $work
@@ -15,9 +15,10 @@ proc read_text {path} {
     return $text
 }
 
-# the amplifier's netlist with one edit, a regsub on the whole text
-proc edited {name pattern replacement} {
-    global netlist work
+# a cell's netlist with one edit, a regsub on the whole text
+proc edited {name pattern replacement {cell ota}} {
+    global netlists work
+    set netlist [file join $netlists $cell.spice]
     set text [read_text $netlist]
     if {[regsub -line $pattern $text $replacement text] == 0} {
         error "the edit $name matches nothing in $netlist"
@@ -29,9 +30,9 @@ proc edited {name pattern replacement} {
     return $path
 }
 
-# runs the amplifier's generator in a folder of its own and returns its exit
-# status and its last line on stderr
-proc generate {name {path ""}} {
+# runs a cell's generator in a folder of its own and returns its exit status,
+# its last line on stderr and whether it wrote a GDS
+proc generate {name {path ""} {cell ota}} {
     global root magicrc work env
     set folder [file join $work $name]
     file mkdir $folder
@@ -40,19 +41,19 @@ proc generate {name {path ""}} {
     } else {
         unset -nocomplain env(NETLIST)
     }
-    set env(GDS) [file join $folder ota.gds]
+    set env(GDS) [file join $folder $cell.gds]
     set here [pwd]
     cd $folder
     try {
         set status [catch {exec magic -dnull -noconsole -rcfile $magicrc \
-                [file join $root layout ota.tcl] < /dev/null 2> stderr.txt > magic.log}]
+                [file join $root layout $cell.tcl] < /dev/null 2> stderr.txt > magic.log}]
     } finally {
         cd $here
         unset -nocomplain env(NETLIST) env(GDS)
     }
     set lines [split [string trim [read_text [file join $folder stderr.txt]]] \n]
     set errors [lsearch -all -inline $lines {layout: *}]
-    list $status [lindex $errors end] [file exists [file join $folder ota.gds]]
+    list $status [lindex $errors end] [file exists [file join $folder $cell.gds]]
 }
 
 
@@ -103,5 +104,18 @@ test capacitor_alone {a capacitor plate on a net that no device reaches} -body {
 test capacitor_no_length {a capacitor without L} -body {
     generate capacitor_length [edited capacitor_length {^(XCCP OUTP CMFB sky130_fd_pr__cap_mim_m3_1 W=7) L=7 } {\1 }]
 } -result {1 {layout: XCCP has no L} 0}
+
+# the bias cell's resistors
+test resistor_on_supplies {a pull-up with both ends on supplies} -body {
+    generate both_supplies [edited both_supplies {^XR3 rp VDD VSS } {XR3 VSS VDD VSS } bias] bias
+} -result {1 {layout: XR3 has both ends on supplies} 0}
+
+test resistor_no_length {a resistor without L} -body {
+    generate resistor_length [edited resistor_length {^(XR4 VSS rn VSS sky130_fd_pr__res_xhigh_po_0p35) L=2.6 } {\1 } bias] bias
+} -result {1 {layout: XR4 has no L} 0}
+
+test bias_device_removed {a placed mirror device missing from the netlist} -body {
+    generate bias_removed [edited bias_removed {^XMM4 .*\n(\+.*\n)?} {} bias] bias
+} -result {1 {layout: XMM4 is missing from the netlist} 0}
 
 cleanupTests
