@@ -13,7 +13,7 @@ make          # every netlist and layout that exists, from source, into build/
 make check    # our own tests, then signoff run signoff/mdac4.toml
 ```
 
-`make check` ends with the sign-off verdict. Only a last line of `SIGNOFF PASS` means that the stage is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+`make rings` runs our guard-ring check on every layout (doc/layout_check.rst), and `make figures` remakes the plots in doc/figures. `make check` ends with the sign-off verdict. Only a last line of `SIGNOFF PASS` means that the stage is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 ## Tools
 
