@@ -19,10 +19,19 @@ guarded {
     }
     set pieces [make_pieces $mos $splits]
 
-    # dummies at the ends of the input pair and of the boosters' pairs and
-    # mirrors
+    # dummies at the ends of every row of the main branches, and of the
+    # boosters' pairs and mirrors
     foreach {dummy like nf} {
+        DT1 XMT.1 2       DT2 XMT.3 2
         DIN1 XMIP.1 2     DIN2 XMIP.2 2
+        DN1 XMNP.1 2      DN2 XMNM.3 2
+        DK1 XMKP 2        DK2 XMKM 2
+        DS1 XMSP.1 2      DS2 XMSP.2 2
+        DC1 XMCP.1 2      DC2 XMCP.2 2
+        DC3 XMCP.3 2      DC4 XMCP.4 2
+        DS3 XMSM.3 2      DS4 XMSM.4 2
+        DS5 XMSP.5 2      DS6 XMSP.6 2
+        DS7 XMSM.7 2      DS8 XMSM.8 2
         DBA1 XMBP1A.1 1   DBA2 XMBP2A.1 1
         DNA1 XMBN1A.1 1   DNA2 XMBN2A.1 1
         DBL1 XMBP1LA.1 1  DBL2 XMBP2LA.1 1
@@ -31,23 +40,23 @@ guarded {
     }
 
     # Main NMOS: the tail in the outer rows faces the rails, the pair is
-    # ABBA between dummies, and the cascodes and sinks sit above it.
+    # ABBA, and the cascodes and sinks sit above it.
     set main_n {
-        {n top {XMT.1 XMT.2 XMT.3} 2}
+        {n top {DT1 XMT.1 XMT.2 XMT.3 DT2} 3}
         {n top {DIN1 XMIP.1 XMIM.1 XMIM.2 XMIP.2 DIN2} 3}
-        {n bottom {XMNP.1 XMNM.1 XMNP.2 XMNM.2 XMNP.3 XMNM.3} 3}
-        {n bottom {XMKP XMT.4 XMT.5 XMKM} 2}
+        {n bottom {DN1 XMNP.1 XMNM.1 XMNP.2 XMNM.2 XMNP.3 XMNM.3 DN2} 4}
+        {n bottom {DK1 XMKP XMT.4 XMT.5 XMKM DK2} 3}
     }
     # Folding sources in the outer rows with the cascodes between them
     set main_p {
-        {p top {XMSP.1 XMSM.1 XMSM.2 XMSP.2} 2}
-        {p top {XMCP.1 XMCM.1 XMCM.2 XMCP.2} 2}
-        {p bottom {XMCP.3 XMCM.3 XMCM.4 XMCP.4} 2}
-        {p bottom {XMSM.3 XMSP.3 XMSP.4 XMSM.4} 2}
+        {p top {DS1 XMSP.1 XMSM.1 XMSM.2 XMSP.2 DS2} 3}
+        {p top {DC1 XMCP.1 XMCM.1 XMCM.2 XMCP.2 DC2} 3}
+        {p bottom {DC3 XMCP.3 XMCM.3 XMCM.4 XMCP.4 DC4} 3}
+        {p bottom {DS3 XMSM.3 XMSP.3 XMSP.4 XMSM.4 DS4} 3}
     }
     set more_p {
-        {p top {XMSP.5 XMSM.5 XMSM.6 XMSP.6} 2}
-        {p bottom {XMSM.7 XMSP.7 XMSP.8 XMSM.8} 2}
+        {p top {DS5 XMSP.5 XMSM.5 XMSM.6 XMSP.6 DS6} 3}
+        {p bottom {DS7 XMSM.7 XMSP.7 XMSP.8 XMSM.8 DS8} 3}
     }
     # Boosters, clamps, clock inverters and switches. Each booster's pair
     # and mirror is ABBA, the boosters of the two sides mirrored about the
