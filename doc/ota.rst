@@ -123,14 +123,15 @@ Ring   Tap   Rows, bottom to top
 5      n+    booster mirrors and clock inverters, PMOS switches
 =====  ====  ==================================================================
 
-The input pair is ABBA, each device in two groups of 10 fingers, with a
-two-finger dummy at each end. The folding sources (eight groups a side) and
-the PMOS cascodes (four) are ABBA in every row, so each side's groups sit
-symmetric about the axis, and the NMOS cascodes alternate in three groups a
-side. Each booster's pair and mirror are ABBA, the two sides' boosters are
-mirror images about the axis, and dummies end the booster rows. A dummy has
-gate, source and drain on its ring's supply, and LVS drops it as a shorted
-device. Where a supply pin cannot face its own rail (a dummy's gate, and the
+The input pair is ABBA, each device in two groups of 10 fingers. The folding
+sources (eight groups a side) and the PMOS cascodes (four) are ABBA in every
+row, so each side's groups sit symmetric about the axis, and the NMOS
+cascodes alternate in three groups a side. Each booster's pair and mirror are
+ABBA, and the two sides' boosters are mirror images about the axis. Every row
+of the main branches and of the boosters' pairs and mirrors ends in a dummy
+at each side, two fingers wide in the main branches and one in the boosters.
+A dummy has gate, source and drain on its ring's supply, and LVS drops it as
+a shorted device. Where a supply pin cannot face its own rail (a dummy's gate, and the
 clamps' VDD drains in ring 4) it takes a track like a signal, and the supply
 gets a spine down to its nearest rail.
 
@@ -145,7 +146,7 @@ spines keep a pitch of 0.7 um.
 The figure (``make figures``) shows diffusion, tap, poly, li, m1 to m4 and the
 MIM layer of ``build/gds/ota.gds``.
 
-The amplifier measures 121.6 um by 122.4 um as the generator prints it, and
+The amplifier measures 126.2 um by 124.5 um as the generator prints it, and
 the bias cell 34.0 um by 36.7 um. The bias cell has two rings, NMOS and PMOS,
 each with two rows. Each mirror's devices are split into halves, one in each
 row, the second row in the reverse order of the first, with the diode in the
