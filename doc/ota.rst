@@ -246,42 +246,43 @@ Extracted figures
 -----------------
 
 Sign-off extracts the layouts with Magic, with wiring capacitance and no wire
-resistance (``parasitics = "c"``). The extracted amplifier has 2711 fF of
+resistance (``parasitics = "c"``). The extracted amplifier has 2841 fF of
 wiring capacitance and the bias cell 239 fF (``ota.wiring_fF`` and
 ``bias.wiring_fF``). Both benches name the amplifier and the bias as their
 cells, so both run extracted. The ``sizer`` bench ran in
 ``signoff run signoff/mdac4.toml`` and the ``ota`` bench in
 ``tclsh tests/all.tcl ota_bench`` (``sizer bench ota -netlist extracted -corner
-C``), both at commit fe317bd. The schematic's figures of the section above
+C``), both at commit 525d4bb. The schematic's figures of the section above
 follow in parentheses.
 
 ============================  ==============  ==============  ==============  ==============
 Figure                        tt              ss_hot          ff_cold         ss_cold
 ============================  ==============  ==============  ==============  ==============
 DC gain at VCM                2404 (2395)     1534 (1573)     3075 (3017)     368 (377)
-DC gain at ±0.28 V a side     1905 (1945)     462 (520)       2791 (2802)     220 (234)
+DC gain at ±0.28 V a side     1927 (1945)     470 (520)       2826 (2802)     223 (234)
 output common mode, mV        -3.3 (-4.3)     6.8 (3.1)       -4.7 (-2.7)     1.9 (-1.5)
 current, ota and bias, mA     1.761 (1.758)   1.791 (1.793)   1.749 (1.739)   1.677 (1.685)
-loop crossing, MHz            78.5 (85.3)     67.1 (72.3)     96.7 (106.5)    92.5 (99.8)
-phase margin, degrees         72.5 (73.0)     74.8 (75.0)     71.2 (72.2)     77.6 (78.7)
-settled within 1 mV, ns       8.6 (13.1)      7.9 (7.7)       14.5 (12.2)     30.7 (28.5)
-tau fitted, ns                4.50 (3.75)     5.87 (8.49)     4.16 (3.59)     15.14 (8.62)
-tau_error_pct                 -74.0 (-68.8)   -75.2 (-82.8)   -78.0 (-74.4)   -92.7 (-87.3)
-settled to 0.1% of R, ns      19.8 (17.8)     22.6 (34.1)     21.8 (19.3)     58.6 (35.3)
-hold noise at the input, uV   67.7 (70.6)     72.1 (74.6)     62.2 (65.4)     49.4 (50.9)
-noise_error_pct               -34.1 (-36.8)   -35.8 (-37.9)   -32.1 (-35.4)   -23.4 (-25.7)
+loop crossing, MHz            78.4 (85.3)     67.1 (72.3)     96.5 (106.5)    92.4 (99.8)
+phase margin, degrees         72.6 (73.0)     74.8 (75.0)     71.2 (72.2)     77.7 (78.7)
+settled within 1 mV, ns       9.3 (13.1)      8.2 (7.7)       14.5 (12.2)     34.0 (28.5)
+tau fitted, ns                4.91 (3.75)     5.91 (8.49)     4.11 (3.59)     15.23 (8.62)
+tau_error_pct                 -76.2 (-68.8)   -75.3 (-82.8)   -77.7 (-74.4)   -92.8 (-87.3)
+settled to 0.1% of R, ns      19.9 (17.8)     22.8 (34.1)     21.8 (19.3)     58.6 (35.3)
+hold noise at the input, uV   67.6 (70.6)     72.0 (74.6)     62.1 (65.4)     49.4 (50.9)
+noise_error_pct               -34.0 (-36.8)   -35.7 (-37.9)   -32.0 (-35.4)   -23.4 (-25.7)
 ============================  ==============  ==============  ==============  ==============
 
 The wiring capacitance lowers the loop crossing by 7% to 9% and leaves the
-margin within 1.1 degrees of the schematic's. The gain and the settling keep
+margin within 1.0 degree of the schematic's. The gain and the settling keep
 the schematic's faults. At ss_cold the booster doublet is slower still, and
 the step takes 59 ns to settle, where the hold allows 19 ns. The hold noise
-is 1.5 uV to 3.2 uV lower. More load capacitance narrows the noise band,
+is 1.5 uV to 3.3 uV lower. More load capacitance narrows the noise band,
 which would explain that, but no run has separated it. The layout's two
 halves are not exact mirror images (the capacitor column stands on one side),
-and the gain at the two ends of the swing differs by 4% to 6% (1986 and 1905
-at tt), where the schematic's are equal. The output common mode moves by up
-to 3.7 mV from the schematic's and stays within 6.8 mV of VCM.
+and the gain at the two ends of the swing differs by about 2% (1963 and 1927
+at tt), where the schematic's are equal. Before the main branches had their
+end dummies (commit fe317bd) it differed by 4% to 6%. The output common mode
+moves by up to 3.7 mV from the schematic's and stays within 6.8 mV of VCM.
 
 What is left is listed in ``signoff/pending``: the rows and budgets that the
 extracted amplifier misses, and the benches not written yet.
