@@ -1261,7 +1261,8 @@ proc dummy_piece {like nf} {
 # ports. Options: pairs (mirrored tracks), balanced (pairs given mirrored
 # spans), order (nets put on their tracks bottom up), crossing (pairs that
 # swap tracks at the axis), wishes (spine x), pitch (of spines) and caps (MIM
-# capacitors in a column right of the rings).
+# capacitors in a column right of the rings). Returns the rings as drawn, each
+# {kind y1 y2} between x1 and x2.
 proc build_stack {stack ports options} {
     set defaults [dict create pairs {} balanced {} order {} crossing {} wishes {} pitch 630 caps {}]
     set options [dict merge $defaults $options]
@@ -1459,6 +1460,7 @@ proc build_stack {stack ports options} {
     }
 
     label_ports $ports $stack $rails $spines $spine_levels $straights $channel_through $levels $channel_spans
+    return [dict create rings [dict get $heights rings] x1 $x1 x2 $x2]
 }
 
 # Ports in the subcircuit's order: supplies on their first rail, nets with a
