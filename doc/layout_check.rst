@@ -55,12 +55,13 @@ A cell with no device fails, because there is nothing to judge.
 ``make rings`` builds the layouts and runs the check on every laid-out cell
 (latch, ota and bias). It is the command of the ``no_guard_ring`` fault in
 ``signoff/mdac4.toml``: sign-off plants ``tests/faults/no_guard_ring.patch``,
-which leaves the tap of the amplifier's second ring out of the generator (the
-n+ ring around the folding sources and the PMOS cascodes, whose n-well stays),
-in a copy of the project and expects ``make rings`` to fail there. The
-signoff run at commit 47d9e2c passed this fault. On a copy of that commit with
-the patch applied by hand, ``make rings`` reported 480 PMOS gates outside a
-closed ring and exited with 1.
+with which the amplifier's generator erases the tap of its second ring (the
+n+ ring around the folding sources and the PMOS cascodes, whose n-well
+stays), in a copy of the project, and expects ``make rings`` to fail there
+with a line about one of the amplifier's PMOS devices. With the patch applied
+by hand to a copy of commit ce4bdcc, ``make rings`` passed the latch, and the
+amplifier failed with 496 PMOS gates outside a closed ring and closed rings
+2 p+ and 2 n+ in place of 3 n+.
 
 Layers
 ------
