@@ -69,7 +69,7 @@ Layers
 The layer numbers are those of the kit's KLayout DRC deck
 (``libs.tech/klayout/drc/sky130A_mr.drc``), which are also what Magic writes.
 ``tests/guard_rings.test`` reads them from the deck and compares them with the
-script and the case generator.
+script. The case generator imports the script's layers.
 
 ==========  =========  ==============================================
 Layer       GDS        Used for

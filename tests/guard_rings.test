@@ -52,10 +52,13 @@ test cases_written {the generator writes every case} -body {
 } -result {0 {}}
 
 # layers and spacing from the kit
-test layers_from_kit {the check and the generator use the kit's GDS layers} -body {
+test layers_from_kit {the check uses the kit's GDS layers, and the generator takes the check's} -body {
     set deck [read_text [file join $::env(PDK_ROOT) sky130A libs.tech klayout drc sky130A_mr.drc]]
-    set sources [list [read_text $script] [read_text $generator]]
+    set sources [list [read_text $script]]
     set wrong {}
+    if {![regexp {\nfrom guard_rings import [A-Z_, ]+} [read_text $generator]]} {
+        lappend wrong "the generator draws on layers of its own"
+    }
     foreach {name pattern} {
         NWELL {nwell_wildcard = "(\d+)/(\d+)"}
         DEEP_NWELL {dnwell = polygons\((\d+), (\d+)\)}

@@ -4,13 +4,9 @@ import sys
 
 import klayout.db as db
 
-NWELL = (64, 20)
-DEEP_NWELL = (64, 18)
-DIFF = (65, 20)
-TAP = (65, 44)
-POLY = (66, 20)
-NSDM = (93, 44)
-PSDM = (94, 20)
+# the check's own layers, so that the cases are drawn on what it reads
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "checks"))
+from guard_rings import DEEP_NWELL, DIFF, NSDM, NWELL, POLY, PSDM, TAP  # noqa: E402
 
 # all lengths in nm, on the kit's 5 nm grid
 GRID = 5
