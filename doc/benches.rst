@@ -159,11 +159,67 @@ step at 1 ns through 1 pF onto each output moves the common mode by about
 the kick until the common mode stays within 1 mV of where it stood
 (``common_settle_ns``).
 
+Effective gain
+~~~~~~~~~~~~~~
+
+The residue bench fits a line through each segment of the residue, so the
+amplifier's finite gain counts through its effective gain over a segment
+rather than its incremental gain at one output. ``benches/lib/transfer.tcl``
+reduces the amplifier's DC transfer to that figure. The transfer is a list of
+points {V_od V_id}, the differential output and the differential input that
+holds it, with V_od rising from a servo sweep. With the stage's G_tau at the
+corner, the ideal output of a point is V_od + G_tau V_id. Over each segment
+the least-squares line of V_od against the ideal output is fitted, and its
+slope error is 100 (slope - 1) %, negative for a finite gain. The effective
+gain A_eff is the gain that gives that slope in V_o = V_ideal / (1 +
+G_tau/A_eff), which is G_tau slope / (1 - slope).
+
+=========  ==============  =====================================================
+Segment    V_od            Reaches
+=========  ==============  =====================================================
+low        -0.56 to 0.36   10 mV inside the inner threshold at 0.36 V, and out
+                           to the end-segment input's residue at -0.56 V
+centre     -0.36 to 0.36   10 mV inside both inner thresholds
+high       -0.36 to 0.56   the mirror of the low segment
+=========  ==============  =====================================================
+
+A point within 1 uV of a segment's end belongs to it. ``gain_error_pct`` is
+the worst slope error of the three by magnitude, with its sign, and
+``transfer::reduce`` also returns the error of each segment and the name and
+slope of the worst. ``transfer::effective_gain`` turns that slope into A_eff
+and fails for a slope at or above 1 (gain at or above ideal) or at or below 0.
+The reduction fails when the sweep does not reach within 1 mV of -0.56 V and
++0.56 V, when a segment holds fewer than five points, when V_od does not rise,
+on a value that is not a finite number and on a G_tau that is not a number
+above 1. ``transfer::load`` reads the points from a ``wrdata`` file by column
+name (V_od may be the scale) and fails as that reader does. The ``ota`` bench
+is to print these figures beside its incremental gains once its deck sweeps
+the transfer. It does not do so yet, so no corner has a figure.
+
+For a hand case take 1/a(V) = (1/A0)(1 + V²/Vk²), so V_id = (V + V³/(3
+Vk²))/A0. Over a segment of centre m and half-width h the least-squares slope
+b of V_id against V_od is (1/A0)(1 + (m² + h²/5)/Vk²). The fitted slope is
+then 1/(1 + G_tau b) and A_eff is 1/b, both up to the curve's own share of
+about 1e-5. With A0 = 3000, Vk = 0.4 V and G_tau = 6 the incremental gain at
+0.56 V is 1014, and:
+
+=========  ======  ======  =======  =======  ===========
+Segment    m (V)   h (V)   A0 b     A_eff    Slope error
+=========  ======  ======  =======  =======  ===========
+centre     0       0.36    1.162    2581.8   -0.2319%
+low, high  -+0.1   0.46    1.327    2260.7   -0.2647%
+=========  ======  ======  =======  =======  ===========
+
+The effective gain is more than twice the incremental gain at the end of the
+swing. The test holds the reduction of this curve on a 0.1 mV grid to the
+table within 2e-4 (``tclsh tests/all.tcl transfer`` at commit 98c2835).
+
 Tests
 -----
 
 The tests are ``tests/settle.test``, ``tests/noise.test``,
-``tests/bench_hold.test`` and ``tests/sizer_bench.test``. The hand cases are
+``tests/bench_hold.test``, ``tests/transfer.test`` and
+``tests/sizer_bench.test``. The hand cases are
 worked out in their comments.
 
 - Settling: 0.5 V (1 - exp(-t/1 ns)), 1 kohm and 1 pF, every 0.1 ns to 20 ns
@@ -188,6 +244,15 @@ worked out in their comments.
   common-mode record that jumps by 0.1 V at 1 ns and decays with 2 ns settles
   within 1 mV 9.21 ns after the kick (to the record's 20 ps), and one that
   has not settled or has no sample before the kick fails.
+- Effective gain: the hand case above. The same curve with A0 = 1977.6 and
+  1987.5 reads -0.401% and -0.399% at the end segments. A square term in the
+  curve makes the high end the worst and its mirror the low end, and a gain
+  that rises toward the ends makes the centre the worst. A V_id of the
+  opposite sign reads a positive error, which is picked over a smaller
+  negative one and has no effective gain. A linear gain of 1500 read from
+  ``tests/cases/transfer_a1500.txt`` gives A_eff = 1500.00. Four points in a
+  segment, a sweep that ends 1.1 mV short of 0.56 V (0.9 mV passes) and a
+  G_tau of 1 fail.
 - ``sizer bench``: a stand-in ``signoff`` (``tests/cases/signoff_stub``) is
   put first on the path for the figures, a failing run, a run with no figure,
   a cut summary, a bad corner, a netlist other than schematic or extracted
