@@ -31,10 +31,13 @@ if {[catch {
     dict set figures phase_margin_deg [format %.1f [hold::margin $phase]]
     dict set figures loop_gain_1k [format %.0f [hold::printed $output dc_loop_gain]]
 
+    set body [hold::common_body $network $vdd $header $netlist]
+    set cmfb [hold::steady $folder servo "ota bench: operating point of the common-mode step" $body]
     set deck [file join $folder common.spice]
-    hold::write $deck [hold::common_deck $network $vdd $header $netlist]
+    hold::write $deck [hold::common_deck $network $vdd $header $netlist $cmfb]
     set output [sizer::spice::run [file join $folder common] $deck]
     hold::check $output $deck
+    set figures [dict merge $figures [hold::start $output]]
     set figures [dict merge $figures [hold::common_figures [file join $folder common common.txt]]]
 } message]} {
     puts stderr "ota bench: $message"

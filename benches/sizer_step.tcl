@@ -9,12 +9,16 @@ if {[catch {
     set run [hold::setup]
     dict with run {}
 
-    # the largest residue step, then .noise in hold with the bench's DC paths
+    # the largest residue step from the steady state, then .noise in hold
+    # with the bench's DC paths
+    set body [hold::step_body $network $vdd $header $netlist]
+    set cmfb [hold::steady $folder servo "sizer bench: operating point of the step" $body]
     set step [file join $folder step.spice]
-    hold::write $step [hold::step_deck $network $vdd $header $netlist]
+    hold::write $step [hold::step_deck $network $vdd $header $netlist $cmfb]
     set output [sizer::spice::run [file join $folder step] $step]
     hold::check $output $step
-    set figures [hold::step_figures [file join $folder step step.txt] $network $output]
+    set figures [hold::start $output]
+    set figures [dict merge $figures [hold::step_figures [file join $folder step step.txt] $network $output]]
 
     set noise [file join $folder noise.spice]
     hold::write $noise [hold::noise_deck $network $vdd $header $netlist]

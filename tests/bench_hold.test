@@ -165,4 +165,84 @@ test common_no_start {a record that starts after the kick fails} -body {
     lindex [fails {hold::common_figures $path}] 1
 } -cleanup {removeFile late.txt $cases} -match glob -result {*no sample before the kick*}
 
+# Steady state
+
+test servo_value_holds {the servo's CMFB stands with the outputs 0.9 mV from VCM, not 1.1 mV on either side} -body {
+    set printed {v(cmfb) = 6.788e-01}
+    list [fails {hold::servo_value "$printed\nv(outp) = 0.6509\nv(outm) = 0.6509\nv(vcm) = 0.65\n"}] \
+        [fails {hold::servo_value "$printed\nv(outp) = 0.6511\nv(outm) = 0.6511\nv(vcm) = 0.65\n"}] \
+        [fails {hold::servo_value "$printed\nv(outp) = 0.6489\nv(outm) = 0.6489\nv(vcm) = 0.65\n"}]
+} -result {{0 6.788e-01} {1 {the servo left the outputs' common mode 1.10 mV from VCM}} {1 {the servo left the outputs' common mode -1.10 mV from VCM}}}
+
+test servo_value_missing {a servo run that printed no CMFB} -body {
+    fails {hold::servo_value "v(outp) = 0.65\nv(outm) = 0.65\nv(vcm) = 0.65\n"}
+} -result {1 {ngspice printed no v\(cmfb\)}}
+
+test servo_sense {the servo raises CMFB when the outputs sit above VCM, so the sinks pull them down} -body {
+    hold::servo
+} -result {{ECS cmfb 0 vol='v(vbnc) + 100 * ((v(outp) + v(outm)) / 2 - v(vcm))'}}
+
+proc measured {outp outm {end 0.65}} {
+    return "outp_start = $outp\noutm_start = $outm\noutp_end = $end\noutm_end = $end\n"
+}
+
+test start_limit {a step that starts 9.9 mV from VCM stands, 10.1 mV on either side is void} -body {
+    list [fails {hold::start [measured 0.6599 0.6599 0.651]}] \
+        [fails {hold::start [measured 0.6601 0.6601]}] \
+        [fails {hold::start [measured 0.6399 0.6399]}]
+} -result {{0 {cm_start_mv 9.90 cm_end_mv 1.00}} {1 {the step is void: the outputs' common mode starts 10.1 mV from VCM, more than 10 mV}} {1 {the step is void: the outputs' common mode starts -10.1 mV from VCM, more than 10 mV}}}
+
+test start_common_mode {the common mode, not one output, is held to VCM} -body {
+    lindex [fails {hold::start [measured 0.75 0.55]}] 0
+} -result 0
+
+test start_missing {a step deck that measured no start} -body {
+    fails {hold::start "outp_start = 0.65\noutp_end = 0.65\noutm_end = 0.65\n"}
+} -result {1 {ngspice printed no outm_start}}
+
+test start_garbled {a start that is not a number} -body {
+    fails {hold::start [measured 0.65 nan]}
+} -result {1 {ngspice printed no outm_start}}
+
+# The deck's sources as lines by name
+proc sources {deck} {
+    set lines {}
+    foreach line [split $deck \n] {
+        dict set lines [lindex $line 0] $line
+    }
+    return $lines
+}
+
+set network [dict create C_s_F 1e-12 C_f_F 2.5e-13 C_k_F 4e-14 C_L_F 1.6e-12]
+
+# The points of a pwl source, to six digits
+proc points {line} {
+    regexp {pwl\((.*)\)} $line -> values
+    lmap value $values {format %.6g $value}
+}
+
+test step_deck_edges {the bottom plates and PH2 move over 100 ps from the start of hold, PH1 falls 1 ns before} -body {
+    set lines [sources [hold::step_deck $network 1.3 header.spice cells.spice 0.6789]]
+    lmap name {VSP VSM VP2 VP1 VREL} {points [dict get $lines $name]}
+} -result {{0 0.65 1.1e-08 0.65 1.11e-08 0.58} {0 0.65 1.1e-08 0.65 1.11e-08 0.72} {0 0 1.1e-08 0 1.11e-08 1.3} {0 1.3 1e-08 1.3 1.01e-08 0} {0 1 1.05e-08 1 1.06e-08 0}}
+
+test step_deck_hold {CMFB is held at the servo's value through a bench switch, with no .ic} -body {
+    set deck [hold::step_deck $network 1.3 header.spice cells.spice 0.6789]
+    set lines [sources $deck]
+    list [dict get $lines VHOLD] [dict get $lines SCM] [string match *.ic* $deck]
+} -result {{VHOLD cmhold 0 0.6789} {SCM cmfb cmhold release 0 dcpath} 0}
+
+test servo_deck_same_circuit {the servo's DC run holds the step deck's circuit with the servo in place of the hold} -body {
+    set body [hold::step_body $network 1.3 header.spice cells.spice]
+    set deck [hold::servo_deck title $body]
+    list [string first $body $deck] [string match *VHOLD* $deck] [string match "*\nECS cmfb*" $deck] [string match "*\nop\n*" $deck]
+} -result {8 0 1 1}
+
+test common_deck_hold {the common-mode kick holds CMFB until 0.5 ns and measures the start at the kick} -body {
+    set deck [hold::common_deck $network 1.3 header.spice cells.spice 0.6789]
+    set lines [sources $deck]
+    list [dict get $lines VHOLD] [dict get $lines VREL] [dict get $lines VK] \
+        [string match "*meas tran outp_start find v(outp) at=1n*" $deck]
+} -result {{VHOLD cmhold 0 0.6789} {VREL release 0 pwl(0 1 0.5e-9 1 6e-10 0)} {VK kick 0 pwl(0 0 1n 0 1.1n 0.3)} 1}
+
 cleanupTests

@@ -13,8 +13,15 @@ namespace eval hold {
     # settling fit looks for it
     variable hold_start 11e-9
     variable hold_end 91e-9
-    # the operating point that .noise needs (design review R7)
+    # the operating point that .noise needs (design review R7), and the
+    # most that a transient's outputs may start from VCM
     variable op_limit 10e-3
+    variable start_limit 10e-3
+    # the servo must bring the outputs' common mode this close to VCM
+    variable servo_limit 1e-3
+    # print step of the transients, which also caps ngspice's own step
+    # (doc/ci_budget.rst, Transient steps)
+    variable step 20e-12
 }
 
 # What a hold-phase bench needs from signoff and the sizer: the corner's
@@ -119,29 +126,43 @@ proc hold::circuit {network vdd header netlist} {
 # The bottom plates of C_s step by the residue over the gain, so each output
 # moves by the largest residue. Bench switches hold the summing nodes at
 # VSUM in track.
-proc hold::step_deck {network vdd header netlist} {
+proc hold::step_body {network vdd header netlist} {
     variable residue
     variable gain
     variable vcm
     variable hold_start
-    variable hold_end
     set step [expr {$residue / $gain}]
     set track_end [expr {$hold_start - 1e-9}]
-    return [join [list \
-        "* sizer bench: the largest residue step in the hold-phase network" \
+    set edge [expr {$hold_start + 100e-12}]
+    join [list \
         [circuit $network $vdd $header $netlist] \
         "VP1 ph1 0 pwl(0 $vdd $track_end $vdd [expr {$track_end + 100e-12}] 0)" \
-        "VP2 ph2 0 pwl(0 0 $hold_start 0 [expr {$hold_start + 100e-12}] $vdd)" \
-        "VSP bp 0 pwl(0 $vcm $hold_start $vcm [expr {$hold_start + 100e-12}] [expr {$vcm - $step}])" \
-        "VSM bm 0 pwl(0 $vcm $hold_start $vcm [expr {$hold_start + 100e-12}] [expr {$vcm + $step}])" \
+        "VP2 ph2 0 pwl(0 0 $hold_start 0 $edge $vdd)" \
+        "VSP bp 0 pwl(0 $vcm $hold_start $vcm $edge [expr {$vcm - $step}])" \
+        "VSM bm 0 pwl(0 $vcm $hold_start $vcm $edge [expr {$vcm + $step}])" \
         "SRP sp vsum ph1 0 reset" "SRM sm vsum ph1 0 reset" \
-        ".model reset sw vt=[expr {$vdd / 2}] vh=0.01 ron=100 roff=1e12" \
-        ".ic v(cmfb)=0.55 v(outp)=$vcm v(outm)=$vcm" \
+        ".model reset sw vt=[expr {$vdd / 2}] vh=0.01 ron=100 roff=1e12"] \n
+}
+
+# The step from the steady state: CMFB is held where the servo found it and
+# let go in the gap between track and hold
+proc hold::step_deck {network vdd header netlist cmfb} {
+    variable hold_start
+    variable hold_end
+    variable step
+    return [join [list \
+        "* sizer bench: the largest residue step in the hold-phase network" \
+        [step_body $network $vdd $header $netlist] \
+        {*}[held $cmfb [expr {$hold_start - 0.5e-9}]] \
         .control \
         "set wr_singlescale" "set wr_vecnames" \
-        "tran 5p $hold_end $hold_start" \
+        "tran $step $hold_end $hold_start" \
         "let vout = v(outp) - v(outm)" \
         "wrdata step.txt vout" \
+        "meas tran outp_start find v(outp) at=$hold_start" \
+        "meas tran outm_start find v(outm) at=$hold_start" \
+        "meas tran outp_end find v(outp) at=$hold_end" \
+        "meas tran outm_end find v(outm) at=$hold_end" \
         "meas tran fold_min_v min v(x1.foldp)" \
         "meas tran fold_max_v max v(x1.foldp)" \
         "meas tran gcp_min_v min v(x1.gcp)" \
@@ -149,6 +170,68 @@ proc hold::step_deck {network vdd header netlist} {
         "meas tran gnp_min_v min v(x1.gnp)" \
         "meas tran gnp_max_v max v(x1.gnp)" \
         .endc .end] \n]
+}
+
+# Steady state
+
+# The servo of a DC run on the common-mode feedback node: it sets CMFB where
+# the outputs' common mode equals VCM. The amplifier's common-mode gain is a
+# few hundred, so only a servo finds that point, and a transient must then
+# hold CMFB there (design review U2 and U5).
+proc hold::servo {} {
+    list "ECS cmfb 0 vol='v(vbnc) + 100 * ((v(outp) + v(outm)) / 2 - v(vcm))'"
+}
+
+# A bench switch that holds CMFB at a value and opens at release
+proc hold::held {value release} {
+    list "VHOLD cmhold 0 $value" "SCM cmfb cmhold release 0 dcpath" \
+        "VREL release 0 pwl(0 1 $release 1 [expr {$release + 100e-12}] 0)" \
+        ".model dcpath sw vt=0.5 vh=0.01 ron=1k roff=1e15"
+}
+
+# A transient's own circuit at time zero with the servo in place of the hold
+proc hold::servo_deck {title body} {
+    join [list "* $title" $body {*}[servo] \
+        .control "set numdgt=12" op "print v(cmfb) v(outp) v(outm) v(vcm)" .endc .end] \n
+}
+
+# CMFB from what the servo's DC run printed, once the outputs' common mode
+# sits at VCM
+proc hold::servo_value {output} {
+    variable servo_limit
+    set common [expr {([printed $output {v\(outp\)}] + [printed $output {v\(outm\)}]) / 2.0
+        - [printed $output {v\(vcm\)}]}]
+    if {abs($common) > $servo_limit} {
+        error [format "the servo left the outputs' common mode %.2f mV from VCM" [expr {$common * 1e3}]]
+    }
+    printed $output {v\(cmfb\)}
+}
+
+# Runs the servo's DC run for a transient's body and returns CMFB
+proc hold::steady {folder name title body} {
+    set deck [file join $folder $name.spice]
+    write $deck [servo_deck $title $body]
+    set output [sizer::spice::run [file join $folder $name] $deck]
+    check $output $deck
+    if {[catch {servo_value $output} value]} {
+        error "$deck: $value"
+    }
+    return $value
+}
+
+# The outputs' common mode less VCM at the start and the end of a step, from
+# what the step deck measured. A step that starts more than 10 mV off is void.
+proc hold::start {output} {
+    variable vcm
+    variable start_limit
+    foreach end {start end} {
+        set $end [expr {([printed $output outp_$end] + [printed $output outm_$end]) / 2.0 - $vcm}]
+    }
+    if {abs($start) > $start_limit} {
+        error [format "the step is void: the outputs' common mode starts %.1f mV from VCM, more than %.0f mV" \
+            [expr {$start * 1e3}] [expr {$start_limit * 1e3}]]
+    }
+    dict create cm_start_mv [format %.2f [expr {$start * 1e3}]] cm_end_mv [format %.2f [expr {$end * 1e3}]]
 }
 
 # .noise in hold. The summing nodes reach DC through 100 Gohm to VSUM. The
@@ -242,33 +325,21 @@ proc hold::noise_figures {path network output} {
         noise_error_pct [format %.2f [expr {100.0 * ([dict get $network noise_hold_v] - $noise) / $noise}]]
 }
 
-# The hold-phase operating point of the noise deck, as lines: the summing
-# nodes at VSUM through 100 Gohm and the common-mode feedback node on its 1 GH
-# path, with PH2 on
-proc hold::static {vdd} {
-    variable vcm
-    list "VP1 ph1 0 0" "VP2 ph2 0 $vdd" \
-        "RSP sp vsum 100g" "RSM sm vsum 100g" \
-        "ECM cmref 0 vol='v(vbnc) + (v(outp) + v(outm)) / 2 - v(vcm)'" \
-        "LCM cmfb cmref 1g"
-}
-
 # The bare amplifier and its bias with the bench's DC paths, for the ota
-# bench. The feedback node's path is the 1 GH inductor, or for a transient a
-# bench switch that holds it only for the operating point and opens at 0.5 ns.
+# bench. The feedback node's path is the 1 GH inductor to where its
+# capacitors hold it in steady state, or for a transient none, where the
+# deck adds the servo or the hold.
 proc hold::bare {network vdd header netlist {path inductor}} {
     variable vcm
-    set lines [list "LCM cmfb cmref 1g"]
-    if {$path eq "switch"} {
-        set lines [list "SCM cmfb cmref release 0 dcpath" "VREL release 0 pwl(0 1 0.5n 1 0.6n 0)" \
-            ".model dcpath sw vt=0.5 vh=0.01 ron=1k roff=1e15"]
+    set lines {}
+    if {$path eq "inductor"} {
+        set lines [list "ECM cmref 0 vol='v(vbnc) + (v(outp) + v(outm)) / 2 - v(vcm)'" "LCM cmfb cmref 1g"]
     }
     join [list \
         ".include \"$header\"" ".include \"$netlist\"" \
         "VDD vdd 0 $vdd" "IB vdd ibias 10u" "VCM vcm 0 $vcm" \
         "XB ibias vbt vbp vbnc vsum vrn vrp vbb vdd 0 bias" \
         "VP1 ph1 0 0" "VP2 ph2 0 $vdd" \
-        "ECM cmref 0 vol='v(vbnc) + (v(outp) + v(outm)) / 2 - v(vcm)'" \
         {*}$lines \
         "CLP outp 0 [dict get $network C_L_F]" "CLM outm 0 [dict get $network C_L_F]" \
         "X1 inp inm vcm ph1 ph2 vbnc vbt vbp vrn vrp vbb outp outm cmfb vdd 0 ota"] \n
@@ -352,19 +423,32 @@ proc hold::gains {output} {
 }
 
 # A common-mode step of about 100 mV in hold: a 0.3 V step at 1 ns through
-# 1 pF onto each output, from the steady state that the operating point gives
-proc hold::common_deck {network vdd header netlist} {
+# 1 pF onto each output
+proc hold::common_body {network vdd header netlist} {
     join [list \
-        "* ota bench: common-mode step in hold" \
-        [bare $network $vdd $header $netlist switch] \
+        [bare $network $vdd $header $netlist none] \
         "EIP inp 0 vol='v(vsum)'" "EIM inm 0 vol='v(vsum)'" \
         "VK kick 0 pwl(0 0 1n 0 1.1n 0.3)" \
-        "CKP kick outp 1p" "CKM kick outm 1p" \
+        "CKP kick outp 1p" "CKM kick outm 1p"] \n
+}
+
+# The kick from the steady state: CMFB is held where the servo found it
+# until 0.5 ns
+proc hold::common_deck {network vdd header netlist cmfb} {
+    variable step
+    join [list \
+        "* ota bench: common-mode step in hold" \
+        [common_body $network $vdd $header $netlist] \
+        {*}[held $cmfb 0.5e-9] \
         .control \
         "set wr_singlescale" "set wr_vecnames" \
-        "tran 5p 41n" \
+        "tran $step 41n" \
         "let common = (v(outp) + v(outm)) / 2" \
         "wrdata common.txt common" \
+        "meas tran outp_start find v(outp) at=1n" \
+        "meas tran outm_start find v(outm) at=1n" \
+        "meas tran outp_end find v(outp) at=41n" \
+        "meas tran outm_end find v(outm) at=41n" \
         .endc .end] \n
 }
 
