@@ -4,6 +4,7 @@ set here [file dirname [file normalize [info script]]]
 lappend auto_path [file dirname $here]
 package require sizer
 source [file join $here lib hold.tcl]
+source [file join $here lib transfer.tcl]
 
 if {[catch {
     set run [hold::setup]
@@ -18,7 +19,14 @@ if {[catch {
     foreach name {gain_low gain_mid gain_high} value $gains {
         dict set figures $name [format %.0f $value]
     }
-    dict set figures gain_min [format %.0f [tcl::mathfunc::min {*}$gains]]
+    dict set figures gain_ends [format %.0f [expr {min([lindex $gains 0], [lindex $gains 2])}]]
+    set reduced [transfer::reduce [transfer::load [file join $folder gain transfer.txt] v-sweep vod vid] \
+        [dict get $network G_tau]]
+    foreach {figure name} {gain_error_pct gain_error_pct gain_error_low_pct error_low_pct
+            gain_error_centre_pct error_centre_pct gain_error_high_pct error_high_pct} {
+        dict set figures $figure [format %.4f [dict get $reduced $name]]
+    }
+    set worst [dict get $reduced segment]
     dict set figures current_ma [format %.4f [hold::printed $output current_ma]]
     dict set figures cm_offset_mv [format %.1f [hold::printed $output cm_offset_mv]]
 
@@ -42,6 +50,14 @@ if {[catch {
 } message]} {
     puts stderr "ota bench: $message"
     exit 1
+}
+
+# A segment whose slope reaches 1 has no effective gain, while its error
+# still stands
+if {[catch {transfer::effective_gain [dict get $reduced slope] [dict get $network G_tau]} effective]} {
+    puts stderr "ota bench: no effective gain for the $worst segment: $effective"
+} else {
+    dict set figures gain_effective [format %.0f $effective]
 }
 dict for {name value} $figures {
     puts "$name = $value"

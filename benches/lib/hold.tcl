@@ -5,6 +5,9 @@ source [file join [file dirname [info script]] noise.tcl]
 namespace eval hold {
     # the largest residue a side, the stage's gain and the error allowed a side
     variable residue 0.28
+    # the DC transfer's sweep of the differential output, a little past the
+    # end segments' 0.56 V
+    variable sweep 0.57
     variable gain 4.0
     variable allowed 0.4e-3
     variable vcm 0.65
@@ -79,7 +82,7 @@ proc hold::network {path corner} {
         set fields [split $line \t]
         if {$header eq ""} {
             set header $fields
-            foreach name {corner tau_s noise_hold_v settle_time_s C_s_F C_f_F C_k_F C_L_F vsum_V} {
+            foreach name {corner tau_s noise_hold_v settle_time_s G_tau C_s_F C_f_F C_k_F C_L_F vsum_V} {
                 if {$name ni $header} {
                     error "$path:$number: the header has no column $name"
                 }
@@ -345,32 +348,39 @@ proc hold::bare {network vdd header netlist {path inductor}} {
         "X1 inp inm vcm ph1 ph2 vbnc vbt vbp vrn vrp vbb outp outm cmfb vdd 0 ota"] \n
 }
 
-# DC gain at VCM and at both ends of the swing. A servo through 1 GH sets the
-# differential input that holds the output at each point, and an AC run at
-# 10 Hz, where the servo is open, gives the gain there. The supply current
-# of the amplifier and its bias is read at VCM.
+# DC transfer and gain at VCM and at both ends of the swing. A servo through
+# 1 GH sets the differential input that holds the output at each point. A DC
+# sweep of its target gives the transfer that the effective gain is fitted
+# to, and an AC run at 10 Hz, where the servo is open, gives the incremental
+# gain at three points. The supply current of the amplifier and its bias is
+# read at VCM.
 proc hold::gain_deck {network vdd header netlist} {
     variable residue
+    variable sweep
+    set end [expr {2 * $residue}]
     return [join [list \
-        "* ota bench: DC gain at VCM and at both ends of the swing" \
-        ".param target=0" \
+        "* ota bench: DC transfer and gain over the swing" \
         [bare $network $vdd $header $netlist] \
-        "ESV servo 0 vol='1000 * (target - v(outp) + v(outm))'" \
+        "VTG target 0 0" \
+        "ESV servo 0 vol='10 * (v(target) - v(outp) + v(outm))'" \
         "LSV servo servof 1g" "CSV servof 0 1" \
         "VAC acin 0 dc 0 ac 1" \
         "EIP inp 0 vol='v(vsum) + (v(servof) + v(acin)) / 2'" \
         "EIM inm 0 vol='v(vsum) - (v(servof) + v(acin)) / 2'" \
         .control \
+        "set wr_singlescale" "set wr_vecnames" "set numdgt=12" \
         "op" \
         "let current_ma = -1000 * i(vdd)" \
         "let cm_offset_mv = 1000 * ((v(outp) + v(outm)) / 2 - v(vcm))" \
         "print current_ma cm_offset_mv" \
-        "foreach point [expr {-2 * $residue}] 0 [expr {2 * $residue}]" \
-        "  alterparam target = \$point" \
-        "  reset" \
+        "dc VTG [expr {-$sweep}] $sweep 0.005" \
+        "let vod = v(outp) - v(outm)" \
+        "let vid = v(servof)" \
+        "wrdata transfer.txt vod vid" \
+        "foreach point [expr {-$end}] 0 $end" \
+        "  alter VTG dc = \$point" \
         "  ac lin 1 10 10" \
         "  let gain = abs(v(outp) - v(outm))" \
-        "  let vod = real(v(outp) - v(outm))" \
         "  print gain" \
         "end" \
         .endc .end] \n]
