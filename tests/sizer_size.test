@@ -610,6 +610,15 @@ test predict_command {sizer predict prints both faults at every corner} -body {
         [regexp -all {pair at half N, width and tail halved +(tt|ss_hot) } $output]
 } -result {0 2 2}
 
+# predict names the unit that size chose, by the same number
+test predict_names_chosen {sizer predict's first line names the candidate that sizer size chose} -body {
+    lassign [sizer_run size $base] size_status size_output
+    lassign [sizer_run predict $base] predict_status predict_output
+    regexp -line {^chosen: candidate (\d+) } $size_output -> chosen
+    regexp -line {^candidate (\d+) \(} $predict_output -> predicted
+    list $size_status $predict_status $chosen $predicted
+} -result {0 0 2 2}
+
 # N* of the chosen unit (input at gm/ID 16) worked out apart from the sizer's
 # curves: the grid N_min 2^(k/steps), and at each point the worst corner's
 # tau = ((A + N c_i)(B + N c_M) - C_f^2) / (N g_m C_f) with A = C_f + C_s + C_k
