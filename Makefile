@@ -7,10 +7,11 @@ LAID_OUT := latch ota bias
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS  := $(LAID_OUT:%=build/gds/%.gds)
+MERGED   := $(LAID_OUT:%=build/pex/%.spice)
 
-.PHONY: all netlists layouts rings tables sizes test check signoff figures clean
+.PHONY: all netlists layouts pex rings tables sizes test check signoff figures clean
 
-all: netlists layouts tables build/sizer/predictions.tsv
+all: netlists layouts pex tables build/sizer/predictions.tsv
 
 netlists: $(NETLISTS)
 
@@ -30,6 +31,16 @@ build/gds/%.gds: layout/%.tcl build/netlist/%.spice layout/common.tcl
 		magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > magic.log 2>&1 \
 		|| { tail -20 magic.log >&2; exit 1; }
 	@test -s $@ || { echo "magic wrote no GDS for $*" >&2; exit 1; }
+
+# merged extraction of every laid-out cell, the netlist that sign-off simulates (doc/extraction.rst)
+pex: $(MERGED)
+
+build/pex/%.spice: build/gds/%.gds build/netlist/%.spice layout/extract.tcl layout/pex.tcl
+	@mkdir -p build/pex/$*
+	cd build/pex/$* && CELL=$* GDS=$(abspath $<) \
+		magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/extract.tcl) < /dev/null > magic.log 2>&1 \
+		|| { tail -20 magic.log >&2; exit 1; }
+	tclsh layout/pex.tcl $* build/pex/$* build/netlist/$*.spice $@
 
 # guard rings of every laid-out cell, see doc/layout_check.rst
 rings: layouts
@@ -54,7 +65,7 @@ build/sizer/predictions.tsv build/sizer/ota.sizes &: build/tables/stamp $(SIZER)
 sizes: build/sizer/ota.sizes
 	tclsh sizer/bin/sizer write xschem/ota.sch build/sizer/ota.sizes
 
-test: netlists layouts tables build/sizer/predictions.tsv
+test: netlists layouts pex tables build/sizer/predictions.tsv
 	tclsh tests/all.tcl
 
 check: all test signoff
