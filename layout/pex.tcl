@@ -202,6 +202,8 @@ proc pex::average_junctions {merged fingers} {
     foreach device [dict get $merged devices] {
         if {[is_mos $device]} {
             dict incr counts [parallel_key $device] [count $device]
+        } elseif {[dict exists [dict get $device params] m]} {
+            fail "[dict get $device name] ([dict get $device model]) has a count, but only transistors are merged"
         }
     }
     dict for {key total} $counts {
@@ -232,7 +234,7 @@ proc pex::average_junctions {merged fingers} {
 
 proc pex::describe {key} {
     lassign $key model width length gate bulk ends
-    return "$model W=$width L=$length between [join $ends { and }] with gate $gate and bulk $bulk"
+    return "$model W=[format %g $width] L=[format %g $length] between [join $ends { and }] with gate $gate and bulk $bulk"
 }
 
 proc pex::averaged {device fingers} {

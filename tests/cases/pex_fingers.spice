@@ -1,0 +1,24 @@
+* Hand case of the merged extraction: the same layout finger by finger
+*
+* X0 to X3 are four fingers over strips S D S D S. An end finger owns a whole
+* end strip (0.29 um2, 2.58 um), an inner one half a shared strip. X1 and X3
+* are turned, with the drain on S.
+* X4 to X6 are three fingers over strips A B A B. X6 is turned.
+.subckt hand A B S D G VSS VDD
+X0 D G S VSS sky130_fd_pr__nfet_01v8_lvt ad=0.145 pd=1.29 as=0.29 ps=2.58 w=1 l=0.5
+X1 S G D VSS sky130_fd_pr__nfet_01v8_lvt ad=0.145 pd=1.29 as=0.145 ps=1.29 w=1 l=0.5
+X2 D G S VSS sky130_fd_pr__nfet_01v8_lvt ad=0.145 pd=1.29 as=0.145 ps=1.29 w=1 l=0.5
+X3 S G D VSS sky130_fd_pr__nfet_01v8_lvt ad=0.29 pd=2.58 as=0.145 ps=1.29 w=1 l=0.5
+X4 B G A VSS sky130_fd_pr__nfet_01v8_lvt ad=0.145 pd=1.29 as=0.29 ps=2.58 w=1 l=0.5
+X5 B G A VSS sky130_fd_pr__nfet_01v8_lvt ad=0.145 pd=1.29 as=0.145 ps=1.29 w=1 l=0.5
+X6 A G B VSS sky130_fd_pr__nfet_01v8_lvt ad=0.145 pd=1.29 as=0.29 ps=2.58 w=1 l=0.5
+X7 B G S VSS sky130_fd_pr__nfet_01v8_lvt ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.5
+X8 D G S VSS sky130_fd_pr__nfet_01v8_lvt ad=0.1218 pd=1.42 as=0.1218 ps=1.42 w=0.42 l=0.5
+X9 D G S A sky130_fd_pr__nfet_01v8_lvt ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.5
+X10 A B sky130_fd_pr__cap_mim_m3_1 l=5 w=5
+X11 A VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=2.6
+C0 A B 0.5f
+C1 S D 1.23456p
+C2 D G 0
+C3 A VSS 2.5f $ **FLOATING
+.ends

@@ -13,7 +13,7 @@ make          # every netlist and layout that exists, from source, into build/
 make check    # our own tests, then signoff run signoff/mdac4.toml
 ```
 
-`make rings` runs our guard-ring check on every layout (doc/layout_check.rst), and `make figures` remakes the plots in doc/figures. `make check` ends with the sign-off verdict. Only a last line of `SIGNOFF PASS` means that the stage is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+`make pex` writes the merged extraction of every laid-out cell into `build/pex`, the netlists that sign-off simulates (doc/extraction.rst). `make rings` runs our guard-ring check on every layout (doc/layout_check.rst), and `make figures` remakes the plots in doc/figures. `make check` ends with the sign-off verdict. Only a last line of `SIGNOFF PASS` means that the stage is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 ## Tools
 
@@ -55,7 +55,7 @@ doc/sizer_tables.rst and doc/sizer.rst describe the tables and the model, doc/be
 | Folder | Holds |
 |---|---|
 | `xschem/` | schematics and symbols |
-| `layout/` | Magic Tcl generators, which read the device sizes from the schematic netlists |
+| `layout/` | Magic Tcl generators, which read the device sizes from the schematic netlists, and the merged extraction (`extract.tcl`, `pex.tcl`) |
 | `benches/` | ngspice testbenches and the scripts that reduce their output |
 | `checks/` | our own layout check in KLayout Python, so far the guard rings (doc/layout_check.rst) |
 | `sizer/` | the Tcl sizer |
