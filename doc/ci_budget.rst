@@ -101,3 +101,64 @@ About 2,120 s of the 3,600 s allowed in the run of de6103f, which leaves
 about 1,480 s for the stage benches. Those will simulate the extracted
 amplifier with its capacitor array, so the amplifier's own benches set the
 pace of CI from now on.
+
+Merged extraction
+-----------------
+
+Since commit d2bbbb1 sign-off simulates our own merged extraction of every
+laid-out cell (``make pex``, see the extraction notes), not its own
+per-finger one. ``taskset -c 0,1 make -s pex``, with the cells' folders and
+netlists in ``build/pex`` removed first, took 10.1 s and 10.2 s for the three
+cells at that commit. For the amplifier alone
+Magic took 5.9 s on the flattened GDS, with both netlists written, and 35.1 s
+on the hierarchical GDS with only the merged one (``taskset -c 1``), which is
+why the script flattens first.
+
+The two netlists of each cell at commit d2bbbb1 have the same capacitors and
+nets. The per-finger one is sign-off's own, from ``signoff extract`` on a
+configuration without our ``extracted`` key, as ``tests/pex.test`` makes it.
+
+======  ==============  ==================  ============
+Cell    Merged devices  Per-finger devices  Wiring (fF)
+======  ==============  ==================  ============
+latch   25              42                  88.47
+ota     73              1,162               2,841.18
+bias    29              50                  238.76
+======  ==============  ==================  ============
+
+The latch's offset from mismatch was compared once, outside CI, over the 30
+fixed-seed samples of ``taskset -c 2,3 signoff sim signoff/mdac4.toml latch
+--samples 30 --corner tt`` at commit d2bbbb1. The per-finger run used a scratch
+copy of the configuration whose cells file has no ``extracted`` key, so that
+sign-off extracted the latch finger by finger. A third run used copies of our
+netlists with ``mult`` taken out.
+
+==========================  ===============  =============  ===========
+Latch netlist               Offset sigma     Offset mean    Wall time
+==========================  ===============  =============  ===========
+merged, mult = M            2.36 mV          0.73 mV        435 s
+per finger                  2.29 mV          -0.41 mV       618 s
+merged, without mult        6.48 mV          2.17 mV        426 s
+==========================  ===============  =============  ===========
+
+The times are for the nominal run and the 30 samples on two cores. The nominal
+run gave the same figures on both netlists to the printed digits (offset
+-0.0486 mV, 1291.2 ps at 10 mV, tau 65.13 ps). The seeds are the same, but the
+two netlists list their devices differently, so a sample draws other
+mismatches on each and the samples do not pair up. The 3% between the two
+sigmas is well inside the 13% standard error of a sigma from 30 samples.
+Without ``mult`` each merged device draws the mismatch of a single finger, and
+the sigma grows by a factor of 2.7, close to the square root of the input pair's eight
+fingers.
+
+``tests/pex.test`` runs the second, per-finger extraction of every cell
+through ``signoff extract`` (about 9 s) and took 14.3 s in all
+(``taskset -c 0,1 tclsh tests/all.tcl pex``, commit 68e2afc). On the merged
+netlists ``taskset -c 0,1 tclsh tests/all.tcl`` took 437 s, with
+``tests/ota_bench.test`` giving the same figures as the per-finger netlists in
+the amplifier notes except the common-mode settling at ss_cold (33.0 ns against
+34.0 ns), and ``taskset -c 0,1 signoff run signoff/mdac4.toml`` took 122 s, of
+which the spec check took 115 s (commit 68e2afc, with ``build/`` already
+built). Both ran while other sessions' simulations used the machine's other
+cores, and not from a fresh clone as in the table above, so they only show the
+scale of the change from 1,044 s and 947 s.

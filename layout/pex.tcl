@@ -1,12 +1,6 @@
-# Merged extraction: Magic's merged netlist with the schematic's names and each device's junctions averaged over its fingers (doc/extraction.rst)
-#
-#     tclsh layout/pex.tcl CELL FOLDER SCHEMATIC OUTPUT
-#
-# FOLDER holds merged.spice and fingers.spice from layout/extract.tcl.
+# Merged extraction: Magic's merged netlist with schematic names, averaged junctions and mult (doc/extraction.rst)
 
-namespace eval pex {
-    variable setup [file join $::env(PDK_ROOT) sky130A libs.tech netgen sky130A_setup.tcl]
-}
+namespace eval pex {}
 
 proc pex::fail {message} {
     return -code error -errorcode {PEX} "pex: $message"
@@ -278,7 +272,13 @@ proc pex::averaged {device fingers} {
 # setup and returns a dict from each layout node to its schematic net.
 # Capacitors and shorted dummies stay out of the match, as in sign-off's LVS.
 proc pex::schematic_names {merged schematic cell folder} {
-    variable setup
+    if {![info exists ::env(PDK_ROOT)]} {
+        fail "PDK_ROOT is not set"
+    }
+    set setup [file join $::env(PDK_ROOT) sky130A libs.tech netgen sky130A_setup.tcl]
+    if {![file readable $setup]} {
+        fail "the kit's netgen setup $setup is missing"
+    }
     set layout [file join $folder names.layout.spice]
     set handle [open $layout w]
     puts $handle ".subckt [dict get $merged name] [dict get $merged ports]"
@@ -520,6 +520,8 @@ proc pex::build {cell folder schematic output} {
     write_netlist $merged $cell $ports $output
 }
 
+# tclsh layout/pex.tcl CELL FOLDER SCHEMATIC OUTPUT, where FOLDER holds
+# merged.spice and fingers.spice from layout/extract.tcl
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] != 4} {
         puts stderr "usage: tclsh layout/pex.tcl CELL FOLDER SCHEMATIC OUTPUT"
