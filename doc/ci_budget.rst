@@ -156,9 +156,16 @@ through ``signoff extract`` (about 9 s) and took 14.3 s in all
 (``taskset -c 0,1 tclsh tests/all.tcl pex``, commit 68e2afc). On the merged
 netlists ``taskset -c 0,1 tclsh tests/all.tcl`` took 437 s, with
 ``tests/ota_bench.test`` giving the same figures as the per-finger netlists in
-the amplifier notes except the common-mode settling at ss_cold (33.0 ns against
-34.0 ns), and ``taskset -c 0,1 signoff run signoff/mdac4.toml`` took 122 s, of
-which the spec check took 115 s (commit 68e2afc, with ``build/`` already
-built). Both ran while other sessions' simulations used the machine's other
-cores, and not from a fresh clone as in the table above, so they only show the
-scale of the change from 1,044 s and 947 s.
+the amplifier notes except the common-mode settling at ss_cold, and
+``taskset -c 0,1 signoff run signoff/mdac4.toml`` took 122 s, of which the spec
+check took 115 s (commit 68e2afc, with ``build/`` already built). Both ran
+while other sessions' simulations used the machine's other cores, and not from
+a fresh clone as in the table above, so they only show the scale of the change
+from 1,044 s and 947 s.
+
+``taskset -c 2,3 signoff sim CONFIG ota --corner ss_cold`` on both netlists at
+commit 6720622 took 363 s per finger and 33.5 s merged, extraction included.
+Every figure of the bench agreed to the printed digits but one. The
+common-mode step settled within 1 mV in 34.0 ns per finger and 33.0 ns merged.
+This was not followed up. The time at which a slow tail crosses 1 mV moves with
+small differences in the waveform.
