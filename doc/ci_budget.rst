@@ -167,5 +167,6 @@ from 1,044 s and 947 s.
 commit 6720622 took 363 s per finger and 33.5 s merged, extraction included.
 Every figure of the bench agreed to the printed digits but one. The
 common-mode step settled within 1 mV in 34.0 ns per finger and 33.0 ns merged.
-This was not followed up. The time at which a slow tail crosses 1 mV moves with
-small differences in the waveform.
+The cause was not looked into. The time at which a slow tail crosses 1 mV
+moves with small differences in the waveform, such as other time steps on a
+circuit of another size, but that was not shown.
