@@ -147,15 +147,16 @@ run gave the same figures on both netlists to the printed digits (offset
 two netlists list their devices differently, so a sample draws other
 mismatches on each and the samples do not pair up. The 3% between the two
 sigmas is well inside the 13% standard error of a sigma from 30 samples.
-Without ``mult`` each merged device draws the mismatch of a single finger, and
-the sigma grows by a factor of 2.7, close to the square root of the input pair's eight
-fingers.
+Without ``mult`` each merged device draws the mismatch of a single finger,
+and the sigma grows by a factor of 2.7, close to the square root of the input
+pair's eight fingers.
 
 ``tests/pex.test`` runs the second, per-finger extraction of every cell
 through ``signoff extract`` (about 9 s) and took 14.3 s in all
 (``taskset -c 0,1 tclsh tests/all.tcl pex``, commit 68e2afc). On the merged
-netlists ``taskset -c 0,1 tclsh tests/all.tcl`` took 437 s, with
-``tests/ota_bench.test`` giving the same figures as the per-finger netlists in
+netlists ``taskset -c 0,1 tclsh tests/all.tcl`` took 437 s (714 passed, and
+the two tests of ``sizer plot`` failed because gnuplot is not installed on
+that machine), with ``tests/ota_bench.test`` giving the same figures as the per-finger netlists in
 the amplifier notes except the common-mode settling at ss_cold, and
 ``taskset -c 0,1 signoff run signoff/mdac4.toml`` took 122 s, of which the spec
 check took 115 s (commit 68e2afc, with ``build/`` already built). Both ran
