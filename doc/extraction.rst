@@ -53,9 +53,10 @@ Junctions
 Magic gives a merged device the ``ad``, ``as``, ``pd`` and ``ps`` of one of its
 fingers, and the fingers differ. An end finger owns a whole end strip of
 diffusion, while an inner finger owns half of a shared one. In the amplifier
-Magic kept an end finger for the PMOS source on ``foldp`` (256 fingers), so its
-drain junction came out at 1.4471 um2 a finger, where the fingers average
-0.7688 um2, which is 88% too much diffusion on the folding node.
+Magic's merged netlist puts 45.3 um2 of NMOS junction on ``snm`` and 25.8 um2
+on ``snp``, where the fingers have 28.7 um2 on each, so two mirrored nodes
+come out 58% high and 10% low. The outputs come out 9% low and ``tail`` 7%
+low.
 
 Each merged transistor therefore gets the sum of its fingers' ``ad``, ``as``,
 ``pd`` and ``ps`` divided by its count. The fingers are taken from
