@@ -22,17 +22,17 @@ Magic runs ``layout/extract.tcl`` in ``build/pex/CELL``. The script reads
 ``build/gds/CELL.gds``, flattens the top cell into ``CELL_flat`` and extracts
 it with the settings of sign-off's own extraction script:
 
-==============================  ==============================================
-Setting                         Effect
-==============================  ==============================================
-``extract do local``            the ``.ext`` file stays in the run folder
-``extract no resistance``       capacitance only, as ``parasitics = "c"``
-``extract do aliases``          every label of a net is kept
-``ext2spice lvs``               device lines in the form netgen reads
-``ext2spice hierarchy off``     one flat subcircuit
-``ext2spice subcircuit top on`` the top cell is written as a subcircuit
-``ext2spice cthresh 0``         every coupling capacitance, however small
-==============================  ==============================================
+=================================  ==============================================
+Setting                            Effect
+=================================  ==============================================
+``extract do local``               the ``.ext`` file stays in the run folder
+``extract no resistance``          capacitance only, as ``parasitics = "c"``
+``extract do aliases``             every label of a net is kept
+``ext2spice lvs``                  device lines in the form netgen reads
+``ext2spice hierarchy off``        one flat subcircuit
+``ext2spice subcircuit top on``    the top cell is written as a subcircuit
+``ext2spice cthresh 0``            every coupling capacitance, however small
+=================================  ==============================================
 
 The one extraction is written twice: ``merged.spice`` with ``ext2spice merge
 conservative`` and ``fingers.spice`` with ``merge none``. The conservative
