@@ -31,25 +31,11 @@ if {![regexp -line {^LAID_OUT\s*:=\s*(.*)$} [read_text [file join $root Makefile
 
 # Reference
 
-# Sign-off's own per-finger extraction, made by signoff extract in a scratch
-# project that has our layouts and schematics and the configuration without
-# our extracted netlist. signoff extract copies the project's netlist where
-# one is named, so the real configuration cannot give it.
+source [file join $root tests reference.tcl]
 set reference_root [file join $work reference]
 set reference_error ""
 try {
-    file mkdir [file join $reference_root signoff] [file join $reference_root build]
-    foreach folder {gds netlist} {
-        file link -symbolic [file join $reference_root build $folder] [file join $root build $folder]
-    }
-    file copy [file join $root signoff mdac4.limits.toml] [file join $reference_root signoff]
-    set configuration [read_text [file join $root signoff cells.toml]]
-    if {[regsub -all -line {^extracted\s*=.*$} $configuration {} configuration] == 0} {
-        error "signoff/cells.toml names no extracted netlist"
-    }
-    write_text [file join $reference_root signoff cells.toml] $configuration
-    write_text [file join $reference_root signoff reference.toml] \
-            "include = \[\"signoff/mdac4.limits.toml\", \"signoff/cells.toml\"\]\n"
+    reference_project $root $reference_root
     set here [pwd]
     cd $reference_root
     try {
