@@ -167,20 +167,73 @@ test common_no_start {a record that starts after the kick fails} -body {
 
 # Steady state
 
-test servo_value_holds {the servo's CMFB stands with the outputs 0.9 mV from VCM, not 1.1 mV on either side} -body {
-    set printed {v(cmfb) = 6.788e-01}
-    list [fails {hold::servo_value "$printed\nv(outp) = 0.6509\nv(outm) = 0.6509\nv(vcm) = 0.65\n"}] \
-        [fails {hold::servo_value "$printed\nv(outp) = 0.6511\nv(outm) = 0.6511\nv(vcm) = 0.65\n"}] \
-        [fails {hold::servo_value "$printed\nv(outp) = 0.6489\nv(outm) = 0.6489\nv(vcm) = 0.65\n"}]
-} -result {{0 6.788e-01} {1 {the servo left the outputs' common mode 1.10 mV from VCM}} {1 {the servo left the outputs' common mode -1.10 mV from VCM}}}
+test dc_point_read {CMFB and the outputs' common mode less VCM from a DC run} -body {
+    lmap value [hold::dc_point "v(cmfb) = 6.788e-01\nv(outp) = 0.6509\nv(outm) = 0.6511\nv(vcm) = 0.65\n"] {
+        format %.6g $value
+    }
+} -result {0.6788 0.001}
 
-test servo_value_missing {a servo run that printed no CMFB} -body {
-    fails {hold::servo_value "v(outp) = 0.65\nv(outm) = 0.65\nv(vcm) = 0.65\n"}
+test dc_point_missing {a DC run that printed no CMFB} -body {
+    fails {hold::dc_point "v(outp) = 0.65\nv(outm) = 0.65\nv(vcm) = 0.65\n"}
 } -result {1 {ngspice printed no v\(cmfb\)}}
 
 test servo_sense {the servo raises CMFB when the outputs sit above VCM, so the sinks pull them down} -body {
-    hold::servo
-} -result {{ECS cmfb 0 vol='v(vbnc) + 100 * ((v(outp) + v(outm)) / 2 - v(vcm))'}}
+    hold::servo 10
+} -result {{ECS cmfb 0 vol='v(vbnc) + 10 * ((v(outp) + v(outm)) / 2 - v(vcm))'}}
+
+# A common mode 10 mV above VCM at 0.600 V and 290 mV below at 0.601 V falls
+# 300 mV a mV, so it crosses VCM at 0.600 V + 10 mV / 300 = 0.6000333 V
+test secant_hand {the secant through two points, in both orders} -body {
+    list [format %.7f [hold::secant {0.600 0.010} {0.601 -0.290}]] \
+        [format %.7f [hold::secant {0.601 -0.290} {0.600 0.010}]]
+} -result {0.6000333 0.6000333}
+
+test secant_flat {two points of the same common mode give no slope} -body {
+    lindex [fails {hold::secant {0.600 0.010} {0.601 0.010}}] 0
+} -result 1
+
+# hold::steady with DC runs made up from a curve of the common mode
+proc steady_on {curve} {
+    set saved [list [info args hold::dc_run] [info body hold::dc_run]]
+    proc hold::dc_run {folder name title body lines} [string map [list CURVE $curve] {
+        if {[regexp {vol='v\(vbnc\) \+ (\S+) \*} [lindex $lines 0] -> gain]} {
+            # the servo's point of a linear amplifier with a gain of -300 about 0.62 V
+            set value [expr {0.62 + 0.005 / (1.0 + 300.0 * $gain)}]
+        } else {
+            set value [lindex $lines 0 3]
+        }
+        list $value [CURVE $value]
+    }]
+    set status [catch {hold::steady folder servo title body} result]
+    proc hold::dc_run {*}$saved
+    list $status $result
+}
+
+proc linear {value} {
+    expr {-300.0 * ($value - 0.62) + 0.005}
+}
+
+proc bent {value} {
+    expr {-300.0 * ($value - 0.62) + 0.005 + 2e4 * ($value - 0.62) ** 2}
+}
+
+proc stuck {value} {
+    expr {($value > 0.62 ? -1e-3 : 1e-3) - 10.0 * ($value - 0.62)}
+}
+
+test steady_linear {a linear common mode is at VCM after one held value} -body {
+    lassign [steady_on linear] status value
+    list $status [format %.7f $value] [expr {abs([linear $value]) <= 0.1e-3}]
+} -result {0 0.6200167 1}
+
+test steady_bent {a bent common mode comes within 0.1 mV in a few held values} -body {
+    lassign [steady_on bent] status value
+    list $status [expr {abs([bent $value]) <= 0.1e-3}]
+} -result {0 1}
+
+test steady_stuck {a common mode that jumps over VCM fails after five held values} -body {
+    steady_on stuck
+} -match glob -result {1 {folder/servo: after 5 held values the outputs' common mode is still * mV from VCM}}
 
 proc measured {outp outm {end 0.65}} {
     return "outp_start = $outp\noutm_start = $outm\noutp_end = $end\noutm_end = $end\n"
@@ -232,9 +285,9 @@ test step_deck_hold {CMFB is held at the servo's value through a bench switch, w
     list [dict get $lines VHOLD] [dict get $lines SCM] [string match *.ic* $deck]
 } -result {{VHOLD cmhold 0 0.6789} {SCM cmfb cmhold release 0 dcpath} 0}
 
-test servo_deck_same_circuit {the servo's DC run holds the step deck's circuit with the servo in place of the hold} -body {
+test dc_deck_same_circuit {the DC run holds the step deck's circuit with the given CMFB lines} -body {
     set body [hold::step_body $network 1.3 header.spice cells.spice]
-    set deck [hold::servo_deck title $body]
+    set deck [hold::dc_deck title $body [hold::servo 1]]
     list [string first $body $deck] [string match *VHOLD* $deck] [string match "*\nECS cmfb*" $deck] [string match "*\nop\n*" $deck]
 } -result {8 0 1 1}
 

@@ -6,8 +6,10 @@ namespace eval hold {
     # the largest residue a side, the stage's gain and the error allowed a side
     variable residue 0.28
     # the DC transfer's sweep of the differential output, a little past the
-    # end segments' 0.56 V
+    # end segments' 0.56 V, in steps that move gain_error_pct by under 0.001
+    # points against half of them (doc/ci_budget.rst, Steps of the benches)
     variable sweep 0.57
+    variable sweep_step 0.01
     variable gain 4.0
     variable allowed 0.4e-3
     variable vcm 0.65
@@ -20,8 +22,10 @@ namespace eval hold {
     # most that a transient's outputs may start from VCM
     variable op_limit 10e-3
     variable start_limit 10e-3
-    # the servo must bring the outputs' common mode this close to VCM
-    variable servo_limit 1e-3
+    # the held CMFB must bring the outputs' common mode this close to VCM,
+    # in at most this many secant steps
+    variable servo_limit 0.1e-3
+    variable secant_steps 5
     # print step of the transients, which also caps ngspice's own step
     # (doc/ci_budget.rst, Transient steps)
     variable step 20e-12
@@ -177,12 +181,10 @@ proc hold::step_deck {network vdd header netlist cmfb} {
 
 # Steady state
 
-# The servo of a DC run on the common-mode feedback node: it sets CMFB where
-# the outputs' common mode equals VCM. The amplifier's common-mode gain is a
-# few hundred, so only a servo finds that point, and a transient must then
-# hold CMFB there (design review U2 and U5).
-proc hold::servo {} {
-    list "ECS cmfb 0 vol='v(vbnc) + 100 * ((v(outp) + v(outm)) / 2 - v(vcm))'"
+# The servo of a DC run on the common-mode feedback node, of a given gain:
+# it moves CMFB until the outputs' common mode sits near VCM.
+proc hold::servo {gain} {
+    list "ECS cmfb 0 vol='v(vbnc) + $gain * ((v(outp) + v(outm)) / 2 - v(vcm))'"
 }
 
 # A bench switch that holds CMFB at a value and opens at release
@@ -192,34 +194,63 @@ proc hold::held {value release} {
         ".model dcpath sw vt=0.5 vh=0.01 ron=1k roff=1e15"
 }
 
-# A transient's own circuit at time zero with the servo in place of the hold
-proc hold::servo_deck {title body} {
-    join [list "* $title" $body {*}[servo] \
+# A transient's own circuit at time zero, with CMFB set by lines, in a DC run
+proc hold::dc_deck {title body lines} {
+    join [list "* $title" $body {*}$lines \
         .control "set numdgt=12" op "print v(cmfb) v(outp) v(outm) v(vcm)" .endc .end] \n
 }
 
-# CMFB from what the servo's DC run printed, once the outputs' common mode
-# sits at VCM
-proc hold::servo_value {output} {
-    variable servo_limit
-    set common [expr {([printed $output {v\(outp\)}] + [printed $output {v\(outm\)}]) / 2.0
+# CMFB and the outputs' common mode less VCM from what a DC run printed
+proc hold::dc_point {output} {
+    list [printed $output {v\(cmfb\)}] [expr {([printed $output {v\(outp\)}] + [printed $output {v\(outm\)}]) / 2.0
         - [printed $output {v\(vcm\)}]}]
-    if {abs($common) > $servo_limit} {
-        error [format "the servo left the outputs' common mode %.2f mV from VCM" [expr {$common * 1e3}]]
-    }
-    printed $output {v\(cmfb\)}
 }
 
-# Runs the servo's DC run for a transient's body and returns CMFB
+# The next CMFB of the secant through two DC points toward a common mode at VCM
+proc hold::secant {first second} {
+    lassign $first c1 e1
+    lassign $second c2 e2
+    if {$e1 == $e2} {
+        error "two DC runs at CMFB $c1 V and $c2 V gave the same common mode, so the secant has no slope"
+    }
+    expr {$c2 - $e2 * ($c2 - $c1) / ($e2 - $e1)}
+}
+
+# CMFB for the steady state of a transient's body. The amplifier's
+# common-mode gain is several hundred, so a held value must be found to a
+# few microvolts (design review U2 and U5). A servo of gain 100 did not
+# converge at ff_cold, so servos of gain 1 and 10, which do, give two points,
+# and the secant through them and through each later point is held by the
+# bench switch in a DC run of the transient's own circuit at time zero,
+# until the outputs' common mode is within 0.1 mV of VCM.
 proc hold::steady {folder name title body} {
+    variable servo_limit
+    variable secant_steps
+    set points {}
+    foreach gain {1 10} {
+        lappend points [dc_run $folder ${name}_$gain $title $body [servo $gain]]
+    }
+    for {set step 1} {$step <= $secant_steps} {incr step} {
+        set value [secant [lindex $points end-1] [lindex $points end]]
+        lappend points [dc_run $folder ${name}_held$step $title $body [held $value 1]]
+        lassign [lindex $points end] value common
+        if {abs($common) <= $servo_limit} {
+            return $value
+        }
+    }
+    error [format "%s: after %d held values the outputs' common mode is still %.3f mV from VCM" \
+        [file join $folder $name] $secant_steps [expr {$common * 1e3}]]
+}
+
+proc hold::dc_run {folder name title body lines} {
     set deck [file join $folder $name.spice]
-    write $deck [servo_deck $title $body]
+    write $deck [dc_deck $title $body $lines]
     set output [sizer::spice::run [file join $folder $name] $deck]
     check $output $deck
-    if {[catch {servo_value $output} value]} {
-        error "$deck: $value"
+    if {[catch {dc_point $output} point]} {
+        error "$deck: $point"
     }
-    return $value
+    return $point
 }
 
 # The outputs' common mode less VCM at the start and the end of a step, from
@@ -357,6 +388,7 @@ proc hold::bare {network vdd header netlist {path inductor}} {
 proc hold::gain_deck {network vdd header netlist} {
     variable residue
     variable sweep
+    variable sweep_step
     set end [expr {2 * $residue}]
     return [join [list \
         "* ota bench: DC transfer and gain over the swing" \
@@ -373,7 +405,7 @@ proc hold::gain_deck {network vdd header netlist} {
         "let current_ma = -1000 * i(vdd)" \
         "let cm_offset_mv = 1000 * ((v(outp) + v(outm)) / 2 - v(vcm))" \
         "print current_ma cm_offset_mv" \
-        "dc VTG [expr {-$sweep}] $sweep 0.005" \
+        "dc VTG [expr {-$sweep}] $sweep $sweep_step" \
         "let vod = v(outp) - v(outm)" \
         "let vid = v(servof)" \
         "wrdata transfer.txt vod vid" \
