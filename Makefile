@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS  := $(LAID_OUT:%=build/gds/%.gds)
 MERGED   := $(LAID_OUT:%=build/pex/%.spice)
 
-.PHONY: all netlists layouts pex rings tables sizes test check signoff figures clean
+.PHONY: all netlists layouts pex rings tables sizes test check signoff after figures clean
 
 all: netlists layouts pex tables build/sizer/predictions.tsv
 
@@ -68,10 +68,14 @@ sizes: build/sizer/ota.sizes
 test: netlists layouts pex tables build/sizer/predictions.tsv
 	tclsh tests/all.tcl
 
-check: all test signoff
+check: all test signoff after
 
 signoff:
 	signoff run signoff/mdac4.toml
+
+# tests that read what signoff run left, see tests/after
+after:
+	tclsh tests/all.tcl -after
 
 # figures for doc/, committed and not remade by CI
 figures: doc/figures/tau_vs_n.png doc/figures/ota_layout.png

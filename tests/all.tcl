@@ -26,9 +26,16 @@ foreach line [split [read $fh] \n] {
 }
 close $fh
 
-# optional name patterns pick some files, for example sizer_model
+# -after runs the tests in tests/after, which read sign-off's report and so
+# run after signoff run. Optional name patterns pick some files, for example
+# sizer_model.
+set folder $here
+if {[lindex $argv 0] eq "-after"} {
+    set folder [file join $here after]
+    set argv [lrange $argv 1 end]
+}
 set files {}
-foreach file [lsort [glob -nocomplain -directory $here *.test]] {
+foreach file [lsort [glob -nocomplain -directory $folder *.test]] {
     set name [file rootname [file tail $file]]
     if {[llength $argv] == 0 || [lsearch -exact [lmap pattern $argv {string match $pattern $name}] 1] >= 0} {
         lappend files $file

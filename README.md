@@ -10,10 +10,10 @@ On a fresh machine with the tools below, two commands are run from the top of th
 
 ```
 make          # every netlist and layout that exists, from source, into build/
-make check    # our own tests, then signoff run signoff/mdac4.toml
+make check    # our own tests, signoff run signoff/mdac4.toml, then the tests that read its results
 ```
 
-`make pex` writes the merged extraction of every laid-out cell into `build/pex`, the netlists that sign-off simulates (doc/extraction.rst). `make rings` runs our guard-ring check on every layout (doc/layout_check.rst), and `make figures` remakes the plots in doc/figures. `make check` ends with the sign-off verdict. Only a last line of `SIGNOFF PASS` means that the stage is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+`make pex` writes the merged extraction of every laid-out cell into `build/pex`, the netlists that sign-off simulates (doc/extraction.rst). `make rings` runs our guard-ring check on every layout (doc/layout_check.rst), and `make figures` remakes the plots in doc/figures. `make check` runs `signoff run` after our tests and then, with `make after`, the tests in `tests/after`, which compare what sign-off measured with a second simulation. The verdict is the last line of `signoff run`. Only a last line of `SIGNOFF PASS` there means that the stage is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 ## Tools
 
@@ -62,6 +62,6 @@ doc/sizer_tables.rst and doc/sizer.rst describe the tables and the model, doc/be
 | `models/` | the Verilog-A model (not written yet) |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design notes, the design review and the CI budget |
-| `tests/` | our tests (`tclsh tests/all.tcl`), with own inputs in `tests/cases`, inputs from elsewhere in `tests/fixtures`, fault patches in `tests/faults` and the cases that fail for a reason on record in `tests/misses` |
+| `tests/` | our tests (`tclsh tests/all.tcl`), with own inputs in `tests/cases`, inputs from elsewhere in `tests/fixtures`, fault patches in `tests/faults`, the tests that run after sign-off in `tests/after` (`tclsh tests/all.tcl -after`) and the cases that fail for a reason on record in `tests/misses` |
 
 `signoff/mdac4.limits.toml` is a copy of the locked specification and is never edited here.
