@@ -42,17 +42,33 @@ proc row_value {path row corner} {
     return $value
 }
 
+# A figure from the summary line that signoff sim prints for a bench's run
+proc summary_value {output bench corner name} {
+    if {![regexp -line "^$bench $corner: (.*)\$" $output -> summary]} {
+        error "signoff sim printed no summary of $bench at $corner"
+    }
+    foreach pair [split $summary ,] {
+        if {[regexp {^\s*(\w+)=(\S+)$} $pair -> key value] && $key eq $name} {
+            if {![string is double -strict $value]} {
+                error "$name of $bench at $corner is '$value', not a number"
+            }
+            return $value
+        }
+    }
+    error "the summary of $bench at $corner has no $name"
+}
+
 proc per_finger {} {
     global root corner
     set folder [reference_project $root [file join $root build tests settling]]
     set here [pwd]
     cd $folder
     # a row that misses its limit makes signoff sim exit non-zero, so the
-    # values it leaves are read whatever its status
+    # summary is read whatever its status
     catch {exec signoff sim signoff/reference.toml sizer --corner $corner 2>@1} output
     cd $here
     puts $output
-    row_value [file join $folder build signoff reference.sim.sizer spec values.csv] ota_settling $corner
+    summary_value $output sizer $corner settle_ns
 }
 
 set csv [file join $root tests cases values.csv]
@@ -71,6 +87,14 @@ test row_value_missing {no value at the corner, a garbled line, a missing file} 
     list $missing $first $garbled [string match {*cannot read*} $second] \
         [catch {row_value [file join $root tests cases no_values.csv] ota_settling ss_hot}]
 } -cleanup {removeFile $csv} -match glob -result {1 {*has 0 values of ota_settling at ss_hot, not one} 1 1 1}
+
+test summary_read {a figure from the summary, and a missing summary, figure or number} -body {
+    set output "sizer ss_hot: tau_ps=6178.5, settle_ns=24.55, noise_hold_uv=72.04\nrow tau_prediction, missed"
+    list [summary_value $output sizer ss_hot settle_ns] \
+        [catch {summary_value $output sizer tt settle_ns}] \
+        [catch {summary_value $output sizer ss_hot fold_min_v}] \
+        [catch {summary_value "sizer ss_hot: settle_ns=none" sizer ss_hot settle_ns}]
+} -result {24.55 1 1 1}
 
 test settling_merged_per_finger "the settling time at $corner on the merged netlist is within $allowed% of the per-finger one" -body {
     set merged [row_value [file join $root build signoff mdac4 spec values.csv] ota_settling $corner]
