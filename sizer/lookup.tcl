@@ -12,8 +12,9 @@ namespace eval sizer::tables {
 # Every axis is interpolated linearly between the grid points around it.
 proc sizer::lookup {corner device quantity length vds vsb by value} {
     variable tables::quantities
+    variable tables::junction_terms
     set table [tables::load $corner $device]
-    set known [concat $quantities vgs]
+    set known [concat $quantities $junction_terms vgs]
     if {$quantity ni $known} {
         error "unknown quantity '$quantity' (known: [join $known {, }])"
     }
@@ -27,6 +28,9 @@ proc sizer::lookup {corner device quantity length vds vsb by value} {
     }
 
     set axes [dict get $table axes]
+    if {$quantity in $junction_terms} {
+        return [tables::junction_term $table $quantity $length $vds $vsb]
+    }
     set result 0.0
     foreach {il wl} [tables::bracket [dict get $axes l] $length L um] {
         foreach {ids wds} [tables::bracket [dict get $axes vds] $vds VDS V] {
@@ -39,6 +43,25 @@ proc sizer::lookup {corner device quantity length vds vsb by value} {
                 set result [expr {$result + $wl * $wds * $wsb * $part}]
             }
         }
+    }
+    return $result
+}
+
+# A junction term at L, VDS and VSB, which depends on the junction's voltage
+# alone: the drain's interpolated at VDB = VDS + VSB, the source's at VSB.
+# L, VDS and VSB must still lie in the table.
+proc sizer::tables::junction_term {table quantity length vds vsb} {
+    set axes [dict get $table axes]
+    bracket [dict get $axes l] $length L um
+    bracket [dict get $axes vds] $vds VDS V
+    set pairs [bracket [dict get $axes vsb] $vsb VSB V]
+    set values [dict get $table junction $quantity]
+    if {[string match cjd_* $quantity]} {
+        set pairs [bracket [dict get $axes vdb] [expr {$vds + $vsb}] VDB V]
+    }
+    set result 0.0
+    foreach {index weight} $pairs {
+        set result [expr {$result + $weight * [lindex $values $index]}]
     }
     return $result
 }
@@ -174,6 +197,7 @@ proc sizer::tables::load {corner device} {
 proc sizer::tables::read_table {path corner device} {
     variable columns
     variable quantities
+    variable junction_terms
     variable tolerance
     set handle [open $path r]
     set lines [split [string trimright [read $handle] \n] \n]
@@ -197,7 +221,7 @@ proc sizer::tables::read_table {path corner device} {
         dict set header $key $text
         dict set at $key $number
     }
-    foreach key {corner device polarity l vds vsb vgs} {
+    foreach key [list corner device polarity l vds vsb vgs vdb {*}$junction_terms] {
         if {![dict exists $header $key]} {
             error "$path:[expr {max($number, 1)}]: the header ends without a '$key' line"
         }
@@ -212,7 +236,7 @@ proc sizer::tables::read_table {path corner device} {
         error "$path:[dict get $at polarity]: the polarity is '[dict get $header polarity]', but $device wants $polarity"
     }
     set axes {}
-    foreach key {l vds vsb vgs} {
+    foreach key {l vds vsb vgs vdb} {
         set axis [dict get $header $key]
         set previous ""
         foreach value $axis {
@@ -225,6 +249,28 @@ proc sizer::tables::read_table {path corner device} {
             error "$path:[dict get $at $key]: the $key axis has fewer than two points"
         }
         dict set axes $key $axis
+    }
+
+    # junction terms, the drain's on the vdb axis and the source's on vsb.
+    # VDS + VSB must stay on the vdb axis.
+    set last_vdb [expr {[lindex [dict get $axes vds] end] + [lindex [dict get $axes vsb] end]}]
+    if {[lindex [dict get $axes vdb] 0] > [lindex [dict get $axes vds] 0] + $tolerance
+            || [lindex [dict get $axes vdb] end] < $last_vdb - $tolerance} {
+        error "$path:[dict get $at vdb]: the vdb axis does not reach from the least VDS to the greatest VDS + VSB ([format %g $last_vdb] V)"
+    }
+    set junction {}
+    foreach key $junction_terms {
+        set values [dict get $header $key]
+        set axis [expr {[string match cjd_* $key] ? "vdb" : "vsb"}]
+        if {[llength $values] != [llength [dict get $axes $axis]]} {
+            error "$path:[dict get $at $key]: $key has [llength $values] values, the $axis axis [llength [dict get $axes $axis]]"
+        }
+        foreach value $values {
+            if {![sizer::finite $value] || ($value <= 0 && ![string match *_gate $key])} {
+                error "$path:[dict get $at $key]: $key holds '$value', not a finite[expr {[string match *_gate $key] ? {} : { positive}}] number"
+            }
+        }
+        dict set junction $key $values
     }
 
     # column names
@@ -256,7 +302,7 @@ proc sizer::tables::read_table {path corner device} {
     }
     set stored [concat vgs $quantities]
     # the loop below names the columns itself, so that Tcl compiles it
-    if {$columns ne {l vds vsb vgs id_w gm_id gm_gds gmb_gm vth vdsat ft cgg_w cgs_w cgd_w cdd_w cdb_w}} {
+    if {$columns ne {l vds vsb vgs id_w gm_id gm_gds gmb_gm vth vdsat ft cgg_w cgs_w cgd_w cdd_w cdb_w csb_w}} {
         error "the table reader does not know the columns $columns"
     }
     set blocks {}
@@ -278,7 +324,7 @@ proc sizer::tables::read_table {path corner device} {
                 set row 0
                 set status [catch {
                     foreach {l_row vds_row vsb_row vgs id_w gm_id gm_gds gmb_gm vth vdsat ft
-                            cgg_w cgs_w cgd_w cdd_w cdb_w} $fields {
+                            cgg_w cgs_w cgd_w cdd_w cdb_w csb_w} $fields {
                         if {abs($l_row - $length) > $tolerance || abs($vds_row - $vds) > $tolerance
                                 || abs($vsb_row - $vsb) > $tolerance
                                 || abs($vgs - [lindex $vgs_axis $row]) > $tolerance} {
@@ -297,6 +343,7 @@ proc sizer::tables::read_table {path corner device} {
                         lappend list_cgd_w $cgd_w
                         lappend list_cdd_w $cdd_w
                         lappend list_cdb_w $cdb_w
+                        lappend list_csb_w $csb_w
                         incr row
                     }
                 } message]
@@ -322,7 +369,7 @@ proc sizer::tables::read_table {path corner device} {
         }
         incr isb
     }
-    dict create path $path axes $axes blocks $blocks
+    dict create path $path axes $axes blocks $blocks junction $junction
 }
 
 proc sizer::tables::bad_row {path number index block width} {

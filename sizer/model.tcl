@@ -2,7 +2,8 @@
 namespace eval sizer::model {
     variable boltzmann 1.380649e-23
     variable roles {input tail sink ncas pcas psrc}
-    variable quantities {id_w gm_gds gmb_gm vdsat vgs cgg_w cgs_w cdd_w cdb_w}
+    variable quantities {id_w gm_gds gmb_gm vdsat vgs cgg_w cgs_w cdd_w cdb_w csb_w \
+        cjd_area cjd_perimeter cjd_gate cjs_area cjs_perimeter cjs_gate}
 
     # operating points already found, by their arguments
     variable points {}
@@ -27,6 +28,22 @@ proc sizer::model::take {values names} {
         }
         if {$value < 0 || ($value == 0 && !$allow_zero)} {
             fail "$name must be [expr {$allow_zero ? {at least zero} : {above zero}}], not $value"
+        }
+        lappend result $value
+    }
+    return $result
+}
+
+# Reads the named numbers from a dict, of any sign
+proc sizer::model::numbers {values names} {
+    set result {}
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            fail "$name is missing"
+        }
+        set value [dict get $values $name]
+        if {![sizer::finite $value]} {
+            fail "$name is not a number: '$value'"
         }
         lappend result $value
     }
@@ -295,17 +312,96 @@ proc sizer::model::unit {stage corner {changes {}}} {
     unit_figures $stage $corner $devices $ends
 }
 
-# gm, gds and the capacitances of a device from its densities
+# gm, gds and the gate capacitances of a device from its densities. The
+# drain and source capacitances hold junctions that depend on the fingers
+# drawn, so they come from drawn at the N of the amplifier.
 proc sizer::model::derive {point} {
+    check_drawn $point
     set current [dict get $point current]
     set width [dict get $point width]
     set gm [expr {[dict get $point gm_id] * $current}]
     dict set point gm $gm
     dict set point gds [expr {$gm / [dict get $point gm_gds]}]
-    foreach name {cgg cgs cdd cdb} {
+    foreach name {cgg cgs} {
         dict set point $name [expr {[dict get $point ${name}_w] * $width}]
     }
     return $point
+}
+
+# The figures of a device that drawn reads. The channel's drain and source
+# to bulk and the gate-edge terms may take either sign.
+proc sizer::model::check_drawn {point} {
+    take $point {width cdd_w? cjd_area? cjd_perimeter? cjs_area? cjs_perimeter?}
+    numbers $point {cdb_w csb_w cjd_gate cjs_gate}
+    return
+}
+
+# Fingers of a device W um wide, none wider than finger, as the schematic
+# writer draws it
+proc sizer::model::fingers {width finger} {
+    foreach {name value} [list W $width finger_width $finger] {
+        if {![string is double -strict $value] || !($value > 0 && $value < Inf)} {
+            fail "$name must be a number above zero, not '$value'"
+        }
+    }
+    expr {max(1, int(ceil(double($width) / $finger - 1e-9)))}
+}
+
+# Drain and source diffusions of a device of W um in nf fingers, as xschem's
+# sky130 symbols write them: the drain has int((nf + 1)/2) strips of the
+# finger's width and the source int((nf + 2)/2), each 0.29 um long, and
+# every strip's perimeter is counted whole
+proc sizer::model::diffusions {width fingers} {
+    set length $sizer::tables::junction_length
+    if {![string is integer -strict $fingers] || $fingers < 1} {
+        fail "nf must be a whole number of at least 1, not '$fingers'"
+    }
+    if {![string is double -strict $width] || !($width > 0 && $width < Inf)} {
+        fail "W must be a number above zero, not '$width'"
+    }
+    set each [expr {double($width) / $fingers}]
+    set drain [expr {($fingers + 1) / 2}]
+    set source [expr {($fingers + 2) / 2}]
+    list \
+        ad [expr {$drain * $each * $length}] pd [expr {2 * $drain * ($each + $length)}] \
+        as [expr {$source * $each * $length}] ps [expr {2 * $source * ($each + $length)}]
+}
+
+# Junction of one side of a device from the table's terms at its bias
+# (side d or s): area times cj_area, perimeter times cj_perimeter and W
+# times cj_gate, which corrects the gate edge of the perimeter
+proc sizer::model::junction {point side area perimeter width} {
+    if {$side ni {d s}} {
+        fail "a junction is of side d or s, not '$side'"
+    }
+    expr {$area * [dict get $point cj${side}_area] + $perimeter * [dict get $point cj${side}_perimeter]
+        + $width * [dict get $point cj${side}_gate]}
+}
+
+# W, nf and the drain and source capacitances of a role's device drawn for
+# N units: C_dd and C_db with the drain junction, C_sb with the source one.
+# The amplifier takes every device at up to 80 values of N, so the point's
+# figures are checked once, by check_drawn in derive.
+proc sizer::model::drawn {point N finger} {
+    if {![string is double -strict $N] || !($N > 0 && $N < Inf)} {
+        fail "N must be a number above zero, not '$N'"
+    }
+    set width [expr {$N * [dict get $point width]}]
+    set fingers [fingers $width $finger]
+    lassign [diffusions $width $fingers] - ad - pd - as - ps
+    set drain [junction $point d $ad $pd $width]
+    set source [junction $point s $as $ps $width]
+    dict create width $width fingers $fingers drain_junction $drain source_junction $source \
+        cdd [expr {$width * [dict get $point cdd_w] + $drain}] \
+        cdb [expr {$width * [dict get $point cdb_w] + $drain}] \
+        csb [expr {$width * [dict get $point csb_w] + $source}]
+}
+
+# C_M of N units: the drains of both output cascodes as drawn
+proc sizer::model::output_capacitance {stage devices N} {
+    set finger [dict get $stage finger_width]
+    expr {[dict get [drawn [dict get $devices ncas] $N $finger] cdd]
+        + [dict get [drawn [dict get $devices pcas] $N $finger] cdd]}
 }
 
 # Output resistance of one side from the devices at one output voltage
@@ -325,15 +421,17 @@ proc sizer::model::output_resistance {stage devices} {
     expr {$r_down * $r_up / ($r_down + $r_up)}
 }
 
-# Pole of the folding node: the cascode's g_m + g_mb against the drains of
-# the pair and the folding device and the cascode's source. The tables hold
-# no source junction, so the cascode's drain junction (same area) stands in.
-proc sizer::model::folding_pole {stage devices} {
+# Pole of the folding node of N units: the cascode's g_m + g_mb against the
+# drains of the pair and the folding device and the cascode's gate and
+# source, each device as drawn
+proc sizer::model::folding_pole {stage devices N} {
+    set finger [dict get $stage finger_width]
     set cascode [dict get $devices [dict get $stage cascode]]
     set folding [dict get $devices [dict get $stage folding]]
-    set capacitance [expr {[dict get $devices input cdd] + [dict get $folding cdd]
-        + [dict get $cascode cgs] + [dict get $cascode cdb]}]
-    set conductance [expr {[dict get $cascode gm] * (1.0 + [dict get $cascode gmb_gm])}]
+    set capacitance [expr {[dict get [drawn [dict get $devices input] $N $finger] cdd]
+        + [dict get [drawn $folding $N $finger] cdd]
+        + $N * [dict get $cascode cgs] + [dict get [drawn $cascode $N $finger] csb]}]
+    set conductance [expr {$N * [dict get $cascode gm] * (1.0 + [dict get $cascode gmb_gm])}]
     dict create omega [expr {$conductance / $capacitance}] capacitance $capacitance conductance $conductance
 }
 
@@ -376,7 +474,6 @@ proc sizer::model::unit_figures {stage corner devices {ends {}}} {
     dict create \
         g_m $g_m \
         c_i [dict get $input cgg] \
-        c_M [expr {[dict get $devices ncas cdd] + [dict get $devices pcas cdd]}] \
         r_o $r_o \
         gain [lindex $gains [least $gains]] \
         gains $gains \
@@ -385,7 +482,6 @@ proc sizer::model::unit_figures {stage corner devices {ends {}}} {
         saturation [lindex $margins $tightest] \
         saturation_role [lindex {tail sink psrc input} $tightest] \
         vsum $vsum \
-        pole [folding_pole $stage $devices] \
         switch [reset_switch $stage $corner $vsum] \
         pair_current [dict get $input current] \
         branch_current $branch \
@@ -397,23 +493,40 @@ proc sizer::model::unit_figures {stage corner devices {ends {}}} {
 # to VDD + VSUM and its source is VSUM, so V_GS is VDD and V_SB is VSUM. The
 # on resistance is the chord at the tables' least V_DS of 50 mV, and the
 # capacitance on the summing node is its drain's with the gate at 0 V in hold.
+# The switch is one finger, so its drain junction is 0.29 W cj_area +
+# 2 (W + 0.29) cj_perimeter + W cj_gate: a part per um of W and the
+# perimeter of the strip's two ends.
 proc sizer::model::reset_switch {stage corner vsum} {
     set source [dict get $stage source]
     set device [dict get $stage reset_switch device]
     set length [dict get $stage reset_switch length]
     set vdd [dict get $stage corners $corner vdd]
     set id_w [guarded "reset switch at $corner" {{*}$source $corner $device id_w $length 0.05 $vsum vgs $vdd}]
-    set cdd_w [guarded "reset switch at $corner" {{*}$source $corner $device cdd_w $length 0.05 $vsum vgs 0.0}]
     if {$id_w <= 0} {
         fail "reset switch at $corner carries no current with V_GS of $vdd V" {SIZER RANGE}
     }
-    dict create resistance_w [expr {0.05 / $id_w}] capacitance_w $cdd_w
+    set off {}
+    foreach quantity {cdd_w cjd_area cjd_perimeter cjd_gate} {
+        dict set off $quantity [guarded "reset switch at $corner" {{*}$source $corner $device $quantity $length 0.05 $vsum vgs 0.0}]
+    }
+    set strip $sizer::tables::junction_length
+    set per_um [expr {[dict get $off cdd_w] + [junction $off d $strip 2.0 1.0]}]
+    set ends [junction $off d 0.0 [expr {2.0 * $strip}] 0.0]
+    dict create resistance_w [expr {0.05 / $id_w}] capacitance_w $per_um capacitance_ends $ends
+}
+
+# The reset switch's capacitance on the summing node at a width, none at zero
+proc sizer::model::switch_capacitance {unit width} {
+    if {$width <= 0} {
+        return 0.0
+    }
+    expr {$width * [dict get $unit switch capacitance_w] + [dict get $unit switch capacitance_ends]}
 }
 
 # Width of the reset switch for N units: at the weakest corner its R_on C_sum
 # must let a step of R/2 at a bottom plate fall to track_error of R at the
-# output within the track time. C_sum holds the switch's own drain, so
-# W = r C_0 / (t - r c), which has no answer when t <= r c.
+# output within the track time. C_sum holds the switch's own drain, c per um
+# and its ends, so W = r C_0 / (t - r c), which has no answer when t <= r c.
 proc sizer::model::switch_width {stage units N} {
     lassign [take $stage {track track_error sampling_cj feedback_cj ck?}] track error sampling feedback wiring
     set limit [expr {$track / log(($sampling / $feedback) / $error)}]
@@ -422,7 +535,8 @@ proc sizer::model::switch_width {stage units N} {
     foreach corner $names {
         set unit [dict get $units $corner]
         set caps [capacitors $stage $corner]
-        set fixed [expr {[dict get $caps C_s] + [dict get $caps C_f] + $N * [dict get $unit c_i] + $wiring}]
+        set fixed [expr {[dict get $caps C_s] + [dict get $caps C_f] + $N * [dict get $unit c_i] + $wiring
+            + [dict get $unit switch capacitance_ends]}]
         set r [dict get $unit switch resistance_w]
         set c [dict get $unit switch capacitance_w]
         if {$limit <= $r * $c} {
@@ -479,15 +593,13 @@ proc sizer::model::load {stage corner} {
 # The amplifier of N units with a reset switch of the given width, at one corner
 proc sizer::model::amplifier {stage corner unit N width} {
     set caps [capacitors $stage $corner]
-    set C_k [dict get $stage ck]
-    if {$width > 0} {
-        set C_k [expr {$C_k + $width * [dict get $unit switch capacitance_w]}]
-    }
+    set C_k [expr {[dict get $stage ck] + [switch_capacitance $unit $width]}]
+    set devices [dict get $unit devices]
     set values [dict merge $caps [dict create \
         C_k $C_k C_L [load $stage $corner] \
         g_m [expr {$N * [dict get $unit g_m]}] \
         C_i [expr {$N * [dict get $unit c_i]}] \
-        C_M [expr {$N * [dict get $unit c_M]}]]]
+        C_M [output_capacitance $stage $devices $N]]]
     set result [dict merge $values [settling $values]]
 
     set temperature [expr {[dict get $stage corners $corner temp] + 273.15}]
@@ -511,6 +623,6 @@ proc sizer::model::amplifier {stage corner unit N width} {
         branch [expr {$N * [dict get $unit branch_current]}] pair [expr {$N * [dict get $unit pair_current]}]]]
     dict set result slew_time [dict get $step slew_time]
     dict set result settle_time [dict get $step settle_time]
-    dict set result pole [expr {[dict get $unit pole omega] * [dict get $result tau]}]
+    dict set result pole [expr {[dict get [folding_pole $stage $devices $N] omega] * [dict get $result tau]}]
     return $result
 }

@@ -256,7 +256,7 @@ proc sizer::size::instance_sizes {result roles} {
         lassign $entry role fraction
         set point [dict get $result units $design devices $role]
         set width [expr {$fraction * $N * [dict get $point width]}]
-        set fingers [expr {max(1, int(ceil($width / $finger - 1e-9)))}]
+        set fingers [sizer::model::fingers $width $finger]
         set each [expr {max(0.42, round($width / $fingers * 100.0) / 100.0)}]
         lappend lines [format "%s W=%.2f L=%g nf=%d" $instance [expr {$each * $fingers}] [dict get $point length] $fingers]
     }
@@ -386,7 +386,7 @@ proc sizer::size::details {result} {
     puts [format "%-6s %-15s %9s %7s %4s %7s %8s" role device "W um" "L um" nf gm/ID "I uA"]
     dict for {role point} [dict get $result units $design devices] {
         set width [expr {$N * [dict get $point width]}]
-        set fingers [expr {max(1, int(ceil($width / [dict get $stage finger_width])))}]
+        set fingers [sizer::model::fingers $width [dict get $stage finger_width]]
         puts [format "%-6s %-15s %9.2f %7.2f %4d %7.2f %8.1f" $role [dict get $point device] \
             $width [dict get $point length] $fingers [dict get $point gm_id] \
             [expr {$N * [dict get $point current] * 1e6}]]

@@ -5,8 +5,9 @@ namespace eval sizer::synthetic {
 
 # laws: {devices {TYPE {kp .. cg .. cd .. cov .. intrinsic .. gmb .. vth ..}} corners {CORNER {kp F ..}}}
 #   id_w = kp / (L gm_id^2), cgg_w = cg L, gm_gds = intrinsic L, vdsat = 2 / gm_id,
-#   vgs = vth + 2 / gm_id. By VGS only ID/W (triode below V_DS = V_GS - vth) and
-#   the capacitances are given.
+#   vgs = vth + 2 / gm_id. The devices have no junctions, so cd is the whole
+#   drain. By VGS only ID/W (triode below V_DS = V_GS - vth) and the
+#   capacitances are given.
 proc sizer::synthetic::device {laws corner device quantity length vds vsb by value} {
     variable keys
     if {![dict exists $laws devices $device]} {
@@ -36,7 +37,8 @@ proc sizer::synthetic::device {laws corner device quantity length vds vsb by val
             }
             cgg_w {return [expr {$cg * $length}]}
             cdd_w {return $cd}
-            cdb_w {return [expr {$cd - $cov}]}
+            cdb_w - csb_w {return [expr {$cd - $cov}]}
+            cjd_area - cjd_perimeter - cjd_gate - cjs_area - cjs_perimeter - cjs_gate {return 0.0}
         }
         return -code error -errorcode {SIZER INPUT} "synthetic devices give no '$quantity' by vgs"
     }
@@ -55,7 +57,8 @@ proc sizer::synthetic::device {laws corner device quantity length vds vsb by val
         cgs_w   {return [expr {$cgg_w * 2.0 / 3.0}]}
         cgd_w   {return $cov}
         cdd_w   {return $cd}
-        cdb_w   {return [expr {$cd - $cov}]}
+        cdb_w - csb_w {return [expr {$cd - $cov}]}
+        cjd_area - cjd_perimeter - cjd_gate - cjs_area - cjs_perimeter - cjs_gate {return 0.0}
     }
     return -code error -errorcode {SIZER INPUT} "synthetic devices have no quantity '$quantity'"
 }

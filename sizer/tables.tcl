@@ -38,11 +38,18 @@ namespace eval sizer::tables {
     variable vds {0.05 1.5 0.05}
     variable vsb {0 1.0 0.2}
 
-    variable quantities {id_w gm_id gm_gds gmb_gm vth vdsat ft cgg_w cgs_w cgd_w cdd_w cdb_w}
-    variable columns [concat {l vds vsb vgs} $quantities]
+    variable quantities {id_w gm_id gm_gds gmb_gm vth vdsat ft cgg_w cgs_w cgd_w cdd_w cdb_w csb_w}
+    variable columns [list l vds vsb vgs {*}$quantities]
 
-    # device parameters read from ngspice at every point
-    variable readings {id gm gds gmbs vth vdsat vgs vds cgg cgs cgd cdd cdb cgso cgdo cgbo capbd}
+    # Junction terms in the header: the drain's at every VDB of the grid and
+    # the source's at every VSB, per um2 of diffusion, per um of perimeter
+    # and per um of W
+    variable junction_terms {cjd_area cjd_perimeter cjd_gate cjs_area cjs_perimeter cjs_gate}
+
+    # device parameters read from ngspice at every point, and from the
+    # junction fingers
+    variable readings {id gm gds gmbs vth vdsat vgs vds cgg cgs cgd cdd cdb csb cgso cgdo cgbo capbd capbs}
+    variable junction_readings {capbd capbs}
 }
 
 proc sizer::tables::device_names {} {
@@ -213,12 +220,21 @@ proc sizer::tables::finger_width {} {
     format %.6g [dict get $description finger_width]
 }
 
-proc sizer::tables::instance_geometry {width} {
+proc sizer::tables::instance_geometry {width {area_scale 1} {perimeter_scale 1}} {
     variable junction_length
-    set area [format %.6g [expr {$width * $junction_length}]]
-    set perimeter [format %.6g [expr {2 * ($width + $junction_length)}]]
+    set area [format %.6g [expr {$area_scale * $width * $junction_length}]]
+    set perimeter [format %.6g [expr {$perimeter_scale * 2 * ($width + $junction_length)}]]
     set squares [format %.6g [expr {$junction_length / $width}]]
     return "w=$width nf=1 ad=$area as=$area pd=$perimeter ps=$perimeter nrd=$squares nrs=$squares"
+}
+
+# The junction fingers: the swept finger, the same without its area and the
+# same without its area at twice its perimeter, each as {area_scale
+# perimeter_scale}. Under BSIM4's permod = 1 a junction is ad C_j + (pd - W)
+# C_jsw + W C_jswg, so the three give the area, perimeter and gate-edge
+# terms of any drawn drain or source.
+proc sizer::tables::junction_fingers {} {
+    return {{1 1} {0 1} {0 2}}
 }
 
 # The ngspice deck of one corner and device. Every length is an instance of
@@ -230,6 +246,7 @@ proc sizer::tables::deck {corner name library width} {
     variable vds
     variable vsb
     variable readings
+    variable junction_readings
     set device [device $name]
     set sign [expr {[dict get $device type] eq "p" ? -1 : 1}]
     set model sky130_fd_pr__$name
@@ -249,6 +266,20 @@ proc sizer::tables::deck {corner name library width} {
         lappend lines "x$index d g 0 b $model l=$length [instance_geometry $width]"
         foreach reading $readings {
             lappend saves "@m.x$index.m$model\[$reading\]"
+        }
+    }
+
+    # The junction fingers sit at the longest L with the gate 0.5 V below
+    # the source (above it for the pfet), so that they carry no current and
+    # their junctions see the terminal voltages. With the gate on the source
+    # the native conducts, and its source junction moves with VDS.
+    lappend lines "VJ j 0 [expr {-$sign * 0.5}]"
+    set index 0
+    foreach scales [junction_fingers] {
+        incr index
+        lappend lines "xjunction$index d j 0 b $model l=[lindex [dict get $device lengths] end] [instance_geometry $width {*}$scales]"
+        foreach reading $junction_readings {
+            lappend saves "@m.xjunction$index.m$model\[$reading\]"
         }
     }
 
@@ -373,6 +404,65 @@ proc sizer::tables::series_resistance {raw grid model number path} {
     list $source $drain
 }
 
+# Junction terms of a raw file at one VSB: {drain {VDB {area perimeter
+# gate} ..} source {area perimeter gate}}. A side of a drawn device is
+# ad cj_area + pd cj_perimeter + W cj_gate, with ad in um2 and pd and W in
+# um. The junction fingers carry no current, so every point at one VDS must
+# give the same terms, and so must every point for the source.
+proc sizer::tables::junctions {raw grid model width vsb path} {
+    variable junction_length
+    variable junction_readings
+    set positions {}
+    foreach index {1 2 3} {
+        foreach reading $junction_readings {
+            lappend positions [position $raw "@m.xjunction$index.m$model\[$reading\]" $path]
+        }
+    }
+    lassign $positions drain1 source1 drain2 source2 drain3 source3
+    set area [expr {$width * $junction_length}]
+    set perimeter [expr {2 * ($width + $junction_length)}]
+    set count [dict get $raw count]
+    set values [dict get $raw values]
+    set vgs_count [llength [dict get $grid vgs]]
+    set result [dict create drain {}]
+    for {set point 0} {$point < [dict get $raw points]} {incr point} {
+        set base [expr {$point * $count}]
+        set vds [lindex [dict get $grid vds] [expr {$point / $vgs_count}]]
+        foreach side {drain source} {
+            set whole [lindex $values [expr {$base + [set ${side}1]}]]
+            set edges [lindex $values [expr {$base + [set ${side}2]}]]
+            set twice [lindex $values [expr {$base + [set ${side}3]}]]
+            set per_area [expr {($whole - $edges) / $area}]
+            set per_perimeter [expr {($twice - $edges) / $perimeter}]
+            if {$whole <= 0 || $per_area <= 0 || $per_perimeter <= 0} {
+                error [format "%s: the %s junction at VDS = %s, VSB = %s, VGS = %s is %g F with %g F/um2 and %g F/um, not all positive" \
+                    $path $side $vds $vsb [lindex [dict get $grid vgs] [expr {$point % $vgs_count}]] \
+                    $whole $per_area $per_perimeter]
+            }
+            set terms [list $per_area $per_perimeter [expr {(2 * $edges - $twice) / $width}]]
+            set key source
+            if {$side eq "drain"} {
+                set key [list drain [format %.6g [expr {$vds + $vsb}]]]
+            }
+            if {[dict exists $result {*}$key]} {
+                same_junction [dict get $result {*}$key] $terms "$path: the $side junction at VDS = $vds, VSB = $vsb"
+            } else {
+                dict set result {*}$key $terms
+            }
+        }
+    }
+    return $result
+}
+
+# Two sets of junction terms that must agree within 1e-6
+proc sizer::tables::same_junction {first second where} {
+    foreach a $first b $second {
+        if {abs($a - $b) > 1e-6 * abs($a)} {
+            error "$where has the terms [lmap value $second {format %.6g $value}], against [lmap value $first {format %.6g $value}] at the same junction voltage"
+        }
+    }
+}
+
 # Table rows of one length at one VSB, from the readings of instance number
 proc sizer::tables::rows {raw grid model number vsb length series width path} {
     variable readings
@@ -408,23 +498,26 @@ proc sizer::tables::rows {raw grid model number vsb length series width path} {
         set cgg_total [expr {$cgg + $cgso + $cgdo + $cgbo}]
         set cgs_total [expr {-$cgs + $cgso}]
         set cgd_total [expr {-$cgd + $cgdo}]
-        set cdd_total [expr {$cdd + $cgdo + $capbd}]
-        set cdb_total [expr {-$cdb + $capbd}]
-        if {$cgg_total <= 0 || $cgs_total <= 0 || $cgd_total <= 0 || $cdd_total <= 0 || $cdb_total <= 0} {
+        # The drain and source columns leave the junctions out, which
+        # depend on how the device is drawn. Checked with the swept
+        # finger's own junctions, they must be positive too.
+        set cdd_channel [expr {$cdd + $cgdo}]
+        if {$cgg_total <= 0 || $cgs_total <= 0 || $cgd_total <= 0 || $cdd_channel + $capbd <= 0
+                || $capbd - $cdb <= 0 || $capbs - $csb <= 0} {
             error "$path: L = $length, VDS = $vds_grid, VSB = $vsb, VGS = $vgs_grid has a capacitance that is not positive"
         }
-        lappend rows [format "%s\t%s\t%s\t%s\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g" \
+        lappend rows [format "%s\t%s\t%s\t%s\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g" \
             $length $vds_grid $vsb $vgs_grid \
             [expr {$id / $width}] [expr {$gm / $id}] [expr {$gm * $divisor / $gds}] \
             [expr {$gmbs / ($gm * $divisor)}] $vth $vdsat \
             [expr {$gm / ($pi2 * $cgg_total)}] \
             [expr {$cgg_total / $width}] [expr {$cgs_total / $width}] [expr {$cgd_total / $width}] \
-            [expr {$cdd_total / $width}] [expr {$cdb_total / $width}]]
+            [expr {$cdd_channel / $width}] [expr {-$cdb / $width}] [expr {-$csb / $width}]]
     }
     return $rows
 }
 
-proc sizer::tables::header {corner name library width} {
+proc sizer::tables::header {corner name library width junction} {
     variable quantities
     variable columns
     variable stage
@@ -455,15 +548,28 @@ proc sizer::tables::header {corner name library width} {
     lappend lines \
         "# passives\t[join $passives { and }], which the FET tables do not depend on" \
         "# instance\t[instance_geometry $width] (um), xschem's junctions, nrd and nrs for one finger" \
+        "# junction\tcdd_w, cdb_w and csb_w without junctions; cj_area (F/um2), cj_perimeter and cj_gate (F/um) of the drain at every vdb and of the source at every vsb, from three more fingers at L = [lindex [dict get $device lengths] end] um, turned off: [join [lmap scales [junction_fingers] {instance_geometry $width {*}$scales}] {, }]" \
         "# width\t$width um, the finger_width of [string map [list $sizer::root/ {}] $stage], and every _w column is per um of W" \
         "# spiceinit\t[join $sizer::spice::init {, }]" \
         "# gm\tat the terminals, through the kit's source and drain resistors"
     foreach axis {l vds vsb vgs} {
         lappend lines "# $axis\t[dict get $grid $axis]"
     }
+    set voltages [lsort -real [dict keys [dict get $junction drain]]]
+    lappend lines "# vdb\t$voltages"
+    foreach side {d s} {
+        foreach term {area perimeter gate} index {0 1 2} {
+            if {$side eq "d"} {
+                set values [lmap voltage $voltages {lindex [dict get $junction drain $voltage] $index}]
+            } else {
+                set values [lmap value [dict get $grid vsb] {lindex [dict get $junction source $value] $index}]
+            }
+            lappend lines "# cj${side}_$term\t[lmap value $values {format %.6g $value}]"
+        }
+    }
     lappend lines \
         "# order\tvgs fastest, then vds, then l, then vsb" \
-        "# units\tum V V V A/um 1/V 1 1 V V Hz F/um F/um F/um F/um F/um" \
+        "# units\tum V V V A/um 1/V 1 1 V V Hz F/um F/um F/um F/um F/um F/um" \
         [join $columns \t]
     return [join $lines \n]
 }
@@ -487,15 +593,28 @@ proc sizer::tables::build_one {corner name library out} {
     set table [file join $out [dict get $corner name] $name.tsv]
     file mkdir [file dirname $table]
     set model sky130_fd_pr__$name
-    set handle [open $table.part w]
+
+    # The header holds the junction terms of every raw file, so the rows go
+    # to a file of their own first.
+    set handle [open $table.rows w]
     try {
-        puts $handle [header $corner $name $library $width]
         set series {}
+        set junction [dict create drain {} source {}]
         set index 0
         foreach vsb [dict get $grid vsb] {
             set path [file join $folder vsb$index.raw]
             set raw [read_raw $path]
             check_bias $raw $grid $sign $vsb $path
+            set terms [junctions $raw $grid $model $width $vsb $path]
+            dict set junction source $vsb [dict get $terms source]
+            dict for {voltage values} [dict get $terms drain] {
+                if {[dict exists $junction drain $voltage]} {
+                    same_junction [dict get $junction drain $voltage] $values \
+                        "$path: the drain junction at VDB = $voltage V"
+                } else {
+                    dict set junction drain $voltage $values
+                }
+            }
             set number 0
             foreach length [dict get $grid l] {
                 incr number
@@ -510,10 +629,25 @@ proc sizer::tables::build_one {corner name library out} {
         }
     } on error {message options} {
         close $handle
-        file delete $table.part
+        file delete $table.rows
         return -options $options $message
     }
     close $handle
+
+    set rows [open $table.rows r]
+    set handle [open $table.part w]
+    try {
+        puts $handle [header $corner $name $library $width $junction]
+        fcopy $rows $handle
+    } on error {message options} {
+        close $handle
+        close $rows
+        file delete $table.part $table.rows
+        return -options $options $message
+    }
+    close $rows
+    close $handle
+    file delete $table.rows
     file rename -force $table.part $table
     return $table
 }

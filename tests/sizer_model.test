@@ -14,6 +14,13 @@ proc fails {script} {
     list [catch {uplevel 1 $script} message options] [dict get $options -errorcode]
 }
 
+# A device of one unit for hand cases: W um, its figures as given and every
+# other capacitance and junction term zero
+proc hand_device {width args} {
+    dict merge [dict create width $width gm 0.0 gmb_gm 0.0 cgs 0.0 cdd_w 0.0 cdb_w 0.0 csb_w 0.0 \
+        cjd_area 0.0 cjd_perimeter 0.0 cjd_gate 0.0 cjs_area 0.0 cjs_perimeter 0.0 cjs_gate 0.0] $args
+}
+
 # Hand calculation, one set of numbers
 #   C_f 0.25 pF, C_s 1.0 pF, C_i 0.5 pF, C_k 0.05 pF, C_M 0.2 pF, C_L 0.5 pF, g_m 5 mS
 #   G_tau = (0.25 + 1.0 + 0.5 + 0.05) / 0.25 = 7.2
@@ -173,7 +180,8 @@ dict set stage devices input gm_id 20
 test unit_hand {one synthetic unit at tt against the hand calculation} -body {
     set unit [sizer::model::unit $stage tt]
     list [near [dict get $unit g_m] 200e-6] [near [dict get $unit c_i] 41.667e-15 1e-4] \
-        [near [dict get $unit c_M] 11.667e-15 1e-4] [near [dict get $unit K_th] 1.7342 1e-4] \
+        [near [sizer::model::output_capacitance $stage [dict get $unit devices] 1] 11.667e-15 1e-4] \
+        [near [dict get $unit K_th] 1.7342 1e-4] \
         [near [dict get $unit gain] 5305 1e-3] [near [dict get $unit swing] 0.325] \
         [near [dict get $unit current] 30e-6] [near [dict get $unit saturation] 0.05] \
         [dict get $unit saturation_role] [near [dict get $unit vsum] 0.45]
@@ -266,8 +274,12 @@ test capacitors_hand {C_j, C_f and C_s from the area and perimeter terms} -body 
 #   error after 20 - 1 ns: 100 exp(-19 / 1.562088) = 5.2190e-4 % (1.4506e-4 % after 21 ns)
 #   step of 0.28 V: the pair's current moves by 4 mS x 0.28 / 6.842240 = 163.7 uA, less
 #   than the branches' 40 x 5 uA, so no slewing and 1.562088 ns x ln(0.28 / 0.4 mV) = 10.23336 ns
-set made_up {g_m 100e-6 c_i 10e-15 c_M 5e-15 K_th 1.5 gain 5000 swing 0.3 current 30e-6
-    saturation 0.1 saturation_role tail vsum 0.6 pair_current 10e-6 branch_current 5e-6 pole {omega 1e10}}
+#   the folding node: 40 x 1 mS against 40 x (50 + 50) fF, omega 1e10 rad/s
+set made_up [dict create g_m 100e-6 c_i 10e-15 K_th 1.5 gain 5000 swing 0.3 current 30e-6 \
+    saturation 0.1 saturation_role tail vsum 0.6 pair_current 10e-6 branch_current 5e-6 \
+    devices [dict create \
+        ncas [hand_device 1 cdd_w 2.5e-15 gm 1e-3] pcas [hand_device 1 cdd_w 2.5e-15] \
+        input [hand_device 1 cdd_w 50e-15] sink [hand_device 1 cdd_w 50e-15]]]
 
 test amplifier_hand {G_tau and tau of the stage at N = 40 against the hand figures} -body {
     set figures [sizer::model::amplifier $stage tt $made_up 40 0]
@@ -335,22 +347,138 @@ test slewing_garbled {a branch current that is not a number is refused} -body {
     fails {sizer::model::slewing [dict merge $slew {branch 100uA}]}
 } -result {1 {SIZER INPUT}}
 
-# Folding node of an NMOS-input unit: the pair's drain 100 fF, the folding
-# source's 50 fF and the cascode's source 30 fF + 20 fF, against the PMOS
-# cascode's 2 mS (1 + 0.25): 2.5 mS / 200 fF = 1.25e10 rad/s. In a PMOS-input
-# unit the NMOS sink and cascode take those places.
-set fold_devices {
-    input {cdd 100e-15}
-    psrc {cdd 50e-15} pcas {cgs 30e-15 cdb 20e-15 gm 2e-3 gmb_gm 0.25}
-    sink {cdd 80e-15} ncas {cgs 10e-15 cdb 10e-15 gm 1e-3 gmb_gm 0.0}
-}
+# Folding node of an NMOS-input unit, without junctions: the pair's drain
+# 100 fF, the folding source's 50 fF and the cascode's source 30 fF + 20 fF,
+# against the PMOS cascode's 2 mS (1 + 0.25): 2.5 mS / 200 fF = 1.25e10
+# rad/s. In a PMOS-input unit the NMOS sink and cascode take those places.
+set fold_devices [dict create \
+    input [hand_device 1 cdd_w 100e-15] \
+    psrc [hand_device 1 cdd_w 50e-15] pcas [hand_device 1 cgs 30e-15 csb_w 20e-15 gm 2e-3 gmb_gm 0.25] \
+    sink [hand_device 1 cdd_w 80e-15] ncas [hand_device 1 cgs 10e-15 csb_w 10e-15 gm 1e-3]]
 
 test pole_hand {the folding-node pole of each topology} -body {
-    set nmos [sizer::model::folding_pole {folding psrc cascode pcas} $fold_devices]
-    set pmos [sizer::model::folding_pole {folding sink cascode ncas} $fold_devices]
+    set nmos [sizer::model::folding_pole {folding psrc cascode pcas finger_width 5} $fold_devices 1]
+    set pmos [sizer::model::folding_pole {folding sink cascode ncas finger_width 5} $fold_devices 1]
     list [near [dict get $nmos omega] 1.25e10] [near [dict get $nmos capacitance] 200e-15] \
         [near [dict get $pmos omega] 5e9]
 } -result {1 1 1}
+
+# The same NMOS-input node of N = 8 units with junctions, fingers of 5 um
+# and the terms cj_area 1 fF/um2, cj_perimeter 0.03 fF/um and cj_gate
+# 0.07 fF/um on every drain, 1.1 fF/um2, 0.03 fF/um and 0.12 fF/um on every
+# source. Each device is 1 um a unit, so 8 um in 2 fingers of 4 um: one
+# drain strip (1.16 um2, 8.58 um) and two source strips (2.32 um2, 17.16 um).
+#   drain junction 1.16 + 0.2574 + 8 x 0.07 = 1.9774 fF
+#   source junction 2.552 + 0.5148 + 8 x 0.12 = 4.0268 fF
+#   C = 8 x (100 + 50 + 30 + 20) fF + 2 x 1.9774 fF + 4.0268 fF = 1607.9816 fF
+#   omega = 8 x 2.5 mS / 1607.9816 fF = 1.243795e10 rad/s
+test pole_junctions_hand {the folding-node pole of 8 units with their junctions} -body {
+    set terms {cjd_area 1e-15 cjd_perimeter 3e-17 cjd_gate 7e-17 cjs_area 1.1e-15 cjs_perimeter 3e-17 cjs_gate 1.2e-16}
+    set devices [dict map {role device} $fold_devices {dict merge $device $terms}]
+    set pole [sizer::model::folding_pole {folding psrc cascode pcas finger_width 5} $devices 8]
+    list [near [dict get $pole capacitance] 1607.9816e-15] [near [dict get $pole omega] 1.243795e10 1e-6]
+} -result {1 1}
+
+# Drain and source of a device drawn for N units of 5 um, in fingers of at
+# most 5 um, with the diffusions of xschem's symbols (drain int((nf+1)/2)
+# strips, source int((nf+2)/2), each 0.29 um long and counted with its
+# whole perimeter). The table's terms are cj_area 1 fF/um2, cj_perimeter
+# 0.03 fF/um and cj_gate 0.07 fF/um on the drain, 1.1 fF/um2, 0.03 fF/um
+# and 0.12 fF/um on the source, and the device has cdd_w 0.3 fF/um, cdb_w
+# 0.1 fF/um and csb_w 0.2 fF/um without junctions.
+#   nf = 1, W 5: drain 1.45 um2, 10.58 um: 1.45 + 0.3174 + 0.35 = 2.1174 fF,
+#     source the same strip: 1.595 + 0.3174 + 0.6 = 2.5124 fF, C_dd 3.6174 fF
+#   nf = 2, W 10: drain 1 strip 1.45 um2, 10.58 um: 1.45 + 0.3174 + 0.7 = 2.4674 fF,
+#     source 2 strips 2.9 um2, 21.16 um: 3.19 + 0.6348 + 1.2 = 5.0248 fF
+#   nf = 7, W 35: drain and source 4 strips, 5.8 um2, 42.32 um:
+#     5.8 + 1.2696 + 2.45 = 9.5196 fF and 6.38 + 1.2696 + 4.2 = 11.8496 fF
+#   nf = 8, W 40: drain 4 strips 5.8 + 1.2696 + 2.8 = 9.8696 fF, C_dd 21.8696 fF,
+#     C_db 13.8696 fF, source 5 strips 7.25 um2, 52.9 um:
+#     7.975 + 1.587 + 4.8 = 14.362 fF, C_sb 22.362 fF
+#   N = 1.5, W 7.5: 2 fingers of 3.75 um, drain 1.0875 um2, 8.08 um:
+#     1.0875 + 0.2424 + 0.525 = 1.8549 fF
+set junction_device [hand_device 5 cdd_w 0.3e-15 cdb_w 0.1e-15 csb_w 0.2e-15 \
+    cjd_area 1e-15 cjd_perimeter 3e-17 cjd_gate 7e-17 cjs_area 1.1e-15 cjs_perimeter 3e-17 cjs_gate 1.2e-16]
+foreach {N fingers drain source} {
+    1 1 2.1174e-15 2.5124e-15
+    2 2 2.4674e-15 5.0248e-15
+    7 7 9.5196e-15 11.8496e-15
+    8 8 9.8696e-15 14.362e-15
+    1.5 2 1.8549e-15 -
+} {
+    test drawn_junctions_$N "the drain and source junctions of $N units, nf = $fingers" -body {
+        set drawn [sizer::model::drawn $junction_device $N 5]
+        list [dict get $drawn fingers] [near [dict get $drawn drain_junction] $drain] \
+            [expr {$source eq "-" || [near [dict get $drawn source_junction] $source]}]
+    } -result [list $fingers 1 1]
+}
+
+test drawn_capacitances_hand {C_dd, C_db and C_sb of eight units, and C_dd of one} -body {
+    set eight [sizer::model::drawn $junction_device 8 5]
+    list [near [dict get $eight cdd] 21.8696e-15] [near [dict get $eight cdb] 13.8696e-15] \
+        [near [dict get $eight csb] 22.362e-15] \
+        [near [dict get [sizer::model::drawn $junction_device 1 5] cdd] 3.6174e-15]
+} -result {1 1 1 1}
+
+# Against one finger (nf = 1) of the same finger width, a drawn finger has
+# int((nf+1)/2)/nf of its drain area and perimeter and int((nf+2)/2)/nf of
+# its source's: 1 and 1, 1/2 and 1, 4/7 and 4/7, 1/2 and 5/8
+foreach {fingers drain source} {1 1.0 1.0 2 0.5 1.0 7 0.571429 0.571429 8 0.5 0.625} {
+    test diffusion_share_$fingers "the drain and source share of a finger at nf = $fingers" -body {
+        set one [sizer::model::diffusions 5 1]
+        set many [sizer::model::diffusions [expr {5 * $fingers}] $fingers]
+        lmap {key single} $one {format %.6f [expr {[dict get $many $key] / $fingers / $single}]}
+    } -result [list [format %.6f $drain] [format %.6f $drain] [format %.6f $source] [format %.6f $source]]
+}
+
+test check_drawn_hand {a device with every figure that drawn reads passes its check} -body {
+    sizer::model::check_drawn $junction_device
+} -result {}
+
+test fingers_edges {the fingers of widths just below, at and above a whole number of fingers} -body {
+    lmap width {9.99 10 10.01 0.5} {sizer::model::fingers $width 5}
+} -result {2 2 3 1}
+
+foreach {name script} {
+    nf_zero {sizer::model::diffusions 10 0}
+    nf_fraction {sizer::model::diffusions 10 2.5}
+    width_text {sizer::model::diffusions 10um 2}
+    no_gate_term {sizer::model::check_drawn [dict remove $junction_device cjd_gate]}
+    gate_term_text {sizer::model::check_drawn [dict replace $junction_device cjs_gate 0.1fF]}
+    area_negative {sizer::model::check_drawn [dict replace $junction_device cjd_area -1e-15]}
+    no_csb {sizer::model::check_drawn [dict remove $junction_device csb_w]}
+    csb_nan {sizer::model::check_drawn [dict replace $junction_device csb_w nan]}
+    N_zero {sizer::model::drawn $junction_device 0 5}
+    N_text {sizer::model::drawn $junction_device eight 5}
+    finger_zero {sizer::model::drawn $junction_device 8 0}
+    side {sizer::model::junction $junction_device g 1 1 1}
+} {
+    test drawn_bad_$name "a drawn device from bad input: $name" -body {
+        fails $script
+    } -result {1 {SIZER INPUT}}
+}
+
+# The reset switch of the synthetic nfet with the drain terms above, one
+# finger: per um 2 fF + 0.29 fF + 2 x 0.03 fF + 0.07 fF = 2.42 fF/um, and
+# 2 x 0.29 um x 0.03 fF/um = 0.0174 fF at the ends of the strip, so a
+# switch of 4 um holds 9.6974 fF
+proc with_junctions {args} {
+    global stage
+    set quantity [lindex $args 2]
+    set terms {cjd_area 1e-15 cjd_perimeter 3e-17 cjd_gate 7e-17}
+    if {[dict exists $terms $quantity]} {
+        return [dict get $terms $quantity]
+    }
+    {*}[dict get $stage source] {*}$args
+}
+
+test switch_junction_hand {the reset switch's drain with its junction} -body {
+    set one $stage
+    dict set one source with_junctions
+    set unit [sizer::model::unit $one tt]
+    list [near [dict get $unit switch capacitance_w] 2.42e-15] [near [dict get $unit switch capacitance_ends] 0.0174e-15] \
+        [near [sizer::model::switch_capacitance $unit 4] 9.6974e-15] [sizer::model::switch_capacitance $unit 0]
+} -result {1 1 1 0.0}
 
 # Node voltages: every rail device at its own V_DS, the cascodes to the output
 # and the pair between the folding node and the tail
@@ -462,7 +590,8 @@ test optimum_n_analytic {grid N* within half a step of the analytic N*, refined 
     dict with caps {}
     set A [expr {$C_f + $C_s + [dict get $stage ck]}]
     set B [expr {$C_f + [sizer::model::load $stage tt]}]
-    set analytic [expr {sqrt(($A * $B - $C_f * $C_f) / ([dict get $unit c_i] * [dict get $unit c_M]))}]
+    set c_M [sizer::model::output_capacitance $stage [dict get $unit devices] 1]
+    set analytic [expr {sqrt(($A * $B - $C_f * $C_f) / ([dict get $unit c_i] * $c_M))}]
     set result [sizer::size::evaluate $stage]
     set step [expr {log(2.0) / [lindex [dict get $stage grid] 2]}]
     list [expr {abs(log([dict get $result optimum] / $analytic)) <= 0.5 * $step}] \

@@ -612,9 +612,10 @@ test predict_command {sizer predict prints both faults at every corner} -body {
 
 # N* of the chosen unit (input at gm/ID 16) worked out apart from the sizer's
 # curves: the grid N_min 2^(k/steps), and at each point the worst corner's
-# tau = ((A + N c_i)(B + N c_M) - C_f^2) / (N g_m C_f) with A = C_f + C_s + C_k
-# and B = C_f + C_L. C_k holds the reset switch at that N, whose width has its
-# own hand test in tests/sizer_model.test.
+# tau = ((A + N c_i)(B + C_M) - C_f^2) / (N g_m C_f) with A = C_f + C_s + C_k,
+# B = C_f + C_L and C_M the output cascodes' drains drawn for N units. C_k
+# holds the reset switch at that N, whose width has its own hand test in
+# tests/sizer_model.test.
 proc grid_optimum {} {
     global stage
     set one $stage
@@ -630,10 +631,11 @@ proc grid_optimum {} {
             set unit [dict get $units $corner]
             set caps [sizer::model::capacitors $one $corner]
             dict with caps {}
-            set C_k [expr {[dict get $one ck] + $width * [dict get $unit switch capacitance_w]}]
+            set C_k [expr {[dict get $one ck] + [sizer::model::switch_capacitance $unit $width]}]
             set A [expr {$C_f + $C_s + $C_k}]
             set B [expr {$C_f + [sizer::model::load $one $corner]}]
-            set tau [expr {(($A + $N * [dict get $unit c_i]) * ($B + $N * [dict get $unit c_M]) - $C_f * $C_f) \
+            set C_M [sizer::model::output_capacitance $one [dict get $unit devices] $N]
+            set tau [expr {(($A + $N * [dict get $unit c_i]) * ($B + $C_M) - $C_f * $C_f) \
                 / ($N * [dict get $unit g_m] * $C_f)}]
             set worst [expr {max($worst, $tau)}]
         }

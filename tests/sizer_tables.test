@@ -76,6 +76,23 @@ test hand_by_vgs {Cgg/W at VGS = 0.415 V between grid points} -body {
     near [sizer::lookup hand nfet_01v8_lvt cgg_w 0.6 0.25 0.05 vgs 0.415] 1.3275e-15
 } -result 1
 
+# The junction terms of the header depend on VDB = VDS + VSB (the drain's)
+# and VSB (the source's) alone. At VDS = 0.25 and VSB = 0.05, VDB is 0.3,
+# halfway between 0.2 and 0.4, so the drain's area term is 0.95 fF/um2 and
+# its gate term 0.065 fF/um, and the source's area term is 1.1 - 0.25 x 0.1
+# = 1.075 fF/um2. At VDS = 0.4 and VSB = 0.2 they are the last values.
+test hand_junction {junction terms between grid points} -body {
+    list [near [sizer::lookup hand nfet_01v8_lvt cjd_area 0.6 0.25 0.05 gm_id 13] 0.95e-15] \
+        [near [sizer::lookup hand nfet_01v8_lvt cjd_gate 0.6 0.25 0.05 gm_id 13] 6.5e-17] \
+        [near [sizer::lookup hand nfet_01v8_lvt cjs_area 0.6 0.25 0.05 gm_id 13] 1.075e-15] \
+        [near [sizer::lookup hand nfet_01v8_lvt cjd_area 1 0.4 0.2 vgs 0.43] 0.8e-15] \
+        [near [sizer::lookup hand nfet_01v8_lvt cjs_gate 1 0.4 0.2 vgs 0.43] 1e-16]
+} -result {1 1 1 1 1}
+
+test hand_junction_outside {a junction term outside the grid} -body {
+    sizer::lookup hand nfet_01v8_lvt cjd_area 0.6 0.5 0.05 gm_id 13
+} -returnCodes error -result {VDS = 0.5 V is outside the table (0.2 to 0.4 V)}
+
 test hand_last_point {the last grid point needs no neighbour} -body {
     near [sizer::lookup hand nfet_01v8_lvt cgg_w 1 0.4 0.2 vgs 0.43] 1.73e-15
 } -result 1
@@ -135,28 +152,28 @@ test not_a_number {an argument that is not a number} -body {
 
 # garbled tables, each made from the hand table by one edit
 test garbled_letter {a value that is not a number} -body {
-    garbled {lreplace $lines 12 12 [string map {1.4e-15 1.4e-l5} [lindex $lines 12]]}
-} -match glob -result {*nfet_01v8_lvt.tsv:13: cgg_w is '1.4e-l5', not a finite number}
+    garbled {lreplace $lines 19 19 [string map {1.4e-15 1.4e-l5} [lindex $lines 19]]}
+} -match glob -result {*nfet_01v8_lvt.tsv:20: cgg_w is '1.4e-l5', not a finite number}
 
 test garbled_infinite {a value that is infinite} -body {
-    garbled {lreplace $lines 13 13 [string map {3e+09 Inf} [lindex $lines 13]]}
-} -match glob -result {*nfet_01v8_lvt.tsv:14: ft is 'Inf', not a finite number}
+    garbled {lreplace $lines 20 20 [string map {3e+09 Inf} [lindex $lines 20]]}
+} -match glob -result {*nfet_01v8_lvt.tsv:21: ft is 'Inf', not a finite number}
 
 test garbled_column {a column missing from the header and from every row} -body {
     garbled {lmap line $lines {expr {[string match #* $line] ? $line : [regsub {\t[^\t]+$} $line {}]}}}
-} -match glob -result {*nfet_01v8_lvt.tsv:10: the columns are wrong (missing cdb_w; expected in the order l vds *)}
+} -match glob -result {*nfet_01v8_lvt.tsv:17: the columns are wrong (missing csb_w; expected in the order l vds *)}
 
 test garbled_field {a row with one field fewer} -body {
-    garbled {lreplace $lines 15 15 [regsub {\t[^\t]+$} [lindex $lines 15] {}]}
-} -match glob -result {*nfet_01v8_lvt.tsv:16: 15 fields, expected 16}
+    garbled {lreplace $lines 22 22 [regsub {\t[^\t]+$} [lindex $lines 22] {}]}
+} -match glob -result {*nfet_01v8_lvt.tsv:23: 16 fields, expected 17}
 
 test garbled_short {the last row missing} -body {
     garbled {lrange $lines 0 end-1}
 } -match glob -result {*nfet_01v8_lvt.tsv: 31 rows, the grid needs 32}
 
 test garbled_order {two rows swapped} -body {
-    garbled {lreplace $lines 11 12 [lindex $lines 12] [lindex $lines 11]}
-} -match glob -result {*nfet_01v8_lvt.tsv:12: expected the row at L = 0.5, VDS = 0.2, VSB = 0, VGS = 0.41}
+    garbled {lreplace $lines 18 19 [lindex $lines 19] [lindex $lines 18]}
+} -match glob -result {*nfet_01v8_lvt.tsv:19: expected the row at L = 0.5, VDS = 0.2, VSB = 0, VGS = 0.41}
 
 test garbled_device {a header naming another device} -body {
     garbled {lreplace $lines 2 2 "# device\tpfet_01v8_lvt"}
@@ -177,7 +194,7 @@ test garbled_axis_inf {an axis that ends in inf} -body {
 
 test garbled_header {a header without its vsb line} -body {
     garbled {lreplace $lines 6 6}
-} -match glob -result {*nfet_01v8_lvt.tsv:8: the header ends without a 'vsb' line}
+} -match glob -result {*nfet_01v8_lvt.tsv:15: the header ends without a 'vsb' line}
 
 # the second l line would take over and the rows would fail against it
 test garbled_key_twice {a header key given twice} -body {
@@ -186,7 +203,7 @@ test garbled_key_twice {a header key given twice} -body {
 
 test garbled_no_polarity {a header without its polarity line} -body {
     garbled {lreplace $lines 3 3}
-} -match glob -result {*nfet_01v8_lvt.tsv:8: the header ends without a 'polarity' line}
+} -match glob -result {*nfet_01v8_lvt.tsv:15: the header ends without a 'polarity' line}
 
 test garbled_polarity {an nfet table that says pfet} -body {
     garbled {lreplace $lines 3 3 "# polarity\tpfet, every voltage and current is a magnitude"}
@@ -195,6 +212,26 @@ test garbled_polarity {an nfet table that says pfet} -body {
 test garbled_polarity_word {a polarity that is neither nfet nor pfet} -body {
     garbled {lreplace $lines 3 3 "# polarity\tnmos"}
 } -match glob -result {*nfet_01v8_lvt.tsv:4: the polarity is 'nmos', but nfet_01v8_lvt wants nfet}
+
+test garbled_junction_missing {a header without the source's gate term} -body {
+    garbled {lreplace $lines 14 14}
+} -match glob -result {*nfet_01v8_lvt.tsv:15: the header ends without a 'cjs_gate' line}
+
+test garbled_junction_count {a drain term with one value fewer than the vdb axis} -body {
+    garbled {lreplace $lines 10 10 "# cjd_perimeter\t3e-17 3e-17"}
+} -match glob -result {*nfet_01v8_lvt.tsv:11: cjd_perimeter has 2 values, the vdb axis 3}
+
+test garbled_junction_value {a source term that is not a number} -body {
+    garbled {lreplace $lines 12 12 "# cjs_area\t1.1e-15 1e-l5"}
+} -match glob -result {*nfet_01v8_lvt.tsv:13: cjs_area holds '1e-l5', not a finite positive number}
+
+test garbled_junction_negative {an area term below zero} -body {
+    garbled {lreplace $lines 9 9 "# cjd_area\t1e-15 -9e-16 8e-16"}
+} -match glob -result {*nfet_01v8_lvt.tsv:10: cjd_area holds '-9e-16', not a finite positive number}
+
+test garbled_junction_axis {a vdb axis that stops short of VDS + VSB} -body {
+    garbled {lreplace $lines 8 8 "# vdb\t0.2 0.4 0.5"}
+} -match glob -result {*nfet_01v8_lvt.tsv:9: the vdb axis does not reach from the least VDS to the greatest VDS + VSB (0.6 V)}
 
 test garbled_header_line {a header line that is not a key and a value} -body {
     garbled {linsert $lines 1 "# made on a good day"}
@@ -317,8 +354,73 @@ test deck_pfet {the pfet is swept from a gate 0.4 V above its source, with a neg
 test deck_native {the native is swept from a negative VGS up to L = 0.9 um} -body {
     set deck [sizer::tables::deck [sizer::tables::corner tt [file join $cases four_corners.toml]] \
         nfet_03v3_nvt [sizer::tables::model_library] 5]
-    list [regexp {\ndc VG -0.8 1.5 0.01 } $deck] [regexp -all {l=0.9 } $deck] [regexp -all {l=1 } $deck]
+    list [regexp {\ndc VG -0.8 1.5 0.01 } $deck] [regexp -all -line {^x\d+ .* l=0.9 } $deck] \
+        [regexp -all {l=1 } $deck]
 } -result {1 1 0}
+
+# The junction fingers at a 4 um finger: the swept finger's junctions, the
+# same without the area and without the area at twice the perimeter, at
+# the longest L with the gate 0.5 V below the source, saving capbd and capbs
+test deck_junction_fingers {three junction fingers at the longest L, turned off} -body {
+    set deck [sizer::tables::deck [sizer::tables::corner tt [file join $cases four_corners.toml]] \
+        nfet_01v8_lvt [sizer::tables::model_library] 4]
+    list [regexp -line {^VJ j 0 -0.5$} $deck] [regexp -all -inline -line {^xjunction\d .*$} $deck] \
+        [regexp -all {@m\.xjunction\d\.msky130_fd_pr__nfet_01v8_lvt\[capb[ds]\]} [lindex [regexp -inline -line {^save .*$} $deck] 0]]
+} -result {1 {{xjunction1 d j 0 b sky130_fd_pr__nfet_01v8_lvt l=4 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725} {xjunction2 d j 0 b sky130_fd_pr__nfet_01v8_lvt l=4 w=4 nf=1 ad=0 as=0 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725} {xjunction3 d j 0 b sky130_fd_pr__nfet_01v8_lvt l=4 w=4 nf=1 ad=0 as=0 pd=17.16 ps=17.16 nrd=0.0725 nrs=0.0725}} 6}
+
+# Junction terms from the three fingers, on a made-up raw file of two
+# points at a 5 um finger, VDS 0.2 and 0.4 V and VSB 0.2 V. A junction of
+# cj_area 1 fF/um2, cj_perimeter 0.03 fF/um and cj_gate 0.07 fF/um gives
+# 1.45 + 0.3174 + 0.35 = 2.1174 fF on the swept finger, 0.6674 fF without
+# the area and 0.9848 fF at twice the perimeter. That is the drain at
+# VDB 0.4 V, and the drain at 0.6 V has twice those terms. The source has
+# 1.1, 0.03 and 0.12 at both points, so 2.5124 fF, 0.9174 fF and 1.2348 fF.
+proc junction_raw {values} {
+    set index {}
+    set position 0
+    foreach finger {1 2 3} {
+        foreach reading {capbd capbs} {
+            dict set index "@m.xjunction$finger.msky130_fd_pr__nfet_01v8_lvt\[$reading\]" $position
+            incr position
+        }
+    }
+    dict create points 2 count 6 index $index values $values
+}
+set junction_grid {l {0.5} vds {0.2 0.4} vsb {0.2} vgs {0.4}}
+set junction_values {
+    2.1174e-15 2.5124e-15 0.6674e-15 0.9174e-15 0.9848e-15 1.2348e-15
+    4.2348e-15 2.5124e-15 1.3348e-15 0.9174e-15 1.9696e-15 1.2348e-15
+}
+
+proc rounded {terms} {
+    lmap value $terms {format %.6g $value}
+}
+
+test junction_terms_hand {area, perimeter and gate-edge terms of drain and source} -body {
+    set terms [sizer::tables::junctions [junction_raw $junction_values] $junction_grid \
+        sky130_fd_pr__nfet_01v8_lvt 5 0.2 hand.raw]
+    list [dict keys [dict get $terms drain]] [rounded [dict get $terms drain 0.4]] [rounded [dict get $terms drain 0.6]] \
+        [rounded [dict get $terms source]]
+} -result {{0.4 0.6} {1e-15 3e-17 7e-17} {2e-15 6e-17 1.4e-16} {1.1e-15 3e-17 1.2e-16}}
+
+# the second point's source must be the first point's, as the source
+# junction sits at the same VSB
+test junction_terms_source_moves {a source junction that changes at one VSB} -body {
+    set values [lreplace $junction_values 7 7 2.6e-15]
+    sizer::tables::junctions [junction_raw $values] $junction_grid sky130_fd_pr__nfet_01v8_lvt 5 0.2 hand.raw
+} -returnCodes error -result {hand.raw: the source junction at VDS = 0.4, VSB = 0.2 has the terms 1.16041e-15 3e-17 1.2e-16, against 1.1e-15 3e-17 1.2e-16 at the same junction voltage}
+
+# the swept finger's source below the one without its area
+test junction_terms_not_positive {a junction whose area term is not positive} -body {
+    sizer::tables::junctions [junction_raw [lreplace $junction_values 1 1 0.9e-15]] $junction_grid \
+        sky130_fd_pr__nfet_01v8_lvt 5 0.2 hand.raw
+} -returnCodes error -result {hand.raw: the source junction at VDS = 0.2, VSB = 0.2, VGS = 0.4 is 9e-16 F with -1.2e-17 F/um2 and 3e-17 F/um, not all positive}
+
+test junction_terms_missing {a raw file without the third junction finger} -body {
+    set raw [junction_raw $junction_values]
+    dict unset raw index "@m.xjunction3.msky130_fd_pr__nfet_01v8_lvt\[capbs\]"
+    sizer::tables::junctions $raw $junction_grid sky130_fd_pr__nfet_01v8_lvt 5 0.2 hand.raw
+} -returnCodes error -result {hand.raw has no @m.xjunction3.msky130_fd_pr__nfet_01v8_lvt[capbs]}
 
 # The specification keeps the pfet at L = 0.35 um or more
 test deck_shortest {the nfet is swept from L = 0.15 um, the pfet from 0.35 um} -body {
@@ -330,17 +432,44 @@ test deck_shortest {the nfet is swept from L = 0.15 um, the pfet from 0.35 um} -
     }
 } -result {0.15 0.35}
 
-# the header of every device names its polarity, the finger and the mode
+# the header of every device names its polarity, the finger and the mode,
+# and holds the junction terms on the vdb and vsb axes, here made up as
+# the voltage and the voltage and its index times 1e-17
+proc made_up_junction {device} {
+    set grid [sizer::tables::grid $device]
+    set junction [dict create drain {} source {}]
+    foreach vsb [dict get $grid vsb] {
+        dict set junction source $vsb [list $vsb 1e-17 [expr {[lsearch [dict get $grid vsb] $vsb] * 1e-17}]]
+        foreach vds [dict get $grid vds] {
+            set vdb [format %.6g [expr {$vds + $vsb}]]
+            dict set junction drain $vdb [list $vdb 1e-17 0]
+        }
+    }
+    return $junction
+}
+
+test header_junction {the vdb axis and the junction terms in the header} -body {
+    set corner [sizer::tables::corner tt [file join $cases four_corners.toml]]
+    set header [sizer::tables::header $corner nfet_01v8_lvt [sizer::tables::model_library] 5 \
+        [made_up_junction nfet_01v8_lvt]]
+    list [regexp -line {^# vdb\t0.05 0.1 0.15 .* 2.45 2.5$} $header] \
+        [llength [lindex [regexp -inline -line {^# vdb\t(.*)$} $header] 1]] \
+        [lindex [regexp -inline -line {^# cjd_area\t(\S+ \S+) } $header] 1] \
+        [lindex [regexp -inline -line {^# cjs_gate\t(.*)$} $header] 1]
+} -result {1 50 {0.05 0.1} {0 1e-17 2e-17 3e-17 4e-17 5e-17}}
+
 test header_lines {polarity, width, nrd and hsa in the header of every device} -body {
     set corner [sizer::tables::corner tt [file join $cases four_corners.toml]]
     lmap device [sizer::tables::device_names] {
-        set header [sizer::tables::header $corner $device [sizer::tables::model_library] 5]
+        set header [sizer::tables::header $corner $device [sizer::tables::model_library] 5 \
+            [made_up_junction $device]]
         list [lindex [regexp -inline -line {^# polarity\t(\w+)} $header] 1] \
             [regexp -line {^# instance\tw=5 nf=1 .* nrd=0.058 nrs=0.058 } $header] \
             [regexp -line {^# width\t5 um,} $header] \
-            [regexp -line {^# spiceinit\t.*set ngbehavior=hsa} $header]
+            [regexp -line {^# spiceinit\t.*set ngbehavior=hsa} $header] \
+            [regexp -line {^# junction\t.* ad=0 as=0 pd=21.16 ps=21.16 } $header]
     }
-} -result {{nfet 1 1 1} {pfet 1 1 1} {nfet 1 1 1}}
+} -result {{nfet 1 1 1 1} {pfet 1 1 1 1} {nfet 1 1 1 1}}
 
 # the mode that ngspice reports for a sweep
 foreach {name output result} {

@@ -57,11 +57,43 @@ foreach corner [sizer::tables::corners] {
             set ceiling [expr {1.602176634e-19 / (1.380649e-23 * ([dict get $corner temp] + 273.15))}]
             lassign [span $table gm_id] least largest
             set result [list [expr {$least > 0}] [expr {$largest < $ceiling}] [expr {$largest > 0.5 * $ceiling}]]
-            foreach column {cgg_w cgs_w cgd_w cdd_w cdb_w id_w ft} {
+            foreach column {cgg_w cgs_w cgd_w cdd_w cdb_w csb_w id_w ft} {
                 lappend result [expr {[lindex [span $table $column] 0] > 0}]
             }
             set result
-        } -result {1 1 1 1 1 1 1 1 1 1}
+        } -result {1 1 1 1 1 1 1 1 1 1 1}
+
+        # The drain and source junctions follow the same law in the kit, so
+        # the drain's terms at VDB = v must be the source's at VSB = v. The
+        # swept finger's junction, ad cj_area + pd cj_perimeter + W cj_gate,
+        # must be positive on both sides.
+        test junction_${name}_$device "the $device table at $name: drain and source junction terms agree" -body {
+            set table [sizer::tables::load $name $device]
+            set vdb [dict get $table axes vdb]
+            set worst 0.0
+            set least Inf
+            foreach side {d s} axis {vdb vsb} {
+                foreach area [dict get $table junction cj${side}_area] perimeter [dict get $table junction cj${side}_perimeter] \
+                        gate [dict get $table junction cj${side}_gate] {
+                    set least [expr {min($least, 0.29 * $finger * $area + 2 * ($finger + 0.29) * $perimeter + $finger * $gate)}]
+                }
+            }
+            set shared 0
+            foreach voltage [dict get $table axes vsb] {
+                set at [lsearch -real $vdb $voltage]
+                if {$at < 0} {
+                    continue
+                }
+                incr shared
+                set source [lsearch -real [dict get $table axes vsb] $voltage]
+                foreach term {area perimeter gate} {
+                    set drain_value [lindex [dict get $table junction cjd_$term] $at]
+                    set source_value [lindex [dict get $table junction cjs_$term] $source]
+                    set worst [expr {max($worst, abs($drain_value / $source_value - 1.0))}]
+                }
+            }
+            list [expr {$shared >= 2}] [expr {$worst < 1e-4}] [expr {$least > 0}]
+        } -result {1 1 1}
     }
 }
 
