@@ -35,19 +35,21 @@ foreach {low high} {0.15 0.165 0.165 0.18 0.18 0.2 0.2 0.225 0.225 0.25 0.25 0.2
 set target_gm_id 12.0
 set finger [sizer::tables::finger_width]
 
-# Each device is simulated twice: as the table's single finger, and with
-# eight fingers of the same width as a schematic draws it. The short
-# points are single fingers only.
-set fingers 8
+# Each device is simulated three times: as the table's single finger, and
+# with seven and eight fingers of the same width as a schematic draws them.
+# The short points are single fingers only.
+set drawn_fingers {7 8}
 set instances {}
 foreach name [dict keys $points] {
     set device [dict get $points $name device]
-    dict set instances $name [dict create point $name device $device width $finger \
+    dict set instances $name [dict create point $name device $device width $finger fingers 1 \
         geometry [sizer::tables::instance_geometry $finger]]
     if {$name in $devices} {
-        set width [expr {$fingers * $finger}]
-        dict set instances ${name}_nf$fingers [dict create point $name device $device width $width \
-            geometry [schematic_geometry $device $width $fingers]]
+        foreach fingers $drawn_fingers {
+            set width [expr {$fingers * $finger}]
+            dict set instances ${name}_nf$fingers [dict create point $name device $device width $width \
+                fingers $fingers geometry [schematic_geometry $device $width $fingers]]
+        }
     }
 }
 
@@ -56,6 +58,33 @@ proc table {point quantity} {
     set gm_id $target_gm_id
     dict with points $point {}
     sizer::lookup tt $device $quantity $length $vds $vsb gm_id $gm_id
+}
+
+# The sizer's C_dd, C_db or C_sb per width of a device of the point drawn in
+# fingers of the table's width: the table's columns without junctions and
+# the junctions of the drawn diffusions
+proc drawn {point quantity fingers} {
+    global finger
+    set device [dict create width $finger]
+    foreach name {cdd_w cdb_w csb_w cjd_area cjd_perimeter cjd_gate cjs_area cjs_perimeter cjs_gate} {
+        dict set device $name [table $point $name]
+    }
+    set result [sizer::model::drawn $device $fingers $finger]
+    expr {[dict get $result [string range $quantity 0 end-2]] / [dict get $result width]}
+}
+
+# What a deck printed into a file of its run folder. ngspice's warnings
+# come on stderr and can break into a line of its stdout, so the printed
+# figures go to a file of their own.
+proc printed {path} {
+    if {![file isfile $path]} {
+        error "ngspice wrote no $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    file delete $path
+    return $text
 }
 
 # Every instance on its own nodes in one deck, which loads the whole model
@@ -94,15 +123,15 @@ proc second_simulation {} {
             "x$number d$number g$number s$number b$number sky130_fd_pr__$device L=$length [dict get $instance geometry]"
 
         # ID and the model bin, then ID with VGS, VDS and VSB each moved up and down
-        lappend control op "let ${name}_id = i(vd$number)" "print ${name}_id" \
-            "showmod m.x$number.msky130_fd_pr__$device : lmin lmax wmin wmax"
+        lappend control op "let ${name}_id = i(vd$number)" "print ${name}_id >> printed.txt" \
+            "showmod m.x$number.msky130_fd_pr__$device : lmin lmax wmin wmax >> printed.txt"
         foreach {terminal direction} {G 1 D 1 B -1} {
             set source_name V$terminal$number
             set value [dict get $bias $source_name]
             foreach {step label} {1 up -1 down} {
                 lappend control "alter $source_name dc=[expr {$value + $step * $direction * $sign * $delta}]" op \
                     "let ${name}_[string tolower $terminal]_$label = i(vd$number)" \
-                    "print ${name}_[string tolower $terminal]_$label"
+                    "print ${name}_[string tolower $terminal]_$label >> printed.txt"
             }
             lappend control "alter $source_name dc=$value"
         }
@@ -111,10 +140,10 @@ proc second_simulation {} {
                 VG$number [list cgg "-imag(i(vg$number))"] \
                 VD$number [list cgd "imag(i(vg$number))" cdd "-imag(i(vd$number))"] \
                 VS$number [list cgs "imag(i(vg$number))"] \
-                VB$number [list cdb "imag(i(vd$number))"]] {
+                VB$number [list cdb "imag(i(vd$number))" csb "imag(i(vs$number))"]] {
             lappend control "alter $drive acmag=1" "ac lin 1 1meg 1meg"
             foreach {reading expression} $readings {
-                lappend control "let ${name}_$reading = $expression/(2*pi*1e6)" "print ${name}_$reading"
+                lappend control "let ${name}_$reading = $expression/(2*pi*1e6)" "print ${name}_$reading >> printed.txt"
             }
             lappend control "alter $drive acmag=0"
         }
@@ -128,6 +157,7 @@ proc second_simulation {} {
     close $handle
     set output [sizer::spice::run [file join $work run] $deck]
     sizer::tables::check_mode $output $deck
+    set output [printed [file join $work run printed.txt]]
 
     set printed {}
     foreach line [split $output \n] {
@@ -150,7 +180,7 @@ proc second_simulation {} {
     set results {}
     dict for {name instance} $instances {
         set values {}
-        foreach reading {id g_up g_down d_up d_down b_up b_down cgg cgd cdd cgs cdb} {
+        foreach reading {id g_up g_down d_up d_down b_up b_down cgg cgd cdd cgs cdb csb} {
             if {![dict exists $printed ${name}_$reading] || ![sizer::finite [dict get $printed ${name}_$reading]]} {
                 error "ngspice printed no ${name}_$reading:\n$output"
             }
@@ -166,7 +196,7 @@ proc second_simulation {} {
             gmb_gm [expr {abs($b_up - $b_down) / abs($g_up - $g_down)}] \
             ft [expr {$gm / ($pi2 * $cgg)}] \
             cgg_w [expr {$cgg / $width}] cgd_w [expr {$cgd / $width}] cgs_w [expr {$cgs / $width}] \
-            cdd_w [expr {$cdd / $width}] cdb_w [expr {$cdb / $width}]]
+            cdd_w [expr {$cdd / $width}] cdb_w [expr {$cdb / $width}] csb_w [expr {$csb / $width}]]
     }
     return $results
 }
@@ -190,13 +220,16 @@ proc agrees {name point quantity fraction} {
     expr {abs($error) <= $fraction}
 }
 
-# Simulation below the table; the figures go to the log
-proc below {name point quantity} {
+# The sizer's drain or source capacitance of the drawn device against
+# simulation within a fraction; the figures go to the log
+proc drawn_agrees {name point quantity fraction} {
+    global instances
     set expected [result $name $quantity]
-    set value [table $point $quantity]
-    puts [format "%-20s %-7s table %-12.5g simulation %-12.5g %+.2f%%" \
-        $name $quantity $value $expected [expr {100 * ($value / $expected - 1.0)}]]
-    expr {$expected < $value}
+    set value [drawn $point $quantity [dict get $instances $name fingers]]
+    set error [expr {$value / $expected - 1.0}]
+    puts [format "%-20s %-7s sizer %-12.5g simulation %-12.5g %+.2f%%" \
+        $name $quantity $value $expected [expr {100 * $error}]]
+    expr {abs($error) <= $fraction}
 }
 
 # the single finger that the table was swept as
@@ -211,10 +244,13 @@ foreach device $devices {
         agrees $device $device cgs_w 0.05
     } -result 1
     test ${device}_cdd "$device: Cdd from the drain current" -body {
-        agrees $device $device cdd_w 0.05
+        drawn_agrees $device $device cdd_w 0.05
     } -result 1
     test ${device}_cdb "$device: Cdb from the drain current, bulk driven" -body {
-        agrees $device $device cdb_w 0.05
+        drawn_agrees $device $device cdb_w 0.05
+    } -result 1
+    test ${device}_csb "$device: Csb from the source current, bulk driven" -body {
+        drawn_agrees $device $device csb_w 0.05
     } -result 1
     test ${device}_gm_id "$device: gm/ID from .op terminal currents" -body {
         agrees $device $device gm_id 0.01
@@ -233,22 +269,26 @@ foreach device $devices {
     } -result 1
 }
 
-# Eight fingers as the schematic draws them, held to the one-finger table.
-# The drain and source diffusions are shared between neighbouring fingers
-# (ad = 4 W/8 x 0.29 against 8 W/8 x 0.29 for eight single fingers), so
-# the drain junction is about half the table's per width, and Cdd and Cdb
-# are not expected to agree. The test only holds them below the table's.
+# Seven and eight fingers as the schematic draws them, held to the
+# one-finger table. Neighbouring fingers share their drains and sources
+# (at nf = 8, ad = 4 W/8 x 0.29 against 8 W/8 x 0.29 for eight single
+# fingers), so C_dd, C_db and C_sb are the sizer's, built from the table's
+# junction terms and the drawn diffusions, within 5%.
 foreach device $devices {
-    set name ${device}_nf$fingers
-    foreach quantity {id_w gm_id gm_gds gmb_gm cgg_w cgs_w cgd_w ft} {
-        test ${name}_$quantity "$device at nf = $fingers: $quantity within 2% of the table" -body {
-            agrees $name $device $quantity 0.02
-        } -result 1
-    }
-    foreach quantity {cdd_w cdb_w} {
-        test ${name}_${quantity}_shared "$device at nf = $fingers: $quantity below the table's" -body {
-            below $name $device $quantity
-        } -result 1
+    foreach fingers $drawn_fingers {
+        set name ${device}_nf$fingers
+        if {$fingers == 8} {
+            foreach quantity {id_w gm_id gm_gds gmb_gm cgg_w cgs_w cgd_w ft} {
+                test ${name}_$quantity "$device at nf = $fingers: $quantity within 2% of the table" -body {
+                    agrees $name $device $quantity 0.02
+                } -result 1
+            }
+        }
+        foreach quantity {cdd_w cdb_w csb_w} {
+            test ${name}_${quantity}_drawn "$device at nf = $fingers: $quantity of the drawn device within 5% of the sizer's" -body {
+                drawn_agrees $name $device $quantity 0.05
+            } -result 1
+        }
     }
 }
 
@@ -323,7 +363,7 @@ proc run_edges {corner} {
                 lappend lines "x$number d $gate 0 b $model l=$length [sizer::tables::instance_geometry $finger]"
                 foreach reading {id gm gds cgg cgso cgdo cgbo} {
                     lappend control "let x${number}_$reading = @m.x$number.m$model\[$reading\]" \
-                        "print x${number}_$reading"
+                        "print x${number}_$reading >> printed.txt"
                 }
             }
             lappend cases [list $edge $gm_id [expr {$number - 1}] $number]
@@ -338,6 +378,7 @@ proc run_edges {corner} {
     close $handle
     set output [sizer::spice::run $folder $deck]
     sizer::tables::check_mode $output $deck
+    set output [printed [file join $folder printed.txt]]
 
     set printed {}
     foreach line [split $output \n] {
