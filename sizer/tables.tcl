@@ -48,7 +48,7 @@ namespace eval sizer::tables {
 
     # device parameters read from ngspice at every point, and from the
     # junction fingers
-    variable readings {id gm gds gmbs vth vdsat vgs vds cgg cgs cgd cdd cdb csb cgso cgdo cgbo capbd capbs}
+    variable readings {id gm gds gmbs vth vdsat vgs vds cgg cgs cgd cdd cdb csb cgso cgdo cgbo}
     variable junction_readings {capbd capbs}
 }
 
@@ -246,7 +246,6 @@ proc sizer::tables::deck {corner name library width} {
     variable vds
     variable vsb
     variable readings
-    variable junction_readings
     set device [device $name]
     set sign [expr {[dict get $device type] eq "p" ? -1 : 1}]
     set model sky130_fd_pr__$name
@@ -269,20 +268,6 @@ proc sizer::tables::deck {corner name library width} {
         }
     }
 
-    # The junction fingers sit at the longest L with the gate 0.5 V below
-    # the source (above it for the pfet), so that they carry no current and
-    # their junctions see the terminal voltages. With the gate on the source
-    # the native conducts, and its source junction moves with VDS.
-    lappend lines "VJ j 0 [expr {-$sign * 0.5}]"
-    set index 0
-    foreach scales [junction_fingers] {
-        incr index
-        lappend lines "xjunction$index d j 0 b $model l=[lindex [dict get $device lengths] end] [instance_geometry $width {*}$scales]"
-        foreach reading $junction_readings {
-            lappend saves "@m.xjunction$index.m$model\[$reading\]"
-        }
-    }
-
     lappend lines .control "set filetype=binary" "save [join $saves]"
     lassign $vds vds_first vds_last vds_step
     set sweep [format "dc VG %.6g %.6g %.6g VD %.6g %.6g %.6g" \
@@ -294,6 +279,51 @@ proc sizer::tables::deck {corner name library width} {
             [format "alter VB dc=%.6g" [expr {-$sign * $value}]] \
             $sweep \
             "write vsb$index.raw [join $saves]"
+        incr index
+    }
+    lappend lines .endc .end
+    return [join $lines \n]\n
+}
+
+# The deck of the junction fingers of one corner and device, in a run of
+# their own because the junctions do not depend on VGS. The fingers sit at
+# the longest L with the gate 0.5 V below the source (above it for the
+# pfet), so that they carry no current and their junctions see the
+# terminal voltages. With the gate on the source the native conducts, and
+# its source junction moves with VDS.
+proc sizer::tables::junction_deck {corner name library width} {
+    variable vds
+    variable vsb
+    variable junction_readings
+    set device [device $name]
+    set sign [expr {[dict get $device type] eq "p" ? -1 : 1}]
+    set model sky130_fd_pr__$name
+    set lines [list \
+        "* sizer tables: junctions of $name at corner [dict get $corner name]" \
+        {*}[model_lines $library [dict get $corner process]] \
+        ".temp [dict get $corner temp]" \
+        "VJ j 0 [expr {-$sign * 0.5}]" \
+        "VD d 0 0" \
+        "VB b 0 0"]
+    set saves {v(d) v(b)}
+    set index 0
+    foreach scales [junction_fingers] {
+        incr index
+        lappend lines "xjunction$index d j 0 b $model l=[lindex [dict get $device lengths] end] [instance_geometry $width {*}$scales]"
+        foreach reading $junction_readings {
+            lappend saves "@m.xjunction$index.m$model\[$reading\]"
+        }
+    }
+    lappend lines .control "set filetype=binary" "save [join $saves]"
+    lassign $vds vds_first vds_last vds_step
+    set sweep [format "dc VD %.6g %.6g %.6g" \
+        [expr {$sign * $vds_first}] [expr {$sign * $vds_last}] [expr {$sign * $vds_step}]]
+    set index 0
+    foreach value [axis {*}$vsb] {
+        lappend lines \
+            [format "alter VB dc=%.6g" [expr {-$sign * $value}]] \
+            $sweep \
+            "write junction$index.raw [join $saves]"
         incr index
     }
     lappend lines .endc .end
@@ -404,14 +434,18 @@ proc sizer::tables::series_resistance {raw grid model number path} {
     list $source $drain
 }
 
-# Junction terms of a raw file at one VSB: {drain {VDB {area perimeter
-# gate} ..} source {area perimeter gate}}. A side of a drawn device is
-# ad cj_area + pd cj_perimeter + W cj_gate, with ad in um2 and pd and W in
-# um. The junction fingers carry no current, so every point at one VDS must
-# give the same terms, and so must every point for the source.
-proc sizer::tables::junctions {raw grid model width vsb path} {
+# Junction terms of a junction raw file at one VSB, a point for every VDS:
+# {drain {VDB {area perimeter gate} ..} source {area perimeter gate}}. A
+# side of a drawn device is ad cj_area + pd cj_perimeter + W cj_gate, with
+# ad in um2 and pd and W in um. The source sits at VSB at every point, so
+# every point must give it the same terms.
+proc sizer::tables::junctions {raw grid sign model width vsb path} {
     variable junction_length
     variable junction_readings
+    set vds_axis [dict get $grid vds]
+    if {[dict get $raw points] != [llength $vds_axis]} {
+        error "$path has [dict get $raw points] points, the VDS axis needs [llength $vds_axis]"
+    }
     set positions {}
     foreach index {1 2 3} {
         foreach reading $junction_readings {
@@ -419,15 +453,21 @@ proc sizer::tables::junctions {raw grid model width vsb path} {
         }
     }
     lassign $positions drain1 source1 drain2 source2 drain3 source3
+    set drain_voltage [position $raw v(d) $path]
+    set bulk_voltage [position $raw v(b) $path]
     set area [expr {$width * $junction_length}]
     set perimeter [expr {2 * ($width + $junction_length)}]
     set count [dict get $raw count]
     set values [dict get $raw values]
-    set vgs_count [llength [dict get $grid vgs]]
     set result [dict create drain {}]
-    for {set point 0} {$point < [dict get $raw points]} {incr point} {
+    set point 0
+    foreach vds $vds_axis {
         set base [expr {$point * $count}]
-        set vds [lindex [dict get $grid vds] [expr {$point / $vgs_count}]]
+        set vd [lindex $values [expr {$base + $drain_voltage}]]
+        set vb [lindex $values [expr {$base + $bulk_voltage}]]
+        if {abs($sign * $vd - $vds) > 1e-6 || abs(-$sign * $vb - $vsb) > 1e-6} {
+            error "$path: point $point is at VD = $vd, VB = $vb, the grid wants VDS = $vds, VSB = $vsb"
+        }
         foreach side {drain source} {
             set whole [lindex $values [expr {$base + [set ${side}1]}]]
             set edges [lindex $values [expr {$base + [set ${side}2]}]]
@@ -435,23 +475,29 @@ proc sizer::tables::junctions {raw grid model width vsb path} {
             set per_area [expr {($whole - $edges) / $area}]
             set per_perimeter [expr {($twice - $edges) / $perimeter}]
             if {$whole <= 0 || $per_area <= 0 || $per_perimeter <= 0} {
-                error [format "%s: the %s junction at VDS = %s, VSB = %s, VGS = %s is %g F with %g F/um2 and %g F/um, not all positive" \
-                    $path $side $vds $vsb [lindex [dict get $grid vgs] [expr {$point % $vgs_count}]] \
-                    $whole $per_area $per_perimeter]
+                error [format "%s: the %s junction at VDS = %s, VSB = %s is %g F with %g F/um2 and %g F/um, not all positive" \
+                    $path $side $vds $vsb $whole $per_area $per_perimeter]
             }
             set terms [list $per_area $per_perimeter [expr {(2 * $edges - $twice) / $width}]]
-            set key source
             if {$side eq "drain"} {
-                set key [list drain [format %.6g [expr {$vds + $vsb}]]]
-            }
-            if {[dict exists $result {*}$key]} {
-                same_junction [dict get $result {*}$key] $terms "$path: the $side junction at VDS = $vds, VSB = $vsb"
+                dict set result drain [format %.6g [expr {$vds + $vsb}]] $terms
+            } elseif {[dict exists $result source]} {
+                same_junction [dict get $result source] $terms "$path: the source junction at VDS = $vds, VSB = $vsb"
             } else {
-                dict set result {*}$key $terms
+                dict set result source $terms
             }
         }
+        incr point
     }
     return $result
+}
+
+# The junction of the swept finger, one side, from its terms
+proc sizer::tables::finger_junction {terms width} {
+    variable junction_length
+    lassign $terms per_area per_perimeter per_gate
+    expr {$width * $junction_length * $per_area + 2 * ($width + $junction_length) * $per_perimeter
+        + $width * $per_gate}
 }
 
 # Two sets of junction terms that must agree within 1e-6
@@ -463,8 +509,10 @@ proc sizer::tables::same_junction {first second where} {
     }
 }
 
-# Table rows of one length at one VSB, from the readings of instance number
-proc sizer::tables::rows {raw grid model number vsb length series width path} {
+# Table rows of one length at one VSB, from the readings of instance number.
+# junction holds the swept finger's drain junction at every VDS and its
+# source junction, for the checks.
+proc sizer::tables::rows {raw grid model number vsb length series width junction path} {
     variable readings
     set first [first_reading $raw $model $number $path]
     set count [dict get $raw count]
@@ -475,6 +523,7 @@ proc sizer::tables::rows {raw grid model number vsb length series width path} {
     set points [dict get $raw points]
     set last [expr {[llength $readings] - 1}]
     lassign $series source drain
+    lassign $junction drain_junctions source_junction
     set pi2 [expr {2 * acos(-1)}]
     set rows {}
     for {set point 0} {$point < $points} {incr point} {
@@ -502,8 +551,9 @@ proc sizer::tables::rows {raw grid model number vsb length series width path} {
         # depend on how the device is drawn. Checked with the swept
         # finger's own junctions, they must be positive too.
         set cdd_channel [expr {$cdd + $cgdo}]
+        set capbd [lindex $drain_junctions [expr {$point / $vgs_count}]]
         if {$cgg_total <= 0 || $cgs_total <= 0 || $cgd_total <= 0 || $cdd_channel + $capbd <= 0
-                || $capbd - $cdb <= 0 || $capbs - $csb <= 0} {
+                || $capbd - $cdb <= 0 || $source_junction - $csb <= 0} {
             error "$path: L = $length, VDS = $vds_grid, VSB = $vsb, VGS = $vgs_grid has a capacitance that is not positive"
         }
         lappend rows [format "%s\t%s\t%s\t%s\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g" \
@@ -548,7 +598,7 @@ proc sizer::tables::header {corner name library width junction} {
     lappend lines \
         "# passives\t[join $passives { and }], which the FET tables do not depend on" \
         "# instance\t[instance_geometry $width] (um), xschem's junctions, nrd and nrs for one finger" \
-        "# junction\tcdd_w, cdb_w and csb_w without junctions; cj_area (F/um2), cj_perimeter and cj_gate (F/um) of the drain at every vdb and of the source at every vsb, from three more fingers at L = [lindex [dict get $device lengths] end] um, turned off: [join [lmap scales [junction_fingers] {instance_geometry $width {*}$scales}] {, }]" \
+        "# junction\tcdd_w, cdb_w and csb_w without junctions; cj_area (F/um2), cj_perimeter and cj_gate (F/um) of the drain at every vdb and of the source at every vsb, from three fingers turned off at L = [lindex [dict get $device lengths] end] um: [join [lmap scales [junction_fingers] {instance_geometry $width {*}$scales}] {, }]" \
         "# width\t$width um, the finger_width of [string map [list $sizer::root/ {}] $stage], and every _w column is per um of W" \
         "# spiceinit\t[join $sizer::spice::init {, }]" \
         "# gm\tat the terminals, through the kit's source and drain resistors"
@@ -581,11 +631,15 @@ proc sizer::tables::build_one {corner name library out} {
     set folder [file join $out run [dict get $corner name] $name]
     file delete -force $folder
     file mkdir $folder
-    set deck [file join $folder sweep.spice]
-    set handle [open $deck w]
-    puts -nonewline $handle [deck $corner $name $library $width]
-    close $handle
-    check_mode [sizer::spice::run $folder $deck] $deck
+    foreach {file text} [list \
+            sweep.spice [deck $corner $name $library $width] \
+            junction.spice [junction_deck $corner $name $library $width]] {
+        set deck [file join $folder $file]
+        set handle [open $deck w]
+        puts -nonewline $handle $text
+        close $handle
+        check_mode [sizer::spice::run $folder $deck] $deck
+    }
 
     set device [device $name]
     set sign [expr {[dict get $device type] eq "p" ? -1 : 1}]
@@ -594,27 +648,39 @@ proc sizer::tables::build_one {corner name library out} {
     file mkdir [file dirname $table]
     set model sky130_fd_pr__$name
 
-    # The header holds the junction terms of every raw file, so the rows go
-    # to a file of their own first.
-    set handle [open $table.rows w]
+    # junction terms first, for the header and the checks of every row
+    set junction [dict create drain {} source {}]
+    set index 0
+    foreach vsb [dict get $grid vsb] {
+        set path [file join $folder junction$index.raw]
+        set terms [junctions [read_raw $path] $grid $sign $model $width $vsb $path]
+        dict set junction source $vsb [dict get $terms source]
+        dict for {voltage values} [dict get $terms drain] {
+            if {[dict exists $junction drain $voltage]} {
+                same_junction [dict get $junction drain $voltage] $values \
+                    "$path: the drain junction at VDB = $voltage V"
+            } else {
+                dict set junction drain $voltage $values
+            }
+        }
+        file delete $path
+        incr index
+    }
+
+    set handle [open $table.part w]
     try {
+        puts $handle [header $corner $name $library $width $junction]
         set series {}
-        set junction [dict create drain {} source {}]
         set index 0
         foreach vsb [dict get $grid vsb] {
             set path [file join $folder vsb$index.raw]
             set raw [read_raw $path]
             check_bias $raw $grid $sign $vsb $path
-            set terms [junctions $raw $grid $model $width $vsb $path]
-            dict set junction source $vsb [dict get $terms source]
-            dict for {voltage values} [dict get $terms drain] {
-                if {[dict exists $junction drain $voltage]} {
-                    same_junction [dict get $junction drain $voltage] $values \
-                        "$path: the drain junction at VDB = $voltage V"
-                } else {
-                    dict set junction drain $voltage $values
-                }
-            }
+            set finger [list \
+                [lmap vds [dict get $grid vds] {
+                    finger_junction [dict get $junction drain [format %.6g [expr {$vds + $vsb}]]] $width
+                }] \
+                [finger_junction [dict get $junction source $vsb] $width]]
             set number 0
             foreach length [dict get $grid l] {
                 incr number
@@ -622,32 +688,17 @@ proc sizer::tables::build_one {corner name library out} {
                     dict set series $number [series_resistance $raw $grid $model $number $path]
                 }
                 puts $handle [join [rows $raw $grid $model $number $vsb $length \
-                    [dict get $series $number] $width $path] \n]
+                    [dict get $series $number] $width $finger $path] \n]
             }
             file delete $path
             incr index
         }
     } on error {message options} {
         close $handle
-        file delete $table.rows
+        file delete $table.part
         return -options $options $message
     }
     close $handle
-
-    set rows [open $table.rows r]
-    set handle [open $table.part w]
-    try {
-        puts $handle [header $corner $name $library $width $junction]
-        fcopy $rows $handle
-    } on error {message options} {
-        close $handle
-        close $rows
-        file delete $table.part $table.rows
-        return -options $options $message
-    }
-    close $rows
-    close $handle
-    file delete $table.rows
     file rename -force $table.part $table
     return $table
 }

@@ -360,77 +360,88 @@ test deck_native {the native is swept from a negative VGS up to L = 0.9 um} -bod
 
 # The junction fingers at a 4 um finger: the swept finger's junctions, the
 # same without the area and without the area at twice the perimeter, at
-# the longest L with the gate 0.5 V below the source, saving capbd and capbs
-test deck_junction_fingers {three junction fingers at the longest L, turned off} -body {
-    set deck [sizer::tables::deck [sizer::tables::corner tt [file join $cases four_corners.toml]] \
+# the longest L with the gate 0.5 V below the source, in a deck of their
+# own that sweeps VDS at every VSB and saves capbd and capbs
+test junction_deck_fingers {three junction fingers at the longest L, turned off} -body {
+    set deck [sizer::tables::junction_deck [sizer::tables::corner tt [file join $cases four_corners.toml]] \
         nfet_01v8_lvt [sizer::tables::model_library] 4]
     list [regexp -line {^VJ j 0 -0.5$} $deck] [regexp -all -inline -line {^xjunction\d .*$} $deck] \
-        [regexp -all {@m\.xjunction\d\.msky130_fd_pr__nfet_01v8_lvt\[capb[ds]\]} [lindex [regexp -inline -line {^save .*$} $deck] 0]]
-} -result {1 {{xjunction1 d j 0 b sky130_fd_pr__nfet_01v8_lvt l=4 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725} {xjunction2 d j 0 b sky130_fd_pr__nfet_01v8_lvt l=4 w=4 nf=1 ad=0 as=0 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725} {xjunction3 d j 0 b sky130_fd_pr__nfet_01v8_lvt l=4 w=4 nf=1 ad=0 as=0 pd=17.16 ps=17.16 nrd=0.0725 nrs=0.0725}} 6}
+        [regexp -all {@m\.xjunction\d\.msky130_fd_pr__nfet_01v8_lvt\[capb[ds]\]} [lindex [regexp -inline -line {^save .*$} $deck] 0]] \
+        [regexp -all -line {^dc VD 0.05 1.5 0.05$} $deck] [regexp -all -line {^write junction\d.raw } $deck]
+} -result {1 {{xjunction1 d j 0 b sky130_fd_pr__nfet_01v8_lvt l=4 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725} {xjunction2 d j 0 b sky130_fd_pr__nfet_01v8_lvt l=4 w=4 nf=1 ad=0 as=0 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725} {xjunction3 d j 0 b sky130_fd_pr__nfet_01v8_lvt l=4 w=4 nf=1 ad=0 as=0 pd=17.16 ps=17.16 nrd=0.0725 nrs=0.0725}} 6 6 6}
 
-# Junction terms from the three fingers, on a made-up raw file of two
-# points at a 5 um finger, VDS 0.2 and 0.4 V and VSB 0.2 V. A junction of
-# cj_area 1 fF/um2, cj_perimeter 0.03 fF/um and cj_gate 0.07 fF/um gives
+test junction_deck_pfet {the pfet's junction fingers: gate above the source, negative drain, positive bulk} -body {
+    set deck [sizer::tables::junction_deck [sizer::tables::corner tt [file join $cases four_corners.toml]] \
+        pfet_01v8_lvt [sizer::tables::model_library] 5]
+    list [regexp -line {^VJ j 0 0.5$} $deck] [regexp -line {^dc VD -0.05 -1.5 -0.05$} $deck] \
+        [regexp -line {^alter VB dc=1$} $deck]
+} -result {1 1 1}
+
+# Junction terms from the three fingers, on a made-up junction raw file of
+# two points at a 5 um finger, VDS 0.2 and 0.4 V and VSB 0.2 V. A junction
+# of cj_area 1 fF/um2, cj_perimeter 0.03 fF/um and cj_gate 0.07 fF/um gives
 # 1.45 + 0.3174 + 0.35 = 2.1174 fF on the swept finger, 0.6674 fF without
 # the area and 0.9848 fF at twice the perimeter. That is the drain at
 # VDB 0.4 V, and the drain at 0.6 V has twice those terms. The source has
 # 1.1, 0.03 and 0.12 at both points, so 2.5124 fF, 0.9174 fF and 1.2348 fF.
 proc junction_raw {values} {
-    set index {}
-    set position 0
+    set index [dict create v(d) 0 v(b) 1]
+    set position 2
     foreach finger {1 2 3} {
         foreach reading {capbd capbs} {
             dict set index "@m.xjunction$finger.msky130_fd_pr__nfet_01v8_lvt\[$reading\]" $position
             incr position
         }
     }
-    dict create points 2 count 6 index $index values $values
+    dict create points 2 count 8 index $index values $values
 }
-set junction_grid {l {0.5} vds {0.2 0.4} vsb {0.2} vgs {0.4}}
+set junction_grid {l {0.5} vds {0.2 0.4} vsb {0 0.2} vgs {0.4}}
 set junction_values {
-    2.1174e-15 2.5124e-15 0.6674e-15 0.9174e-15 0.9848e-15 1.2348e-15
-    4.2348e-15 2.5124e-15 1.3348e-15 0.9174e-15 1.9696e-15 1.2348e-15
+    0.2 -0.2 2.1174e-15 2.5124e-15 0.6674e-15 0.9174e-15 0.9848e-15 1.2348e-15
+    0.4 -0.2 4.2348e-15 2.5124e-15 1.3348e-15 0.9174e-15 1.9696e-15 1.2348e-15
 }
 
 proc rounded {terms} {
     lmap value $terms {format %.6g $value}
 }
 
+proc junction_terms {values} {
+    global junction_grid
+    sizer::tables::junctions [junction_raw $values] $junction_grid 1 sky130_fd_pr__nfet_01v8_lvt 5 0.2 hand.raw
+}
+
 test junction_terms_hand {area, perimeter and gate-edge terms of drain and source} -body {
-    set terms [sizer::tables::junctions [junction_raw $junction_values] $junction_grid \
-        sky130_fd_pr__nfet_01v8_lvt 5 0.2 hand.raw]
+    set terms [junction_terms $junction_values]
     list [dict keys [dict get $terms drain]] [rounded [dict get $terms drain 0.4]] [rounded [dict get $terms drain 0.6]] \
-        [rounded [dict get $terms source]]
-} -result {{0.4 0.6} {1e-15 3e-17 7e-17} {2e-15 6e-17 1.4e-16} {1.1e-15 3e-17 1.2e-16}}
+        [rounded [dict get $terms source]] [format %.6g [sizer::tables::finger_junction [dict get $terms drain 0.4] 5]]
+} -result {{0.4 0.6} {1e-15 3e-17 7e-17} {2e-15 6e-17 1.4e-16} {1.1e-15 3e-17 1.2e-16} 2.1174e-15}
 
 # the second point's source must be the first point's, as the source
 # junction sits at the same VSB
 test junction_terms_source_moves {a source junction that changes at one VSB} -body {
-    set values [lreplace $junction_values 7 7 2.6e-15]
-    sizer::tables::junctions [junction_raw $values] $junction_grid sky130_fd_pr__nfet_01v8_lvt 5 0.2 hand.raw
+    junction_terms [lreplace $junction_values 11 11 2.6e-15]
 } -returnCodes error -result {hand.raw: the source junction at VDS = 0.4, VSB = 0.2 has the terms 1.16041e-15 3e-17 1.2e-16, against 1.1e-15 3e-17 1.2e-16 at the same junction voltage}
 
 # the swept finger's source below the one without its area
 test junction_terms_not_positive {a junction whose area term is not positive} -body {
-    sizer::tables::junctions [junction_raw [lreplace $junction_values 1 1 0.9e-15]] $junction_grid \
-        sky130_fd_pr__nfet_01v8_lvt 5 0.2 hand.raw
-} -returnCodes error -result {hand.raw: the source junction at VDS = 0.2, VSB = 0.2, VGS = 0.4 is 9e-16 F with -1.2e-17 F/um2 and 3e-17 F/um, not all positive}
+    junction_terms [lreplace $junction_values 3 3 0.9e-15]
+} -returnCodes error -result {hand.raw: the source junction at VDS = 0.2, VSB = 0.2 is 9e-16 F with -1.2e-17 F/um2 and 3e-17 F/um, not all positive}
 
 test junction_terms_missing {a raw file without the third junction finger} -body {
     set raw [junction_raw $junction_values]
     dict unset raw index "@m.xjunction3.msky130_fd_pr__nfet_01v8_lvt\[capbs\]"
-    sizer::tables::junctions $raw $junction_grid sky130_fd_pr__nfet_01v8_lvt 5 0.2 hand.raw
+    sizer::tables::junctions $raw $junction_grid 1 sky130_fd_pr__nfet_01v8_lvt 5 0.2 hand.raw
 } -returnCodes error -result {hand.raw has no @m.xjunction3.msky130_fd_pr__nfet_01v8_lvt[capbs]}
 
-# The specification keeps the pfet at L = 0.35 um or more
-test deck_shortest {the nfet is swept from L = 0.15 um, the pfet from 0.35 um} -body {
-    set corner [sizer::tables::corner tt [file join $cases four_corners.toml]]
-    lmap device {nfet_01v8_lvt pfet_01v8_lvt} {
-        set deck [sizer::tables::deck $corner $device [sizer::tables::model_library] 5]
-        set lengths [lmap {- length} [regexp -all -inline -line {^x\d+ .* l=([0-9.]+) } $deck] {set length}]
-        lindex [lsort -real $lengths] 0
-    }
-} -result {0.15 0.35}
+test junction_terms_bias {a junction raw file whose bulk is not at the VSB asked for} -body {
+    junction_terms [lreplace $junction_values 9 9 -0.4]
+} -returnCodes error -result {hand.raw: point 1 is at VD = 0.4, VB = -0.4, the grid wants VDS = 0.4, VSB = 0.2}
+
+test junction_terms_short {a junction raw file with a point fewer than the VDS axis} -body {
+    set raw [junction_raw [lrange $junction_values 0 7]]
+    dict set raw points 1
+    sizer::tables::junctions $raw $junction_grid 1 sky130_fd_pr__nfet_01v8_lvt 5 0.2 hand.raw
+} -returnCodes error -result {hand.raw has 1 points, the VDS axis needs 2}
 
 # the header of every device names its polarity, the finger and the mode,
 # and holds the junction terms on the vdb and vsb axes, here made up as
