@@ -55,15 +55,28 @@ From one unit we take
 
 - g_m, the input device's gm,
 - c_i, the input device's C_gg,
-- c_M, the drain capacitance C_dd of the two output cascodes,
 - r_o, the cascoded resistances up and down in parallel,
 - K_th, the thermal noise factor (below).
 
-N units give g_m N, C_i = N c_i, C_M = N c_M and R_o = r_o/N. The DC gain
-g_m r_o does not depend on N. A booster with loop gain A_b multiplies the
-cascode's g_m + g_mb by 1 + A_b. The gain is held over the swing (design
-review S2): it is computed with the outputs at VCM and at VCM ± ``swing``,
-where one cascode has 0.28 V less V_DS, and the least of the three counts.
+N units give g_m N, C_i = N c_i and R_o = r_o/N. The DC gain g_m r_o does
+not depend on N.
+
+C_M, the drain capacitance C_dd of the two output cascodes, depends on how
+each device is drawn at that N. Every role is one device a side of N times
+the unit's width, as ``xschem/ota.roles`` has it, in ceil(W / finger_width)
+fingers, as the schematic writer draws it. Its C_dd is the table's cdd_w
+times W plus the drain junction of the diffusions that xschem's symbols
+give those fingers, ad cj_area + pd cj_perimeter + W cj_gate with the
+table's junction terms at the device's VDB ("Device tables", section
+Junctions). C_db and C_sb are built the same way, C_sb with the source
+junction at V_SB. Neighbouring fingers share their drains and sources, so a
+drawn device has about half the drain junction of as many single fingers,
+and C_M is no longer exactly N times that of one unit.
+
+A booster with loop gain A_b multiplies the cascode's g_m + g_mb by
+1 + A_b. The gain is held over the swing (design review S2): it is computed
+with the outputs at VCM and at VCM ± ``swing``, where one cascode has
+0.28 V less V_DS, and the least of the three counts.
 
 The swing is the smaller of the two distances from VCM to where a cascode
 reaches its V_dsat plus the headroom, with its rail device at its own V_DS.
@@ -92,9 +105,12 @@ tau N g_m C_f = (A + N c_i)(B + N c_M) - C_f². Its derivative in N vanishes at
 
    N* = sqrt((A B - C_f²) / (c_i c_M))
 
-which is the note's sqrt(AB/(c_i c_M)) less the C_f² term. tau is K/N + P N
-plus a constant, which is symmetric in ln N about N*. The curve is flat near
-the optimum, so a grid point close to N* in ln N gives almost the least tau.
+which is the note's sqrt(AB/(c_i c_M)) less the C_f² term, with c_M the
+cascodes' C_dd a unit. tau is K/N + P N plus a constant, which is symmetric
+in ln N about N*. The curve is flat near the optimum, so a grid point close
+to N* in ln N gives almost the least tau. The drawn junctions make C_M a
+little less than linear in N, so the formula is a guide, and the sizer
+finds N* on its grid.
 
 The load of a following stage
 -----------------------------
@@ -119,7 +135,9 @@ within the track time:
    R_on C_sum <= t_track / ln(G / track_error),  C_sum = C_s + C_f + C_i + C_k
 
 With 23 ns of track and 0.01% of R that is 2.17 ns. C_sum holds the switch's
-own drain, so the width is W = r C_0 / (t - r c) with r and c per um, and the
+own drain, one finger with the junction 0.29 W cj_area + 2 (W + 0.29)
+cj_perimeter + W cj_gate, which is c per um and the perimeter of the two
+ends in C_0. The width is W = r C_0 / (t - r c) with r and c per um, and the
 widest of the corners is drawn. The switch is sized again at every N, because
 C_i moves its load. For this NMOS only the nfet's corner, the temperature and
 VDD matter, and the CI corners hold the slow nfet at 1.3 V at both ends of
@@ -156,9 +174,13 @@ omega_f tau >= 3 with
 
    omega_f = g_m,cas (1 + g_mb/g_m) / (C_dd,input + C_dd,folding + C_gs,cas + C_sb,cas)
 
-The tables hold no source junction, so the cascode's drain junction, of the
-same area, stands in for C_sb. omega_f does not depend on N, and tau is taken
-at the drawn N.
+Each drain and source is taken with its junction as drawn, and C_sb,cas with
+the cascode's own source junction at its V_SB. Until commit 2b8bef1 the
+cascode's drain junction stood in for it, which no longer holds with drawn
+fingers: at an even nf the source has one strip more than the drain, and it
+sits at the rail device's V_DS of 0.2 V, where a junction is larger than at
+the drain's VDB. omega_f depends on N only through the junctions, and it
+and tau are taken at the drawn N.
 
 Noise
 -----
@@ -300,7 +322,8 @@ Sizing the stage
 ----------------
 
 The results below are from ``sizer size`` and ``sizer predict`` on
-``sizer/stages/mdac4.tcl`` at commit 183bcd7, with the device tables of
+``sizer/stages/mdac4.tcl`` at commit 183bcd7, before the drawn junctions
+(the end of this section gives what they change), with the device tables of
 ``make tables`` (swept under hsa, four corners, nfet_01v8_lvt from
 L = 0.15 um). The stage file tries 144 NMOS-input units: input gm/ID of 15,
 18 and 21, input L of 0.15 um, 0.18 um, 0.25 um and 0.35 um, booster loop
@@ -388,6 +411,40 @@ checks. At ss_hot the drawn NMOS pair has 1.33 times the g_m of that PMOS
 pair (8.98 mS against 6.74 mS) with a fifth of its C_i (0.110 pF against
 0.580 pF), so the same budget settles 1.9 times faster.
 
+With the drawn junctions (``make build/sizer/predictions.tsv`` at commit
+f5e365c, tables rebuilt), the drains of the cascodes and of the folding
+sources shrink, and 71 units pass instead of 59. The folding pole no longer
+stops the units with a branch of 0.3, but for the input at gm/ID 21 and
+L = 0.15 um with 5.4 um units (2.96/tau at tt with boosters of 100). The
+sizer now chooses the same unit as before with a branch of 0.3 instead of
+0.4, at N = 61.54 instead of 57.14, both the most that 1.6 mA allows. The
+unit drawn in ``xschem/ota.sch`` is still the one above, because ``make
+sizes`` has not been run for the new choice.
+
+=====================  ===========  ===========  ===========  ===========
+At ss_hot              Branch 0.4,  Branch 0.4,  Branch 0.3,  Branch 0.3,
+                       before       after        before       after
+=====================  ===========  ===========  ===========  ===========
+N                      57.14        57.14        61.54        61.54
+C_M                    0.374 pF     0.244 pF     0.302 pF     0.197 pF
+Folding node           1.556 pF     1.222 pF
+tau                    1.459 ns     1.379 ns     1.321 ns     1.261 ns
+Pole times tau         3.4          4.0          2.7          3.3
+Result                 chosen       passes       fails pole   chosen
+=====================  ===========  ===========  ===========  ===========
+
+The rows of the branch-0.3 unit after the change are ``sizer size``'s own
+printout. Its figures before, and C_M and the folding node of the
+branch-0.4 unit after, come from one-off stage files that hold only that
+unit (not kept in the repository), run with the code and tables of commit
+ee2e859 and of commit f5e365c. At ss_hot the branch-0.4 unit's folding node
+holds 46 fF of the pair's drain, 481 fF of the folding sources' drains,
+432 fF of the cascode's C_gs and 262 fF of its C_sb, of which 196 fF is its
+source junction. Its drawn drain junction, which stood in before, is
+159 fF. ``build/sizer/predictions.tsv`` now holds the branch-0.3 unit at
+N = 61.54 (tau 1.011 ns at tt and 1.261 ns at ss_hot, against 1.168 ns and
+1.459 ns before).
+
 Latch counts
 ------------
 
@@ -444,7 +501,13 @@ What the model leaves out
 - The reset switch's narrow width is looked up in tables swept at the stage's
   finger width, and its on resistance is the chord at 50 mV. The series
   resistance of the bottom-plate input switches is not in the track check.
-- The cascode's source junction is taken equal to its drain junction.
+- Each role is drawn as one device a side, as ``xschem/ota.roles`` has it.
+  A role split into several instances would have more junction. The reset
+  switch is taken as one finger.
+- The junction terms are found at the finger width, so a drawn finger of
+  another width is off by its effective width's edge (about 0.05 um of W a
+  finger for nfet_01v8_lvt), and the drain junction is taken at the
+  terminal voltage, without the drop across the diffusion resistor.
 - Flicker noise and the noise of the cascodes, the tail, the common-mode
   feedback and the references.
 - Common-mode feedback capacitance at the output, unless it is counted into
@@ -485,6 +548,23 @@ and on the device tables). The worst-corner picks are tested with unequal
 values at two corners in both orders, and every check has a case just past its
 limit. The sign-off fault ``gtau_without_ci`` removes C_i from G_tau and must
 fail the hand-calculated G_tau test.
+
+The drawn junctions have hand cases of their own in
+``tests/sizer_model.test``. A device of 5 um a unit with the terms
+cj_area 1 fF/um², cj_perimeter 0.03 fF/um and cj_gate 0.07 fF/um on the
+drain (1.1 fF/um², 0.03 fF/um and 0.12 fF/um on the source) has a drain
+junction of 2.1174 fF at nf = 1, 2.4674 fF at nf = 2, 9.5196 fF at nf = 7
+and 9.8696 fF at nf = 8, and a source junction of 2.5124 fF, 5.0248 fF,
+11.8496 fF and 14.362 fF. A drawn finger keeps int((nf+1)/2)/nf of a single
+finger's drain area and perimeter and int((nf+2)/2)/nf of its source's
+(1/2 and 5/8 at nf = 8, 4/7 for both at nf = 7). The fingers are tested
+just below, at and above a whole number of fingers, the folding pole of
+eight such units is 1.243795e10 rad/s, and the reset switch's drain with
+these terms is 2.42 fF/um and 0.0174 fF at the ends of the strip. A missing
+or garbled term, a negative area term, nf of 0 or 2.5 and an N or finger
+width of 0 fail with a clear error. ``tests/sizer_tables_ac.test`` holds the
+sizer's C_dd, C_db and C_sb against simulation ("Device tables", section
+Second simulation).
 
 .. figure:: figures/tau_vs_n.png
 

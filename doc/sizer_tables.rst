@@ -37,7 +37,8 @@ divided by that width. The junctions and diffusion squares are the ones that
 xschem's sky130 symbols write for one finger: ad = as = 0.29 W,
 pd = ps = 2 (W + 0.29) and nrd = nrs = 0.29/W. The model's own default,
 nrd = nrs = 0.14/W, would give about half the diffusion resistance that the
-schematics see.
+schematics see. The drain and source columns leave the junctions out,
+because the junctions depend on how the device is drawn (see Junctions).
 
 The sweeps run under ngspice's ``ngbehavior=hsa``, which the kit's spinit
 sets and under which sign-off and every bench run the models.
@@ -78,7 +79,7 @@ L = 0.9 um because the kit has no model bin for it beyond 0.908 um.
 The nfet_01v8_lvt table has 523,260 rows, the pfet's 343,800 and the
 native's 207,900. With every row the sweep records ID, gm, gds, gmbs, vth,
 vdsat, the core's own vgs and vds, the intrinsic capacitances and the
-overlap and junction capacitances of every instance.
+overlap capacitances of every instance.
 
 Every sweep starts far enough below threshold that gm/ID has levelled off.
 In the kit's models gm/ID only rises as VGS falls, towards its
@@ -109,7 +110,13 @@ is written under a temporary name and renamed when it is complete.
 ``rm -rf build/tables; taskset -c 0,1 make tables`` took 74.6 s and 71.8 s
 at commit 2f31f90, and 93.9 s at commit 58ea53b, where VSB reaches 1.0 V,
 inside the three minutes allowed for the tables. Most of it is the
-nfet_01v8_lvt runs, with 17 lengths of 171 VGS points each.
+nfet_01v8_lvt runs, with 17 lengths of 171 VGS points each. With the
+junction runs of commit f5e365c, ``rm -rf build/tables; taskset -c 4,5 make
+tables`` took 148.7 s. ``taskset -c 4,5 tclsh sizer/bin/sizer tables -jobs
+2`` on an export of commit ee2e859, before the junction runs, took 136.8 s
+ten minutes earlier and 154.1 s right after, on the same two cores while
+other jobs used the rest of the machine, so the junction runs cost less
+than that spread.
 
 Short channels
 --------------
@@ -165,9 +172,11 @@ Reading ngspice
 
 ngspice reports the BSIM4 capacitances of the intrinsic device only, as
 cXY = dQX/dVY, so every off-diagonal one is negative. The overlap
-capacitances (cgso, cgdo, cgbo) and the drain junction (capbd) are separate
-readings. The table combines them as follows, and every result must be
-positive or the build stops.
+capacitances (cgso, cgdo, cgbo) are separate readings, and so are the
+junctions (capbd, capbs), which the table keeps apart. The table combines
+the readings as follows. Every gate column must be positive, and so must
+the drain and source columns with the swept finger's own junctions added,
+or the build stops.
 
 ======  ==================================  ===================================
 Column  From the ngspice readings           Meaning
@@ -175,8 +184,9 @@ Column  From the ngspice readings           Meaning
 cgg_w   cgg + cgso + cgdo + cgbo            gate to everything
 cgs_w   -cgs + cgso                         gate to source
 cgd_w   -cgd + cgdo                         gate to drain (Miller)
-cdd_w   cdd + cgdo + capbd                  drain to everything
-cdb_w   -cdb + capbd                        drain to bulk
+cdd_w   cdd + cgdo                          drain to everything, no junction
+cdb_w   -cdb                                drain to bulk, no junction
+csb_w   -csb                                source to bulk, no junction
 ======  ==================================  ===================================
 
 The kit's devices also carry source and drain diffusion resistors outside
@@ -191,6 +201,52 @@ because the terminal gds and gmbs share that divisor. fT is
 gm / (2 pi Cgg) with the terminal gm and the total Cgg. ID, vth and vdsat
 come from BSIM4 as they are, in the nfet's sense for the pfet, so vth is
 positive for an enhancement device and negative for the native at short L.
+
+Junctions
+---------
+
+The drain and source junctions of a drawn device depend on how its fingers
+share their diffusions. xschem's sky130 symbols give a device of width W in
+nf fingers int((nf + 1)/2) drain strips and int((nf + 2)/2) source strips,
+each W/nf wide and 0.29 um long, and count every strip's perimeter whole:
+
+.. code-block:: none
+
+   ad = int((nf+1)/2) (W/nf) 0.29      pd = 2 int((nf+1)/2) (W/nf + 0.29)
+   as = int((nf+2)/2) (W/nf) 0.29      ps = 2 int((nf+2)/2) (W/nf + 0.29)
+
+A finger of an nf = 8 device therefore has half the drain area and
+perimeter of the table's single finger, and int((nf+1)/2)/nf in general.
+Scaling the single finger's junction by that share is not enough, because
+BSIM4 (permod = 1) splits the perimeter into the gate edge, which every
+finger keeps whole, and the rest: a junction is ad C_j + (pd - W) C_jsw +
+W C_jswg. In the kit's nfet_01v8_lvt the gate edge (cjswgs 0.180 fF/um) is
+5.6 times the rest of the sidewall (cjsws 0.032 fF/um), and in the pfet
+2.6 times. We write a junction as
+
+.. code-block:: none
+
+   C_junction = ad cj_area + pd cj_perimeter + W cj_gate
+
+so that the drawn ad, pd and W enter as xschem writes them, and
+cj_gate = C_jswg - C_jsw corrects the gate edge (it is negative for the
+native, whose gate edge is the smaller). Each table run holds three more
+fingers at the finger width and the longest L, turned off with the gate
+0.5 V below the source (above it for the pfet): the swept finger's
+geometry, the same without its area, and that at twice the perimeter.
+Their capbd and capbs give the three terms of the drain and the source
+exactly. They run in a deck of their own (``junction.spice``), swept over
+VDS at every VSB, because a junction depends on its own voltage alone. The
+terms of the drain are kept at every VDB = VDS + VSB of the grid (0.05 V to
+2.5 V) and those of the source at every VSB, in the header, and the build
+stops if the source's terms change with VDS or the drain's differ between
+two points of the same VDB by more than 1e-6. With the gate on the source
+the native conducts, and in a trial its source junction moved with VDS by
+a few parts in a million, which that check stopped.
+
+The sizer builds C_dd, C_db and C_sb of every device from its own drawn nf
+("Sizer: equations, choice of N and the schematic writer", section The unit
+amplifier).
 
 Table format
 ------------
@@ -211,11 +267,19 @@ temp        temperature
 vdd         the corner's supply, which the sweep does not use
 passives    the corner's res and cap, which FET tables do not depend on
 instance    W, nf, junctions, nrd and nrs of the swept device
+junction    how the junction terms were found, and that the drain and
+            source columns leave the junctions out
 width       the finger width and the stage file it was read from
 spiceinit   the start-up lines of the run folder (hsa, one thread)
 gm          where gm is taken
 l, vds,     every grid value of that axis
 vsb, vgs
+vdb         every VDS + VSB of the grid, the axis of the drain's
+            junction terms
+``cjd_*``   the drain's junction terms cjd_area, cjd_perimeter and
+            cjd_gate at every vdb, in F/um2, F/um and F/um
+``cjs_*``   the source's junction terms cjs_area, cjs_perimeter and
+            cjs_gate at every vsb
 order       the row order, VGS fastest, then VDS, then L, then VSB
 units       the unit of every column
 ==========  ===========================================================
@@ -241,6 +305,7 @@ cgs_w     F/um
 cgd_w     F/um
 cdd_w     F/um
 cdb_w     F/um
+csb_w     F/um
 ========  =======  ==============================================
 
 Look-up
@@ -252,9 +317,12 @@ Look-up
 
 returns QUANTITY at L (um), VDS and VSB (V, magnitudes for the pfet), where
 BY is ``gm_id`` (VALUE in 1/V) or ``vgs`` (VALUE in V). QUANTITY is one of the
-table's columns from ``id_w`` to ``cdb_w``, or ``vgs``. For example, the
-Cgg per width of an nfet_01v8_lvt input device at L = 0.5 um, VDS = 0.6 V,
-VSB = 0.2 V and gm/ID = 12 at tt is
+table's columns from ``id_w`` to ``csb_w``, ``vgs`` or a junction term
+(``cjd_area`` to ``cjs_gate``). A junction term is interpolated linearly in
+VDB = VDS + VSB for the drain and in VSB for the source, and BY and VALUE do
+not change it, but L, VDS and VSB must still lie in the table. For example,
+the Cgg per width of an nfet_01v8_lvt input device at L = 0.5 um,
+VDS = 0.6 V, VSB = 0.2 V and gm/ID = 12 at tt is
 
 .. code-block:: tcl
 
@@ -275,8 +343,11 @@ range, and so is a gm/ID above the peak or below the least value of any of
 the columns used. Nothing is clamped. A missing table, an unknown corner or
 device, an unknown quantity and a table that fails its checks are errors too.
 A table fails when a header key is missing or given twice, an axis is not a
-rising list of finite numbers, the corner or device differs from the one
-asked for, the polarity is not the device's, the column names differ, a row
+rising list of finite numbers, the vdb axis does not reach from the least
+VDS to the greatest VDS + VSB, a junction term has not one value for every
+point of its axis or is not a finite number (above zero, but for the gate
+terms), the corner or device differs from the one asked for, the polarity
+is not the device's, the column names differ, a row
 has the wrong number of fields, any value is not a finite number, or a row
 is missing or out of place. Every one of these errors names the file and the
 line, and a missing key is reported at the last line of the header.
@@ -286,29 +357,29 @@ Second simulation
 
 ``tests/sizer_tables_ac.test`` compares the tt tables with ngspice runs in one
 deck that loads the whole model section and runs under hsa through
-``sizer::spice::run``. Each device is simulated twice at one point, once as
-the table's single finger and once with eight fingers of the same width
-(W = 40 um, nf = 8) whose ad, as, pd, ps, nrd and nrs are the expressions of
-the kit's xschem symbol, copied unchanged, as a schematic netlist carries
-them. Every instance is biased from a source at 0.3 V (nfet) or 1.2 V (pfet)
-instead of ground and takes VGS from the table at gm/ID = 12. Capacitances
-come from the imaginary part of terminal currents at 1 MHz with one terminal
-driven at a time: Cgg from the gate current with the gate driven, Cgd from
-the gate current with the drain driven (the Miller current), Cgs the same
-with the source driven, Cdd from the drain current with the drain driven and
-Cdb from the drain current with the bulk driven. gm, gds and gmbs come from
-.op runs with VGS, VDS or VSB moved by 1 mV either way, ID from the .op
-itself, and fT from that gm and Cgg.
+``sizer::spice::run``. Each device is simulated three times at one point,
+once as the table's single finger and once each with seven and eight
+fingers of the same width (W = 35 um and 40 um) whose ad, as, pd, ps, nrd
+and nrs are the expressions of the kit's xschem symbol, copied unchanged,
+as a schematic netlist carries them. Every instance is biased from a source
+at 0.3 V (nfet) or 1.2 V (pfet) instead of ground and takes VGS from the
+table at gm/ID = 12. Capacitances come from the imaginary part of terminal
+currents at 1 MHz with one terminal driven at a time: Cgg from the gate
+current with the gate driven, Cgd from the gate current with the drain
+driven (the Miller current), Cgs the same with the source driven, Cdd from
+the drain current with the drain driven, and Cdb and Csb from the drain and
+source currents with the bulk driven. gm, gds and gmbs come from .op runs
+with VGS, VDS or VSB moved by 1 mV either way, ID from the .op itself, and
+fT from that gm and Cgg. The deck prints its figures into a file of its run
+folder, because ngspice's warnings on stderr can break into a line of its
+output.
 
-The single finger must agree within 5% for the capacitances and fT, 1% for
-gm/ID and ID/W and 3% for gm/gds and gmb/gm. The eight fingers must agree
-within 2% for ID/W, gm/ID, gm/gds, gmb/gm, Cgg, Cgs, Cgd and fT. Their
-drains and sources are shared between neighbouring fingers (ad is
-4 x 5 um x 0.29 against 8 x 5 um x 0.29 for eight single fingers), so the
-drain junction per width is far below the table's, and Cdd and Cdb are only
-held below the table's values. The figures below are from
-``tclsh tests/all.tcl sizer_tables_ac`` at commit 202bf03, and the error is
-table against simulation.
+The single finger must agree within 5% for the gate capacitances and fT,
+1% for gm/ID and ID/W and 3% for gm/gds and gmb/gm. The eight fingers must
+agree within 2% for ID/W, gm/ID, gm/gds, gmb/gm, Cgg, Cgs, Cgd and fT. The
+figures below are from ``tclsh tests/all.tcl sizer_tables_ac`` at commit
+202bf03, and came out the same at commit f5e365c. The error is table
+against simulation.
 
 ==============  ==========  =========  ==========  ==========  ========  ========
 Device          Point       Quantity   Table       nf = 1      Error     nf = 8
@@ -316,8 +387,6 @@ Device          Point       Quantity   Table       nf = 1      Error     nf = 8
 nfet_01v8_lvt   L 0.5 um,   Cgg/W      3.013 fF    2.991 fF    +0.73%    +0.73%
                 VDS 0.6 V,  Cgd/W      0.2612 fF   0.2615 fF   -0.12%    -0.12%
                 VSB 0.2 V   Cgs/W      2.497 fF    2.472 fF    +1.04%    +1.04%
-                            Cdd/W      0.6582 fF   0.6584 fF   -0.04%    +32.6%
-                            Cdb/W      0.5395 fF   0.5487 fF   -1.68%    +37.4%
                             gm/ID      12          11.996      +0.03%    +0.02%
                             ID/W       6.149 uA    6.144 uA    +0.09%    +0.09%
                             gm/gds     72.15       72.26       -0.15%    +0.32%
@@ -326,8 +395,6 @@ nfet_01v8_lvt   L 0.5 um,   Cgg/W      3.013 fF    2.991 fF    +0.73%    +0.73%
 pfet_01v8_lvt   L 0.5 um,   Cgg/W      1.612 fF    1.608 fF    +0.26%    +0.26%
                 VDS 0.6 V,  Cgd/W      0.02021 fF  0.02040 fF  -0.93%    -0.93%
                 VSB 0.2 V   Cgs/W      0.9522 fF   0.9470 fF   +0.55%    +0.55%
-                            Cdd/W      0.4347 fF   0.4346 fF   +0.01%    +61.3%
-                            Cdb/W      0.5062 fF   0.5100 fF   -0.75%    +46.5%
                             gm/ID      12          12.000      -0.00%    -0.00%
                             ID/W       0.8255 uA   0.8253 uA   +0.03%    +0.03%
                             gm/gds     22.08       22.08       -0.01%    -0.01%
@@ -336,8 +403,6 @@ pfet_01v8_lvt   L 0.5 um,   Cgg/W      1.612 fF    1.608 fF    +0.26%    +0.26%
 nfet_03v3_nvt   L 0.6 um,   Cgg/W      1.408 fF    1.403 fF    +0.33%    +0.25%
                 VDS 0.6 V,  Cgd/W      0.2723 fF   0.2728 fF   -0.17%    -0.17%
                 VSB 0.2 V   Cgs/W      1.031 fF    1.025 fF    +0.58%    +0.45%
-                            Cdd/W      0.5839 fF   0.5835 fF   +0.06%    +47.1%
-                            Cdb/W      0.3605 fF   0.3644 fF   -1.09%    +102%
                             gm/ID      12          11.996      +0.03%    +0.54%
                             ID/W       3.862 uA    3.859 uA    +0.08%    -1.19%
                             gm/gds     10.27       10.26       +0.05%    +0.15%
@@ -346,12 +411,43 @@ nfet_03v3_nvt   L 0.6 um,   Cgg/W      1.408 fF    1.403 fF    +0.33%    +0.25%
 ==============  ==========  =========  ==========  ==========  ========  ========
 
 Per width means per um of W. The low-threshold devices read the same at
-nf = 8 as at nf = 1 for everything but the drain junction. The native's
+nf = 8 as at nf = 1 for everything but the junctions. The native's
 threshold shift in the kit has terms in 1/W of the whole device, so its
 nf = 8 device draws 1.2% more current than eight single fingers would. With
 the core's gm instead of the terminal gm, gm/ID would come out 1.2% high for
 nfet_01v8_lvt at this point, which the 1% limit catches. The pfet's Cgd is
 small because its overlap capacitance is 20 aF/um in the kit.
+
+Cdd, Cdb and Csb are held to the sizer's figures for the device as drawn
+(``sizer::model::drawn``): the table's columns without junctions and the
+junction terms at the drawn ad, as, pd and ps, within 5% at nf = 1, 7 and 8.
+The table below gives the error, sizer against simulation, from ``tclsh
+tests/all.tcl sizer_tables_ac`` at commit f5e365c. The last column is the
+table's Cdd and Cdb of the single finger against the eight fingers, as the
+sizer took them before (commit 202bf03).
+
+==============  ========  =========  ========  ========  ========  ============
+Device          Quantity  Sizer,     nf = 1    nf = 7    nf = 8    Before,
+                          nf = 8                                   nf = 8
+==============  ========  =========  ========  ========  ========  ============
+nfet_01v8_lvt   Cdd/W     0.4951 fF  -0.05%    -0.27%    -0.29%    +32.6%
+                Cdb/W     0.3764 fF  -1.70%    -3.56%    -4.13%    +37.4%
+                Csb/W     0.5713 fF  +1.88%    +3.49%    +3.65%
+pfet_01v8_lvt   Cdd/W     0.2692 fF  -0.00%    -0.08%    -0.10%    +61.3%
+                Cdb/W     0.3407 fF  -0.76%    -1.23%    -1.42%    +46.5%
+                Csb/W     0.5053 fF  +0.78%    +1.18%    +1.21%
+nfet_03v3_nvt   Cdd/W     0.3968 fF  +0.05%    -0.06%    -0.07%    +47.1%
+                Cdb/W     0.1733 fF  -1.10%    -2.38%    -3.03%    +102%
+                Csb/W     0.2718 fF  +1.19%    +2.31%    +2.35%
+==============  ========  =========  ========  ========  ========  ============
+
+Cdd, which the sizer's C_M and folding node take, agrees within 0.3%. Cdb
+and Csb stand off by up to 4% in opposite directions, more at eight fingers
+than at one. The junctions are not the cause: the sizer's drain junction of
+the eight-finger nfet_01v8_lvt equals the capbd that ngspice's .op reports
+for it (9.319 fF at VDB = 0.8 V, in a one-off deck not kept in the
+repository), so the .op's intrinsic cdb and csb and the bulk-driven AC
+currents differ, for a reason not found yet.
 
 nfet_01v8_lvt is also simulated as a single finger at L = 0.15 um and just
 below the bin edges, at 0.17999 and 0.24999 um, with VDS = 0.6 V,
@@ -403,9 +499,12 @@ allows 3%.
 every corner of the limits file, and checks that gm/ID stays below q/kT at
 the corner's temperature and reaches at least half of it, that every
 capacitance, ID/W and fT is positive, and that the header records the
-stage's finger width, nrd and nrs of 0.29/W and hsa. At tt it also checks
-that every sweep starts where gm/ID has levelled off and that every L
-reaches gm/ID = 25, as given under Sweep.
+stage's finger width, nrd and nrs of 0.29/W and hsa. The kit gives drain
+and source junctions the same law, so the drain's terms at VDB = v must be
+the source's at VSB = v within 1e-4, and the swept finger's junction must
+be positive on both sides. At tt it also checks that every sweep starts
+where gm/ID has levelled off and that every L reaches gm/ID = 25, as given
+under Sweep.
 
 Figures
 -------
