@@ -38,11 +38,18 @@ namespace eval sizer::tables {
     variable vds {0.05 1.5 0.05}
     variable vsb {0 1.0 0.2}
 
-    variable quantities {id_w gm_id gm_gds gmb_gm vth vdsat ft cgg_w cgs_w cgd_w cdd_w cdb_w}
-    variable columns [concat {l vds vsb vgs} $quantities]
+    variable quantities {id_w gm_id gm_gds gmb_gm vth vdsat ft cgg_w cgs_w cgd_w cdd_w cdb_w csb_w}
+    variable columns [list l vds vsb vgs {*}$quantities]
 
-    # device parameters read from ngspice at every point
-    variable readings {id gm gds gmbs vth vdsat vgs vds cgg cgs cgd cdd cdb cgso cgdo cgbo capbd}
+    # Junction terms in the header: the drain's at every VDB of the grid and
+    # the source's at every VSB, per um2 of diffusion, per um of perimeter
+    # and per um of W
+    variable junction_terms {cjd_area cjd_perimeter cjd_gate cjs_area cjs_perimeter cjs_gate}
+
+    # device parameters read from ngspice at every point, and from the
+    # junction fingers
+    variable readings {id gm gds gmbs vth vdsat vgs vds cgg cgs cgd cdd cdb csb cgso cgdo cgbo}
+    variable junction_readings {capbd capbs}
 }
 
 proc sizer::tables::device_names {} {
@@ -213,12 +220,21 @@ proc sizer::tables::finger_width {} {
     format %.6g [dict get $description finger_width]
 }
 
-proc sizer::tables::instance_geometry {width} {
+proc sizer::tables::instance_geometry {width {area_scale 1} {perimeter_scale 1}} {
     variable junction_length
-    set area [format %.6g [expr {$width * $junction_length}]]
-    set perimeter [format %.6g [expr {2 * ($width + $junction_length)}]]
+    set area [format %.6g [expr {$area_scale * $width * $junction_length}]]
+    set perimeter [format %.6g [expr {$perimeter_scale * 2 * ($width + $junction_length)}]]
     set squares [format %.6g [expr {$junction_length / $width}]]
     return "w=$width nf=1 ad=$area as=$area pd=$perimeter ps=$perimeter nrd=$squares nrs=$squares"
+}
+
+# The junction fingers: the swept finger, the same without its area and the
+# same without its area at twice its perimeter, each as {area_scale
+# perimeter_scale}. Under BSIM4's permod = 1 a junction is ad C_j + (pd - W)
+# C_jsw + W C_jswg, so the three give the area, perimeter and gate-edge
+# terms of any drawn drain or source.
+proc sizer::tables::junction_fingers {} {
+    return {{1 1} {0 1} {0 2}}
 }
 
 # The ngspice deck of one corner and device. Every length is an instance of
@@ -263,6 +279,51 @@ proc sizer::tables::deck {corner name library width} {
             [format "alter VB dc=%.6g" [expr {-$sign * $value}]] \
             $sweep \
             "write vsb$index.raw [join $saves]"
+        incr index
+    }
+    lappend lines .endc .end
+    return [join $lines \n]\n
+}
+
+# The deck of the junction fingers of one corner and device, in a run of
+# their own because the junctions do not depend on VGS. The fingers sit at
+# the longest L with the gate 0.5 V below the source (above it for the
+# pfet), so that they carry no current and their junctions see the
+# terminal voltages. With the gate on the source the native conducts, and
+# its source junction moves with VDS.
+proc sizer::tables::junction_deck {corner name library width} {
+    variable vds
+    variable vsb
+    variable junction_readings
+    set device [device $name]
+    set sign [expr {[dict get $device type] eq "p" ? -1 : 1}]
+    set model sky130_fd_pr__$name
+    set lines [list \
+        "* sizer tables: junctions of $name at corner [dict get $corner name]" \
+        {*}[model_lines $library [dict get $corner process]] \
+        ".temp [dict get $corner temp]" \
+        "VJ j 0 [expr {-$sign * 0.5}]" \
+        "VD d 0 0" \
+        "VB b 0 0"]
+    set saves {v(d) v(b)}
+    set index 0
+    foreach scales [junction_fingers] {
+        incr index
+        lappend lines "xjunction$index d j 0 b $model l=[lindex [dict get $device lengths] end] [instance_geometry $width {*}$scales]"
+        foreach reading $junction_readings {
+            lappend saves "@m.xjunction$index.m$model\[$reading\]"
+        }
+    }
+    lappend lines .control "set filetype=binary" "save [join $saves]"
+    lassign $vds vds_first vds_last vds_step
+    set sweep [format "dc VD %.6g %.6g %.6g" \
+        [expr {$sign * $vds_first}] [expr {$sign * $vds_last}] [expr {$sign * $vds_step}]]
+    set index 0
+    foreach value [axis {*}$vsb] {
+        lappend lines \
+            [format "alter VB dc=%.6g" [expr {-$sign * $value}]] \
+            $sweep \
+            "write junction$index.raw [join $saves]"
         incr index
     }
     lappend lines .endc .end
@@ -373,8 +434,85 @@ proc sizer::tables::series_resistance {raw grid model number path} {
     list $source $drain
 }
 
-# Table rows of one length at one VSB, from the readings of instance number
-proc sizer::tables::rows {raw grid model number vsb length series width path} {
+# Junction terms of a junction raw file at one VSB, a point for every VDS:
+# {drain {VDB {area perimeter gate} ..} source {area perimeter gate}}. A
+# side of a drawn device is ad cj_area + pd cj_perimeter + W cj_gate, with
+# ad in um2 and pd and W in um. The source sits at VSB at every point, so
+# every point must give it the same terms.
+proc sizer::tables::junctions {raw grid sign model width vsb path} {
+    variable junction_length
+    variable junction_readings
+    set vds_axis [dict get $grid vds]
+    if {[dict get $raw points] != [llength $vds_axis]} {
+        error "$path has [dict get $raw points] points, the VDS axis needs [llength $vds_axis]"
+    }
+    set positions {}
+    foreach index {1 2 3} {
+        foreach reading $junction_readings {
+            lappend positions [position $raw "@m.xjunction$index.m$model\[$reading\]" $path]
+        }
+    }
+    lassign $positions drain1 source1 drain2 source2 drain3 source3
+    set drain_voltage [position $raw v(d) $path]
+    set bulk_voltage [position $raw v(b) $path]
+    set area [expr {$width * $junction_length}]
+    set perimeter [expr {2 * ($width + $junction_length)}]
+    set count [dict get $raw count]
+    set values [dict get $raw values]
+    set result [dict create drain {}]
+    set point 0
+    foreach vds $vds_axis {
+        set base [expr {$point * $count}]
+        set vd [lindex $values [expr {$base + $drain_voltage}]]
+        set vb [lindex $values [expr {$base + $bulk_voltage}]]
+        if {abs($sign * $vd - $vds) > 1e-6 || abs(-$sign * $vb - $vsb) > 1e-6} {
+            error "$path: point $point is at VD = $vd, VB = $vb, the grid wants VDS = $vds, VSB = $vsb"
+        }
+        foreach side {drain source} {
+            set whole [lindex $values [expr {$base + [set ${side}1]}]]
+            set edges [lindex $values [expr {$base + [set ${side}2]}]]
+            set twice [lindex $values [expr {$base + [set ${side}3]}]]
+            set per_area [expr {($whole - $edges) / $area}]
+            set per_perimeter [expr {($twice - $edges) / $perimeter}]
+            if {$whole <= 0 || $per_area <= 0 || $per_perimeter <= 0} {
+                error [format "%s: the %s junction at VDS = %s, VSB = %s is %g F with %g F/um2 and %g F/um, not all positive" \
+                    $path $side $vds $vsb $whole $per_area $per_perimeter]
+            }
+            set terms [list $per_area $per_perimeter [expr {(2 * $edges - $twice) / $width}]]
+            if {$side eq "drain"} {
+                dict set result drain [format %.6g [expr {$vds + $vsb}]] $terms
+            } elseif {[dict exists $result source]} {
+                same_junction [dict get $result source] $terms "$path: the source junction at VDS = $vds, VSB = $vsb"
+            } else {
+                dict set result source $terms
+            }
+        }
+        incr point
+    }
+    return $result
+}
+
+# The junction of the swept finger, one side, from its terms
+proc sizer::tables::finger_junction {terms width} {
+    variable junction_length
+    lassign $terms per_area per_perimeter per_gate
+    expr {$width * $junction_length * $per_area + 2 * ($width + $junction_length) * $per_perimeter
+        + $width * $per_gate}
+}
+
+# Two sets of junction terms that must agree within 1e-6
+proc sizer::tables::same_junction {first second where} {
+    foreach a $first b $second {
+        if {abs($a - $b) > 1e-6 * abs($a)} {
+            error "$where has the terms [lmap value $second {format %.6g $value}], against [lmap value $first {format %.6g $value}] at the same junction voltage"
+        }
+    }
+}
+
+# Table rows of one length at one VSB, from the readings of instance number.
+# junction holds the swept finger's drain junction at every VDS and its
+# source junction, for the checks.
+proc sizer::tables::rows {raw grid model number vsb length series width junction path} {
     variable readings
     set first [first_reading $raw $model $number $path]
     set count [dict get $raw count]
@@ -385,6 +523,7 @@ proc sizer::tables::rows {raw grid model number vsb length series width path} {
     set points [dict get $raw points]
     set last [expr {[llength $readings] - 1}]
     lassign $series source drain
+    lassign $junction drain_junctions source_junction
     set pi2 [expr {2 * acos(-1)}]
     set rows {}
     for {set point 0} {$point < $points} {incr point} {
@@ -408,23 +547,27 @@ proc sizer::tables::rows {raw grid model number vsb length series width path} {
         set cgg_total [expr {$cgg + $cgso + $cgdo + $cgbo}]
         set cgs_total [expr {-$cgs + $cgso}]
         set cgd_total [expr {-$cgd + $cgdo}]
-        set cdd_total [expr {$cdd + $cgdo + $capbd}]
-        set cdb_total [expr {-$cdb + $capbd}]
-        if {$cgg_total <= 0 || $cgs_total <= 0 || $cgd_total <= 0 || $cdd_total <= 0 || $cdb_total <= 0} {
+        # The drain and source columns leave the junctions out, which
+        # depend on how the device is drawn. Checked with the swept
+        # finger's own junctions, they must be positive too.
+        set cdd_channel [expr {$cdd + $cgdo}]
+        set capbd [lindex $drain_junctions [expr {$point / $vgs_count}]]
+        if {$cgg_total <= 0 || $cgs_total <= 0 || $cgd_total <= 0 || $cdd_channel + $capbd <= 0
+                || $capbd - $cdb <= 0 || $source_junction - $csb <= 0} {
             error "$path: L = $length, VDS = $vds_grid, VSB = $vsb, VGS = $vgs_grid has a capacitance that is not positive"
         }
-        lappend rows [format "%s\t%s\t%s\t%s\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g" \
+        lappend rows [format "%s\t%s\t%s\t%s\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g" \
             $length $vds_grid $vsb $vgs_grid \
             [expr {$id / $width}] [expr {$gm / $id}] [expr {$gm * $divisor / $gds}] \
             [expr {$gmbs / ($gm * $divisor)}] $vth $vdsat \
             [expr {$gm / ($pi2 * $cgg_total)}] \
             [expr {$cgg_total / $width}] [expr {$cgs_total / $width}] [expr {$cgd_total / $width}] \
-            [expr {$cdd_total / $width}] [expr {$cdb_total / $width}]]
+            [expr {$cdd_channel / $width}] [expr {-$cdb / $width}] [expr {-$csb / $width}]]
     }
     return $rows
 }
 
-proc sizer::tables::header {corner name library width} {
+proc sizer::tables::header {corner name library width junction} {
     variable quantities
     variable columns
     variable stage
@@ -455,15 +598,28 @@ proc sizer::tables::header {corner name library width} {
     lappend lines \
         "# passives\t[join $passives { and }], which the FET tables do not depend on" \
         "# instance\t[instance_geometry $width] (um), xschem's junctions, nrd and nrs for one finger" \
+        "# junction\tcdd_w, cdb_w and csb_w without junctions; cj_area (F/um2), cj_perimeter and cj_gate (F/um) of the drain at every vdb and of the source at every vsb, from three fingers turned off at L = [lindex [dict get $device lengths] end] um: [join [lmap scales [junction_fingers] {instance_geometry $width {*}$scales}] {, }]" \
         "# width\t$width um, the finger_width of [string map [list $sizer::root/ {}] $stage], and every _w column is per um of W" \
         "# spiceinit\t[join $sizer::spice::init {, }]" \
         "# gm\tat the terminals, through the kit's source and drain resistors"
     foreach axis {l vds vsb vgs} {
         lappend lines "# $axis\t[dict get $grid $axis]"
     }
+    set voltages [lsort -real [dict keys [dict get $junction drain]]]
+    lappend lines "# vdb\t$voltages"
+    foreach side {d s} {
+        foreach term {area perimeter gate} index {0 1 2} {
+            if {$side eq "d"} {
+                set values [lmap voltage $voltages {lindex [dict get $junction drain $voltage] $index}]
+            } else {
+                set values [lmap value [dict get $grid vsb] {lindex [dict get $junction source $value] $index}]
+            }
+            lappend lines "# cj${side}_$term\t[lmap value $values {format %.6g $value}]"
+        }
+    }
     lappend lines \
         "# order\tvgs fastest, then vds, then l, then vsb" \
-        "# units\tum V V V A/um 1/V 1 1 V V Hz F/um F/um F/um F/um F/um" \
+        "# units\tum V V V A/um 1/V 1 1 V V Hz F/um F/um F/um F/um F/um F/um" \
         [join $columns \t]
     return [join $lines \n]
 }
@@ -475,11 +631,15 @@ proc sizer::tables::build_one {corner name library out} {
     set folder [file join $out run [dict get $corner name] $name]
     file delete -force $folder
     file mkdir $folder
-    set deck [file join $folder sweep.spice]
-    set handle [open $deck w]
-    puts -nonewline $handle [deck $corner $name $library $width]
-    close $handle
-    check_mode [sizer::spice::run $folder $deck] $deck
+    foreach {file text} [list \
+            sweep.spice [deck $corner $name $library $width] \
+            junction.spice [junction_deck $corner $name $library $width]] {
+        set deck [file join $folder $file]
+        set handle [open $deck w]
+        puts -nonewline $handle $text
+        close $handle
+        check_mode [sizer::spice::run $folder $deck] $deck
+    }
 
     set device [device $name]
     set sign [expr {[dict get $device type] eq "p" ? -1 : 1}]
@@ -487,15 +647,40 @@ proc sizer::tables::build_one {corner name library out} {
     set table [file join $out [dict get $corner name] $name.tsv]
     file mkdir [file dirname $table]
     set model sky130_fd_pr__$name
+
+    # junction terms first, for the header and the checks of every row
+    set junction [dict create drain {} source {}]
+    set index 0
+    foreach vsb [dict get $grid vsb] {
+        set path [file join $folder junction$index.raw]
+        set terms [junctions [read_raw $path] $grid $sign $model $width $vsb $path]
+        dict set junction source $vsb [dict get $terms source]
+        dict for {voltage values} [dict get $terms drain] {
+            if {[dict exists $junction drain $voltage]} {
+                same_junction [dict get $junction drain $voltage] $values \
+                    "$path: the drain junction at VDB = $voltage V"
+            } else {
+                dict set junction drain $voltage $values
+            }
+        }
+        file delete $path
+        incr index
+    }
+
     set handle [open $table.part w]
     try {
-        puts $handle [header $corner $name $library $width]
+        puts $handle [header $corner $name $library $width $junction]
         set series {}
         set index 0
         foreach vsb [dict get $grid vsb] {
             set path [file join $folder vsb$index.raw]
             set raw [read_raw $path]
             check_bias $raw $grid $sign $vsb $path
+            set finger [list \
+                [lmap vds [dict get $grid vds] {
+                    finger_junction [dict get $junction drain [format %.6g [expr {$vds + $vsb}]]] $width
+                }] \
+                [finger_junction [dict get $junction source $vsb] $width]]
             set number 0
             foreach length [dict get $grid l] {
                 incr number
@@ -503,7 +688,7 @@ proc sizer::tables::build_one {corner name library out} {
                     dict set series $number [series_resistance $raw $grid $model $number $path]
                 }
                 puts $handle [join [rows $raw $grid $model $number $vsb $length \
-                    [dict get $series $number] $width $path] \n]
+                    [dict get $series $number] $width $finger $path] \n]
             }
             file delete $path
             incr index
