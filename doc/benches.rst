@@ -100,7 +100,7 @@ The hold-phase benches
 ``benches/sizer_step.tcl`` and ``benches/ota.tcl`` are sign-off benches of the
 ``command`` kind, so each writes its own decks for the corner it is run at,
 with the capacitors that the sizer gives for that corner. They read the
-columns ``tau_s``, ``noise_hold_v``, ``settle_time_s``, ``C_s_F``, ``C_f_F``,
+columns ``tau_s``, ``noise_hold_v``, ``settle_time_s``, ``G_tau``, ``C_s_F``, ``C_f_F``,
 ``C_k_F``, ``C_L_F`` and ``vsum_V`` of ``build/sizer/predictions.tsv``, which
 ``sizer size -out build/sizer`` writes (``make build/sizer/predictions.tsv``).
 The decks and their reading are in ``benches/lib/hold.tcl``. Both benches
@@ -113,10 +113,11 @@ The ``sizer`` bench holds the amplifier (``ota``, inputs on the summing
 nodes) and its bias in the hold-phase network of bench capacitors: C_s from a
 step source to each summing node, C_f from each output back to its summing
 node, C_k on the summing nodes and C_L on the outputs. Bench switches hold the
-summing nodes at VSUM until 10 ns, PH2 rises at 11 ns, and the bottom plates
-step by 0.07 V a side, so each output moves by the largest residue, 0.28 V.
-The record runs to 91 ns, a stretched hold against which the settling is
-taken. It prints:
+summing nodes at VSUM until 10 ns, PH1 falls at 10 ns, PH2 rises at 11 ns,
+and the bottom plates step by 0.07 V a side over 100 ps, so each output moves
+by the largest residue, 0.28 V. The record runs to 91 ns, a stretched hold
+against which the settling is taken. The step starts from the steady state
+(below). It prints:
 
 =========================  ====================================================
 Figure                     Meaning
@@ -127,6 +128,9 @@ Figure                     Meaning
                            within 0.1% of R (0.8 mV differential) of its value
                            at 91 ns
 ``settle_predicted_ns``    the sizer's settling time with slewing
+``cm_start_mv``            the outputs' common mode less VCM at 11 ns, just
+                           before the step
+``cm_end_mv``              the same at 91 ns
 ``fold_min_v``, ``_max``   extremes of the folding node during the step
 ``gcp_*``, ``gnp_*``       extremes of the PMOS and NMOS cascode gates (the
                            boosters' outputs) during the step
@@ -144,20 +148,70 @@ left out, with the reason in the log, unless the outputs sit within 10 mV of
 VCM and the summing nodes within 10 mV of VSUM, so their rows then fail.
 
 The ``ota`` bench drives the amplifier's inputs directly. A servo through
-1 GH sets the differential input that holds the output at -0.56 V, 0 and
-+0.56 V, and an AC run at 10 Hz, where the servo is open, gives the DC gain at
-each (``gain_low``, ``gain_mid``, ``gain_high`` and the least, ``gain_min``).
-The operating point gives ``current_ma`` (amplifier and bias from VDD) and
-``cm_offset_mv`` (output common mode less VCM). The loop of the hold-phase
-network is broken at the amplifier's inputs, where a test source drives them
-while the summing nodes keep their capacitors: the loop gain is minus the
-signal that returns, which gives ``crossing_mhz``, ``phase_margin_deg`` and
-``loop_gain_1k``. Last, from the steady state of the operating point (a bench
-switch holds CMFB where its capacitors would and opens at 0.5 ns), a 0.3 V
-step at 1 ns through 1 pF onto each output moves the common mode by about
-100 mV, and the bench prints the move (``common_step_mv``) and the time from
-the kick until the common mode stays within 1 mV of where it stood
-(``common_settle_ns``).
+1 GH sets the differential input that holds the output at a target. A DC
+sweep of the target from -0.57 V to +0.57 V in 10 mV steps gives the DC
+transfer, from which the bench prints the effective-gain error of each
+segment (``gain_error_low_pct``, ``gain_error_centre_pct``,
+``gain_error_high_pct``), the worst of them (``gain_error_pct``) and the
+effective gain of the worst (``gain_effective``), with the sizer's G_tau at
+the corner (Effective gain, below). The servo's gain is 10, because a gain
+of 1000 magnified the solver's last digits of the output into steps of
+7.6 uV on the input. At -0.56 V, 0 and +0.56 V an AC run at 10 Hz, where the
+servo is open, gives the incremental DC gain (``gain_low``, ``gain_mid``,
+``gain_high``, and the lesser at the ends, ``gain_ends``). The operating
+point gives ``current_ma`` (amplifier and bias from VDD) and ``cm_offset_mv``
+(output common mode less VCM). The loop of the hold-phase network is broken
+at the amplifier's inputs, where a test source drives them while the summing
+nodes keep their capacitors: the loop gain is minus the signal that returns,
+which gives ``crossing_mhz``, ``phase_margin_deg`` and ``loop_gain_1k``.
+Last, from the steady state, a 0.3 V step at 1 ns through 1 pF onto each
+output moves the common mode by about 100 mV, and the bench prints the move
+(``common_step_mv``), the time from the kick until the common mode stays
+within 1 mV of where it stood (``common_settle_ns``), and ``cm_start_mv`` and
+``cm_end_mv`` at 1 ns and at 41 ns.
+
+Six of these figures are held at every corner by rows of the project's own in
+``signoff/mdac4.toml``, on the extracted amplifier and bias:
+
+=====================  =======================  ===========================
+Row                    Figure                   Limit
+=====================  =======================  ===========================
+``ota_gain_error``     ``gain_error_pct``       -0.4% to 0.4%
+``ota_gain_swing``     ``gain_ends``            at least 2900
+``ota_phase_margin``   ``phase_margin_deg``     at least 60 degrees
+``ota_current``        ``current_ma``           at most 1.7 mA
+``ota_common_mode``    ``cm_offset_mv``         -10 mV to 10 mV
+``ota_common_step``    ``common_settle_ns``     at most 19 ns
+=====================  =======================  ===========================
+
+Steady state
+~~~~~~~~~~~~
+
+The switched-capacitor common-mode feedback has no DC path, and the
+amplifier's common-mode gain is a few hundred, so a transient that starts
+from an .ic on CMFB, or from a value held a fraction of a millivolt off,
+leaves the outputs about 0.1 V from VCM through the whole run (design review
+U2 and U5). The first amplifier's step, started from ``.ic v(cmfb)=0.55``,
+settled at ss_cold in 35.3 ns on its schematic, and from the steady state in
+16.79 ns (``signoff sim signoff/mdac4.toml sizer --schematic --corner
+ss_cold`` before and after commit 675e0b5).
+
+Every transient that holds the amplifier therefore starts with DC runs of
+its own circuit at time zero that find the CMFB voltage at which the outputs'
+common mode equals VCM. A servo on CMFB
+(``ECS cmfb 0 vol='v(vbnc) + G * ((v(outp) + v(outm)) / 2 - v(vcm))'``) of
+gain 1 and then of gain 10 gives two points, and the secant through the last
+two points gives the next value, which a bench switch (1 kohm on, 1e15 ohm
+off) holds in the next DC run. Once the common mode is within 0.1 mV of VCM
+that value is used, and after five held values the bench fails. One held
+value has been enough at every corner so far. A servo of gain 100 in one DC
+run did not converge at ff_cold on the merged netlist, and one of 1000 did
+not at ss_cold on the schematic. The transient then holds CMFB at the value
+through the same switch, which opens before the first step: at 10.5 ns in
+the ``sizer`` bench, between PH1's fall and PH2's rise, and at 0.5 ns in the
+common-mode step. A transient whose outputs' common mode starts more than
+10 mV from VCM is void: the bench stops with ``the step is void`` and its
+rows fail. The procedures are ``hold::steady``, ``hold::held`` and ``hold::start`` in ``benches/lib/hold.tcl``.
 
 Effective gain
 ~~~~~~~~~~~~~~
@@ -193,8 +247,8 @@ The reduction fails when the sweep does not reach within 1 mV of -0.56 V and
 on a value that is not a finite number and on a G_tau that is not a number
 above 1. ``transfer::load`` reads the points from a ``wrdata`` file by column
 name (V_od may be the scale) and fails as that reader does. The ``ota`` bench
-is to print these figures beside its incremental gains once its deck sweeps
-the transfer. It does not do so yet, so no corner has a figure.
+prints these figures beside its incremental gains (doc/ota.rst has them at
+every corner).
 
 For a hand case take 1/a(V) = (1/A0)(1 + V²/Vk²), so V_id = (V + V³/(3
 Vk²))/A0. Over a segment of centre m and half-width h the least-squares slope
@@ -244,6 +298,18 @@ worked out in their comments.
   common-mode record that jumps by 0.1 V at 1 ns and decays with 2 ns settles
   within 1 mV 9.21 ns after the kick (to the record's 20 ps), and one that
   has not settled or has no sample before the kick fails.
+- Steady state: the secant through a common mode 10 mV above VCM at
+  0.600 V and 290 mV below at 0.601 V gives 0.6000333 V in both orders, and
+  two points of one common mode fail. With made-up DC runs, a linear
+  common mode is at VCM after one held value, a bent one within a few, and
+  one that jumps over VCM fails after five. A step that starts 9.9 mV from VCM
+  stands, and 10.1 mV on either side is void, as is one whose start is
+  missing or not a number. The step deck's bottom plates and PH2 move over
+  100 ps from 11 ns, PH1 falls at 10 ns and CMFB is let go at 10.5 ns with
+  no .ic. ``tests/bench_steady.test`` applies ``tests/faults/step_ic.patch``
+  (a deliberate test bug that brings back ``.ic v(cmfb)=0.55``) to a copy of
+  the bench library and runs that step on the schematics at ss_cold, where
+  it must be void: its outputs started 264.1 mV from VCM at commit 675e0b5.
 - Effective gain: the hand case above. The same curve with A0 = 1977.6 and
   1987.5 reads -0.401% and -0.399% at the end segments. A square term in the
   curve makes the high end the worst and its mirror the low end, and a gain

@@ -257,3 +257,105 @@ more, hunting faults at limits, errors and mode changes.
        corners (``switch_width_hand`` in both orders). The switch cell, the
        ``residue`` bench with a full-scale change and the crossings study are
        not built yet (``unbuilt:cell:capdac``, ``unbuilt:study:crossings``)
+
+Review of the booster change
+----------------------------
+
+The first amplifier (commit 525d4bb, doc/ota.rst) missed its gain at the ends
+of the swing and its settling, and its fitted tau was three to ten times the
+sizer's. A study on its schematic found the two causes (U1, U2), and the plan
+moved to small PMOS cascodes with symmetrical-OTA boosters that the sizer
+sizes, the effective gain over a segment, a step model fitted as the bench
+fits, and a start from the steady state. The changed plan was then read once
+more, hunting faults in the change (U3 to U7).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - Each five-transistor booster of a PMOS cascode drives about 0.7 pF
+       of gate and 0.3 pF of MIM, so its doublet lies below the loop's
+       crossing and the step's tail is 4 ns to 15 ns. At ss, -40 C, 1.3 V
+       its pair has no headroom and the gain at VCM is 377.
+     - breaks settling, gain error and the tau agreement
+     - Small, dense PMOS cascodes and symmetrical-OTA boosters sized by
+       the sizer, with each booster's loop in its model.
+     - The ``ota`` bench's rows ``ota_gain_error``, ``ota_gain_swing``,
+       ``ota_phase_margin``, ``ota_current``, ``ota_common_mode`` and
+       ``ota_common_step`` in ``signoff/mdac4.toml``, and the ``sizer``
+       bench's rows, hold the amplifier at every corner. The first
+       amplifier's figures from the steady state are in doc/ota.rst. The
+       boosters in the sizer and the second amplifier are not built yet
+       (``mdac4:spec:ota_*``, ``mdac4:spec:tau_prediction``)
+   * - U2
+     - ``.ic v(cmfb)=0.55`` leaves charge on the feedback capacitors, so
+       the outputs sit 0.10 V to 0.15 V above VCM through the hold and the
+       top cascode is in triode at ss_cold. From the steady state the first
+       amplifier settles at ss_cold in 16.8 ns, not 35 ns.
+     - false settling, gain and tau figures
+     - Every transient starts from the steady state (U5).
+     - ``old_deck_void`` in tests/bench_steady.test runs the old deck
+       (the patch ``tests/faults/step_ic.patch`` on a copy of the bench
+       library) on the schematics at ss_cold: its outputs start 264 mV
+       from VCM and the step is void
+   * - U3
+     - The booster pair's V_DS is the folding source's V_SD plus its V_GS
+       less the mirror diode's V_SG, about 0.03 V at fs, -40 C, 1.3 V, so
+       the gain falls towards a few hundred where CI's corners do not look.
+     - breaks gain error and settling at the fs crossings
+     - The sizer checks the pair's V_DS at every corner and at the sf and fs
+       crossings, and folds the pair into PMOS sources where it is short.
+     - not built yet: the sizer's booster check with a hand-worked case,
+       and the crossings study (``unbuilt:study:crossings``)
+   * - U4
+     - Inside the booster's loop the folding node follows the gate, so the
+       loop has two integrating nodes, and with the folding pole at 3/tau
+       every booster the window allows has a damping ratio of 0.24 or less.
+     - breaks settling, stability and the tau agreement
+     - The booster modelled inside its loop with the mirror poles, 60
+       degrees in both loops, a capacitor at the booster output allowed,
+       and the folding pole near 7/tau.
+     - the main loop's margin is the row ``ota_phase_margin``. The
+       booster loops' margins in the ``ota`` bench and the sizer's step
+       model are not built yet (``mdac4:spec:tau_prediction``)
+   * - U5
+     - The common-mode gain is 230 to 480, so a feedback node held 0.3 mV
+       off puts the outputs 0.1 V away again, and an end-segment conversion
+       at ss_hot would start above the output's ceiling.
+     - false settling and gain readings at 1.3 V
+     - DC runs with a servo and then a held CMFB find the value at which
+       the outputs' common mode is within 0.1 mV of VCM, a bench switch
+       holds CMFB there until the first step, and a transient that starts
+       more than 10 mV off is void.
+     - ``hold::steady`` and ``hold::start`` in both transients (the
+       ``sizer`` step and the ``ota`` bench's common-mode step), with
+       ``secant_hand``, ``steady_linear``, ``steady_stuck`` (no value within
+       0.1 mV after five fails), ``start_limit`` (9.9 mV stands, 10.1 mV
+       either side is void) and ``step_deck_hold`` in
+       tests/bench_hold.test
+   * - U6
+     - Boosters sized for the drawn N are loaded by 1.8 to 14 times their
+       design capacitance across a sweep of N, so the least tau falls at
+       k = -3 and the figure is void at every corner.
+     - the N* criterion is never decided
+     - The boosters are re-sized at every sweep point, and the prediction
+       uses the same boosters.
+     - not built yet: the ``nsweep`` bench (``mdac4:spec:optimum_n``)
+   * - U7
+     - With the boosters inside the 1.6 mA a unit at 2.20 ns moves to
+       2.27 ns, just over the margin, so the sizer writes nothing and
+       sign-off measures a design that it never chose. The current lines
+       also summed to 2.00 mA before IBIAS and the references' charge.
+     - breaks the tool's use and the current row
+     - The sizer writes the best unit, prints each missed check and exits
+       with a status of its own that the build goes past. The boosters sit
+       inside the 1.6 mA and every current line is measured.
+     - the amplifier and bias are held to 1.7 mA by the row
+       ``ota_current``. The sizer's best-unit status and the ``current``
+       bench are not built yet (``mdac4:spec:current``)

@@ -6,7 +6,8 @@ cascode with an nfet_01v8_lvt input pair at VSUM, drawn at the unit and N that
 ``sizer size`` chooses (doc/sizer.rst). Its bias (``xschem/bias.sch``) makes
 every gate voltage from the 10 uA of IBIAS. Both cells are laid out by
 Magic generators that read their sizes from the schematic netlists, and both
-pass DRC and LVS in sign-off. The benches simulate the extracted amplifier.
+pass DRC and LVS in sign-off. The benches simulate the extracted amplifier,
+and rows of the project's own in ``signoff/mdac4.toml`` hold its budgets.
 
 Circuit
 -------
@@ -153,136 +154,103 @@ row, the second row in the reverse order of the first, with the diode in the
 middle and a dummy at each end of every mirror. The five xhigh-poly resistors
 stand upright in the upper NMOS row.
 
-Bench figures
--------------
+Figures of the first amplifier
+------------------------------
 
-The ``ota`` and ``sizer`` benches (doc/benches.rst) ran on the schematic
-netlists with ``signoff sim signoff/mdac4.toml ota --schematic --corner C``
-and the same for ``sizer``, at commit 8976273 (``sizer bench ota -corner C``
-gives the same figures). The sizer's figures are from
-``build/sizer/predictions.tsv`` of the same commit. ``tests/ota_bench.test`` runs the ``ota`` bench on the extracted amplifier at every corner (figures under Extracted figures) and
-holds the margin (at least 60 degrees), the current (at most 1.8 mA), the
-output common mode (within 10 mV of VCM), the gain over the swing (at least
-2900) and the common-mode step (within 1 mV in 19 ns); the misses are listed
-in ``tests/misses``.
+This amplifier, with the sizes of commit 525d4bb, is the first recorded
+attempt at the amplifier's rows. The ``ota`` and ``sizer`` benches
+(doc/benches.rst) ran in ``signoff run signoff/mdac4.toml`` at commit
+eef8109, on the merged extraction of the amplifier and its bias
+(doc/extraction.rst), with every transient started from the steady state.
+The network and the predictions are those of ``build/sizer/predictions.tsv``
+at that commit, the sizer's choice before the drawn junctions, which is this
+amplifier. The rows of the project's own hold the amplifier at every corner,
+and those it misses are listed in ``signoff/pending``.
 
-=========================  ======  ======  =======  =======
-Figure                     tt      ss_hot  ff_cold  ss_cold
-=========================  ======  ======  =======  =======
-DC gain at VCM             2395    1573    3017     377
-DC gain at ±0.28 V a side  1945    520     2802     234
-output common mode, mV     -4.3    3.1     -2.7     -1.5
-current, ota and bias, mA  1.758   1.793   1.739    1.685
-loop crossing, MHz         85.3    72.3    106.5    99.8
-phase margin, degrees      73.0    75.0    72.2     78.7
-common-mode step, mV       103.6   97.3    110.4    97.5
-settled within 1 mV, ns    13.1    7.7     12.2     28.5
-=========================  ======  ======  =======  =======
+=============================  ========  ========  ========  ========  ==============
+Figure                         tt        ss_hot    ff_cold   ss_cold   Row
+=============================  ========  ========  ========  ========  ==============
+effective-gain error, %        -0.239    -0.412    -0.188    -1.560    -0.4 to 0.4
+  centre segment, %            -0.235    -0.377    -0.187    -1.511
+effective gain, worst segment  2343      1334      3042      349
+G_tau (the sizer's)            5.61      5.52      5.73      5.53
+DC gain at VCM                 2404      1534      3075      368
+DC gain at the ends, lesser    1927      471       2826      223       at least 2900
+loop crossing, MHz             78.4      67.1      96.5      92.4
+phase margin, degrees          72.6      74.8      71.2      77.7      at least 60
+current, amplifier and bias    1.761     1.791     1.749     1.677     at most 1.7 mA
+output common mode, mV         -3.3      6.8       -4.7      1.9       -10 to 10
+common-mode step, mV           98.0      92.3      104.3     92.5
+settled within 1 mV, ns        9.23      8.17      14.49     33.39     at most 19
+settled to 0.1% of R, ns       19.37     24.55     20.41     18.57     at most 19
+tau fitted, ns                 4.888     6.179     3.592     4.508
+tau predicted, ns              1.168     1.459     0.918     1.098
+tau_error_pct                  -76.1     -76.4     -74.5     -75.6     -25 to 25
+predicted with slewing, ns     8.16      10.00     6.58      7.92
+common mode at the step, mV    -0.88     -0.63     -1.12     -0.87
+common mode at 91 ns, mV       3.81      7.60      3.61      4.03
+folding node, V                1.184 to  1.068 to  1.308 to  1.085 to
+                               1.265     1.141     1.385     1.149
+PMOS cascode gate, V           0.697 to  0.570 to  0.799 to  0.366 to
+                               0.750     0.622     0.848     0.398
+NMOS cascode gate, V           0.753 to  0.777 to  0.739 to  0.828 to
+                               0.785     0.806     0.774     0.853
+hold noise at the input, uV    67.6      72.0      62.1      49.4
+noise_error_pct                -34.0     -35.7     -32.0     -23.4     -25 to 25
+=============================  ========  ========  ========  ========  ==============
 
-=============================  ======  ======  =======  =======
-Figure                         tt      ss_hot  ff_cold  ss_cold
-=============================  ======  ======  =======  =======
-tau fitted, ns                 3.75    8.49    3.59     8.62
-tau predicted, ns              1.168   1.459   0.918    1.098
-tau_error_pct                  -68.8   -82.8   -74.4    -87.3
-settled to 0.1% of R, ns       17.8    34.1    19.3     35.3
-predicted with slewing, ns     8.16    10.00   6.58     7.92
-folding node lowest, V         1.184   1.073   1.308    1.086
-folding node highest, V        1.272   1.149   1.391    1.158
-PMOS cascode gate lowest, V    0.691   0.530   0.790    0.356
-PMOS cascode gate highest, V   0.756   0.630   0.850    0.401
-NMOS cascode gate lowest, V    0.746   0.766   0.733    0.817
-NMOS cascode gate highest, V   0.790   0.803   0.783    0.853
-hold noise at the input, uV    70.6    74.6    65.4     50.9
-predicted, uV                  45.1    46.8    42.6     38.2
-noise_error_pct                -36.8   -37.9   -35.4    -25.7
-=============================  ======  ======  =======  =======
+The phase margin, the output common mode and the step's start meet their
+rows at every corner. The rest is missed:
 
-The phase margin of the hold-phase loop is 72 to 79 degrees and the
-current of amplifier, boosters and bias stays under the 1.8 mA of the budget
-(1.793 mA at ss_hot). The rest is not met yet:
-
-- Settling. Each step rises with about the predicted time constant, then
-  overshoots and comes back with a time constant of several ns. That is the
-  doublet of the PMOS cascodes' boosters: each drives the gate of a 559 um
-  cascode (about 2.4 pF), and its closed-loop bandwidth lies below the main
-  loop's 72 MHz to 106 MHz crossing. At twice the first design's current
-  (commit 5c7b7c9) the step settled in 31 ns at tt and 49 ns at ss_hot. The
-  boosters now run at 40 uA a side with L = 1 um loads, whose mirror pole sits
-  higher, and 0.3 pF at the output, which settles tt within the hold (17.8 ns)
-  but leaves ss_hot and ss_cold near 35 ns, at 0.1 mA more. A smaller PMOS
-  cascode (gm/ID 12 at 0.35 um, about a third of the gate) would ease the
-  booster, but the sizer's own gain check then fails even with a loop gain of
-  100, and the sizer does not weigh the boosters' speed yet. Because of the
-  doublet the fit between 10% and 0.1% of the step measures the tail, so
-  ``tau_error_pct`` reads -69% to -87%.
-- DC gain over the swing. The boosters reach a loop gain of 20 to 40, not the
-  100 that the sizer asked for (doc/sizer.rst), so the gain at the ends of
-  ±0.28 V is 1945 at tt, 520 at ss_hot and 2802 at ff_cold against 2900. The
-  faster boosters cost gain: with 20 uA a side and L = 2 um loads it was 2227,
-  524 and 3320. At ss_cold the PMOS cascodes' boosters run out of headroom: their
-  input pair's sources sit near 0.26 V under gates at 1.08 V while their
-  outputs must pull the cascode gates down to 0.36 V, so their input devices
-  leave saturation and the DC gain falls to 377 at VCM. A variant with NMOS
-  source followers ahead of a PMOS-pair booster, tried on a scratch copy of
-  the schematic and not kept, held the gain at ss_cold (2304 at the ends of
-  the swing, 1003 at ss_hot), but its extra poles and noise left the step
-  settling in 60 ns at ss_hot and ss_cold and the hold noise near 92 uV.
-- Noise. The simulated hold noise is 26% to 38% above the sizer's, which
+- Settling. From the steady state the largest step settles in 18.57 ns to
+  24.55 ns, so ss_cold now meets the 19 ns and ss_hot is the worst corner.
+  Each step rises with about the predicted time constant, then overshoots and
+  comes back with the tail of the PMOS cascodes' boosters, whose doublet lies
+  below the loop's 67 MHz to 97 MHz crossing. The fit between 10% and 0.1%
+  of the step measures that tail, so ``tau_error_pct`` reads -74% to -76%.
+- Gain. At ss_hot the effective gain over an end segment is 1334 against
+  the 1380 that G_tau = 5.52 needs for 0.4%, and at ss_cold the PMOS
+  cascodes' boosters leave saturation: their pair's sources sit near 0.26 V
+  under gates at 1.08 V while their outputs must pull the cascode gates down
+  to 0.37 V, so the gain at VCM is 368 and the error 1.56%. The incremental
+  gain at the ends of ±0.28 V misses the first plan's 2900 at every corner.
+- Current. The amplifier and its bias draw 1.677 mA to 1.791 mA against
+  1.7 mA. They were drawn against the earlier 1.8 mA, before the bias had a
+  0.1 mA line of its own.
+- Common-mode step. At ss_cold a 100 mV step takes 33.4 ns to come within
+  1 mV.
+- Noise. The simulated hold noise is 23% to 36% above the sizer's, which
   counts only the pair, the folding sources and the sinks. The boosters, the
   switched-capacitor network and the bias are not in the model.
-- The common mode. A step of about 100 mV, from a 0.3 V step through 1 pF
-  onto each output, settles within 1 mV in 7.7 ns to 13.1 ns, but at ss_cold
-  it takes 28.5 ns, longer than the hold. The bench starts from the steady
-  state: a bench switch holds CMFB at VBNC plus the output common mode less
-  VCM for the operating point and opens at 0.5 ns. With the 1 GH inductor of
-  the .noise deck in its place the transient diverged (672 V at 36 ns, tt, in
-  a scratch deck that is not committed).
-- VBNC is trimmed by the width of its replica (MK1, 2.8 um) so that the output
-  common mode sits within 5 mV of VCM at all four corners. A change of the
-  folding sources or the tail moves it again.
 
-Extracted figures
------------------
+During the hold the outputs' common mode moves from within 1.2 mV of VCM at
+the step toward the switched-capacitor feedback's own level, which lies
+``cm_offset_mv`` from VCM (7.6 mV at 91 ns at ss_hot, against 6.8 mV). That
+level is set by VBNC, trimmed by the width of its replica (MK1, 2.8 um), so a
+change of the folding sources or the tail moves it again.
 
-Sign-off extracts the layouts with Magic, with wiring capacitance and no wire
-resistance (``parasitics = "c"``). The extracted amplifier has 2841 fF of
-wiring capacitance and the bias cell 239 fF (``ota.wiring_fF`` and
-``bias.wiring_fF``). Both benches name the amplifier and the bias as their
-cells, so both run extracted. The ``sizer`` bench ran in
-``signoff run signoff/mdac4.toml`` and the ``ota`` bench in
-``tclsh tests/all.tcl ota_bench`` (``sizer bench ota -netlist extracted -corner
-C``), both at commit 525d4bb. The schematic's figures of the section above
-follow in parentheses.
+Earlier figures
+~~~~~~~~~~~~~~~
 
-============================  ==============  ==============  ==============  ==============
-Figure                        tt              ss_hot          ff_cold         ss_cold
-============================  ==============  ==============  ==============  ==============
-DC gain at VCM                2404 (2395)     1534 (1573)     3075 (3017)     368 (377)
-DC gain at ±0.28 V a side     1927 (1945)     470 (520)       2826 (2802)     223 (234)
-output common mode, mV        -3.3 (-4.3)     6.8 (3.1)       -4.7 (-2.7)     1.9 (-1.5)
-current, ota and bias, mA     1.761 (1.758)   1.791 (1.793)   1.749 (1.739)   1.677 (1.685)
-loop crossing, MHz            78.4 (85.3)     67.1 (72.3)     96.5 (106.5)    92.4 (99.8)
-phase margin, degrees         72.6 (73.0)     74.8 (75.0)     71.2 (72.2)     77.7 (78.7)
-settled within 1 mV, ns       9.3 (13.1)      8.2 (7.7)       14.5 (12.2)     34.0 (28.5)
-tau fitted, ns                4.91 (3.75)     5.91 (8.49)     4.11 (3.59)     15.23 (8.62)
-tau_error_pct                 -76.2 (-68.8)   -75.3 (-82.8)   -77.7 (-74.4)   -92.8 (-87.3)
-settled to 0.1% of R, ns      19.9 (17.8)     22.8 (34.1)     21.8 (19.3)     58.6 (35.3)
-hold noise at the input, uV   67.6 (70.6)     72.0 (74.6)     62.1 (65.4)     49.4 (50.9)
-noise_error_pct               -34.0 (-36.8)   -35.7 (-37.9)   -32.0 (-35.4)   -23.4 (-25.7)
-============================  ==============  ==============  ==============  ==============
+Up to commit 525d4bb the step started from ``.ic v(cmfb)=0.55``, which left
+the outputs 0.10 V to 0.15 V above VCM through the hold (design review U2).
+On sign-off's per-finger extraction the step then settled in 19.9 ns at tt,
+22.8 ns at ss_hot, 21.8 ns at ff_cold and 58.6 ns at ss_cold, with tau fitted
+at 4.91 ns, 5.91 ns, 4.11 ns and 15.23 ns. On the schematic at ss_cold it
+settled in 35.31 ns from the .ic and in 16.79 ns from the steady state
+(``signoff sim signoff/mdac4.toml sizer --schematic --corner ss_cold`` at
+commits ee2e859 and 675e0b5). The ``ota`` bench's figures other than the
+common-mode step did not depend on the start.
 
-The wiring capacitance lowers the loop crossing by 7% to 9% and leaves the
-margin within 1.0 degree of the schematic's. The gain and the settling keep
-the schematic's faults. At ss_cold the booster doublet is slower still, and
-the step takes 59 ns to settle, where the hold allows 19 ns. The hold noise
-is 1.5 uV to 3.3 uV lower. More load capacitance narrows the noise band,
-which would explain that, but no run has separated it. The layout's two
-halves are not exact mirror images (the capacitor column stands on one side),
-and the gain at the two ends of the swing differs by about 2% (1963 and 1927
-at tt), where the schematic's are equal. Before the main branches had their
-end dummies (commit fe317bd) it differed by 4% to 6%. The output common mode
-moves by up to 3.7 mV from the schematic's and stays within 6.8 mV of VCM.
+The merged extraction gives the per-finger one's figures. The ``sizer``
+bench at ss_hot settled in 24.550 ns on both (``tclsh tests/all.tcl -after``
+at commit 9a6bb63), and the whole ``sizer`` bench at every corner gave the
+same settling times, to the printed digit, in a ``signoff run`` on
+sign-off's per-finger extraction at commit f5caf86, whose step deck was the
+same but for a servo of gain 100. That run was stopped before its ``ota``
+bench finished, because its DC sweep of 5 mV steps took over 15 minutes a
+corner on 1,162 transistors.
 
-What is left is listed in ``signoff/pending``: the rows and budgets that the
-extracted amplifier misses, and the benches not written yet.
+The layout's two halves are not exact mirror images (the capacitor column
+stands on one side), and the gain at the two ends of the swing differs by
+about 2% (1963 and 1927 at tt), where the schematic's are equal.

@@ -418,8 +418,12 @@ stops the units with a branch of 0.3, but for the input at gm/ID 21 and
 L = 0.15 um with 5.4 um units (2.96/tau at tt with boosters of 100). The
 sizer now chooses the same unit as before with a branch of 0.3 instead of
 0.4, at N = 61.54 instead of 57.14, both the most that 1.6 mA allows. The
-unit drawn in ``xschem/ota.sch`` is still the one above, because ``make
-sizes`` has not been run for the new choice.
+unit drawn in ``xschem/ota.sch`` is still the one above. It is kept as the
+first amplifier, whose figures doc/ota.rst records, and ``make sizes`` is
+run for the sizer's unit in the amplifier's second attempt. Until then
+``tests/sizer_ota.test`` lists ``ota_schematic_sizes`` as a miss, and the
+``sizer`` and ``ota`` benches build their network and take their prediction
+from the new choice while they simulate the first amplifier.
 
 =====================  ===========  ===========  ===========  ===========
 At ss_hot              Branch 0.4,  Branch 0.4,  Branch 0.3,  Branch 0.3,
