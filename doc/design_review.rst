@@ -359,3 +359,50 @@ more, hunting faults in the change (U3 to U7).
      - the amplifier and bias are held to 1.7 mA by the row
        ``ota_current``. The sizer's best-unit status and the ``current``
        bench are not built yet (``mdac4:spec:current``)
+
+Review of the merged extraction
+-------------------------------
+
+CI's time now rests on our own extraction with parallel devices merged, which
+sign-off simulates in place of its per-finger one (doc/extraction.rst). A
+review of that change hunted cases where the merged netlist answers
+differently.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - Magic gives a merged device one finger's ad, as, pd and ps, so a
+       node's junction comes out 33% low or 50% high, and neither LVS nor
+       the capacitor list shows it.
+     - settling, noise and latch resolution read wrong
+     - Each merged device gets the sum over its fingers divided by its
+       count, and the kit's mult equal to the count for its mismatch term.
+     - ``junctions_CELL`` and ``capacitors_CELL`` in tests/pex.test hold
+       every node and the capacitor list of the three cells to sign-off's
+       per-finger netlist, and ``settling_merged_per_finger`` in
+       tests/after/pex_settling.test holds the amplifier's settling at
+       ss_hot within 1% (24.550 ns on both at commit 9a6bb63). The latch's
+       offset sigma over 30 samples was 2.36 mV merged and 2.29 mV per
+       finger (doc/ci_budget.rst)
+   * - V2
+     - ``merge aggressive`` joins unequal widths on the same nets into one
+       narrow device with a fractional count, which LVS refuses.
+     - red CI on an extraction artifact
+     - ``ext2spice merge conservative``.
+     - LVS of every cell's merged netlist in sign-off, and the hand case of
+       unequal widths in tests/pex.test
+   * - V3
+     - Counted from the bench definitions a corner takes about 236 stage
+       cycles with the faults, not 170, 39 minutes on two cores at 20 s a
+       cycle.
+     - threatens the 60-minute limit
+     - Recount, time one merged stage cycle, and keep the per-finger
+       comparison in the budget.
+     - doc/ci_budget.rst. No stage cycle exists yet to be timed

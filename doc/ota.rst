@@ -199,6 +199,14 @@ hold noise at the input, uV    67.6      72.0      62.1      49.4
 noise_error_pct                -34.0     -35.7     -32.0     -23.4     -25 to 25
 =============================  ========  ========  ========  ========  ==============
 
+Since the drawn junctions (commit 2b8bef1) the sizer chooses another unit
+(doc/sizer.rst), so in ``signoff run`` at commit 259956b the benches take
+that unit's G_tau and predictions. The settling times, the margins, the
+gains and the current came out the same, the effective-gain error moved by
+under 0.01 points (-0.414% at ss_hot and -1.569% at ss_cold), and
+``tau_error_pct`` read -77.8% to -79.6% against a prediction of 0.80 ns to
+1.26 ns. ``signoff/pending`` gives those figures.
+
 The phase margin, the output common mode and the step's start meet their
 rows at every corner. The rest is missed:
 
