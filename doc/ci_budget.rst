@@ -79,6 +79,48 @@ noise and post-script tests took under a second together. The whole of
 ``taskset -c 4,5 tclsh tests/all.tcl`` ran 577 tests in 199 s at that commit,
 on a tree with the tables built.
 
+Steps of the benches
+--------------------
+
+The ``tran`` line's step also caps ngspice's own time step, so a step finer
+than a figure needs costs time for nothing. Each transient of the benches
+therefore takes the step its figure needs, and each was run once more at
+half that step. ``tclsh benches/steps_study.tcl build/signoff/mdac4/spec
+CORNER`` reruns the decks that a ``signoff run`` left in its folders with
+one line changed, and reduces both runs as the bench does. The decks are
+those of the run at commit eef8109, on the merged extraction, and the study
+ran one corner a core (``taskset -c 0`` to ``3``), so its times are of one
+core with the other three busy.
+
+=========================  ========  ===================================  ===================================
+Deck, figure               Step      At the step (tt, ss_hot, ff_cold,    At half the step
+                                     ss_cold)
+=========================  ========  ===================================  ===================================
+``sizer`` step,            20 ps     19.370, 24.550, 20.410, 18.570       19.375, 24.555, 20.415, 18.565
+``settle_ns``
+``sizer`` step,            20 ps     4887.95, 6178.51, 3592.32, 4507.87   4911.88, 6173.85, 3591.59, 4487.77
+``tau_ps``
+common-mode step,          20 ps     9.230, 8.170, 14.490, 33.390         9.245, 8.175, 14.575, 33.365
+``common_settle_ns``
+DC transfer,               10 mV     -0.2388, -0.4119, -0.1882, -1.5603  -0.2387, -0.4111, -0.1881, -1.5593
+``gain_error_pct``
+latch, ``tau_l_ps``        2 ps      65.13, 108.49, 42.11, 210.13         65.12, 108.52, 42.12, 210.07
+=========================  ========  ===================================  ===================================
+
+Every figure moves by under 0.6% at half the step, the settling times by
+under 0.1 ns. The ``sizer`` step took 5.4 s to 8.9 s at 20 ps and 10.0 s to
+15.0 s at 10 ps, the common-mode step 2.9 s to 3.6 s against 4.6 s to 6.6 s,
+the DC transfer 17.8 s to 35.4 s against 31.6 s to 73.1 s, and the latch
+bench's 39 decisions 19.3 s to 25.3 s against 36.2 s to 44.7 s. The latch
+bench at 4 ps gave the same figures (``tau_l_ps`` 65.13 at tt and 42.09 at
+ff_cold) in 23.6 s, no faster than at 2 ps, because its decisions set
+ngspice's step themselves, so it keeps 2 ps. The DC transfer's points are
+solved one by one, each with gmin stepping, so its time follows the number of
+points. The per-finger netlist (1,162 transistors) took over 15 minutes a
+corner for the 229 points of 5 mV steps, where the merged one takes about
+20 s for 115 points. The old-deck test (``tests/bench_steady.test``) runs the
+``sizer`` step at 20 ps on the schematics at ss_cold, in about 15 s.
+
 Latch bench
 -----------
 

@@ -273,12 +273,19 @@ proc sizer::tables::deck {corner name library width} {
     set sweep [format "dc VG %.6g %.6g %.6g VD %.6g %.6g %.6g" \
         [expr {$sign * $vgs_first}] [expr {$sign * $vgs_last}] [expr {$sign * $vgs_step}] \
         [expr {$sign * $vds_first}] [expr {$sign * $vds_last}] [expr {$sign * $vds_step}]]
+    return [at_every_vsb $lines $sign $sweep vsb $saves]
+}
+
+# The control lines that run a sweep at every VSB of the grid, each into a
+# raw file of its own, and the end of the deck
+proc sizer::tables::at_every_vsb {lines sign sweep prefix saves} {
+    variable vsb
     set index 0
     foreach value [axis {*}$vsb] {
         lappend lines \
             [format "alter VB dc=%.6g" [expr {-$sign * $value}]] \
             $sweep \
-            "write vsb$index.raw [join $saves]"
+            "write $prefix$index.raw [join $saves]"
         incr index
     }
     lappend lines .endc .end
@@ -318,16 +325,7 @@ proc sizer::tables::junction_deck {corner name library width} {
     lassign $vds vds_first vds_last vds_step
     set sweep [format "dc VD %.6g %.6g %.6g" \
         [expr {$sign * $vds_first}] [expr {$sign * $vds_last}] [expr {$sign * $vds_step}]]
-    set index 0
-    foreach value [axis {*}$vsb] {
-        lappend lines \
-            [format "alter VB dc=%.6g" [expr {-$sign * $value}]] \
-            $sweep \
-            "write junction$index.raw [join $saves]"
-        incr index
-    }
-    lappend lines .endc .end
-    return [join $lines \n]\n
+    return [at_every_vsb $lines $sign $sweep junction $saves]
 }
 
 # Reads an ngspice binary raw file into a dict: points, count (variables a
