@@ -4,12 +4,12 @@ CI budget
 A CI run must end within 60 minutes on a two-core machine, which is 7,200
 core-seconds. Every bench that joins CI must fit the table below. The times
 are wall-clock seconds of each step of ``.ci/run``, measured on a fresh clone
-of commit de6103f with the whole sequence pinned to two cores
+of commit 259956b with the whole sequence pinned to two cores
 (``taskset -c 2,3``) and an empty HOME, one ``make`` target at a time and
-then ``signoff run``. The installs of ``.ci/run`` are not counted, because
-they depend on the package mirror. During that run a whole ``.ci/run`` of the
-same commit ran on cores 0 and 1, and ``signoff sim`` of the ``ota`` bench on
-cores 6 and 7.
+then ``signoff run`` and ``make after``. The installs of ``.ci/run`` are not
+counted, because they depend on the package mirror. During that run a whole
+``.ci/run`` of the same commit ran on cores 0 and 1, and for its first three
+minutes a ``signoff run`` on cores 6 and 7.
 
 Steps
 -----
@@ -18,34 +18,41 @@ Steps
 Step                              Seconds     Command
 ================================  ==========  ==========================================
 netlists (xschem, 3 cells)        0.3         ``make netlists``
-layouts (Magic, 3 cells)          4.0         ``make layouts``
-device tables, 4 corners          87          ``make tables``
-sizes and predictions             33          ``make build/sizer/predictions.tsv``
-own tests (656)                   1044        ``make test``
-sign-off, whole                   947         ``signoff run signoff/mdac4.toml``
-   drc (Magic and KLayout)        22          as reported by the run
-   lvs                            14          as reported by the run
-   pex                            14          as reported by the run
-   latch and sizer benches        938         spec check, 4 corners each
-   faults (2 entries)             7           as reported by the run
-total                             2116
+layouts (Magic, 3 cells)          7.2         ``make layouts``
+merged extraction, 3 cells        11.9        ``make pex``
+device tables, 4 corners          113.2       ``make tables``
+sizes and predictions             63.7        ``make build/sizer/predictions.tsv``
+own tests (812)                   318.3       ``make test``
+sign-off, whole                   182.5       ``signoff run signoff/mdac4.toml``
+tests after sign-off (4)          181.3       ``make after``
+total                             878.4
 ================================  ==========  ==========================================
 
-Since commit c36383a the amplifier has a layout, so the ``sizer`` bench in
-sign-off and the ``ota`` bench in ``tests/ota_bench.test`` run on the
-extracted amplifier. Magic extracts every finger as a device of its own, which
-gives ngspice about 1,100 transistors in place of 59, and these two benches
-now take most of the run. Alone, ``taskset -c 0,1 tclsh tests/all.tcl
-ota_bench`` took 765 s on the fresh clone of de6103f after its run, while
-other simulations used the machine's other cores. The whole ``.ci/run`` of
-commit de6103f on cores 0 and 1, with the installs, took 2,124 s (35 min 24 s)
-while the stepwise run above went on beside it.
+The whole ``.ci/run`` of commit 259956b on cores 0 and 1, with the installs,
+was green in 875 s (14 min 35 s): 812 tests passed with 4 listed misses,
+sign-off ended ``SIGNOFF OPEN``, and the 4 tests after it passed.
 
-Since commit fe317bd the two benches take the bias cell extracted too. That
-adds its 27 devices to about 1,100, and was not timed apart.
+Two changes took the run from the 52 min 12 s of commit ee2e859 (the review's
+fresh clone on two cores) to this. Sign-off now simulates our merged
+extraction (doc/extraction.rst, and Merged extraction below), with 73
+devices for the amplifier in place of 1,162, and the transients of the
+amplifier's benches take a step of 20 ps in place of 5 ps (Steps of the
+benches, below). ``tests/ota_bench.test``, which ran the ``ota`` bench on the
+extracted amplifier a second time, is gone: its figures are rows of sign-off
+now. Of what is left, ``make after`` is the ``sizer`` bench at ss_hot on
+sign-off's per-finger extraction, which holds the merged netlist's settling
+time to it. The device tables, at about two minutes, are the next largest
+step and stay inside their three minutes.
 
 Earlier runs
 ------------
+
+The stepwise run of de6103f, on sign-off's per-finger extraction with the
+5 ps step, took 2,116 s: netlists 0.3 s, layouts 4.0 s, tables 87 s, sizes
+33 s, 656 own tests 1,044 s (of which ``tests/ota_bench.test`` alone took
+765 s) and sign-off 947 s, of which the latch and ``sizer`` benches were
+938 s. The whole ``.ci/run`` of that commit took 2,124 s (35 min 24 s), and
+that of ee2e859 52 min 12 s.
 
 The run of e7fd1df, with the amplifier and its bias as schematics only, took
 431 s: netlists 0.3 s, layouts 0.6 s, tables 76 s, sizes 35 s, 599 own tests
@@ -65,13 +72,14 @@ nfet_01v8_lvt is swept at 17 lengths from 0.15 um and every device from a
 lower VGS, which brings the tables to 74.6 s and 71.8 s at commit 2f31f90,
 and VSB reaches 1.0 V since commit db80f73, which brings them to 93.9 s at
 commit 58ea53b.
-All of these are inside the three minutes allowed for the tables, and the
-run above took 76 s.
+The junction fingers of every device have a run of their own since commit
+f5e365c (doc/sizer_tables.rst), and the tables took 113.2 s in the run at the
+top. All of these are inside the three minutes allowed for the tables.
 
 Of the own tests, ``tests/latch_tau.test`` runs the latch bench and an
 operating point on the schematic netlist at tt, ``tests/latch_stress.test``
 runs one decision for its second reading, and the tests of the device tables
-load every table and simulate one nf=8 device of each kind.
+load every table and simulate each device at nf = 1, 7 and 8.
 ``tests/sizer_bench.test`` runs the latch bench once more through
 ``sizer bench`` at tt. At commit b91b1f1 it took 23.3 s
 (``taskset -c 4,5 tclsh tests/all.tcl sizer_bench``), and the settling,
@@ -139,10 +147,11 @@ signoff/mdac4.toml`` ran the four corners in 67 s.
 Total
 -----
 
-About 2,120 s of the 3,600 s allowed in the run of de6103f, which leaves
-about 1,480 s for the stage benches. Those will simulate the extracted
-amplifier with its capacitor array, so the amplifier's own benches set the
-pace of CI from now on.
+About 880 s of the 3,600 s allowed in the run of 259956b, which leaves about
+2,700 s for the stage benches. The plan counts about 236 simulated stage
+cycles a run with the faults, about 20 minutes on two cores at 10 s a cycle
+(design review V3), which would bring the run to about 35 minutes. No stage
+exists yet whose cycle could be timed.
 
 Merged extraction
 -----------------
@@ -198,11 +207,12 @@ through ``signoff extract`` (about 9 s) and took 14.3 s in all
 (``taskset -c 0,1 tclsh tests/all.tcl pex``, commit 68e2afc). On the merged
 netlists ``taskset -c 0,1 tclsh tests/all.tcl`` took 437 s (714 passed, and
 the two tests of ``sizer plot`` failed because gnuplot is not installed on
-that machine), with ``tests/ota_bench.test`` giving the same figures as the per-finger netlists in
-the amplifier notes except the common-mode settling at ss_cold, and
+that machine), with ``tests/ota_bench.test``, since removed, giving the same
+figures as the per-finger netlists in the amplifier notes except the
+common-mode settling at ss_cold, and
 ``taskset -c 0,1 signoff run signoff/mdac4.toml`` took 122 s, of which the spec
 check took 115 s (commit 68e2afc, with ``build/`` already built). Both ran
-while other sessions' simulations used the machine's other cores, and not from
+while other simulations used the machine's other cores, and not from
 a fresh clone as in the table above, so they only show the scale of the change
 from 1,044 s and 947 s.
 

@@ -144,7 +144,13 @@ values, and a MIM capacitor and a resistor, which pass unchanged. Bad input
 one above or one below its fingers, a failed match, a node without a name)
 must fail with its message and leave no netlist.
 
-The settling time of the amplifier on both netlists is not compared here.
+``tests/after/pex_settling.test`` runs once ``signoff run`` has run
+(``make after``). It takes the ``sizer`` bench's settling time at ss_hot on
+the merged netlist from the run's ``spec/values.csv`` (the row
+``ota_settling``), runs the same bench with ``signoff sim`` in the same kind
+of scratch project, on sign-off's per-finger extraction, and holds the two
+within 1%. At commit 9a6bb63 both read 24.550 ns. The per-finger run takes
+about three minutes of one core.
 
 Figures
 -------
