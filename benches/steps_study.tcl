@@ -18,6 +18,9 @@ set study [file join $sizer::root build steps]
 # its wall time
 proc rerun {deck from to name} {
     global study
+    if {![file isfile $deck]} {
+        error "no deck $deck"
+    }
     set handle [open $deck]
     set text [read $handle]
     close $handle
