@@ -5,13 +5,13 @@ source [file join [file dirname [info script]] noise.tcl]
 namespace eval hold {
     # the largest residue a side, the stage's gain and the error allowed a side
     variable residue 0.28
+    variable gain 4.0
+    variable allowed 0.4e-3
     # the DC transfer's sweep of the differential output, a little past the
     # end segments' 0.56 V, in steps that move gain_error_pct by under 0.001
     # points against half of them (doc/ci_budget.rst, Steps of the benches)
     variable sweep 0.57
     variable sweep_step 0.01
-    variable gain 4.0
-    variable allowed 0.4e-3
     variable vcm 0.65
     # track until 10 ns, hold from 11 ns for a stretched 80 ns, so that a
     # slow tail still reaches 0.1% in the first half of the record, where the
@@ -27,7 +27,7 @@ namespace eval hold {
     variable servo_limit 0.1e-3
     variable secant_steps 5
     # print step of the transients, which also caps ngspice's own step
-    # (doc/ci_budget.rst, Transient steps)
+    # (doc/ci_budget.rst, Steps of the benches)
     variable step 20e-12
 }
 
@@ -230,10 +230,12 @@ proc hold::steady {folder name title body} {
     foreach gain {1 10} {
         lappend points [dc_run $folder ${name}_$gain $title $body [servo $gain]]
     }
+    # a held point is taken at the held source's value, not at the node
+    # behind the switch's 1 kohm
     for {set step 1} {$step <= $secant_steps} {incr step} {
         set value [secant [lindex $points end-1] [lindex $points end]]
-        lappend points [dc_run $folder ${name}_held$step $title $body [held $value 1]]
-        lassign [lindex $points end] value common
+        lassign [dc_run $folder ${name}_held$step $title $body [held $value 1]] - common
+        lappend points [list $value $common]
         if {abs($common) <= $servo_limit} {
             return $value
         }
