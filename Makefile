@@ -25,7 +25,7 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 		-o $(abspath $(@D)) -N $(@F) $< > build/netlist/$*.xschem.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*" >&2; rm -f $@; exit 1; }
 
-build/gds/%.gds: layout/%.tcl build/netlist/%.spice layout/common.tcl
+build/gds/%.gds: layout/%.tcl build/netlist/%.spice layout/common.tcl layout/spice_lines.tcl
 	@mkdir -p $(@D) build/layout/$*
 	cd build/layout/$* && NETLIST=$(abspath build/netlist/$*.spice) GDS=$(abspath $@) \
 		magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > magic.log 2>&1 \
@@ -35,7 +35,7 @@ build/gds/%.gds: layout/%.tcl build/netlist/%.spice layout/common.tcl
 # merged extraction of every laid-out cell, the netlist that sign-off simulates (doc/extraction.rst)
 pex: $(MERGED)
 
-build/pex/%.spice: build/gds/%.gds build/netlist/%.spice layout/extract.tcl layout/pex.tcl
+build/pex/%.spice: build/gds/%.gds build/netlist/%.spice layout/extract.tcl layout/pex.tcl layout/spice_lines.tcl
 	@mkdir -p build/pex/$*
 	cd build/pex/$* && CELL=$* GDS=$(abspath $<) \
 		magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/extract.tcl) < /dev/null > magic.log 2>&1 \

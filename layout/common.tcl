@@ -1,4 +1,5 @@
 # Coordinates are in nm; Magic's internal unit here is 5 nm.
+source [file join [file dirname [file normalize [info script]]] spice_lines.tcl]
 
 proc fail {message} {
     puts stderr "layout: $message"
@@ -38,21 +39,10 @@ proc finish_layout {cell} {
 # Netlist
 
 proc read_subckt {path cell} {
-    if {![file readable $path]} {
-        fail "netlist $path is missing"
+    if {[catch {spice_lines $path} numbered]} {
+        fail $numbered
     }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-
-    set lines {}
-    foreach line [split $text \n] {
-        if {[string match "+*" $line] && [llength $lines] > 0} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
+    set lines [lmap entry $numbered {lindex $entry 1}]
 
     set ports {}
     set devices [dict create]

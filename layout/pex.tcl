@@ -1,5 +1,7 @@
 # Merged extraction: Magic's merged netlist with schematic names, averaged junctions and mult (doc/extraction.rst)
 
+source [file join [file dirname [file normalize [info script]]] spice_lines.tcl]
+
 namespace eval pex {}
 
 proc pex::fail {message} {
@@ -31,23 +33,8 @@ proc pex::printed {value} {
 # A device is a dict of name, nodes, model and params (a list of key value
 # pairs in their order), a capacitor one of name, nodes and value.
 proc pex::read_netlist {path} {
-    if {![file readable $path]} {
-        fail "netlist $path is missing"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-
-    # join continuation lines, keeping the number of the first
-    set lines {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        if {[string match "+*" $line] && [llength $lines] > 0} {
-            lset lines end 1 "[lindex $lines end 1] [string range $line 1 end]"
-        } else {
-            lappend lines [list $number $line]
-        }
+    if {[catch {spice_lines $path} lines]} {
+        fail $lines
     }
 
     set netlist [dict create name "" ports {} devices {} capacitors {}]
