@@ -19,7 +19,7 @@ if {[catch {
     foreach name {gain_low gain_mid gain_high} value $gains {
         dict set figures $name [format %.0f $value]
     }
-    dict set figures gain_ends [format %.0f [expr {min([lindex $gains 0], [lindex $gains 2])}]]
+    dict set figures gain_ends [format %.0f [hold::gain_ends $gains]]
     set reduced [transfer::reduce [transfer::load [file join $folder gain transfer.txt] v-sweep vod vid] \
         [dict get $network G_tau]]
     foreach {figure name} {gain_error_pct gain_error_pct gain_error_low_pct error_low_pct

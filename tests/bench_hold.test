@@ -93,6 +93,11 @@ test gains_count {three gains are read in order, two or a garbled one fail} -bod
         [lindex [fails {hold::gains "gain = 2500\ngain = nan\ngain = 1\n"}] 0]
 } -result {{2500 3100 2400} 1 1}
 
+test gain_ends_pick {the lesser end in both orders, the gain at VCM left out, and a list of two fails} -body {
+    list [hold::gain_ends {1927 2404 1963}] [hold::gain_ends {1963 2404 1927}] \
+        [hold::gain_ends {2500 1500 2600}] [lindex [fails {hold::gain_ends {1927 1963}}] 0]
+} -result {1927 1927 2500 1}
+
 # A step of 0.56 V that settles with tau 1 ns from 11 ns: it stays beyond
 # 0.8 mV of its final value until 11 ns + 1 ns ln(0.56 / 0.8 mV) = 17.551 ns
 proc step_file {name tau} {

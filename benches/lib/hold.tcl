@@ -466,6 +466,15 @@ proc hold::gains {output} {
     return $values
 }
 
+# The lesser of the gains at the two ends of the swing, from the three that
+# the gain deck prints in order (low end, VCM, high end)
+proc hold::gain_ends {gains} {
+    if {[llength $gains] != 3} {
+        error "three gains are needed, not [llength $gains]"
+    }
+    expr {min([lindex $gains 0], [lindex $gains 2])}
+}
+
 # A common-mode step of about 100 mV in hold: a 0.3 V step at 1 ns through
 # 1 pF onto each output
 proc hold::common_body {network vdd header netlist} {
