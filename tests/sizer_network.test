@@ -342,7 +342,8 @@ test half_circuit_times {ten nodes: three margins, the step's fit and the noise,
     set noise_time [lindex [time {set power [sizer::network::noise $net out]} 1] 0]
     lappend times "noise [expr {$noise_time / 1e3}] ms"
     lappend results [expr {$power > 0}]
-    puts "half circuit, [llength [dict get $net nodes]] nodes: [join $times {, }]"
+    set unknowns [expr {[llength [dict get $net nodes]] - [llength [dict get $net driven]]}]
+    puts "half circuit of $unknowns nodes and the drive: [join $times {, }]"
     set results
 } -result {1 1 1 1 1}
 
