@@ -263,6 +263,107 @@ settling time with slewing and the settling error at 20 ns for each case at
 every corner, so the sign-off fault entries can start from a prediction. When
 no unit passes it predicts for the best one and says so.
 
+Linear network
+--------------
+
+The step model and the loops of the boosters are small linear networks: the
+hold-phase half circuit has about ten nodes (summing node, folding node,
+cascode gates, booster mirror nodes, output, sink drain). ``sizer::network``
+(``sizer/network.tcl``) builds such a network from capacitors, conductances,
+transconductances and current noise sources, with one or more nodes held by
+the input u(t), and analyses it in plain Tcl. A network is a Tcl dict, which
+the builders take by variable name and the analyses by value:
+
+.. code-block:: tcl
+
+   set net [sizer::network::create]
+   sizer::network::drive net in
+   sizer::network::capacitor net in sum 1e-12
+   sizer::network::capacitor net sum out 0.25e-12
+   sizer::network::capacitor net sum 0 0.1e-12
+   sizer::network::transconductance net out 0 sum 0 6e-3 main
+   sizer::network::capacitor net out 0 1.5e-12
+   sizer::network::fit [sizer::network::step $net out]   ;# 1.53e-9
+
+A transconductance is SPICE's G element: a current GM (v(CTRL_P) - v(CTRL_N))
+flows out of OUT_P, through the source and into OUT_N, and GM may take either
+sign. It can be given a group, which names the loop that is opened at its
+control pair.
+
+===================================================  ===============================================
+Call                                                 Returns
+===================================================  ===============================================
+``ac NET OMEGA``                                     node -> {re im} for u = 1 at OMEGA rad/s
+``loop_gain NET GROUP OMEGA``                        {re im} of T(j OMEGA)
+``margin NET GROUP ?FMIN FMAX?``                     crossing_hz, phase_margin_deg, dc_gain,
+                                                     crossings, and margins (every crossing)
+``step NET OUTPUT ?-edge S? ?-stop S? ?-step S?``    {time value} samples of v(OUTPUT)
+``fit SAMPLES``                                      tau in s, by the ``sizer`` bench's fit
+``noise NET OUTPUT ?FMIN FMAX?``                     output noise power in V²
+===================================================  ===============================================
+
+For the loop gain every transconductance of the group is driven by a test
+voltage of 1 in place of its control, u is 0, and T = -(v(CTRL_P) -
+v(CTRL_N)), so a negative-feedback loop has T > 0 at DC. The members of a
+group must share one control pair (a member that senses the pair the other
+way round counts with its sign turned).
+
+Every analysis in frequency solves G + jωC by sparse Gaussian elimination with
+partial pivoting, one solve a frequency. ``margin`` reads T from 1 Hz to 100
+GHz by default on a grid of one point a decade. An interval is halved, down to
+1/32 of a decade, while its phase moves by more than 30 degrees, while it
+holds a crossing of ``|T|`` = 1 and is wider than a quarter decade, or while
+``|T|`` at either end lies within a factor e^w of 1, w being the interval's
+width in ln f. Each crossing is then narrowed by false position on ``ln |T|``
+against ln f. The phase is followed from the band's low end, where it is taken
+between -270 and 90 degrees, so a positive-feedback loop starts at -180
+degrees and has no margin. The margin is 180 degrees plus that phase, and the
+worst crossing gives crossing_hz and phase_margin_deg. dc_gain is ``|T|`` at
+the low end of the band, because the summing node is held only by capacitors
+and the network is singular at 0 Hz. ``noise`` solves the adjoint network once
+a frequency, at 20 points a decade over the noise bench's 1 kHz to 10 GHz, and
+integrates by the trapezoidal rule in ln f.
+
+``step`` ramps u from 0 to 1 over the edge and records from the start of the
+ramp, with the ``sizer`` bench's defaults (100 ps edge, 80 ns, 20 ps). It
+uses the trapezoidal rule with the LU of C/h + G/2 factored once. A node
+whose own C_ii/G_ii is under the step, a node without capacitance among them,
+is taken by backward Euler instead, because under the trapezoidal rule its
+error alternates from step to step almost undamped. ``fit`` is
+``settle::tau`` of ``benches/lib/settle.tcl``, which the package sources from
+there.
+
+A node without a path of capacitance or conductance to ground or a driven
+node is an error that names it, and so is a network that is singular at the
+frequency asked (``ac`` at 0 Hz of the network above names ``sum``). These
+errors, a loop without a crossing in the band, one whose ``|T|`` is under 1 at
+the band's low end and a step that cannot be fitted have the error code
+``SIZER RANGE``. Bad arguments (a value that is not a number, a negative
+capacitor, an unknown node, group or option) have ``SIZER INPUT``.
+
+The hand cases are in ``tests/sizer_network.test``, each worked in its
+comments: an RC (0.5 - 0.5j at ω = 1/RC, and a fitted tau of RC within 0.5%),
+an integrator in unity feedback through a second pole at damping ratios of 0.5
+and 1.5 (the margin within 0.01 degrees and the crossing within 1e-4 of their
+closed forms), the step of the overdamped loop (a fitted tau of its slow pole,
+0.8727 ns, within 1%), the switched-capacitor amplifier above (the note's tau
+of 1.5333 ns within 0.5%), kT/C within 1%, the noise of a source inside the
+integrator's loop at damping ratios of 0.5 and 0.1 within 1%, a node far
+faster than the step, the sign of T for positive and negative feedback, and
+loops with three crossings where the worst is the first or the last, in both
+orders of the elements, against a scan of T at 400 points a decade.
+
+With ``tclsh tests/all.tcl sizer_network`` at commit a0f570c, the test's
+half circuit of ten nodes and the drive took 5.4 ms to 13.7 ms for each of
+its three margins, 100 ms to 245 ms for the step and 22 ms to 45 ms for the
+noise, over eleven runs while other jobs kept the machine's load near 2.5
+(the line it prints into ``build/tests/sizer_network.out``).
+
+A dip or peak of ``|T|`` through 1 that lies between two grid points and moves
+the phase at them by less than 30 degrees is missed. The noise grid just
+resolves a resonance with a damping ratio of 0.1 (a test holds its noise
+within 1%), and a narrower one needs a finer grid.
+
 Stage description
 -----------------
 

@@ -159,19 +159,23 @@ test noise_kt_c {R with C to ground: kT/C within 1%} -body {
     near [sizer::network::noise $net out] 4.141947e-9 0.01
 } -result 1
 
-# A source of S = 1e-24 A^2/Hz into out of the loop of zeta 0.5
+# A source of S = 1e-24 A^2/Hz into out of the integrator's loop
 #   With u = 0, C1 s v(out) = i - gm v(fb) and v(fb) = v(out) p2/(s + p2), so
 #   v(fb) = (p2/C1) i / (s^2 + 2 zeta w_0 s + w_0^2). The integral of
 #   1/|w_0^2 - w^2 + j 2 zeta w_0 w|^2 over w from 0 to infinity is
 #   pi/(4 zeta w_0^3), and df = dw/(2 pi), so the power is
-#   S (p2/C1)^2 / (8 zeta w_0^3) = 1e-24 x 1e42 / 4e27 = 2.5e-10 V^2
-#   with p2 = w_0 = 1e9 rad/s. The band of 1 Hz to 1 THz holds all but a
-#   few parts in 1e6 of it.
-test noise_two_pole {a source inside the loop of zeta 0.5: 2.5e-10 V^2 at fb} -body {
-    set net [integrator 0.5]
-    sizer::network::noise_source net out 0 1e-24
-    near [sizer::network::noise $net fb 1.0 1e12] 2.5e-10 0.01
-} -result 1
+#   S (p2/C1)^2 / (8 zeta w_0^3). With p2 = 2 zeta w_0 and w_0 = 2 zeta w_u
+#   that is S / (4 w_u C1^2) = 1e-24 / (4e9 x 1e-24) = 2.5e-10 V^2 at any
+#   zeta. At zeta 0.1 the peak is 20% of w_0 wide, which the 20 points a
+#   decade just resolve. The band of 1 Hz to 1 THz holds all but a few
+#   parts in 1e6 of it.
+foreach zeta {0.5 0.1} {
+    test noise_resonance_$zeta "a source inside the loop of zeta $zeta: 2.5e-10 V^2 at fb within 1%" -body {
+        set net [integrator $zeta]
+        sizer::network::noise_source net out 0 1e-24
+        near [sizer::network::noise $net fb 1.0 1e12] 2.5e-10 0.01
+    } -result 1
+}
 
 # Sign of the loop gain
 #   x: 1 mS and 1 pF. A gm of 2 mS that pushes current into x when v(x)
