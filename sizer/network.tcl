@@ -805,11 +805,12 @@ proc sizer::network::step {net output args} {
 # LU with partial pivoting of a real matrix: the rows in pivot order, the
 # nonzero entries of L and U by row as {column entry ...}, and 1/U_ii
 proc sizer::network::factor {matrix names} {
+    variable pivot_floor
     set size [llength $matrix]
-    set floor [expr {$sizer::network::pivot_floor * [largest $matrix]}]
-    set order {}
+    set floor [expr {$pivot_floor * [largest $matrix]}]
+    set sequence {}
     for {set i 0} {$i < $size} {incr i} {
-        lappend order $i
+        lappend sequence $i
     }
     for {set k 0} {$k < $size} {incr k} {
         set pivot $k
@@ -826,20 +827,20 @@ proc sizer::network::factor {matrix names} {
             set row [lindex $matrix $k]
             lset matrix $k [lindex $matrix $pivot]
             lset matrix $pivot $row
-            set row [lindex $order $k]
-            lset order $k [lindex $order $pivot]
-            lset order $pivot $row
+            set row [lindex $sequence $k]
+            lset sequence $k [lindex $sequence $pivot]
+            lset sequence $pivot $row
         }
         for {set i [expr {$k + 1}]} {$i < $size} {incr i} {
             set entry [lindex $matrix $i $k]
             if {$entry == 0} {
                 continue
             }
-            set factor [expr {$entry / $top}]
+            set ratio [expr {$entry / $top}]
             for {set j [expr {$k + 1}]} {$j < $size} {incr j} {
-                lset matrix $i $j [expr {[lindex $matrix $i $j] - $factor * [lindex $matrix $k $j]}]
+                lset matrix $i $j [expr {[lindex $matrix $i $j] - $ratio * [lindex $matrix $k $j]}]
             }
-            lset matrix $i $k $factor
+            lset matrix $i $k $ratio
         }
     }
     set lower {}
@@ -860,7 +861,7 @@ proc sizer::network::factor {matrix names} {
         lappend upper $high
         lappend inverse [expr {1.0 / [lindex $matrix $i $i]}]
     }
-    list $order $lower $upper $inverse
+    list $sequence $lower $upper $inverse
 }
 
 # The settling time constant of {time value} samples, by the sizer bench's fit
