@@ -6,6 +6,10 @@ namespace eval sizer::tables {
     # limits path -> {mtime names}
     variable corner_cache {}
     variable tolerance 1e-9
+    # columns already scanned, and each block's gm/ID branch, by table
+    # path, block and name; emptied when it holds more than scan_limit
+    variable scanned {}
+    variable scan_limit 20000
 }
 
 # Quantity at L (um), VDS and VSB (V) where gm/ID or VGS has the given value.
@@ -35,11 +39,10 @@ proc sizer::lookup {corner device quantity length vds vsb by value} {
     foreach {il wl} [tables::bracket [dict get $axes l] $length L um] {
         foreach {ids wds} [tables::bracket [dict get $axes vds] $vds VDS V] {
             foreach {isb wsb} [tables::bracket [dict get $axes vsb] $vsb VSB V] {
-                set block [dict get $table blocks $il,$ids,$isb]
                 set where [format "L = %g um, VDS = %g V, VSB = %g V" \
                     [lindex [dict get $axes l] $il] [lindex [dict get $axes vds] $ids] \
                     [lindex [dict get $axes vsb] $isb]]
-                set part [tables::along $table $block $quantity $by $value $where]
+                set part [tables::along $table $il,$ids,$isb $quantity $by $value $where]
                 set result [expr {$result + $wl * $wds * $wsb * $part}]
             }
         }
@@ -111,9 +114,37 @@ proc sizer::tables::column {table block name} {
     return $values
 }
 
-# Quantity along the VGS axis of one block, at a VGS or at a gm/ID
-proc sizer::tables::along {table block quantity by value where} {
-    set values [column $table $block $quantity]
+# A column of the block at key, scanned once
+proc sizer::tables::scanned_column {table key name} {
+    variable scanned
+    variable scan_limit
+    set id [list [dict get $table path] $key $name]
+    if {![dict exists $scanned $id]} {
+        if {[dict size $scanned] >= $scan_limit} {
+            set scanned {}
+        }
+        dict set scanned $id [column $table [dict get $table blocks $key] $name]
+    }
+    dict get $scanned $id
+}
+
+# The block's gm/ID from its peak on, with the peak's index, the greatest
+# and the least gm/ID of that branch, found once
+proc sizer::tables::branch {table key} {
+    variable scanned
+    set id [list [dict get $table path] $key branch]
+    if {![dict exists $scanned $id]} {
+        set gm_id [scanned_column $table $key gm_id]
+        set peak [extreme $gm_id greatest]
+        set branch [lrange $gm_id $peak end]
+        dict set scanned $id [list $gm_id $peak [lindex $gm_id $peak] [lindex $branch [extreme $branch least]]]
+    }
+    dict get $scanned $id
+}
+
+# Quantity along the VGS axis of the block at key, at a VGS or at a gm/ID
+proc sizer::tables::along {table key quantity by value where} {
+    set values [scanned_column $table $key $quantity]
 
     if {$by eq "vgs"} {
         set pairs [bracket [dict get $table axes vgs] $value VGS V]
@@ -126,11 +157,7 @@ proc sizer::tables::along {table block quantity by value where} {
 
     # gm/ID falls with VGS above its peak in weak inversion, so only that
     # branch is searched
-    set gm_id [column $table $block gm_id]
-    set peak [extreme $gm_id greatest]
-    set branch [lrange $gm_id $peak end]
-    set least [lindex $branch [extreme $branch least]]
-    set greatest [lindex $gm_id $peak]
+    lassign [branch $table $key] gm_id peak greatest least
     if {$value > $greatest} {
         error [format "gm/ID = %g 1/V is above the largest in the table, %g 1/V at %s" $value $greatest $where]
     }

@@ -187,16 +187,46 @@ proc sizer::model::find_point {source corner device length vds vsb density range
             $device $corner $density $low $high $length] {SIZER RANGE}
     }
 
-    # ID/W falls as gm/ID rises
+    # ID/W falls as gm/ID rises. The Illinois form of false position on
+    # ln(ID/W) keeps the root bracketed as bisection does and needs about a
+    # tenth of its look-ups.
+    set target [expr {log($density)}]
+    set f_low [expr {log($at_low) - $target}]
+    set f_high [expr {log($at_high) - $target}]
+    set side 0
+    set gm_id [expr {0.5 * ($low + $high)}]
     for {set i 0} {$i < 60 && ($high - $low) > 1e-9 * $high} {incr i} {
-        set middle [expr {0.5 * ($low + $high)}]
-        if {[{*}$source $corner $device id_w $length $vds $vsb gm_id $middle] > $density} {
-            set low $middle
+        if {$f_low == $f_high} {
+            set gm_id [expr {0.5 * ($low + $high)}]
         } else {
-            set high $middle
+            set gm_id [expr {$low - $f_low * ($high - $low) / ($f_high - $f_low)}]
+            if {$gm_id <= $low || $gm_id >= $high} {
+                set gm_id [expr {0.5 * ($low + $high)}]
+            }
+        }
+        set f [expr {log([{*}$source $corner $device id_w $length $vds $vsb gm_id $gm_id]) - $target}]
+        if {$f == 0} {
+            break
+        }
+        if {$f > 0} {
+            set low $gm_id
+            set f_low $f
+            if {$side == 1} {
+                set f_high [expr {0.5 * $f_high}]
+            }
+            set side 1
+        } else {
+            set high $gm_id
+            set f_high $f
+            if {$side == -1} {
+                set f_low [expr {0.5 * $f_low}]
+            }
+            set side -1
+        }
+        if {abs($f) < 1e-12} {
+            break
         }
     }
-    set gm_id [expr {0.5 * ($low + $high)}]
     set point [dict create gm_id $gm_id vds $vds vsb $vsb]
     foreach quantity $quantities {
         dict set point $quantity [{*}$source $corner $device $quantity $length $vds $vsb gm_id $gm_id]
@@ -273,7 +303,7 @@ proc sizer::model::unit {stage corner {changes {}}} {
     foreach role $roles {
         set spec [dict get $stage devices $role]
         set device [dict get $spec device]
-        lassign [take $spec {gm_id length boost?}] gm_id length boost
+        lassign [take $spec {gm_id length}] gm_id length
         set current [dict get $currents $role]
         lassign [dict get $drawn $role] vds vsb
         set density [guarded "$role at $design" {{*}$source $design $device id_w $length $vds $vsb gm_id $gm_id}]
@@ -287,9 +317,10 @@ proc sizer::model::unit {stage corner {changes {}}} {
         lassign [dict get $here $role] vds vsb
         set point [guarded "$role at $corner" {operate $source $corner $device $length $vds $vsb \
             [expr {$current / $width}] $range}]
-        foreach name {width length current device boost} {
+        foreach name {width length current device} {
             dict set point $name [set $name]
         }
+        dict set point boost 0.0
         dict set devices $role [derive $point]
     }
 
@@ -309,7 +340,28 @@ proc sizer::model::unit {stage corner {changes {}}} {
         }
         lappend ends $moved
     }
-    unit_figures $stage $corner $devices $ends
+
+    # each booster at this corner, over the cascode's gate at VCM and at
+    # both ends, and its loop gain on the cascode
+    set boosters {}
+    set vdd [dict get $stage corners $corner vdd]
+    dict for {role spec} [dict get $stage boosters] {
+        set gates [list [sizer::booster::gate $stage $vdd $role [dict get $devices $role]]]
+        foreach end $ends {
+            lappend gates [sizer::booster::gate $stage $vdd $role [dict get $end $role]]
+        }
+        set densities {}
+        if {$corner ne $design} {
+            set densities [sizer::booster::densities $stage $role]
+        }
+        set figures [sizer::booster::figures $stage $corner $vdd $role $gates $densities]
+        dict set boosters $role $figures
+        dict set devices $role boost [dict get $figures gain]
+        set ends [lmap end $ends {dict set end $role boost [dict get $figures gain]}]
+    }
+    set result [unit_figures $stage $corner $devices $ends]
+    dict set result boosters $boosters
+    return $result
 }
 
 # gm, gds and the gate capacitances of a device from its densities. The
@@ -397,11 +449,12 @@ proc sizer::model::drawn {point N finger} {
         csb [expr {$width * [dict get $point csb_w] + $source}]
 }
 
-# C_M of N units: the drains of both output cascodes as drawn
+# C_M of N units: the drains of both output cascodes as drawn, and the
+# common-mode feedback's capacitors, which load each output in hold
 proc sizer::model::output_capacitance {stage devices N} {
     set finger [dict get $stage finger_width]
     expr {[dict get [drawn [dict get $devices ncas] $N $finger] cdd]
-        + [dict get [drawn [dict get $devices pcas] $N $finger] cdd]}
+        + [dict get [drawn [dict get $devices pcas] $N $finger] cdd] + [dict get $stage cmfb_load]}
 }
 
 # Output resistance of one side from the devices at one output voltage
@@ -423,14 +476,14 @@ proc sizer::model::output_resistance {stage devices} {
 
 # Pole of the folding node of N units: the cascode's g_m + g_mb against the
 # drains of the pair and the folding device and the cascode's gate and
-# source, each device as drawn
-proc sizer::model::folding_pole {stage devices N} {
+# source, each device as drawn, and the gate of a booster sensing it
+proc sizer::model::folding_pole {stage devices N {sensing 0.0}} {
     set finger [dict get $stage finger_width]
     set cascode [dict get $devices [dict get $stage cascode]]
     set folding [dict get $devices [dict get $stage folding]]
     set capacitance [expr {[dict get [drawn [dict get $devices input] $N $finger] cdd]
         + [dict get [drawn $folding $N $finger] cdd]
-        + $N * [dict get $cascode cgs] + [dict get [drawn $cascode $N $finger] csb]}]
+        + $N * [dict get $cascode cgs] + [dict get [drawn $cascode $N $finger] csb] + $sensing}]
     set conductance [expr {$N * [dict get $cascode gm] * (1.0 + [dict get $cascode gmb_gm])}]
     dict create omega [expr {$conductance / $capacitance}] capacitance $capacitance conductance $conductance
 }
@@ -565,7 +618,7 @@ proc sizer::model::slewing {values} {
         set slew_time [expr {($step - $linear_from) * $load / $branch}]
     }
     set linear_time [expr {$linear_from > $error ? $tau * log($linear_from / $error) : 0.0}]
-    dict create jump [expr {$step / $G_tau}] change $change slew_time $slew_time \
+    dict create jump [expr {$step / $G_tau}] change $change slew_time $slew_time linear_from $linear_from \
         linear_time $linear_time settle_time [expr {$slew_time + $linear_time}]
 }
 
@@ -590,8 +643,20 @@ proc sizer::model::load {stage corner} {
     expr {[dict get $stage load_cj] * [dict get $caps C_j] + [dict get $stage load]}
 }
 
-# The amplifier of N units with a reset switch of the given width, at one corner
-proc sizer::model::amplifier {stage corner unit N width} {
+# The noise figures of an amplifier's figures with a K_th: the hold phase's,
+# the sampling's and the total with the next stage's
+proc sizer::model::with_noise {stage result K_th} {
+    set power [noise [dict merge $result [dict create K_th $K_th]]]
+    set next [dict get $stage next_stage_noise]
+    dict set result K_th $K_th
+    dict set result noise_hold [expr {sqrt([dict get $power hold])}]
+    dict set result noise_sampling [expr {sqrt([dict get $power sampling])}]
+    dict set result noise [expr {sqrt([dict get $power hold] + [dict get $power sampling] + $next * $next)}]
+}
+
+# The amplifier of N units with a reset switch of the given width, at one
+# corner, with the boosters' tail currents a unit (role -> A)
+proc sizer::model::amplifier {stage corner unit N width {tails {}}} {
     set caps [capacitors $stage $corner]
     set C_k [expr {[dict get $stage ck] + [switch_capacitance $unit $width]}]
     set devices [dict get $unit devices]
@@ -602,18 +667,20 @@ proc sizer::model::amplifier {stage corner unit N width} {
         C_M [output_capacitance $stage $devices $N]]]
     set result [dict merge $values [settling $values]]
 
-    set temperature [expr {[dict get $stage corners $corner temp] + 273.15}]
-    set power [noise [dict merge $result [dict create temperature $temperature K_th [dict get $unit K_th]]]]
-    set next [dict get $stage next_stage_noise]
-    dict set result noise_hold [expr {sqrt([dict get $power hold])}]
-    dict set result noise_sampling [expr {sqrt([dict get $power sampling])}]
-    dict set result noise [expr {sqrt([dict get $power hold] + [dict get $power sampling] + $next * $next)}]
+    dict set result temperature [expr {[dict get $stage corners $corner temp] + 273.15}]
+    set result [with_noise $stage $result [dict get $unit K_th]]
     dict set result N $N
     dict set result switch_width $width
-    foreach name {K_th gain swing saturation saturation_role vsum} {
+    foreach name {gain swing saturation saturation_role vsum} {
         dict set result $name [dict get $unit $name]
     }
-    dict set result current [expr {$N * [dict get $unit current]}]
+    set booster_current 0.0
+    dict for {role tail} $tails {
+        set booster_current [expr {$booster_current
+            + 2.0 * [dict get $unit boosters $role supply_per_a] * $tail}]
+    }
+    dict set result booster_current [expr {$N * $booster_current}]
+    dict set result current [expr {$N * ([dict get $unit current] + $booster_current)}]
     set time [expr {[dict get $stage hold] - [dict get $stage dead_time]}]
     dict set result error_pct [settling_error [dict get $result tau] $time]
 
@@ -622,7 +689,14 @@ proc sizer::model::amplifier {stage corner unit N width} {
         G_tau [dict get $result G_tau] load [dict get $result load] g_m [dict get $result g_m] \
         branch [expr {$N * [dict get $unit branch_current]}] pair [expr {$N * [dict get $unit pair_current]}]]]
     dict set result slew_time [dict get $step slew_time]
+    dict set result linear_from [dict get $step linear_from]
     dict set result settle_time [dict get $step settle_time]
-    dict set result pole [expr {[dict get [folding_pole $stage $devices $N] omega] * [dict get $result tau]}]
+    set sensing 0.0
+    set cascode [dict get $stage cascode]
+    if {[dict exists $tails $cascode]} {
+        set pair [dict get $unit boosters $cascode points pair]
+        set sensing [expr {$N * [dict get $tails $cascode] * [dict get $pair cgg_w] * 0.5 / [dict get $pair id_w]}]
+    }
+    dict set result pole [expr {[dict get [folding_pole $stage $devices $N $sensing] omega] * [dict get $result tau]}]
     return $result
 }

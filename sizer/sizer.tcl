@@ -85,6 +85,11 @@ proc sizer::main {arguments} {
             puts stderr "sizer $name: $message\nusage: sizer $name [dict get $commands $name usage]"
             return 2
         }
+        # no unit keeps every check, and the best is written (design review U7)
+        if {[dict get $options -errorcode] eq {SIZER MISSED}} {
+            puts stderr "sizer $name: $message"
+            return 3
+        }
         puts stderr "sizer $name: $message"
         return 1
     }

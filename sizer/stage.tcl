@@ -3,11 +3,24 @@ namespace eval sizer::stage {
     variable numbers {
         mim_side cj_units feedback_cj sampling_cj ck load load_cj vcm swing headroom hold dead_time
         track track_error reference settle_to pole_ratio
-        tau_limit noise_limit margin current_limit gain_limit next_stage_noise gamma
-        unit_current fold finger_width
+        tau_limit noise_limit margin current_limit gain_limit gain_error_limit phase_margin next_stage_noise gamma
+        unit_current fold finger_width cmfb_load
     }
-    variable zero_allowed {ck load load_cj headroom margin next_stage_noise}
-    variable device_keys {gm_id length vds boost}
+    variable zero_allowed {ck load load_cj headroom margin next_stage_noise cmfb_load}
+    variable device_keys {gm_id length vds}
+
+    # Gain boosters of the cascodes (doc/sizer.rst, Boosters). A symmetrical
+    # booster is a pair on 1:1 mirrors of the other polarity and a mirror of
+    # the pair's polarity that turns one side to the output; a simple one is
+    # a pair on a mirror load. Both sense a node against a reference at its
+    # level and sit on a tail of the pair's polarity. Each part takes a
+    # device, gm_id and length, and its polarity against the pair's.
+    variable booster_kinds {
+        symmetrical {pair same mirror other turn same tail same}
+        simple {pair same mirror other tail same}
+    }
+    variable booster_numbers {placement cc}
+    variable part_keys {gm_id length}
 
     # Roles of each topology with their polarity. The folding device carries
     # the pair's current and the branch's, and its cascode sits on the folding
@@ -135,7 +148,7 @@ proc sizer::stage::include {reader args} {
 
 proc sizer::stage::keys {} {
     variable numbers
-    concat {corners design_corner devices topology reset_switch grid gm_id_range mim synthetic synthetic_corner device vary} $numbers
+    concat {corners design_corner devices topology reset_switch grid gm_id_range mim synthetic synthetic_corner device booster vary} $numbers
 }
 
 # A command that the reader does not know is a misspelt or unknown key
@@ -159,14 +172,15 @@ proc sizer::stage::build {path entries} {
     variable rails
     variable types
     variable capacitor_corners
-    set stage [dict create devices {} mim {} vary {}]
+    variable booster_kinds
+    set stage [dict create devices {} boosters {} mim {} vary {}]
     set laws [dict create devices {} corners {}]
     set seen {}
     foreach entry $entries {
         lassign $entry name arguments origin
         set label "$origin: $name"
         switch -- $name {
-            mim - synthetic - synthetic_corner - device - vary {}
+            mim - synthetic - synthetic_corner - device - booster - vary {}
             default {
                 if {$name in $seen} {
                     fail "$label is given twice"
@@ -273,7 +287,7 @@ proc sizer::stage::build {path entries} {
                 if {[dict get $types $type] ne [dict get $polarity $role]} {
                     fail "$label $role: $type has the wrong polarity for this role in the [dict get $stage topology] topology"
                 }
-                set spec [dict create device $type boost 0]
+                set spec [dict create device $type]
                 foreach {key value} $arguments {
                     if {$key ni $device_keys} {
                         fail "$label $role: unknown key '$key'"
@@ -281,7 +295,7 @@ proc sizer::stage::build {path entries} {
                     if {$key eq "vds" && $role ni $rails} {
                         fail "$label $role: its V_DS follows from the rail devices, VCM and VDD, so it takes no vds"
                     }
-                    dict set spec $key [number "$label $role $key" $value [expr {$key eq "boost"}]]
+                    dict set spec $key [number "$label $role $key" $value]
                 }
                 set needed {gm_id length}
                 if {$role in $rails} {
@@ -293,6 +307,12 @@ proc sizer::stage::build {path entries} {
                     }
                 }
                 dict set stage devices $role $spec
+            }
+            booster {
+                if {![dict exists $stage topology]} {
+                    fail "$label comes before the topology that gives its roles"
+                }
+                dict set stage boosters {*}[booster $label $arguments [dict get $stage boosters]]
             }
             vary {
                 expect $label $arguments 2
@@ -306,7 +326,7 @@ proc sizer::stage::build {path entries} {
                     }
                 }
                 foreach value $values {
-                    number "$label $paths" $value [expr {[lindex [split [lindex $paths 0] .] end] eq "boost"
+                    number "$label $paths" $value [expr {[lindex [split [lindex $paths 0] .] end] eq "cc"
                         || [lindex $paths 0] in $zero_allowed}]
                 }
                 dict set stage vary $paths $values
@@ -332,6 +352,11 @@ proc sizer::stage::build {path entries} {
     if {![dict exists $stage corners [dict get $stage design_corner]]} {
         fail "$path: design corner [dict get $stage design_corner] is not among the corners"
     }
+    dict for {role spec} [dict get $stage boosters] {
+        if {![dict exists $stage devices $role] || $role ni {ncas pcas}} {
+            fail "$path: a booster is for a cascode, ncas or pcas, not '$role'"
+        }
+    }
     dict for {name corner} [dict get $stage corners] {
         if {![dict exists $stage mim [dict get $corner cap]]} {
             fail "$path: no mim line for the [dict get $corner cap] capacitors of corner $name"
@@ -341,13 +366,8 @@ proc sizer::stage::build {path entries} {
     # the varied names must exist already, so a typo cannot add a new one
     dict for {paths values} [dict get $stage vary] {
         foreach varied $paths {
-            set keys [split $varied .]
-            if {[llength $keys] == 2} {
-                set keys [linsert $keys 0 devices]
-            }
-            if {[llength $keys] > 3 || ![dict exists $stage {*}$keys]
-                || ([llength $keys] == 1 && $varied ni $numbers)
-                || ([llength $keys] == 3 && [lindex $keys 2] ni $device_keys)} {
+            set keys [keys_of $varied]
+            if {![dict exists $stage {*}$keys] || ![varied_number $keys]} {
                 fail "$path: vary names '$varied', which is not a number of this stage"
             }
         }
@@ -367,7 +387,13 @@ proc sizer::stage::build {path entries} {
             if {[catch {sizer::synthetic::check $laws} message]} {
                 fail "$path: $message"
             }
-            foreach spec [concat [dict values [dict get $stage devices]] [list [dict get $stage reset_switch]]] {
+            set specs [concat [dict values [dict get $stage devices]] [list [dict get $stage reset_switch]]]
+            dict for {role booster} [dict get $stage boosters] {
+                foreach part [dict keys [dict get $booster_kinds [dict get $booster kind]]] {
+                    lappend specs [dict get $booster $part]
+                }
+            }
+            foreach spec $specs {
                 if {![dict exists $laws devices [dict get $spec device]]} {
                     fail "$path: no synthetic law for [dict get $spec device]"
                 }
@@ -379,6 +405,101 @@ proc sizer::stage::build {path entries} {
     dict set stage cascode [dict get $topologies [dict get $stage topology] cascode]
     dict set stage path $path
     return $stage
+}
+
+# The keys of a varied name in the stage dict: a stage number, ROLE.KEY of
+# a device, or booster.ROLE.KEY and booster.ROLE.PART.KEY of a booster
+proc sizer::stage::keys_of {varied} {
+    set keys [split $varied .]
+    if {[lindex $keys 0] eq "booster"} {
+        return [lreplace $keys 0 0 boosters]
+    }
+    if {[llength $keys] == 2} {
+        return [linsert $keys 0 devices]
+    }
+    return $keys
+}
+
+proc sizer::stage::varied_number {keys} {
+    variable numbers
+    variable device_keys
+    variable booster_numbers
+    variable part_keys
+    switch -- [llength $keys] {
+        1 {return [expr {[lindex $keys 0] in $numbers}]}
+        3 {
+            if {[lindex $keys 0] eq "boosters"} {
+                return [expr {[lindex $keys 2] in $booster_numbers}]
+            }
+            return [expr {[lindex $keys 2] in $device_keys}]
+        }
+        4 {return [expr {[lindex $keys 0] eq "boosters" && [lindex $keys 3] in $part_keys}]}
+    }
+    return 0
+}
+
+# booster ROLE KIND placement P cc C PART {TYPE gm_id G length L} ...: the
+# role and its spec, refused when a part is missing, unknown or of the
+# wrong polarity
+proc sizer::stage::booster {label arguments given} {
+    variable booster_kinds
+    variable booster_numbers
+    variable part_keys
+    variable types
+    if {[llength $arguments] < 2 || [llength $arguments] % 2} {
+        fail "$label needs ROLE KIND and then names with values"
+    }
+    set arguments [lassign $arguments role kind]
+    if {[dict exists $given $role]} {
+        fail "$label $role is given twice"
+    }
+    if {![dict exists $booster_kinds $kind]} {
+        fail "$label $role: the kind must be one of [join [dict keys $booster_kinds] {, }], not '$kind'"
+    }
+    set parts [dict get $booster_kinds $kind]
+    set spec [dict create kind $kind]
+    foreach {key value} $arguments {
+        if {$key in $booster_numbers} {
+            dict set spec $key [number "$label $role $key" $value [expr {$key eq "cc"}]]
+        } elseif {[dict exists $parts $key]} {
+            set rest [lassign $value type]
+            if {![dict exists $types $type]} {
+                fail "$label $role $key: unknown device '$type'"
+            }
+            if {[llength $rest] % 2} {
+                fail "$label $role $key: expected TYPE gm_id G length L"
+            }
+            set part [dict create device $type]
+            foreach {name number} $rest {
+                if {$name ni $part_keys} {
+                    fail "$label $role $key: unknown key '$name'"
+                }
+                dict set part $name [number "$label $role $key $name" $number]
+            }
+            foreach name $part_keys {
+                if {![dict exists $part $name]} {
+                    fail "$label $role $key has no $name"
+                }
+            }
+            dict set spec $key $part
+        } else {
+            fail "$label $role: unknown key '$key' (keys are [join [concat $booster_numbers [dict keys $parts]] {, }])"
+        }
+    }
+    foreach key [concat $booster_numbers [dict keys $parts]] {
+        if {![dict exists $spec $key]} {
+            fail "$label $role has no $key"
+        }
+    }
+    set polarity [dict get $types [dict get $spec pair device]]
+    dict for {key relation} $parts {
+        set type [dict get $spec $key device]
+        if {($relation eq "same") != ([dict get $types $type] eq $polarity)} {
+            fail "$label $role $key: $type has the wrong polarity, the $kind booster's $key is of the [expr {$relation eq "same" ? "pair's" : "other"}] polarity"
+        }
+    }
+    dict set spec polarity $polarity
+    list $role $spec
 }
 
 proc sizer::stage::expect {label arguments count} {
@@ -404,11 +525,7 @@ proc sizer::stage::candidates {stage} {
         set candidate $stage
         foreach {paths value} $combination {
             foreach path $paths {
-                set keys [split $path .]
-                if {[llength $keys] == 2} {
-                    set keys [linsert $keys 0 devices]
-                }
-                dict set candidate {*}$keys $value
+                dict set candidate {*}[keys_of $path] $value
             }
         }
         dict set candidate choice $combination

@@ -3,17 +3,33 @@ include mdac4_common.tcl
 topology nmos_input
 
 # The rail devices' V_DS set the folding node, the tail and the cascodes'
-# sources. The boosters' loop gain is a target for the booster design.
+# sources. The PMOS cascodes are drawn small and dense, because their gate
+# is their booster's load (design review U1).
 device input nfet_01v8_lvt gm_id 18 length 0.15
 device tail nfet_01v8_lvt gm_id 14 length 1 vds 0.2
 device psrc pfet_01v8_lvt gm_id 12 length 0.5 vds 0.2
-device pcas pfet_01v8_lvt gm_id 14 length 0.5 boost 100
-device ncas nfet_01v8_lvt gm_id 18 length 0.5 boost 100
+device pcas pfet_01v8_lvt gm_id 14 length 0.35
+device ncas nfet_01v8_lvt gm_id 18 length 0.5
 device sink nfet_01v8_lvt gm_id 12 length 0.5 vds 0.2
 reset_switch nfet_01v8_lvt 0.15
 
+# Each cascode's booster (doc/sizer.rst, Boosters). The sizer sets each
+# tail current so that the booster's unity-gain frequency is placement
+# times twice the loop's crossing; cc is a capacitor at its output, per unit.
+# The PMOS cascodes' boosters are symmetrical OTAs, whose output reaches
+# down to the cascode gate near 0.3 V (design review U1). The NMOS
+# cascodes' sense the sinks' drains 0.2 V over VSS, where a native pair's
+# tail has no room at ss_cold, so theirs are symmetrical with a PMOS pair.
+booster pcas symmetrical placement 1.1 cc 0 \
+    pair {nfet_01v8_lvt gm_id 16 length 0.5} mirror {pfet_01v8_lvt gm_id 10 length 0.5} \
+    turn {nfet_01v8_lvt gm_id 12 length 0.25} tail {nfet_01v8_lvt gm_id 12 length 1}
+booster ncas symmetrical placement 1.1 cc 0 \
+    pair {pfet_01v8_lvt gm_id 10 length 0.5} mirror {nfet_01v8_lvt gm_id 18 length 0.5} \
+    turn {pfet_01v8_lvt gm_id 12 length 0.5} tail {pfet_01v8_lvt gm_id 12 length 1}
+
 vary input.gm_id {15 18 21}
-vary input.length {0.15 0.18 0.25 0.35}
-vary {ncas.boost pcas.boost} {50 100}
-vary fold {0.3 0.4 0.5}
+vary input.length {0.15 0.18}
+vary pcas.gm_id {12 14 16}
+vary pcas.length {0.35 0.5}
+vary fold {0.3 0.4}
 vary mim_side {5.4 6.0}

@@ -20,6 +20,10 @@ load_cj 8
 load 0.6e-12
 ck 40e-15
 
+# The common-mode feedback's capacitors on each output in hold, 98 fF and
+# the 50 fF switched beside it (doc/ota.rst, Circuit)
+cmfb_load 0.148e-12
+
 vcm 0.65
 swing 0.28
 headroom 0.025
@@ -35,12 +39,19 @@ settle_to 1e-3
 tau_limit 2.6e-9
 noise_limit 250e-6
 margin 0.15
+# The first plan's gain at the ends of the swing, printed as the
+# amplifier's own target. The unit choice takes the effective gain over a
+# segment: the finite gain's share of the 0.5% gain error row, in %
+# (architecture, Budgets: Gain error), and both loops' phase margin.
 gain_limit 2900
+gain_error_limit 0.4
+phase_margin 60
 pole_ratio 3
 next_stage_noise 40e-6
 
-# 2 mA for the stage less 0.2 mA of boosters and bias, 0.15 mA of latches,
-# logic and clocks and 50 uA of ladder
+# The amplifier with its boosters (architecture, Budgets: Current): 2 mA
+# for the stage less 0.1 mA of bias, 0.15 mA of latches, logic and clocks,
+# 50 uA of ladder and about 20 uA of IBIAS and the references
 current_limit 1.6e-3
 
 gamma 0.667

@@ -20,6 +20,7 @@ sampling_cj 8
 ck 60e-15
 load 0.5e-12
 load_cj 0
+cmfb_load 0
 vcm 0.65
 swing 0.28
 headroom 0.025
@@ -35,6 +36,8 @@ noise_limit 250e-6
 margin 0.15
 current_limit 1.6e-3
 gain_limit 2900
+gain_error_limit 0.4
+phase_margin 60
 next_stage_noise 40e-6
 gamma 0.667
 unit_current 10e-6
@@ -47,8 +50,8 @@ gm_id_range 2 30
 device input pfet_01v8_lvt gm_id 20 length 0.5
 device tail pfet_01v8_lvt gm_id 8 length 1 vds 0.4
 device sink nfet_01v8_lvt gm_id 16 length 1 vds 0.2
-device ncas nfet_01v8_lvt gm_id 20 length 0.5 boost 10
-device pcas pfet_01v8_lvt gm_id 20 length 0.5 boost 10
+device ncas nfet_01v8_lvt gm_id 20 length 0.5
+device pcas pfet_01v8_lvt gm_id 20 length 0.5
 device psrc pfet_01v8_lvt gm_id 16 length 1 vds 0.2
 reset_switch nfet_01v8_lvt 0.5
 
