@@ -47,11 +47,12 @@ rings: layouts
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE, a Python with the klayout module, is not set" >&2; exit 1; }
 	@for cell in $(LAID_OUT); do $(PYTHON_EXE) checks/guard_rings.py build/gds/$$cell.gds $$cell || exit 1; done
 
-# device tables at every corner of the limits file, see doc/sizer_tables.rst
+# device tables at every corner of the limits file and at the crossings, see doc/sizer_tables.rst
 tables: build/tables/stamp
 
 build/tables/stamp: sizer/bin/sizer sizer/sizer.tcl sizer/toml.tcl sizer/tables.tcl sizer/spice.tcl \
-		sizer/stage.tcl sizer/stages/mdac4.tcl sizer/stages/mdac4_common.tcl signoff/mdac4.limits.toml
+		sizer/stage.tcl sizer/stages/mdac4.tcl sizer/stages/mdac4_common.tcl signoff/mdac4.limits.toml \
+		sizer/crossings.toml
 	@tclsh sizer/bin/sizer tables
 	@touch $@
 

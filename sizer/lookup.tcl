@@ -3,7 +3,8 @@
 namespace eval sizer::tables {
     # path -> loaded table
     variable loaded {}
-    # limits path -> {mtime names}
+    # limits path -> {mtime names}, and {crossings path, limits path} ->
+    # {mtimes names}
     variable corner_cache {}
     variable tolerance 1e-9
 }
@@ -31,10 +32,11 @@ proc sizer::lookup {corner device quantity length vds vsb by value} {
     if {$quantity in $junction_terms} {
         return [tables::junction_term $table $quantity $length $vds $vsb]
     }
+    set note [dict get $table note]
     set result 0.0
-    foreach {il wl} [tables::bracket [dict get $axes l] $length L um] {
-        foreach {ids wds} [tables::bracket [dict get $axes vds] $vds VDS V] {
-            foreach {isb wsb} [tables::bracket [dict get $axes vsb] $vsb VSB V] {
+    foreach {il wl} [tables::bracket [dict get $axes l] $length L um $note] {
+        foreach {ids wds} [tables::bracket [dict get $axes vds] $vds VDS V $note] {
+            foreach {isb wsb} [tables::bracket [dict get $axes vsb] $vsb VSB V $note] {
                 set block [dict get $table blocks $il,$ids,$isb]
                 set where [format "L = %g um, VDS = %g V, VSB = %g V" \
                     [lindex [dict get $axes l] $il] [lindex [dict get $axes vds] $ids] \
@@ -52,12 +54,13 @@ proc sizer::lookup {corner device quantity length vds vsb by value} {
 # L, VDS and VSB must still lie in the table.
 proc sizer::tables::junction_term {table quantity length vds vsb} {
     set axes [dict get $table axes]
-    bracket [dict get $axes l] $length L um
-    bracket [dict get $axes vds] $vds VDS V
-    set pairs [bracket [dict get $axes vsb] $vsb VSB V]
+    set note [dict get $table note]
+    bracket [dict get $axes l] $length L um $note
+    bracket [dict get $axes vds] $vds VDS V $note
+    set pairs [bracket [dict get $axes vsb] $vsb VSB V $note]
     set values [dict get $table junction $quantity]
     if {[string match cjd_* $quantity]} {
-        set pairs [bracket [dict get $axes vdb] [expr {$vds + $vsb}] VDB V]
+        set pairs [bracket [dict get $axes vdb] [expr {$vds + $vsb}] VDB V $note]
     }
     set result 0.0
     foreach {index weight} $pairs {
@@ -67,13 +70,14 @@ proc sizer::tables::junction_term {table quantity length vds vsb} {
 }
 
 # Grid points around x with their weights: {index weight ...}. A point on
-# the grid gives one index, so the last grid point needs no neighbour.
-proc sizer::tables::bracket {axis x name unit} {
+# the grid gives one index, so the last grid point needs no neighbour. The
+# note ends the error of a point outside the grid.
+proc sizer::tables::bracket {axis x name unit {note ""}} {
     variable tolerance
     set first [lindex $axis 0]
     set last [lindex $axis end]
     if {$x < $first - $tolerance || $x > $last + $tolerance} {
-        error "$name = $x $unit is outside the table ($first to $last $unit)"
+        error "$name = $x $unit is outside the table ($first to $last $unit)$note"
     }
     set count [llength $axis]
     for {set i 0} {$i < $count} {incr i} {
@@ -170,13 +174,38 @@ proc sizer::tables::corner_names {} {
     lindex [dict get $corner_cache $limits] 1
 }
 
+# Names of the crossings, read again when their file or the limits file
+# changes, because a crossing may not take a corner's name
+proc sizer::tables::crossing_names {} {
+    variable limits
+    variable crossings
+    variable corner_cache
+    if {![file isfile $crossings]} {
+        error "no crossings file $crossings"
+    }
+    set key [list $crossings $limits]
+    set mtimes [list [file mtime $crossings] [file mtime $limits]]
+    if {![dict exists $corner_cache $key] || [lindex [dict get $corner_cache $key] 0] ne $mtimes} {
+        set names [lmap corner [crossings $crossings $limits] {dict get $corner name}]
+        dict set corner_cache $key [list $mtimes $names]
+    }
+    lindex [dict get $corner_cache $key] 1
+}
+
 proc sizer::tables::load {corner device} {
     variable directory
     variable loaded
     variable limits
+    variable crossings
     device $device
-    if {$corner ni [corner_names]} {
-        error "unknown corner '$corner' (corners in $limits: [join [corner_names] {, }])"
+    set names [corner_names]
+    set crossed [crossing_names]
+    if {$corner in $names} {
+        set kind full
+    } elseif {$corner in $crossed} {
+        set kind crossing
+    } else {
+        error "unknown corner '$corner' (corners in $limits: [join $names {, }]; crossings in $crossings: [join $crossed {, }])"
     }
     set path [file join $directory $corner $device.tsv]
     if {![file isfile $path]} {
@@ -186,7 +215,7 @@ proc sizer::tables::load {corner device} {
     if {[dict exists $loaded $path] && [dict get $loaded $path mtime] == $mtime} {
         return [dict get $loaded $path]
     }
-    set table [read_table $path $corner $device]
+    set table [read_table $path $corner $device $kind]
     dict set table mtime $mtime
     dict set loaded $path $table
     return $table
@@ -194,7 +223,7 @@ proc sizer::tables::load {corner device} {
 
 # Reads and checks a whole table. Each block of rows at one L, VDS and VSB
 # is kept as one binary string a column, which is small and quick to scan.
-proc sizer::tables::read_table {path corner device} {
+proc sizer::tables::read_table {path corner device {kind full}} {
     variable columns
     variable quantities
     variable junction_terms
@@ -231,6 +260,18 @@ proc sizer::tables::read_table {path corner device} {
             error "$path:[dict get $at $key]: the header is for [dict get $header device] at corner [dict get $header corner], not $device at corner $corner"
         }
     }
+    # A crossing's table holds a reduced grid and says so. The full tables
+    # of the corners have no grid line.
+    set grid full
+    if {[dict exists $header grid] && ![regexp {^(full|crossing)\M} [dict get $header grid] -> grid]} {
+        error "$path:[dict get $at grid]: the grid is '[dict get $header grid]', neither full nor crossing"
+    }
+    if {$grid ne $kind} {
+        set line [expr {[dict exists $at grid] ? [dict get $at grid] : max($number, 1)}]
+        error "$path:$line: the table has the $grid grid, but $corner wants the $kind grid"
+    }
+    set note [expr {$kind eq "crossing" ? ", which holds the reduced grid of a crossing" : ""}]
+
     set polarity [expr {[dict get [device $device] type] eq "p" ? "pfet" : "nfet"}]
     if {![regexp {^(nfet|pfet)\M} [dict get $header polarity] -> given] || $given ne $polarity} {
         error "$path:[dict get $at polarity]: the polarity is '[dict get $header polarity]', but $device wants $polarity"
@@ -369,7 +410,7 @@ proc sizer::tables::read_table {path corner device} {
         }
         incr isb
     }
-    dict create path $path axes $axes blocks $blocks junction $junction
+    dict create path $path axes $axes blocks $blocks junction $junction note $note
 }
 
 proc sizer::tables::bad_row {path number index block width} {

@@ -60,6 +60,15 @@ proc sizer::stage::corners {path} {
     return $result
 }
 
+# Crossings outside sign-off, in the shape of the corners with their process
+proc sizer::stage::crossings {path} {
+    set result [corners $path]
+    foreach corner [sizer::tables::corners $path] {
+        dict set result [dict get $corner name] process [dict get $corner process]
+    }
+    return $result
+}
+
 # Reads a stage file in a safe interpreter, so it can hold comments and plain Tcl
 proc sizer::stage::read {path} {
     variable entries
@@ -135,7 +144,7 @@ proc sizer::stage::include {reader args} {
 
 proc sizer::stage::keys {} {
     variable numbers
-    concat {corners design_corner devices topology reset_switch grid gm_id_range mim synthetic synthetic_corner device vary} $numbers
+    concat {corners crossings design_corner devices topology reset_switch grid gm_id_range mim synthetic synthetic_corner device vary} $numbers
 }
 
 # A command that the reader does not know is a misspelt or unknown key
@@ -182,6 +191,14 @@ proc sizer::stage::build {path entries} {
                     set file [file join [file dirname $origin] $file]
                 }
                 dict set stage corners [corners $file]
+            }
+            crossings {
+                expect $label $arguments 1
+                set file [lindex $arguments 0]
+                if {[file pathtype $file] eq "relative"} {
+                    set file [file join [file dirname $origin] $file]
+                }
+                dict set stage crossings [crossings $file]
             }
             design_corner {
                 expect $label $arguments 1
@@ -335,6 +352,16 @@ proc sizer::stage::build {path entries} {
     dict for {name corner} [dict get $stage corners] {
         if {![dict exists $stage mim [dict get $corner cap]]} {
             fail "$path: no mim line for the [dict get $corner cap] capacitors of corner $name"
+        }
+    }
+    if {[dict exists $stage crossings]} {
+        dict for {name corner} [dict get $stage crossings] {
+            if {[dict exists $stage corners $name]} {
+                fail "$path: crossing $name has the name of a corner"
+            }
+            if {![dict exists $stage mim [dict get $corner cap]]} {
+                fail "$path: no mim line for the [dict get $corner cap] capacitors of crossing $name"
+            }
         }
     }
 

@@ -1,7 +1,8 @@
-# sizer tables: device sweeps at every corner of the limits file
+# sizer tables: device sweeps at every corner of the limits file and at the crossings
 
 namespace eval sizer::tables {
     variable limits [file join $sizer::root signoff mdac4.limits.toml]
+    variable crossings [file join $sizer::root sizer crossings.toml]
     variable directory [file join $sizer::root build tables]
 
     # the stage whose layouts set the finger width
@@ -37,6 +38,26 @@ namespace eval sizer::tables {
     variable vgs_step 0.01
     variable vds {0.05 1.5 0.05}
     variable vsb {0 1.0 0.2}
+
+    # The crossings serve the boosters' saturation check only. Their tables
+    # keep the lengths of the stage's devices and boosters and VSB up to
+    # 0.4 V, so that make tables stays inside its three minutes. Each length
+    # list is a run of the full one, so a look-up inside it interpolates as
+    # the full table does.
+    variable crossing_grid {
+        nfet_01v8_lvt {
+            lengths {0.15 0.165 0.18 0.2 0.225 0.25 0.28 0.35 0.4 0.5 0.6 0.8 1}
+            vsb {0 0.4 0.2}
+        }
+        pfet_01v8_lvt {
+            lengths {0.35 0.4 0.5 0.6 0.8 1}
+            vsb {0 0.4 0.2}
+        }
+        nfet_03v3_nvt {
+            lengths {0.5 0.6 0.7 0.8 0.9}
+            vsb {0 0.4 0.2}
+        }
+    }
 
     variable quantities {id_w gm_id gm_gds gmb_gm vth vdsat ft cgg_w cgs_w cgd_w cdd_w cdb_w csb_w}
     variable columns [list l vds vsb vgs {*}$quantities]
@@ -182,6 +203,48 @@ proc sizer::tables::corner {name {path ""}} {
     error "unknown corner '$name' (corners in $path: [join $known {, }])"
 }
 
+# Crossings of a crossings file, which has the limits file's format. A
+# crossing must not take the name of a corner of the limits file, because
+# its table would take that corner's folder.
+proc sizer::tables::crossings {{path ""} {limits_path ""}} {
+    variable crossings
+    variable limits
+    if {$path eq ""} {
+        set path $crossings
+    }
+    if {$limits_path eq ""} {
+        set limits_path $limits
+    }
+    set taken [lmap corner [corners $limits_path] {dict get $corner name}]
+    set result [corners $path]
+    foreach corner $result {
+        if {[dict get $corner name] in $taken} {
+            error "$path: crossing '[dict get $corner name]' has the name of a corner of $limits_path"
+        }
+    }
+    return $result
+}
+
+# A corner of the limits file or a crossing, with the grid of its tables:
+# {corner full} or {corner crossing}
+proc sizer::tables::corner_or_crossing {name limits_path crossings_path} {
+    set known {}
+    foreach corner [corners $limits_path] {
+        if {[dict get $corner name] eq $name} {
+            return [list $corner full]
+        }
+        lappend known [dict get $corner name]
+    }
+    set crossed {}
+    foreach corner [crossings $crossings_path $limits_path] {
+        if {[dict get $corner name] eq $name} {
+            return [list $corner crossing]
+        }
+        lappend crossed [dict get $corner name]
+    }
+    error "unknown corner '$name' (corners in $limits_path: [join $known {, }]; crossings in $crossings_path: [join $crossed {, }])"
+}
+
 # Axis values from start, stop and step, rounded to 1 uV so that they print
 # as typed
 proc sizer::tables::axis {start stop step} {
@@ -193,16 +256,32 @@ proc sizer::tables::axis {start stop step} {
     return $values
 }
 
-proc sizer::tables::grid {name} {
+# The axes of a device's tables, full at the corners of the limits file and
+# reduced at the crossings
+proc sizer::tables::grid {name {kind full}} {
     variable vgs_step
     variable vds
     variable vsb
+    variable crossing_grid
     set device [device $name]
     lassign [dict get $device vgs] first last
+    switch -- $kind {
+        full {
+            set lengths [dict get $device lengths]
+            set vsb_range $vsb
+        }
+        crossing {
+            set lengths [dict get $crossing_grid $name lengths]
+            set vsb_range [dict get $crossing_grid $name vsb]
+        }
+        default {
+            error "unknown grid '$kind', neither full nor crossing"
+        }
+    }
     dict create \
-        l [dict get $device lengths] \
+        l $lengths \
         vds [axis {*}$vds] \
-        vsb [axis {*}$vsb] \
+        vsb [axis {*}$vsb_range] \
         vgs [axis $first $last $vgs_step]
 }
 
@@ -241,12 +320,12 @@ proc sizer::tables::junction_fingers {} {
 # its own on the same nodes, so one DC sweep covers the whole L axis.
 # Voltages of the pfet are applied with their real signs, and the table
 # keeps magnitudes.
-proc sizer::tables::deck {corner name library width} {
+proc sizer::tables::deck {corner name library width {kind full}} {
     variable vgs_step
     variable vds
-    variable vsb
     variable readings
     set device [device $name]
+    set grid [grid $name $kind]
     set sign [expr {[dict get $device type] eq "p" ? -1 : 1}]
     set model sky130_fd_pr__$name
     lassign [dict get $device vgs] vgs_first vgs_last
@@ -260,7 +339,7 @@ proc sizer::tables::deck {corner name library width} {
         "VB b 0 0"]
     set saves {v(g) v(d) v(b)}
     set index 0
-    foreach length [dict get $device lengths] {
+    foreach length [dict get $grid l] {
         incr index
         lappend lines "x$index d g 0 b $model l=$length [instance_geometry $width]"
         foreach reading $readings {
@@ -273,15 +352,14 @@ proc sizer::tables::deck {corner name library width} {
     set sweep [format "dc VG %.6g %.6g %.6g VD %.6g %.6g %.6g" \
         [expr {$sign * $vgs_first}] [expr {$sign * $vgs_last}] [expr {$sign * $vgs_step}] \
         [expr {$sign * $vds_first}] [expr {$sign * $vds_last}] [expr {$sign * $vds_step}]]
-    return [at_every_vsb $lines $sign $sweep vsb $saves]
+    return [at_every_vsb $lines $sign $sweep vsb $saves [dict get $grid vsb]]
 }
 
 # The control lines that run a sweep at every VSB of the grid, each into a
 # raw file of its own, and the end of the deck
-proc sizer::tables::at_every_vsb {lines sign sweep prefix saves} {
-    variable vsb
+proc sizer::tables::at_every_vsb {lines sign sweep prefix saves vsb_axis} {
     set index 0
-    foreach value [axis {*}$vsb] {
+    foreach value $vsb_axis {
         lappend lines \
             [format "alter VB dc=%.6g" [expr {-$sign * $value}]] \
             $sweep \
@@ -297,10 +375,10 @@ proc sizer::tables::at_every_vsb {lines sign sweep prefix saves} {
 # the longest L with the gate 0.5 V below the source (above it for the
 # pfet), so that they carry no current and their junctions see the
 # terminal voltages. With the gate on the source the native conducts, and
-# its source junction moves with VDS.
-proc sizer::tables::junction_deck {corner name library width} {
+# its source junction moves with VDS. The crossings' fingers sit at the
+# same L, because a junction does not depend on it.
+proc sizer::tables::junction_deck {corner name library width {kind full}} {
     variable vds
-    variable vsb
     variable junction_readings
     set device [device $name]
     set sign [expr {[dict get $device type] eq "p" ? -1 : 1}]
@@ -325,7 +403,7 @@ proc sizer::tables::junction_deck {corner name library width} {
     lassign $vds vds_first vds_last vds_step
     set sweep [format "dc VD %.6g %.6g %.6g" \
         [expr {$sign * $vds_first}] [expr {$sign * $vds_last}] [expr {$sign * $vds_step}]]
-    return [at_every_vsb $lines $sign $sweep junction $saves]
+    return [at_every_vsb $lines $sign $sweep junction $saves [dict get [grid $name $kind] vsb]]
 }
 
 # Reads an ngspice binary raw file into a dict: points, count (variables a
@@ -334,15 +412,25 @@ proc sizer::tables::read_raw {path} {
     if {![file isfile $path]} {
         error "ngspice wrote no $path"
     }
+    # The header is read line by line and the data as bytes. Searching the
+    # whole file as a string converts it to text and back, which took 0.6 s
+    # of each 12 MB file of nfet_01v8_lvt.
     set handle [open $path rb]
-    set data [read $handle]
-    close $handle
-
-    set start [string first "Binary:\n" $data]
-    if {$start < 0} {
+    set header ""
+    set binary 0
+    while {[gets $handle line] >= 0 && [string length $header] < 1000000} {
+        if {$line eq "Binary:"} {
+            set binary 1
+            break
+        }
+        append header $line \n
+    }
+    if {!$binary} {
+        close $handle
         error "$path is not a binary raw file"
     }
-    set header [string range $data 0 [expr {$start - 1}]]
+    set data [read $handle]
+    close $handle
     if {![regexp -line {^Flags: real$} $header]
             || ![regexp -line {^No\. Variables: (\d+)$} $header -> count]
             || ![regexp -line {^No\. Points: (\d+)$} $header -> points]} {
@@ -358,7 +446,7 @@ proc sizer::tables::read_raw {path} {
         error "$path lists [dict size $index] variables, its header says $count"
     }
 
-    binary scan $data "@[expr {$start + 8}]d*" values
+    binary scan $data d* values
     if {[llength $values] != $count * $points} {
         error "$path holds [llength $values] values, $count variables by $points points need [expr {$count * $points}]"
     }
@@ -512,65 +600,70 @@ proc sizer::tables::same_junction {first second where} {
 # source junction, for the checks.
 proc sizer::tables::rows {raw grid model number vsb length series width junction path} {
     variable readings
+    # the loop below names the readings itself, so that Tcl compiles it
+    if {$readings ne {id gm gds gmbs vth vdsat vgs vds cgg cgs cgd cdd cdb csb cgso cgdo cgbo}} {
+        error "the table writer does not know the readings $readings"
+    }
     set first [first_reading $raw $model $number $path]
     set count [dict get $raw count]
     set values [dict get $raw values]
     set vgs_axis [dict get $grid vgs]
     set vds_axis [dict get $grid vds]
-    set vgs_count [llength $vgs_axis]
-    set points [dict get $raw points]
-    set last [expr {[llength $readings] - 1}]
+    if {[dict get $raw points] != [llength $vgs_axis] * [llength $vds_axis]} {
+        error "$path has [dict get $raw points] points, the grid needs [expr {[llength $vgs_axis] * [llength $vds_axis]}]"
+    }
     lassign $series source drain
     lassign $junction drain_junctions source_junction
     set pi2 [expr {2 * acos(-1)}]
     set rows {}
-    for {set point 0} {$point < $points} {incr point} {
-        set base [expr {$point * $count + $first}]
-        lassign [lrange $values $base [expr {$base + $last}]] {*}$readings
-        set vgs_grid [lindex $vgs_axis [expr {$point % $vgs_count}]]
-        set vds_grid [lindex $vds_axis [expr {$point / $vgs_count}]]
+    set base $first
+    foreach vds_grid $vds_axis capbd $drain_junctions {
+        set prefix "$length\t$vds_grid\t$vsb\t"
+        foreach vgs_grid $vgs_axis {
+            lassign [lrange $values $base [expr {$base + 16}]] \
+                id gm gds gmbs vth vdsat vgs vds cgg cgs cgd cdd cdb csb cgso cgdo cgbo
+            incr base $count
 
-        # BSIM4 reports a pfet in the nfet's sense, so ID, vth and vdsat
-        # are already magnitudes there
-        if {$id <= 0 || $gds <= 0 || $gm <= 0} {
-            error "$path: L = $length, VDS = $vds_grid, VSB = $vsb, VGS = $vgs_grid has ID = $id, gm = $gm, gds = $gds"
-        }
-        # gm, gds and gmbs at the terminals share one divisor
-        set divisor [expr {1.0 + ($gm + $gmbs) * $source + $gds * ($source + $drain)}]
-        set gm [expr {$gm / $divisor}]
+            # BSIM4 reports a pfet in the nfet's sense, so ID, vth and vdsat
+            # are already magnitudes there
+            if {$id <= 0 || $gds <= 0 || $gm <= 0} {
+                error "$path: L = $length, VDS = $vds_grid, VSB = $vsb, VGS = $vgs_grid has ID = $id, gm = $gm, gds = $gds"
+            }
+            # gm, gds and gmbs at the terminals share one divisor
+            set divisor [expr {1.0 + ($gm + $gmbs) * $source + $gds * ($source + $drain)}]
+            set gm [expr {$gm / $divisor}]
 
-        # ngspice's BSIM4 capacitances are intrinsic, with cXY = dQX/dVY,
-        # so the off-diagonal ones are negative. The overlap and junction
-        # capacitances are read on their own and added here.
-        set cgg_total [expr {$cgg + $cgso + $cgdo + $cgbo}]
-        set cgs_total [expr {-$cgs + $cgso}]
-        set cgd_total [expr {-$cgd + $cgdo}]
-        # The drain and source columns leave the junctions out, which
-        # depend on how the device is drawn. Checked with the swept
-        # finger's own junctions, they must be positive too.
-        set cdd_channel [expr {$cdd + $cgdo}]
-        set capbd [lindex $drain_junctions [expr {$point / $vgs_count}]]
-        if {$cgg_total <= 0 || $cgs_total <= 0 || $cgd_total <= 0 || $cdd_channel + $capbd <= 0
-                || $capbd - $cdb <= 0 || $source_junction - $csb <= 0} {
-            error "$path: L = $length, VDS = $vds_grid, VSB = $vsb, VGS = $vgs_grid has a capacitance that is not positive"
+            # ngspice's BSIM4 capacitances are intrinsic, with cXY = dQX/dVY,
+            # so the off-diagonal ones are negative. The overlap and junction
+            # capacitances are read on their own and added here.
+            set cgg_total [expr {$cgg + $cgso + $cgdo + $cgbo}]
+            set cgs_total [expr {-$cgs + $cgso}]
+            set cgd_total [expr {-$cgd + $cgdo}]
+            # The drain and source columns leave the junctions out, which
+            # depend on how the device is drawn. Checked with the swept
+            # finger's own junctions, they must be positive too.
+            set cdd_channel [expr {$cdd + $cgdo}]
+            if {$cgg_total <= 0 || $cgs_total <= 0 || $cgd_total <= 0 || $cdd_channel + $capbd <= 0
+                    || $capbd - $cdb <= 0 || $source_junction - $csb <= 0} {
+                error "$path: L = $length, VDS = $vds_grid, VSB = $vsb, VGS = $vgs_grid has a capacitance that is not positive"
+            }
+            lappend rows $prefix$vgs_grid\t[format "%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g" \
+                [expr {$id / $width}] [expr {$gm / $id}] [expr {$gm * $divisor / $gds}] \
+                [expr {$gmbs / ($gm * $divisor)}] $vth $vdsat \
+                [expr {$gm / ($pi2 * $cgg_total)}] \
+                [expr {$cgg_total / $width}] [expr {$cgs_total / $width}] [expr {$cgd_total / $width}] \
+                [expr {$cdd_channel / $width}] [expr {-$cdb / $width}] [expr {-$csb / $width}]]
         }
-        lappend rows [format "%s\t%s\t%s\t%s\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g" \
-            $length $vds_grid $vsb $vgs_grid \
-            [expr {$id / $width}] [expr {$gm / $id}] [expr {$gm * $divisor / $gds}] \
-            [expr {$gmbs / ($gm * $divisor)}] $vth $vdsat \
-            [expr {$gm / ($pi2 * $cgg_total)}] \
-            [expr {$cgg_total / $width}] [expr {$cgs_total / $width}] [expr {$cgd_total / $width}] \
-            [expr {$cdd_channel / $width}] [expr {-$cdb / $width}] [expr {-$csb / $width}]]
     }
     return $rows
 }
 
-proc sizer::tables::header {corner name library width junction} {
+proc sizer::tables::header {corner name library width junction {kind full}} {
     variable quantities
     variable columns
     variable stage
     set device [device $name]
-    set grid [grid $name]
+    set grid [grid $name $kind]
     if {[dict get $device type] eq "p"} {
         set polarity "pfet, every voltage and current is a magnitude, vth > 0 for enhancement"
     } else {
@@ -600,6 +693,11 @@ proc sizer::tables::header {corner name library width junction} {
         "# width\t$width um, the finger_width of [string map [list $sizer::root/ {}] $stage], and every _w column is per um of W" \
         "# spiceinit\t[join $sizer::spice::init {, }]" \
         "# gm\tat the terminals, through the kit's source and drain resistors"
+    if {$kind eq "crossing"} {
+        lappend lines [format "# grid\tcrossing, reduced to L from %s to %s um and VSB from %s to %s V for the boosters' check, and a look-up outside them fails" \
+            [lindex [dict get $grid l] 0] [lindex [dict get $grid l] end] \
+            [lindex [dict get $grid vsb] 0] [lindex [dict get $grid vsb] end]]
+    }
     foreach axis {l vds vsb vgs} {
         lappend lines "# $axis\t[dict get $grid $axis]"
     }
@@ -624,14 +722,14 @@ proc sizer::tables::header {corner name library width junction} {
 
 # One table: the sweep in its own run folder, then the table written
 # whole under a temporary name so that a failed run leaves none behind
-proc sizer::tables::build_one {corner name library out} {
+proc sizer::tables::build_one {corner name library out {kind full}} {
     set width [finger_width]
     set folder [file join $out run [dict get $corner name] $name]
     file delete -force $folder
     file mkdir $folder
     foreach {file text} [list \
-            sweep.spice [deck $corner $name $library $width] \
-            junction.spice [junction_deck $corner $name $library $width]] {
+            sweep.spice [deck $corner $name $library $width $kind] \
+            junction.spice [junction_deck $corner $name $library $width $kind]] {
         set deck [file join $folder $file]
         set handle [open $deck w]
         puts -nonewline $handle $text
@@ -641,7 +739,7 @@ proc sizer::tables::build_one {corner name library out} {
 
     set device [device $name]
     set sign [expr {[dict get $device type] eq "p" ? -1 : 1}]
-    set grid [grid $name]
+    set grid [grid $name $kind]
     set table [file join $out [dict get $corner name] $name.tsv]
     file mkdir [file dirname $table]
     set model sky130_fd_pr__$name
@@ -667,7 +765,7 @@ proc sizer::tables::build_one {corner name library out} {
 
     set handle [open $table.part w]
     try {
-        puts $handle [header $corner $name $library $width $junction]
+        puts $handle [header $corner $name $library $width $junction $kind]
         set series {}
         set index 0
         foreach vsb [dict get $grid vsb] {
@@ -735,7 +833,7 @@ proc sizer::tables::core_count {} {
 }
 
 # Runs each table as a child 'sizer tables -only' process, at most jobs at a time
-proc sizer::tables::run_pool {runs jobs limits out} {
+proc sizer::tables::run_pool {runs jobs limits crossings out} {
     variable pool
     variable output
     set sizer [file join $sizer::root sizer bin sizer]
@@ -745,7 +843,7 @@ proc sizer::tables::run_pool {runs jobs limits out} {
         while {[dict get $pool running] < $jobs && [llength $runs] > 0} {
             set runs [lassign $runs run]
             set channel [open |[list [info nameofexecutable] $sizer tables \
-                -limits $limits -out $out -only $run 2>@1] r]
+                -limits $limits -crossings $crossings -out $out -only $run 2>@1] r]
             fconfigure $channel -blocking 0
             fileevent $channel readable [list sizer::tables::collect $channel $run]
             set output($channel) ""
@@ -777,8 +875,10 @@ proc sizer::tables::collect {channel run} {
 
 proc sizer::tables::command {args} {
     variable limits
+    variable crossings
     variable directory
-    set options [sizer::options [dict create -jobs "" -limits $limits -out $directory -only ""] $args]
+    set options [sizer::options [dict create -jobs "" -limits $limits -crossings $crossings \
+        -out $directory -only ""] $args]
     set jobs [dict get $options -jobs]
     if {$jobs eq ""} {
         set jobs [core_count]
@@ -786,11 +886,13 @@ proc sizer::tables::command {args} {
         return -code error -errorcode {SIZER USAGE} "-jobs wants a positive whole number, not '$jobs'"
     }
     set path [file normalize [dict get $options -limits]]
+    set crossings_path [file normalize [dict get $options -crossings]]
     set out [file normalize [dict get $options -out]]
 
     set library [model_library]
     set corners [corners $path]
-    check_corners $corners $library
+    set crossed [crossings $crossings_path $path]
+    check_corners [concat $corners $crossed] $library
     finger_width
 
     set only [dict get $options -only]
@@ -799,27 +901,33 @@ proc sizer::tables::command {args} {
             return -code error -errorcode {SIZER USAGE} "-only wants CORNER/DEVICE, not '$only'"
         }
         device $name
-        build_one [corner $corner_name $path] $name $library $out
+        lassign [corner_or_crossing $corner_name $path $crossings_path] corner kind
+        build_one $corner $name $library $out $kind
         return
     }
 
-    # the native's runs are the shortest, so they go last to fill the tail
+    # The largest grids go first and the crossings' small ones fill the tail
     set runs {}
     foreach name [device_names] {
-        foreach corner $corners {
-            lappend runs [dict get $corner name]/$name
+        foreach kind {full crossing} list [list $corners $crossed] {
+            set grid [grid $name $kind]
+            set size [expr {[llength [dict get $grid l]] * [llength [dict get $grid vsb]] * [llength [dict get $grid vgs]]}]
+            foreach corner $list {
+                lappend runs [list [dict get $corner name]/$name $size]
+            }
         }
     }
+    set runs [lmap run [lsort -integer -decreasing -index 1 $runs] {lindex $run 0}]
     set start [clock milliseconds]
-    set failures [run_pool $runs [expr {min($jobs, [llength $runs])}] $path $out]
+    set failures [run_pool $runs [expr {min($jobs, [llength $runs])}] $path $crossings_path $out]
     if {[llength $failures] > 0} {
         error "[llength $failures] of [llength $runs] tables failed\n[join $failures \n]"
     }
-    puts [format "sizer tables: %d tables (%d corners, %d devices) in %.1f s with %d jobs" \
-        [llength $runs] [llength $corners] [llength [device_names]] \
+    puts [format "sizer tables: %d tables (%d corners, %d crossings, %d devices) in %.1f s with %d jobs" \
+        [llength $runs] [llength $corners] [llength $crossed] [llength [device_names]] \
         [expr {([clock milliseconds] - $start) / 1000.0}] $jobs]
 }
 
 sizer::command tables sizer::tables::command \
-    {?-jobs N? ?-limits FILE? ?-out DIR? ?-only CORNER/DEVICE?} \
-    "gm/ID and capacitance tables of every device at every corner"
+    {?-jobs N? ?-limits FILE? ?-crossings FILE? ?-out DIR? ?-only CORNER/DEVICE?} \
+    "gm/ID and capacitance tables of every device at every corner and crossing"

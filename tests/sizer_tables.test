@@ -10,6 +10,7 @@ file delete -force $work
 file mkdir $work
 
 set sizer::tables::limits [file join $cases limits.toml]
+set sizer::tables::crossings [file join $cases crossings.toml]
 set sizer::tables::directory $cases
 
 proc write {path text} {
@@ -130,9 +131,9 @@ test unknown_device {a device that the kit does not have} -body {
     sizer::lookup hand nokit cgg_w 0.5 0.2 0 vgs 0.41
 } -returnCodes error -result {unknown device 'nokit' (known: nfet_01v8_lvt, pfet_01v8_lvt, nfet_03v3_nvt)}
 
-test unknown_corner {a corner that the limits file does not have} -body {
+test unknown_corner {a corner that neither the limits file nor the crossings have} -body {
     sizer::lookup ss_cold nfet_01v8_lvt cgg_w 0.5 0.2 0 vgs 0.41
-} -returnCodes error -match glob -result {unknown corner 'ss_cold' (corners in */limits.toml: hand, garbled, missing)}
+} -returnCodes error -match glob -result {unknown corner 'ss_cold' (corners in */limits.toml: hand, garbled, missing; crossings in */crossings.toml: hand_crossing, bare_crossing)}
 
 test missing_table {a corner whose table was never built} -body {
     sizer::lookup missing nfet_01v8_lvt cgg_w 0.5 0.2 0 vgs 0.41
@@ -236,6 +237,72 @@ test garbled_junction_axis {a vdb axis that stops short of VDS + VSB} -body {
 test garbled_header_line {a header line that is not a key and a value} -body {
     garbled {linsert $lines 1 "# made on a good day"}
 } -match glob -result {*nfet_01v8_lvt.tsv:2: cannot read the header line '# made on a good day'}
+
+test garbled_crossing_grid {a corner's table that holds a crossing's grid} -body {
+    garbled {linsert $lines 4 "# grid\tcrossing, reduced"}
+} -match glob -result {*nfet_01v8_lvt.tsv:5: the table has the crossing grid, but garbled wants the full grid}
+
+# The hand table at a crossing of tests/cases/tables/crossings.toml, with its
+# grid line after the polarity and one edit; returns the look-up
+proc at_crossing {corner edit arguments} {
+    global cases work
+    set handle [open [file join $cases hand nfet_01v8_lvt.tsv] r]
+    set lines [split [string trimright [read $handle] \n] \n]
+    close $handle
+    set lines [lreplace $lines 1 1 "# corner\t$corner"]
+    set lines [linsert $lines 4 "# grid\tcrossing, reduced to L from 0.5 to 1 um and VSB from 0 to 0.2 V"]
+    set lines [apply [list lines $edit] $lines]
+    write [file join $work tables $corner nfet_01v8_lvt.tsv] [join $lines \n]\n
+
+    set sizer::tables::directory [file join $work tables]
+    set sizer::tables::loaded {}
+    try {
+        sizer::lookup $corner nfet_01v8_lvt {*}$arguments
+    } finally {
+        set sizer::tables::directory $cases
+    }
+}
+
+test crossing_inside {a crossing's table gives what the corner's gives inside its grid} -body {
+    near [at_crossing hand_crossing {set lines} {cgg_w 0.6 0.25 0.05 gm_id 13}] 1.523e-15
+} -result 1
+
+foreach {name arguments message} {
+    l {cgg_w 1.2 0.2 0 vgs 0.41} {L = 1.2 um is outside the table (0.5 to 1 um), which holds the reduced grid of a crossing}
+    vsb {cgg_w 0.5 0.2 0.3 vgs 0.41} {VSB = 0.3 V is outside the table (0 to 0.2 V), which holds the reduced grid of a crossing}
+    junction {cjs_area 0.5 0.2 0.3 vgs 0.41} {VSB = 0.3 V is outside the table (0 to 0.2 V), which holds the reduced grid of a crossing}
+} {
+    test crossing_outside_$name "a point outside a crossing's reduced grid: $name" -body {
+        at_crossing hand_crossing {set lines} $arguments
+    } -returnCodes error -result $message
+}
+
+test crossing_no_grid {a crossing's table without its grid line} -body {
+    at_crossing bare_crossing {lreplace $lines 4 4} {cgg_w 0.5 0.2 0 vgs 0.41}
+} -returnCodes error -match glob -result {*bare_crossing/nfet_01v8_lvt.tsv:16: the table has the full grid, but bare_crossing wants the crossing grid}
+
+test crossing_grid_garbled {a grid line that is neither full nor crossing} -body {
+    at_crossing hand_crossing {lreplace $lines 4 4 "# grid\treduced"} {cgg_w 0.5 0.2 0 vgs 0.41}
+} -returnCodes error -match glob -result {*hand_crossing/nfet_01v8_lvt.tsv:5: the grid is 'reduced', neither full nor crossing}
+
+test crossing_takes_corner_name {a crossing with the name of a corner stops every look-up} -body {
+    write [file join $work clash.toml] "\[\[corner\]\]\nname = \"hand\"\nprocess = \"tt\"\nvdd = 1.3\ntemp = -40\n"
+    set sizer::tables::crossings [file join $work clash.toml]
+    try {
+        sizer::lookup hand nfet_01v8_lvt cgg_w 0.5 0.2 0 vgs 0.41
+    } finally {
+        set sizer::tables::crossings [file join $cases crossings.toml]
+    }
+} -returnCodes error -match glob -result {*clash.toml: crossing 'hand' has the name of a corner of */limits.toml}
+
+test crossings_file_missing {a crossings file that is not there} -body {
+    set sizer::tables::crossings [file join $work none.toml]
+    try {
+        sizer::lookup hand nfet_01v8_lvt cgg_w 0.5 0.2 0 vgs 0.41
+    } finally {
+        set sizer::tables::crossings [file join $cases crossings.toml]
+    }
+} -returnCodes error -match glob -result {no crossings file */none.toml}
 
 # picking the greatest and the least, with unequal values in both orders
 foreach {name values which expected} {
@@ -357,6 +424,46 @@ test deck_native {the native is swept from a negative VGS up to L = 0.9 um} -bod
     list [regexp {\ndc VG -0.8 1.5 0.01 } $deck] [regexp -all -line {^x\d+ .* l=0.9 } $deck] \
         [regexp -all {l=1 } $deck]
 } -result {1 1 0}
+
+# A crossing's deck sweeps the crossing grid: 13 lengths of nfet_01v8_lvt
+# up to 1 um and VSB at 0, 0.2 and 0.4 V, with VGS and VDS as at a corner.
+# Its junction fingers stay at the device's longest L.
+test deck_crossing {a crossing's decks sweep its reduced grid} -body {
+    set corner [lindex [sizer::tables::crossings [file join $root sizer crossings.toml] \
+        [file join $root signoff mdac4.limits.toml]] 1]
+    set library [sizer::tables::model_library]
+    set deck [sizer::tables::deck $corner nfet_01v8_lvt $library 5 crossing]
+    set junctions [sizer::tables::junction_deck $corner nfet_01v8_lvt $library 5 crossing]
+    list [dict get $corner name] \
+        [regexp {\n\.include "[^"]*/continuous/parameters_fet_fs\.spice"\n} $deck] \
+        [regexp {\n\.temp -40\n} $deck] \
+        [lmap {- length} [regexp -all -inline -line {^x\d+ d g 0 b \S+ l=(\S+) } $deck] {set length}] \
+        [regexp {\ndc VG -0.2 1.5 0.01 VD 0.05 1.5 0.05\n} $deck] \
+        [regexp -all -inline -line {^alter VB dc=\S+$} $deck] \
+        [regexp -all -line {^xjunction\d .* l=4 } $junctions] [regexp -all -line {^alter VB } $junctions]
+} -result {fs_cold 1 1 {0.15 0.165 0.18 0.2 0.225 0.25 0.28 0.35 0.4 0.5 0.6 0.8 1} 1 {{alter VB dc=0} {alter VB dc=-0.2} {alter VB dc=-0.4}} 3 3}
+
+# Each crossing length list is a run of the full one and its VSB a start
+# of the full axis, so a look-up inside them interpolates between the same
+# points as at a corner
+foreach device [sizer::tables::device_names] {
+    test crossing_grid_$device "the crossing grid of $device is a run of the full grid" -body {
+        set full [sizer::tables::grid $device]
+        set crossing [sizer::tables::grid $device crossing]
+        set result {}
+        foreach axis {l vsb vds vgs} {
+            set first [lsearch -exact [dict get $full $axis] [lindex [dict get $crossing $axis] 0]]
+            set run [lrange [dict get $full $axis] $first [expr {$first + [llength [dict get $crossing $axis]] - 1}]]
+            lappend result [expr {$first >= 0 && $run eq [dict get $crossing $axis]}]
+        }
+        lappend result [expr {[llength [dict get $crossing l]] < [llength [dict get $full l]]
+            || [llength [dict get $crossing vsb]] < [llength [dict get $full vsb]]}]
+    } -result {1 1 1 1 1}
+}
+
+test grid_unknown {a grid that is neither full nor crossing} -body {
+    sizer::tables::grid nfet_01v8_lvt reduced
+} -returnCodes error -result {unknown grid 'reduced', neither full nor crossing}
 
 # The junction fingers at a 4 um finger: the swept finger's junctions, the
 # same without the area and without the area at twice the perimeter, at
@@ -482,6 +589,15 @@ test header_lines {polarity, width, nrd and hsa in the header of every device} -
     }
 } -result {{nfet 1 1 1 1} {pfet 1 1 1 1} {nfet 1 1 1 1}}
 
+test header_crossing {a crossing's header states its reduced grid} -body {
+    set corner [sizer::tables::corner tt [file join $cases four_corners.toml]]
+    set header [sizer::tables::header $corner pfet_01v8_lvt [sizer::tables::model_library] 5 \
+        [made_up_junction pfet_01v8_lvt] crossing]
+    list [regexp -inline -line {^# grid\t.*$} $header] [regexp -inline -line {^# vsb\t.*$} $header] \
+        [regexp -line {^# grid\t} [sizer::tables::header $corner pfet_01v8_lvt [sizer::tables::model_library] 5 \
+            [made_up_junction pfet_01v8_lvt]]]
+} -result [list [list "# grid\tcrossing, reduced to L from 0.35 to 1 um and VSB from 0 to 0.4 V for the boosters' check, and a look-up outside them fails"] [list "# vsb\t0 0.2 0.4"] 0]
+
 # the mode that ngspice reports for a sweep
 foreach {name output result} {
     hsa "Note: Compatibility modes selected: hs a\n\nCircuit: * sweep\n" {0 {}}
@@ -521,6 +637,22 @@ test command_missing_limits {a limits file that is not there} -body {
     sizer tables -limits [file join $work none.toml] -out [file join $work out]
 } -match glob -result {1 {sizer tables: no file */none.toml}}
 
+test command_nokit_crossing {a crossing whose process is no model section} -body {
+    sizer tables -crossings [file join $cases crossings_nokit.toml] -out [file join $work out]
+} -match glob -result {1 {sizer tables: corner 'sf_cold' names process 'nokit', which is no section of *sky130.lib.spice}}
+
+test command_garbled_crossings {a garbled crossings file} -body {
+    sizer tables -crossings [file join $cases crossings_garbled.toml] -out [file join $work out]
+} -match glob -result {1 {sizer tables: *crossings_garbled.toml:11: cannot read 'process "fs"'}}
+
+test command_crossing_clash {a crossing with the name of a corner of the limits file} -body {
+    sizer tables -crossings [file join $cases crossings_clash.toml] -out [file join $work out]
+} -match glob -result {1 {sizer tables: *crossings_clash.toml: crossing 'ss_cold' has the name of a corner of *signoff/mdac4.limits.toml}}
+
+test command_missing_crossings {a crossings file that is not there} -body {
+    sizer tables -crossings [file join $work none.toml] -out [file join $work out]
+} -match glob -result {1 {sizer tables: no file */none.toml}}
+
 test command_unknown_device {one table of a device that the kit does not have} -body {
     sizer tables -only tt/nokit -out [file join $work out]
 } -match glob -result {1 {sizer tables: unknown device 'nokit' *}}
@@ -550,7 +682,7 @@ foreach {name arguments} {
 
 test pool_failures {every failed run is reported, none stops the others} -body {
     lsort [sizer::tables::run_pool {nope/nfet_01v8_lvt tt/nokit} 2 [file join $cases four_corners.toml] \
-        [file join $work out]]
+        [file join $cases crossings.toml] [file join $work out]]
 } -match glob -result {{nope/nfet_01v8_lvt: sizer tables: unknown corner 'nope' *} {tt/nokit: sizer tables: unknown device 'nokit' *}}
 
 cleanupTests

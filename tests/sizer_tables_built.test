@@ -30,11 +30,12 @@ proc span {table name} {
     list $least $largest
 }
 
-# Every table that make built, for every corner of the limits file. gm/ID
-# can never pass q/kT, which catches a misread current or width.
+# Every table that make built, for every corner of the limits file and
+# every crossing. gm/ID can never pass q/kT, which catches a misread current
+# or width.
 set finger [sizer::tables::finger_width]
 set squares [format %.6g [expr {0.29 / $finger}]]
-foreach corner [sizer::tables::corners] {
+foreach corner [concat [sizer::tables::corners] [sizer::tables::crossings]] {
     set name [dict get $corner name]
     foreach device [sizer::tables::device_names] {
         test built_${name}_$device "the $device table at $name loads, with its corner in the header" -body {
@@ -93,6 +94,20 @@ foreach corner [sizer::tables::corners] {
                 }
             }
             list [expr {$shared >= 2}] [expr {$worst < 1e-4}] [expr {$least > 0}]
+        } -result {1 1 1}
+    }
+}
+
+# A crossing's table holds its reduced grid and says so
+foreach corner [sizer::tables::crossings] {
+    set name [dict get $corner name]
+    foreach device [sizer::tables::device_names] {
+        test grid_${name}_$device "the $device table at $name holds the crossing grid" -body {
+            set table [sizer::tables::load $name $device]
+            set grid [sizer::tables::grid $device crossing]
+            list [regexp {^crossing, } [dict get [header [dict get $table path]] grid]] \
+                [expr {[dict get $table axes l] eq [dict get $grid l]}] \
+                [expr {[dict get $table axes vsb] eq [dict get $grid vsb]}]
         } -result {1 1 1}
     }
 }

@@ -1,5 +1,6 @@
 # What the mdac4 stage asks of its amplifier, whichever unit is drawn
 corners ../../signoff/mdac4.limits.toml
+crossings ../crossings.toml
 design_corner tt
 devices lookup
 
