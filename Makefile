@@ -58,9 +58,16 @@ build/tables/stamp: sizer/bin/sizer sizer/sizer.tcl sizer/toml.tcl sizer/tables.
 
 # the drawn unit's sizes and predictions, see doc/sizer.rst
 SIZER := sizer/bin/sizer $(wildcard sizer/*.tcl) $(wildcard sizer/stages/*.tcl) $(wildcard xschem/*.roles)
+# sizer size exits 3 when no unit keeps every check and it has written the
+# best one (doc/sizer.rst, When no unit passes); the build says so and goes on
 build/sizer/predictions.tsv build/sizer/ota.sizes &: build/tables/stamp $(SIZER)
 	@mkdir -p build/sizer
-	tclsh sizer/bin/sizer size -out build/sizer > build/sizer/size.txt
+	@status=0; tclsh sizer/bin/sizer size -out build/sizer > build/sizer/size.txt || status=$$?; \
+	if [ $$status -eq 3 ]; then \
+		echo "sizer size: no unit keeps every check; the best is written, its misses are in build/sizer/size.txt" >&2; \
+	elif [ $$status -ne 0 ]; then \
+		exit $$status; \
+	fi
 
 # writes the sizes into the committed schematics, which CI does not remake
 sizes: build/sizer/ota.sizes

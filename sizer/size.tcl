@@ -289,23 +289,47 @@ proc sizer::size::evaluate {stage} {
 }
 
 # The boosters' room at the crossings outside the corners (design review
-# U3): the least of every booster's pair, tail and output-range margins and
-# of the unit's own saturation, with the crossing where it is least
+# U3): the least of every booster's pair, tail and output-range margins,
+# with the crossing where it is least. The cascodes are found again at the
+# crossing at their design densities, at VCM and both ends of the swing,
+# for the gates that the boosters must reach.
 proc sizer::size::crossings {stage units} {
-    if {![dict exists $stage crossings] || [dict size [dict get $stage crossings]] == 0} {
+    if {![dict exists $stage crossings] || [dict size [dict get $stage crossings]] == 0
+            || [dict size [dict get $stage boosters]] == 0} {
         return {}
     }
-    set merged $stage
-    dict set merged corners [dict merge [dict get $stage corners] [dict get $stage crossings]]
+    set design [dict get $units [dict get $stage design_corner] devices]
+    set source [dict get $stage source]
+    set range [dict get $stage gm_id_range]
+    set swing [dict get $stage swing]
+    set vcm [dict get $stage vcm]
     set least Inf
     set where ""
     set rooms {}
     dict for {name crossing} [dict get $stage crossings] {
-        set unit [sizer::model::unit $merged $name]
-        set room [dict get $unit saturation]
-        dict for {role booster} [dict get $unit boosters] {
-            set room [expr {min($room, [dict get $booster pair_margin], [dict get $booster tail_margin],
-                [dict get $booster range_margin])}]
+        set vdd [dict get $crossing vdd]
+        set room Inf
+        dict for {role spec} [dict get $stage boosters] {
+            set point [dict get $design $role]
+            set gates {}
+            foreach shift [list 0.0 [expr {-$swing}] $swing] {
+                set output [expr {$vcm + $shift}]
+                if {$role eq "pcas"} {
+                    set rail [dict get $stage devices psrc vds]
+                    set vds [expr {$vdd - $rail - $output}]
+                } else {
+                    set rail [dict get $stage devices sink vds]
+                    set vds [expr {$output - $rail}]
+                }
+                set again [sizer::model::guarded "$role at $name, outputs at VCM [format %+.3f $shift] V" \
+                    {sizer::model::operate $source $name [dict get $point device] [dict get $point length] $vds $rail \
+                        [expr {[dict get $point current] / [dict get $point width]}] $range}]
+                lappend gates [sizer::booster::gate $stage $vdd $role $again]
+            }
+            set figures [sizer::booster::figures $stage $name $vdd $role $gates \
+                [sizer::booster::densities $stage $role]]
+            set room [expr {min($room, [dict get $figures pair_margin], [dict get $figures tail_margin],
+                [dict get $figures range_margin])}]
         }
         dict set rooms $name $room
         if {$room < $least} {
@@ -661,12 +685,12 @@ proc sizer::size::details {result} {
         }
     }
     puts "(I the two sides' boosters of the role, A_b a booster's DC gain, f_ub its unity-gain frequency in MHz, low"
-    puts " that over twice the main loop's crossing, high its node's pole over it, pm its loop's phase margin in degrees,"
+    puts " that over the main loop's crossing, high its node's pole over it, pm its loop's phase margin in degrees,"
     puts " pair, tail and range their room in mV beyond the headroom, err the effective gain's worst slope error,"
     puts " A_eff that effective gain, pm_main the main loop's margin, K_th from the network's noise)"
     if {[dict exists $result crossing_rooms]} {
         dict for {name room} [dict get $result crossing_rooms] {
-            puts [format "crossing %s: least room of the unit's devices and the boosters' %.1f mV" $name [expr {$room * 1e3}]]
+            puts [format "crossing %s: the boosters' least room (pair, tail, output range) %.1f mV" $name [expr {$room * 1e3}]]
         }
     }
 }

@@ -27,9 +27,12 @@ booster ncas symmetrical placement 1.1 cc 0 \
     pair {pfet_01v8_lvt gm_id 10 length 0.5} mirror {nfet_01v8_lvt gm_id 18 length 0.5} \
     turn {pfet_01v8_lvt gm_id 12 length 0.5} tail {pfet_01v8_lvt gm_id 12 length 1}
 
-vary input.gm_id {15 18 21}
+vary input.gm_id {18 21}
 vary input.length {0.15 0.18}
-vary pcas.gm_id {12 14 16}
+vary pcas.gm_id {12 14}
 vary pcas.length {0.35 0.5}
 vary fold {0.3 0.4}
 vary mim_side {5.4 6.0}
+# the PMOS cascodes' booster mirror: a deeper V_SG leaves its pair less room
+# at sf_cold, a shallower one a lower mirror pole in the booster's loop
+vary booster.pcas.mirror.gm_id {10 12 14}
