@@ -291,8 +291,9 @@ more, hunting faults in the change (U3 to U7).
        ``ota_common_step`` in ``signoff/mdac4.toml``, and the ``sizer``
        bench's rows, hold the amplifier at every corner. The first
        amplifier's figures from the steady state are in doc/ota.rst. The
-       boosters in the sizer and the second amplifier are not built yet
-       (``mdac4:spec:ota_*``, ``mdac4:spec:tau_prediction``)
+       sizer designs the boosters since issue 17 (doc/boosters.rst); the
+       second amplifier is not built yet (``mdac4:spec:ota_*``,
+       ``mdac4:spec:tau_prediction``)
    * - U2
      - ``.ic v(cmfb)=0.55`` leaves charge on the feedback capacitors, so
        the outputs sit 0.10 V to 0.15 V above VCM through the hold and the
@@ -311,8 +312,17 @@ more, hunting faults in the change (U3 to U7).
      - breaks gain error and settling at the fs crossings
      - The sizer checks the pair's V_DS at every corner and at the sf and fs
        crossings, and folds the pair into PMOS sources where it is short.
-     - not built yet: the sizer's booster check with a hand-worked case,
-       and the crossings study (``unbuilt:study:crossings``)
+     - The sizer checks every booster's pair, tail and output range at
+       the four corners and at sf_cold and fs_cold (1.3 V, -40 C), from
+       tables that ``sizer tables`` builds at those crossings
+       (doc/boosters.rst). Hand cases ``booster_hand``,
+       ``booster_pair_short`` (15 mV, then 10 mV short) and
+       ``booster_frame`` in tests/sizer_booster.test. In the run at d76f044
+       the pair that is short is the PMOS cascodes' at sf_cold, not fs
+       (36.9 mV short with its mirror at gm/ID 10), and the sizer's choice
+       keeps 5.5 mV there. The folded pair is not a kind of the sizer's.
+       The simulated crossings study is issue 18's
+       (``unbuilt:study:crossings``)
    * - U4
      - Inside the booster's loop the folding node follows the gate, so the
        loop has two integrating nodes, and with the folding pole at 3/tau
@@ -321,9 +331,15 @@ more, hunting faults in the change (U3 to U7).
      - The booster modelled inside its loop with the mirror poles, 60
        degrees in both loops, a capacitor at the booster output allowed,
        and the folding pole near 7/tau.
-     - the main loop's margin is the row ``ota_phase_margin``. The
-       booster loops' margins in the ``ota`` bench and the sizer's step
-       model are not built yet (``mdac4:spec:tau_prediction``)
+     - The sizer models each booster inside its loop (``sizer/loop.tcl``
+       on ``sizer/network.tcl``, with the mirror poles), keeps 60 degrees in
+       the main loop and each booster's loop at every corner, allows a
+       capacitor ``cc`` at the booster output, and predicts the step with
+       the same fit as the ``sizer`` bench (doc/boosters.rst). The main
+       loop's simulated margin is the row ``ota_phase_margin``; the booster
+       loops' simulated margins in the ``ota`` bench are issue 18's, and
+       the step model's agreement with the bench is the row
+       ``tau_prediction`` (``mdac4:spec:tau_prediction``)
    * - U5
      - The common-mode gain is 230 to 480, so a feedback node held 0.3 mV
        off puts the outputs 0.1 V away again, and an end-segment conversion
@@ -346,7 +362,10 @@ more, hunting faults in the change (U3 to U7).
      - the N* criterion is never decided
      - The boosters are re-sized at every sweep point, and the prediction
        uses the same boosters.
-     - not built yet: the ``nsweep`` bench (``mdac4:spec:optimum_n``)
+     - The sizer's boosters scale with N, so a unit drawn at another N
+       keeps their placement and A_b, and their tail follows tau at the N
+       drawn. The ``nsweep`` bench is not built yet
+       (``mdac4:spec:optimum_n``)
    * - U7
      - With the boosters inside the 1.6 mA a unit at 2.20 ns moves to
        2.27 ns, just over the margin, so the sizer writes nothing and
@@ -356,9 +375,13 @@ more, hunting faults in the change (U3 to U7).
      - The sizer writes the best unit, prints each missed check and exits
        with a status of its own that the build goes past. The boosters sit
        inside the 1.6 mA and every current line is measured.
-     - the amplifier and bias are held to 1.7 mA by the row
-       ``ota_current``. The sizer's best-unit status and the ``current``
-       bench are not built yet (``mdac4:spec:current``)
+     - ``sizer size`` writes the best unit by its worst margin against
+       the specification's rows, prints each missed check with its figure
+       and exits 3, which ``make`` reports and goes past; the boosters'
+       current is inside the 1.6 mA (doc/boosters.rst, When no unit
+       passes; tests in tests/sizer_size.test). The amplifier and bias are
+       held to 1.7 mA by the row ``ota_current``; the ``current`` bench is
+       not built yet (``mdac4:spec:current``)
 
 Review of the merged extraction
 -------------------------------

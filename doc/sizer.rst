@@ -74,9 +74,12 @@ drawn device has about half the drain junction of as many single fingers,
 and C_M is no longer exactly N times that of one unit.
 
 A booster with loop gain A_b multiplies the cascode's g_m + g_mb by
-1 + A_b. The gain is held over the swing (design review S2): it is computed
-with the outputs at VCM and at VCM ± ``swing``, where one cascode has
-0.28 V less V_DS, and the least of the three counts.
+1 + A_b. The sizer designs each booster and takes A_b from its devices
+(doc/boosters.rst). The gain is computed with the outputs at VCM and at
+VCM ± ``swing``, where one cascode has 0.28 V less V_DS, and the least of
+the three is printed as the gain at the ends of the swing. The gain check
+is the effective gain over a segment from the unit's DC transfer
+(doc/boosters.rst, Effective gain).
 
 The swing is the smaller of the two distances from VCM to where a cascode
 reaches its V_dsat plus the headroom, with its rail device at its own V_DS.
@@ -199,7 +202,9 @@ review R5), so it is (G_tau/G) kT/C_s a side rather than kT/C_s. The next
 stage's sampling noise divided by G² is a stage input.
 
 K_th refers the noise currents of the devices that reach the output to the
-input pair:
+input pair. Since issue 17 it comes from the noise of the hold-phase network
+(doc/boosters.rst, Hold-phase loop), which holds the boosters' devices too;
+without boosters that reduces to the folded cascode's
 
 .. code-block:: none
 
@@ -226,20 +231,30 @@ every corner:
 
 - tau is at most tau_limit / (1 + margin) (design review R3),
 - the settling time with slewing is at most (hold - dead_time) / (1 + margin),
-- the amplifier current is at most current_limit,
-- the DC gain is at least gain_limit at VCM and at both ends of the swing,
+- the amplifier current with its boosters is at most current_limit,
+- the effective gain's worst segment slope error is within
+  gain_error_limit at every corner (doc/boosters.rst),
 - the swing is at least the swing needed, and every rail device and the pair
   keep the headroom above V_dsat,
 - the folding-node pole is at least pole_ratio / tau,
-- the total noise is at most noise_limit / (1 + margin).
+- the total noise, with K_th from the hold-phase network, is at most
+  noise_limit / (1 + margin),
+- the main loop and each booster's loop keep phase_margin, each booster's
+  unity-gain frequency lies between twice the main loop's crossing and its
+  node's pole, and each booster's pair, tail and output range keep the
+  headroom at every corner and at the crossings (doc/boosters.rst).
+
+The gain at the ends of the swing is printed beside its target gain_limit,
+not checked.
 
 The stage file lists the values that the unit may take (inversion levels,
-channel lengths, booster gain, branch current, MIM unit size). Of the units
-that pass, the one with the least tau is drawn. A unit that cannot be
-evaluated because a current density or a voltage lies outside the tables is
-listed as not evaluated. When no unit passes, ``sizer size`` prints the best
-one (the fewest failed checks, then the least tau) with what it fails, and
-exits with status 1. ``sizer size`` prints every candidate with N*, tau* at
+channel lengths, the PMOS cascode's density, a booster's part, branch
+current, MIM unit size). Of the units that pass, the one with the least tau
+is drawn. A unit that cannot be evaluated because a current density or a
+voltage lies outside the tables is listed as not evaluated. When no unit
+passes, ``sizer size`` writes the best one, prints each check it misses
+with its figure and exits with status 3 (doc/boosters.rst, When no unit
+passes). ``sizer size`` prints every candidate with N*, tau* at
 N*, the drawn N and its tau and the other figures at the worst corner, then
 the drawn unit at every corner and its device sizes. ``sizer sweep`` prints
 tau against N at every corner for the drawn unit, as columns for plotting.
@@ -401,7 +416,12 @@ reference           R, differential
 settle_to           residue error allowed, in R
 tau_limit, margin   settling limit and the margin taken from it, the settling time and noise
 noise_limit         input-referred noise limit
-gain_limit          least DC gain
+gain_limit          the gain at the ends of the swing's target, printed, not checked
+gain_error_limit    most effective-gain slope error of a segment, %
+phase_margin        least phase margin of the main loop and of each booster's loop, degrees
+cmfb_load           common-mode feedback capacitance on each output in hold, F
+crossings           file of process crossings beside the corners, for the boosters' room
+booster             cascode role, kind, placement, cc and its parts (doc/boosters.rst)
 pole_ratio          least folding-node pole times tau
 current_limit       most amplifier current
 next_stage_noise    next stage's sampling noise referred to this input
@@ -410,8 +430,9 @@ unit_current, fold  I and f of the unit
 finger_width        widest finger, for nf
 grid                N_min, N_max and steps an octave
 gm_id_range         gm/ID bounds of the bisection
-device              role, type, then gm_id, length, boost and (rail devices only) vds
-vary                one or more names (``input.gm_id``, ``mim_side``) and their values
+device              role, type, then gm_id, length and (rail devices only) vds
+vary                one or more names (``input.gm_id``, ``mim_side``, ``booster.pcas.cc``,
+                    ``booster.pcas.mirror.gm_id``) and their values
 ==================  ===========================================================
 
 A misspelt key, a missing one, a key given twice, a device of the wrong
@@ -421,6 +442,75 @@ lacks is an error.
 
 Sizing the stage
 ----------------
+
+With the boosters
+~~~~~~~~~~~~~~~~~
+
+``sizer size -out build/sizer`` on ``sizer/stages/mdac4.tcl`` at commit
+d76f044 (``make build/sizer/predictions.tsv``, about three minutes on one
+core with the tables already built) tries 96 NMOS-input units: input gm/ID
+of 18 and 21 at L of 0.15 um and 0.18 um, the PMOS cascode at gm/ID 12 and
+14 and L of 0.35 um and 0.5 um, branches of 0.3 and 0.4, MIM sides of
+5.4 um and 6.0 um, and the PMOS cascodes' booster mirror at gm/ID 10, 12 and
+14. Each cascode has a symmetrical booster (doc/boosters.rst): the PMOS
+cascodes' an nfet_01v8_lvt pair at gm/ID 16 on pfet_01v8_lvt mirrors, the
+NMOS cascodes' a pfet_01v8_lvt pair at gm/ID 10 on nfet_01v8_lvt mirrors at
+gm/ID 18, both placed at 1.1 times twice the loop's crossing with no
+capacitor at the output.
+
+25 units pass. 68 miss only the booster loop's 60 degrees, where the
+folding node's pole sits 2.6 to 3.5 times above the booster, 50 only the
+room at a crossing (the PMOS cascodes' booster pair at sf_cold with its
+mirror at gm/ID 10, 36.9 mV short in the unit first tried), and the rest a
+mix with the main loop's margin and the gain error. The drawn unit is
+candidate 8: input at gm/ID 18 and L = 0.15 um, the PMOS cascode at gm/ID 12
+and L = 0.35 um, a branch of 0.4, 5.4 um MIM units and the booster mirror at
+gm/ID 12. N* is 861.1 with tau* = 0.342 ns, so N = 51.04 is drawn, the most
+that 1.6 mA allows with the boosters' 171 uA inside it.
+
+=======  =====  ======  ======  =====  =====  ======  =====  ======  ======  =====  =====  =====
+Corner   G_tau  tau ns  step    t_s    Error  A_eff   Ends   pm      pm      Noise  K_th   Room
+                note    tau ns  ns     %              gain   main    boost   uV            mV
+=======  =====  ======  ======  =====  =====  ======  =====  ======  ======  =====  =====  =====
+tt       5.56   1.252   2.505   8.76   -0.315 1762    1083   66.5    60.0    159.3  8.78   117
+ss_hot   5.48   1.553   3.073   10.66  -0.392 1393    444    66.4    60.5    169.2  10.31  86
+ff_cold  5.68   0.992   1.836   7.13   -0.257 2207    1604   68.1    60.9    147.6  7.61   157
+ss_cold  5.48   1.175   1.854   8.49   -0.273 2003    839    71.6    64.6    125.2  6.67   109
+=======  =====  ======  ======  =====  =====  ======  =====  ======  ======  =====  =====  =====
+
+t_s is the settling time with slewing from the note's tau, Error and A_eff
+the effective gain's worst segment and its gain, Ends the least gain at the
+ends of the swing, pm boost the PMOS cascodes' booster loop (the NMOS
+cascodes' keeps 78.7 to 80.9 degrees), Room the least of the boosters'
+margins. At the crossings the least room is 5.5 mV at sf_cold and 12.1 mV
+at fs_cold. The step model's tau is 1.6 to 2.0 times the note's, and the
+hold noise with the network's K_th is 80.5 uV to 123.9 uV.
+
+======================  ================  =============  ==========  ==========
+Figure                  Booster study     Drawn unit     Study at    Unit at
+                        (design review)   (d76f044)      corners     corners
+======================  ================  =============  ==========  ==========
+PMOS cascode            150 um, L 0.35    194.6 um,      \-          \-
+                        155 uA            L 0.35, 204 uA
+its booster             40 uA tail,       20.5 uA tail,  \-          \-
+                        80 uA             41 uA a side
+gain error %            0.23 to 0.33      0.257 to       simulated   predicted
+                                          0.392
+settling ns             10.5 to 12.8      7.13 to 10.66  simulated   note's tau
+fitted tau ns           2.2 to 2.9        1.84 to 3.07   simulated   step model
+hold noise uV           127 to 141        80.5 to 123.9  simulated   network K_th
+amplifier and bias mA   1.69 to 1.79      1.600 and      simulated   budget
+                                          the bias
+======================  ================  =============  ==========  ==========
+
+The study's figures are ngspice's on its own schematic at the four CI
+corners; the unit's are the sizer's predictions, which the amplifier's second
+attempt (issue 18) draws and sign-off then measures. The schematic
+``xschem/ota.sch`` still holds the first amplifier, so the sign-off benches
+run the first amplifier in this unit's hold-phase network of capacitors.
+
+The first attempt
+~~~~~~~~~~~~~~~~~
 
 The results below are from ``sizer size`` and ``sizer predict`` on
 ``sizer/stages/mdac4.tcl`` at commit 183bcd7, before the drawn junctions
@@ -596,10 +686,14 @@ leaves half a file.
 What the model leaves out
 -------------------------
 
-- The boosters' doublet and the common-mode feedback's loop. Settling is one
-  pole, with the folding-node pole held three times above it.
-- The boosters' loop gain is a stage-file figure (``boost``), not a designed
-  booster. The boosters must reach it at every corner and over the swing.
+- The common-mode feedback's loop. The unit choice's settling checks use
+  the note's one pole; the step model of the hold-phase network, with the
+  folding node and the boosters, is fitted for the written unit only
+  (doc/boosters.rst).
+- The boosters' A_b is taken at VCM over the whole swing, and their tails
+  are ideal current sources in the network. A booster pair folded into PMOS
+  sources (design review U3's fix where the pair is short) is not a kind of
+  the sizer's.
 - The pair's current change during slewing is taken as linear in the summing
   node's jump up to the pair's own current, and the kick-back of a following
   stage whose bottom plates still hold the previous code is not in the step.
@@ -614,9 +708,7 @@ What the model leaves out
   finger for nfet_01v8_lvt), and the drain junction is taken at the
   terminal voltage, without the drop across the diffusion resistor.
 - Flicker noise and the noise of the cascodes, the tail, the common-mode
-  feedback and the references.
-- Common-mode feedback capacitance at the output, unless it is counted into
-  C_L.
+  feedback's switches and the references.
 - The MIM edge bias of the kit (m3_dw and tol_m3).
 - Mismatch. The capacitor and latch budgets are the sub-ADC's and the array's.
 

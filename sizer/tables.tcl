@@ -41,13 +41,14 @@ namespace eval sizer::tables {
 
     # The crossings serve the boosters' saturation check only: the cascodes
     # at V_SB 0.2 V and the boosters' parts, whose pair sits near 0.6 V
-    # over its rail. Their tables keep the lengths of the stage's devices
-    # and boosters and VSB up to 0.8 V, so that make tables stays inside
-    # its three minutes. Each length list is a run of the full one, so a
-    # look-up inside it interpolates as the full table does.
+    # over its rail. Their tables keep the lengths that cascodes and
+    # boosters take (nfet_01v8_lvt from 0.25 um) and VSB up to 0.8 V, so
+    # that make tables stays inside its three minutes (doc/ci_budget.rst).
+    # Each length list is a run of the full one, so a look-up inside it
+    # interpolates as the full table does.
     variable crossing_grid {
         nfet_01v8_lvt {
-            lengths {0.15 0.165 0.18 0.2 0.225 0.25 0.28 0.35 0.4 0.5 0.6 0.8 1}
+            lengths {0.25 0.28 0.35 0.4 0.5 0.6 0.8 1}
             vsb {0 0.8 0.2}
         }
         pfet_01v8_lvt {

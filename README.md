@@ -39,8 +39,8 @@ The sizer is run as `sizer/bin/sizer COMMAND` from the top of the repository.
 
 | Command | Does |
 |---|---|
-| `sizer tables` | sweeps the three devices at every corner of the limits file into `build/tables` (`make tables`) |
-| `sizer size STAGE` | picks the unit amplifier and the N drawn within the current budget for a stage file such as `sizer/stages/mdac4.tcl`, and prints every candidate with N*, tau* and the drawn N with its tau |
+| `sizer tables` | sweeps the three devices at every corner of the limits file and at the crossings of `sizer/crossings.toml` into `build/tables` (`make tables`) |
+| `sizer size STAGE` | picks the unit amplifier and the N drawn within the current budget for a stage file such as `sizer/stages/mdac4.tcl`, and prints every candidate with N*, tau* and the drawn N with its tau; with no unit that keeps every check it writes the best one, prints its misses and exits 3, which `make` goes past |
 | `sizer predict STAGE` | prints tau and the settling of the drawn unit, as drawn and with the input-pair faults |
 | `sizer sweep STAGE` | prints tau against N for the drawn unit |
 | `sizer latches BITS` | counts latch decisions for flash, pipeline and SAR converters |
@@ -48,7 +48,7 @@ The sizer is run as `sizer/bin/sizer COMMAND` from the top of the repository.
 | `sizer plot` | draws the gm/ID figures of the tables |
 | `sizer bench NAME` | runs one sign-off bench at a corner (`-corner`, tt by default) on the schematics or the extracted cells (`-netlist schematic` or `extracted`, schematic by default) and prints its figures without judging them |
 
-doc/sizer_tables.rst and doc/sizer.rst describe the tables and the model, doc/benches.rst the settling fit, the noise integral, the hold-phase benches and `sizer bench`, and doc/ota.rst the amplifier. `make sizes` writes the sizes that `sizer size` chooses into `xschem/ota.sch`.
+doc/sizer_tables.rst and doc/sizer.rst describe the tables and the model, doc/boosters.rst the boosters, the effective gain and the hold-phase loop, doc/benches.rst the settling fit, the noise integral, the hold-phase benches and `sizer bench`, and doc/ota.rst the amplifier. `make sizes` writes the sizes that `sizer size` chooses into `xschem/ota.sch`.
 
 ## Layout of the repository
 
