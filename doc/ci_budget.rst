@@ -76,6 +76,16 @@ The junction fingers of every device have a run of their own since commit
 f5e365c (doc/sizer_tables.rst), and the tables took 113.2 s in the run at the
 top. All of these are inside the three minutes allowed for the tables.
 
+Since commit abc8173 ``make tables`` also builds the tables of the sf and fs
+crossings at -40 C and 1.3 V on a reduced grid, six tables more, and the
+table writer is faster (device tables notes, sections Sweep and Crossings).
+``rm -rf build/tables; taskset -c 0,1 make tables`` took 122.9 s and 106.0 s
+for the 18 tables at commit abc8173, and 112.6 s and 110.1 s for the 12
+tables of commit 8f450de, the four runs taken in turn on the same two cores
+while other jobs used the machine. Earlier that hour 8f450de had taken
+150.3 s and 146.9 s on those cores, so the crossings cost less than the
+machine's spread, and the step stays near two minutes.
+
 Of the own tests, ``tests/latch_tau.test`` runs the latch bench and an
 operating point on the schematic netlist at tt, ``tests/latch_stress.test``
 runs one decision for its second reading, and the tests of the device tables

@@ -4,10 +4,12 @@ Device tables
 Every sizing step of the sizer is a look-up in a table of the kit's devices,
 as in the gm/ID method. ``sizer tables`` sweeps nfet_01v8_lvt, pfet_01v8_lvt
 and nfet_03v3_nvt with ngspice at every corner of
-``signoff/mdac4.limits.toml`` and writes one table a corner and device to
-``build/tables/CORNER/DEVICE.tsv``. ``make`` runs it whenever the sizer's
-table code, the limits file or the stage file changes. ``sizer::lookup`` then interpolates
-any quantity at a given L, VDS and VSB, either at a VGS or at a gm/ID.
+``signoff/mdac4.limits.toml``, and on a smaller grid at the two process
+crossings of ``sizer/crossings.toml`` (see Crossings), and writes one table
+a corner and device to ``build/tables/CORNER/DEVICE.tsv``. ``make`` runs it
+whenever the sizer's table code, the limits file, the crossings file or the
+stage file changes. ``sizer::lookup`` then interpolates any quantity at a
+given L, VDS and VSB, either at a VGS or at a gm/ID.
 
 Corners
 -------
@@ -117,6 +119,22 @@ tables`` took 148.7 s. ``taskset -c 4,5 tclsh sizer/bin/sizer tables -jobs
 ten minutes earlier and 154.1 s right after, on the same two cores while
 other jobs used the rest of the machine, so the junction runs cost less
 than that spread.
+
+Since commit abc8173 the tables of the two crossings are built as well, and
+the table writer is faster. It reads the header of a raw file line by line
+and its data as bytes, and its inner loop names the ngspice readings, so
+that Tcl compiles it. Every table of the four corners came out byte for
+byte the same as at commit 8f450de. One nfet_01v8_lvt table at tt took
+20.2 s against 24.0 s on one core (``taskset -c 0 tclsh sizer/bin/sizer
+tables -only tt/nfet_01v8_lvt``), and ngspice is now most of it. The
+crossings' tables took 7.7 s, 5.5 s and 4.8 s for the three devices at
+sf_cold. ``rm -rf build/tables; taskset -c 0,1 make tables`` took 122.9 s
+and 106.0 s for the 18 tables at commit abc8173, and 112.6 s and 110.1 s
+for the 12 tables at commit 8f450de, run in turn on the same two cores while
+other jobs used the machine. Earlier that hour commit 8f450de had taken
+150.3 s and 146.9 s, so the machine's spread is larger than what the
+crossings add. The largest grids run first and the crossings' small ones
+fill the tail.
 
 Short channels
 --------------
@@ -272,6 +290,8 @@ junction    how the junction terms were found, and that the drain and
 width       the finger width and the stage file it was read from
 spiceinit   the start-up lines of the run folder (hsa, one thread)
 gm          where gm is taken
+grid        only in a crossing's table: that its grid is reduced, and
+            to which L and VSB
 l, vds,     every grid value of that axis
 vsb, vgs
 vdb         every VDS + VSB of the grid, the axis of the drain's
@@ -340,13 +360,16 @@ point (see Sweep).
 
 A request outside the grid is an error that names the axis, the value and the
 range, and so is a gm/ID above the peak or below the least value of any of
-the columns used. Nothing is clamped. A missing table, an unknown corner or
-device, an unknown quantity and a table that fails its checks are errors too.
+the columns used. Nothing is clamped. CORNER may be a corner of the limits
+file or a crossing, and a name that is neither is an error that lists both.
+A missing table, an unknown device, an unknown quantity and a table that
+fails its checks are errors too.
 A table fails when a header key is missing or given twice, an axis is not a
 rising list of finite numbers, the vdb axis does not reach from the least
 VDS to the greatest VDS + VSB, a junction term has not one value for every
 point of its axis or is not a finite number (above zero, but for the gate
-terms), the corner or device differs from the one asked for, the polarity
+terms), the corner or device differs from the one asked for, a crossing's
+table has no grid line or a corner's has one, the polarity
 is not the device's, the column names differ, a row
 has the wrong number of fields, any value is not a finite number, or a row
 is missing or out of place. Every one of these errors names the file and the
@@ -505,6 +528,108 @@ the source's at VSB = v within 1e-4, and the swept finger's junction must
 be positive on both sides. At tt it also checks that every sweep starts
 where gm/ID has levelled off and that every L reaches gm/ID = 25, as given
 under Sweep.
+
+Crossings
+---------
+
+The boosters' pairs must stay in saturation at the sf and fs crossings at
+-40 C and 1.3 V (design review, section "Review of the booster change", U3),
+and neither crossing is a corner of the limits file. ``sizer/crossings.toml``
+names them as ``[[corner]]`` tables in the limits file's format, ``sf_cold``
+and ``fs_cold``, and ``sizer tables`` builds their tables beside the
+corners' (``-crossings FILE`` names another file). Sign-off never reads
+this file and runs neither crossing. A crossing with the name of a corner
+of the limits file, a process that is no section of the kit's library and
+a garbled file each stop ``sizer tables`` before any run. The name clash
+stops every look-up too, because both tables would share one folder.
+
+The crossings' tables serve the boosters' check alone, so their grid is
+reduced to keep ``make tables`` inside its three minutes:
+
+=============  ==================================================  ===========
+Device         L (um)                                              VSB (V)
+=============  ==================================================  ===========
+nfet_01v8_lvt  the 13 lengths of the full grid from 0.15 to 1      0, 0.2, 0.4
+pfet_01v8_lvt  0.35, 0.4, 0.5, 0.6, 0.8, 1                         0, 0.2, 0.4
+nfet_03v3_nvt  0.5 to 0.9, as in the full grid                     0, 0.2, 0.4
+=============  ==================================================  ===========
+
+VGS and VDS keep their full axes. Each list is a run of the full grid, so a
+look-up inside it interpolates between the same points as at a corner. The
+lengths hold every length that the mdac4 stage file draws or varies, and
+those of the study's boosters (pair and mirrors at 0.5 um, tail at 1 um). A
+crossing's table says so in its ``grid`` header line, and a look-up outside
+it is an error that names the reduction:
+
+.. code-block:: tcl
+
+   sizer::lookup sf_cold nfet_01v8_lvt vgs 2 0.6 0.2 gm_id 12
+   ;# L = 2 um is outside the table (0.15 to 1 um), which holds the reduced grid of a crossing
+
+The junction fingers of a crossing sit at the device's longest L of the full
+grid, as at the corners, because a junction does not depend on L. A length
+or a VSB that the boosters need beyond these lists is added in
+``crossing_grid`` of ``sizer/tables.tcl``, at about 0.6 s of the two-core
+build for each length of nfet_01v8_lvt.
+
+The stage file's ``crossings`` key reads the same file into the stage as
+``crossings``, in the shape of ``corners`` (name to vdd, temp and cap) with
+the process added. Its path is taken from the stage file's folder, and
+``sizer/stages/mdac4_common.tcl`` gives ``crossings ../crossings.toml``. A
+crossing without ``cap`` takes the typical capacitors, a crossing with the
+name of a corner of the stage is an error, and a stage without the key has
+no ``crossings``.
+
+In this kit ``fs`` is the slow NMOS and fast PMOS crossing. The continuous
+models move only the threshold at a process corner (their mobility and
+oxide terms are commented out), and the ``fs`` section gives the
+low-threshold nfet 27 mV more (19 mV at ss) and the low-threshold pfet a
+threshold 155 mV nearer zero (90 mV at ff). The legacy corner files agree,
+with the oxide 5.2% thicker for the nfet and 5.2% thinner for the pfet at
+fs. The V_GS that gm/ID = 12 needs at L = 0.5 um (0.6 um for the native),
+VDS = 0.6 V and VSB = 0.2 V, from ``sizer::lookup`` at commit abc8173:
+
+========  =============  =============  =============
+Corner    nfet_01v8_lvt  pfet_01v8_lvt  nfet_03v3_nvt
+========  =============  =============  =============
+ss_cold   0.765 V        0.807 V        0.227 V
+ff_cold   0.718 V        0.609 V        0.164 V
+sf_cold   0.706 V        0.867 V        0.135 V
+fs_cold   0.777 V        0.541 V        0.256 V
+========  =============  =============  =============
+
+The crossing where the boosters' NMOS pair has its least V_GS and the PMOS
+mirror diode its largest V_SG, which the design review calls fs, is
+therefore the kit's ``sf``. Both crossings are built, so the check sees it.
+``tests/sizer_crossings.test`` holds the order that fs as the fast NMOS
+crossing would give (nfet V_GS at fs_cold below ss_cold's, pfet |V_GS| at
+fs_cold above ff_cold's), and those two cases are listed misses. It also
+holds the kit's own order.
+
+The same test file compares the fs_cold tables with a deck of its own that
+loads the whole ``fs`` section at -40 C under hsa. Each device is one
+finger drawn with the xschem symbol's expressions, biased from a source at
+0.3 V (nfet) or 1.2 V (pfet) at the table's V_GS for gm/ID = 12, with
+ID from the .op and gm from VGS moved by 1 mV either way. Both must agree
+within 2%. From ``tclsh tests/all.tcl sizer_crossings`` at commit abc8173,
+table against simulation:
+
+=============  ========  ==========  ==========  ======
+Device         Quantity  Table       Simulation  Error
+=============  ========  ==========  ==========  ======
+nfet_01v8_lvt  ID/W      8.894 uA    8.886 uA    +0.09%
+               gm/ID     12          11.995      +0.04%
+pfet_01v8_lvt  ID/W      1.2227 uA   1.2220 uA   +0.06%
+               gm/ID     12          11.999      +0.01%
+nfet_03v3_nvt  ID/W      5.590 uA    5.585 uA    +0.09%
+               gm/ID     12          11.995      +0.05%
+=============  ========  ==========  ==========  ======
+
+The test file also reads good, garbled, clashing and missing crossings
+files, a crossing at the process ``nokit``, the stage key, look-ups at both
+crossings and outside their grids, and an unknown crossing.
+``tests/sizer_tables_built.test`` checks the crossings' tables as it checks
+the corners', and that each holds its reduced grid.
 
 Figures
 -------

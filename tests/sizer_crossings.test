@@ -138,9 +138,9 @@ test order_pfet_fs_ff {pfet_01v8_lvt |V_GS| at fs_cold above ff_cold's} -body {
     expr {[vgs fs_cold pfet_01v8_lvt] > [vgs ff_cold pfet_01v8_lvt]}
 } -result 1
 
-# In the kit's fs section the nfets have 27 mV more threshold and 5% less
-# mobility, and the pfets 155 mV less threshold and 10% more mobility, so
-# fs is the slow NMOS and fast PMOS crossing and sf the other
+# The kit's fs section gives nfet_01v8_lvt 27 mV more threshold and
+# pfet_01v8_lvt a threshold 155 mV nearer zero, so fs is the slow NMOS and
+# fast PMOS crossing and sf the other
 test order_kit_nfet {nfet_01v8_lvt V_GS: sf_cold below ss_cold, fs_cold above sf_cold} -body {
     list [expr {[vgs sf_cold nfet_01v8_lvt] < [vgs ss_cold nfet_01v8_lvt]}] \
         [expr {[vgs fs_cold nfet_01v8_lvt] > [vgs sf_cold nfet_01v8_lvt]}]

@@ -39,7 +39,7 @@ The sizer is run as `sizer/bin/sizer COMMAND` from the top of the repository.
 
 | Command | Does |
 |---|---|
-| `sizer tables` | sweeps the three devices at every corner of the limits file into `build/tables` (`make tables`) |
+| `sizer tables` | sweeps the three devices at every corner of the limits file, and at the sf and fs crossings of `sizer/crossings.toml` on a smaller grid, into `build/tables` (`make tables`) |
 | `sizer size STAGE` | picks the unit amplifier and the N drawn within the current budget for a stage file such as `sizer/stages/mdac4.tcl`, and prints every candidate with N*, tau* and the drawn N with its tau |
 | `sizer predict STAGE` | prints tau and the settling of the drawn unit, as drawn and with the input-pair faults |
 | `sizer sweep STAGE` | prints tau against N for the drawn unit |
