@@ -320,14 +320,18 @@ proc sizer::size::crossings {stage units} {
 # part of each limit: settling within the hold less the dead time, the
 # finite gain's share of the gain error and noise. The least ranks a unit
 # when none keeps every check. N is drawn within the current budget, so
-# current counts only where a unit exceeds it.
+# current counts only where a unit exceeds it by more than the rounding
+# that failures allows.
 proc sizer::size::rank {stage result} {
     set settle [expr {[dict get $stage hold] - [dict get $stage dead_time]}]
     set margins [list \
         [expr {($settle - [dict get $result settle_time]) / $settle}] \
         [expr {([dict get $stage gain_error_limit] - abs([dict get $result gain_error])) / [dict get $stage gain_error_limit]}] \
-        [expr {([dict get $stage noise_limit] - [dict get $result noise]) / [dict get $stage noise_limit]}] \
-        [expr {min(0.0, ([dict get $stage current_limit] - [dict get $result current]) / [dict get $stage current_limit])}]]
+        [expr {([dict get $stage noise_limit] - [dict get $result noise]) / [dict get $stage noise_limit]}]]
+    set budget [dict get $stage current_limit]
+    if {[dict get $result current] > $budget * (1.0 + 1e-12)} {
+        lappend margins [expr {($budget - [dict get $result current]) / $budget}]
+    }
     lindex $margins [sizer::model::least $margins]
 }
 
