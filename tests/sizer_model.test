@@ -164,14 +164,16 @@ test refine_vertex {parabola in ln N on a curve whose least is at N = 7} -body {
 #   ncas:  ID/W = 6e-4 / (0.5 x 400) = 3 uA/um, W = 5 uA / 3 uA/um = 1.6667 um, C_dd = 3.3333 fF
 #   pcas:  ID/W = 1.2 uA/um, W = 4.1667 um, C_dd = 8.3333 fF, so c_M = 11.667 fF
 #   K_th = 0.667 (1 + (16 x 15 uA + 16 x 5 uA) / 200 uS) = 0.667 x 2.6 = 1.7342
+#   both cascodes boosted by A_b = 16 (booster_gain_hand):
 #   r_sink = 1 / (240 uS / 50 + 200 uS / 30) = 87.209 kohm
-#   down = 250 k + (1 + 11 x 100 uS x 1.2 x 250 k) x 87.209 k = 29.116 Mohm
-#   up = 300 k + (1 + 11 x 100 uS x 1.2 x 300 k) x 750 k = 298.05 Mohm
-#   R_o = 26.525 Mohm, gain = 200 uS x 26.525 Mohm = 5305
+#   down = 250 k + (1 + 17 x 100 uS x 1.2 x 250 k) x 87.209 k = 44.814 Mohm
+#   up = 300 k + (1 + 17 x 100 uS x 1.2 x 300 k) x 750 k = 460.05 Mohm
+#   R_o = 40.836 Mohm, gain = 200 uS x 40.836 Mohm = 8167.2
 #   swing: low = 0.2 + 2/20 + 0.025 = 0.325 V, high = 1.4 - 0.2 - 2/20 - 0.025 = 1.075 V,
 #          so 0.325 V below VCM and 0.425 V above it
 #   saturation: tail 0.4 - 2/8 - 0.025 = 0.125, sink and psrc 0.2 - 2/16 - 0.025 = 0.05,
-#          input (1.4 - 0.4 - 0.2) - 2/20 - 0.025 = 0.675, so 0.05 V at the sink
+#          input (1.4 - 0.4 - 0.2) - 2/20 - 0.025 = 0.675, so 0.05 V at the sink or
+#          psrc, whichever the gm/ID search leaves a rounding lower
 #   VSUM = 1.4 - 0.4 - (0.45 + 2/20) = 0.45 V
 #   current = 20 uA + 2 x 5 uA = 30 uA
 set stage [sizer::stage::read [file join $cases synthetic_stage.tcl]]
@@ -182,19 +184,64 @@ test unit_hand {one synthetic unit at tt against the hand calculation} -body {
     list [near [dict get $unit g_m] 200e-6] [near [dict get $unit c_i] 41.667e-15 1e-4] \
         [near [sizer::model::output_capacitance $stage [dict get $unit devices] 1] 11.667e-15 1e-4] \
         [near [dict get $unit K_th] 1.7342 1e-4] \
-        [near [dict get $unit gain] 5305 1e-3] [near [dict get $unit swing] 0.325] \
+        [near [dict get $unit gain] 8167.214 1e-6] [near [dict get $unit swing] 0.325] \
         [near [dict get $unit current] 30e-6] [near [dict get $unit saturation] 0.05] \
-        [dict get $unit saturation_role] [near [dict get $unit vsum] 0.45]
-} -result {1 1 1 1 1 1 1 1 sink 1}
+        [expr {[dict get $unit saturation_role] in {sink psrc}}] [near [dict get $unit vsum] 0.45]
+} -result {1 1 1 1 1 1 1 1 1 1}
+
+# Without a booster line a cascode is not boosted. The same unit at tt:
+#   down = 250 k + (1 + 100 uS x 1.2 x 250 k) x 87.209 k = 2.9535 Mohm
+#   up = 300 k + (1 + 100 uS x 1.2 x 300 k) x 750 k = 28.05 Mohm
+#   R_o = 2.6721 Mohm, gain = 534.43
+test unit_unboosted_hand {a unit without boosters keeps the cascodes' own gain} -body {
+    set bare $stage
+    dict set bare boosters {}
+    set unit [sizer::model::unit $bare tt]
+    list [near [dict get $unit gain] 534.4260 1e-6] [dict get $unit devices ncas boost] \
+        [dict get $unit devices pcas boost] [dict get $unit boosters]
+} -result {1 0.0 0.0 {}}
+
+# One booster on the synthetic laws, per ampere of its tail. Each device of
+# the pair and the mirrors carries half of it, and the output's conductance
+# is that of the output's mirror and of the turning device.
+#   pcas at tt: the NMOS pair at gm/ID 24 gives 12 S/A; the PMOS mirror at
+#     gm/ID 24 and L 0.4 (gm/gds 60 x 0.4 = 24) 12 / 24 = 0.5 S/A; the NMOS
+#     turning device at gm/ID 10 and L 0.4 (gm/gds 20) 5 / 20 = 0.25 S/A;
+#     A_b = 12 / 0.75 = 16
+#   ncas at tt: the PMOS pair at 24 gives 12 S/A, the NMOS mirror at 20 and
+#     L 0.4 (gm/gds 20) 0.5 S/A, the PMOS turning device at 12 and L 0.4
+#     (gm/gds 24) 0.25 S/A; A_b = 16
+#   at ss_hot every part keeps the density drawn at tt, so gm/ID falls by
+#     sqrt(0.7) in each and gm/gds by 0.9: A_b = 16 x 0.9 = 14.4
+#   the pcas booster's pair at tt senses 1.4 - 0.2 = 1.2 V: source at
+#     1.2 - (0.4 + 2/24) = 0.71667 V, drains at 1.4 - (0.45 + 2/24) = 0.86667 V,
+#     room 0.15 - 2/24 - 0.025 = 0.041667 V; at ss_hot gm/ID 24 sqrt(0.7) =
+#     20.0798 and 0.15 - 2/20.0798 - 0.025 = 0.025397 V
+test booster_gain_hand {each booster's gain and its pair's room at tt and ss_hot} -body {
+    set tt [sizer::model::unit $stage tt]
+    set hot [sizer::model::unit $stage ss_hot]
+    set pcas [dict get $tt boosters pcas]
+    list [near [dict get $pcas gm_per_a] 12.0 1e-6] [near [dict get $pcas gds_per_a] 0.75 1e-6] \
+        [near [dict get $pcas gain] 16.0 1e-6] [near [dict get $tt boosters ncas gain] 16.0 1e-6] \
+        [near [dict get $hot boosters pcas gain] 14.4 1e-6] [near [dict get $hot boosters ncas gain] 14.4 1e-6] \
+        [near [dict get $pcas pair_margin] 0.041667 1e-4] \
+        [near [dict get $hot boosters pcas pair_margin] 0.025397 1e-4] \
+        [near [dict get $tt devices ncas boost] 16.0 1e-6]
+} -result {1 1 1 1 1 1 1 1 1}
 
 # The gain held over the swing. A source whose gm/gds falls as V_DS drops
 # under 0.3 V (the synthetic law times min(1, V_DS / 0.3 V)) puts the NMOS
 # cascode at 0.45 - 0.28 = 0.17 V at the low end of the swing, at tt:
 #   input gm/gds 30 (0.8 V), sink 50 x 2/3 = 33.3 (0.2 V), psrc 60 x 2/3 = 40 (0.2 V)
 #   r_sink = 1 / (7.2 uS + 6.667 uS) = 72.115 kohm, r_psrc = 500 kohm
-#   centre: ncas 25 (0.45 V), pcas 30 (0.55 V), gain 4302.07
-#   low end: ncas 25 x 0.17 / 0.3, pcas 30 (0.83 V), gain 2563.24
-#   high end: ncas 25 (0.73 V), pcas 30 x 0.27 / 0.3, gain 4251.11
+#   the boosters' output devices sit at 0.6 V to 0.75 V, so A_b stays 16
+#   centre: ncas 25 (0.45 V), pcas 30 (0.55 V),
+#     down = 250 k + (1 + 17 x 30) x 72.115 k = 37.101 Mohm,
+#     up = 300 k + (1 + 17 x 36) x 500 k = 306.8 Mohm, gain 6619.68
+#   low end: ncas 25 x 0.17 / 0.3 (141.67 kohm, g_m r 1.2 = 17), pcas 30 (0.83 V),
+#     down = 141.67 k + (1 + 17 x 17) x 72.115 k = 21.055 Mohm, gain 3940.59
+#   high end: ncas 25 (0.73 V), pcas 30 x 0.27 / 0.3 (270 kohm),
+#     up = 270 k + (1 + 17 x 32.4) x 500 k = 276.17 Mohm, gain 6541.41
 proc sloped {args} {
     global stage
     set value [{*}[dict get $stage source] {*}$args]
@@ -209,8 +256,8 @@ test gain_over_swing_hand {the gain is the least of the centre and both ends of 
     dict set one source sloped
     set unit [sizer::model::unit $one tt]
     lassign [dict get $unit gains] centre low high
-    list [near $centre 4302.073 1e-6] [near $low 2563.238 1e-6] [near $high 4251.107 1e-6] \
-        [near [dict get $unit gain] 2563.238 1e-6]
+    list [near $centre 6619.682 1e-6] [near $low 3940.590 1e-6] [near $high 6541.412 1e-6] \
+        [near [dict get $unit gain] 3940.590 1e-6]
 } -result {1 1 1 1}
 
 # The same laws as an NMOS-input unit at tt, input nfet at gm/ID 20 and L 0.5,
@@ -218,9 +265,11 @@ test gain_over_swing_hand {the gain is the least of the centre and both ends of 
 # and L 1 carrying I + I_F (the folding source), cascodes as above:
 #   input: ID/W = 6e-4 / (0.5 x 400) = 3 uA/um, W = 3.3333 um, c_i = 16.667 fF,
 #          g_m = 200 uS, gm/gds 25
-#   up = 300 k + (1 + 11 x 100 uS x 1.2 x 300 k) / (240 uS / 60 + 200 uS / 25) = 33.383 Mohm
-#   down = 250 k + (1 + 11 x 100 uS x 1.2 x 250 k) x 50 / 80 uS = 207.125 Mohm
-#   R_o = 28.7496 Mohm, gain = 5749.92
+#   both cascodes boosted by A_b = 16, as their boosters sense nodes at the
+#   same levels as in the PMOS-input unit:
+#   up = 300 k + (1 + 17 x 100 uS x 1.2 x 300 k) / (240 uS / 60 + 200 uS / 25) = 51.383 Mohm
+#   down = 250 k + (1 + 17 x 100 uS x 1.2 x 250 k) x 50 / 80 uS = 319.625 Mohm
+#   R_o = 44.2669 Mohm, gain = 8853.38
 #   K_th = 0.667 (1 + (80 uS + 240 uS) / 200 uS) = 1.7342
 #   current: both folding sources, 2 x 15 uA = 30 uA
 #   VSUM = tail V_DS + vth + 2 / gm/ID = 0.2 + 0.4 + 0.1 = 0.7 V
@@ -233,7 +282,7 @@ test unit_nmos_hand {an NMOS-input synthetic unit at tt against the hand calcula
     dict set nmos devices tail device nfet_01v8_lvt
     dict set nmos devices tail vds 0.2
     set unit [sizer::model::unit $nmos tt]
-    list [near [dict get $unit c_i] 16.6667e-15 1e-5] [near [dict get $unit gain] 5749.924 1e-6] \
+    list [near [dict get $unit c_i] 16.6667e-15 1e-5] [near [dict get $unit gain] 8853.385 1e-6] \
         [near [dict get $unit K_th] 1.7342 1e-4] [near [dict get $unit current] 30e-6] \
         [near [dict get $unit devices psrc current] 15e-6] [near [dict get $unit devices sink current] 5e-6] \
         [near [dict get $unit vsum] 0.7] [near [dict get $unit branch_current] 5e-6]

@@ -53,7 +53,8 @@ test instance_sizes_hand {a half of the input role at N = 40 against the hand fi
 } -result {{MX W=166.74 L=0.5 nf=42} {MY W=333.48 L=0.5 nf=84}}
 
 # sizer size -out writes the predictions that the hold-phase benches read:
-# one row a corner under a header, which benches/lib/hold.tcl reads back
+# one row a corner under a header, which benches/lib/hold.tcl reads back.
+# tau_s is the step model's fitted tau, and the note's tau stands beside it.
 test write_out_predictions {the predictions of the synthetic stage read back by the benches' reader} -body {
     source [file join $root benches lib hold.tcl]
     set stage [sizer::stage::read [file join $cases synthetic_stage.tcl]]
@@ -64,9 +65,11 @@ test write_out_predictions {the predictions of the synthetic stage read back by 
     file delete -force $folder
     sizer::size::write_out $result $folder
     set hot [hold::network [file join $folder predictions.tsv] ss_hot]
-    list [expr {abs([dict get $hot tau_s] / [dict get $result corners ss_hot tau] - 1) < 1e-5}] \
+    set step [dict get [sizer::size::step_taus $result] ss_hot]
+    list [expr {abs([dict get $hot tau_s] / $step - 1) < 1e-5}] \
+        [expr {abs([dict get $hot tau_note_s] / [dict get $result corners ss_hot tau] - 1) < 1e-5}] \
         [expr {abs([dict get $hot C_L_F] - 0.5e-12) < 1e-18}] [file exists [file join $folder ota.sizes]]
-} -result {1 1 1}
+} -result {1 1 1 1}
 
 proc sizer_run {args} {
     global root

@@ -60,7 +60,7 @@ test stage_garbled {an unclosed brace names the file} -body {
 test stage_unknown_key {a misspelt key is named with its line and the keys there are} -body {
     set path [variant unknown.tcl {} "lod 2e-12\n"]
     list [catch {sizer::stage::read $path} message] \
-        [string match "*unknown.tcl:56: unknown key 'lod' (keys are *, load, *)" $message]
+        [string match "*unknown.tcl:71: unknown key 'lod' (keys are *, load, *)" $message]
 } -cleanup {removeFile unknown.tcl $cases} -result {1 1}
 
 test stage_plain_tcl {a stage file may set and use its own variables} -body {
@@ -209,6 +209,48 @@ test stage_vary_typo {vary on a name the stage does not have} -body {
     list [catch {sizer::stage::read $path} message] $message
 } -cleanup {removeFile typo.tcl $cases} -match glob -result {1 {*vary names 'input.gmid'*}}
 
+# The boosters' figures are varied by booster.ROLE.KEY and booster.ROLE.PART.KEY.
+# The cascodes' own boost is gone, both as a device key and in vary.
+test stage_vary_booster {a booster's capacitor and its pair's gm/ID varied together} -body {
+    set path [variant varybooster.tcl {{^vary .*$} {vary {booster.pcas.cc booster.ncas.cc} {0 2e-15}
+vary booster.pcas.pair.gm_id {20 24}}}]
+    lmap candidate [sizer::stage::candidates [sizer::stage::read $path]] {
+        list [dict get $candidate boosters pcas cc] [dict get $candidate boosters ncas cc] \
+            [dict get $candidate boosters pcas pair gm_id]
+    }
+} -cleanup {removeFile varybooster.tcl $cases} -result {{0 0 20} {0 0 24} {2e-15 2e-15 20} {2e-15 2e-15 24}}
+
+test stage_vary_boost_gone {vary on a cascode's boost, which the boosters' lines replace} -body {
+    set path [variant varyboost.tcl {{^vary .*$} {vary {ncas.boost pcas.boost} {10 20}}}]
+    list [catch {sizer::stage::read $path} message] $message
+} -cleanup {removeFile varyboost.tcl $cases} -match glob -result {1 {*vary names 'ncas.boost'*}}
+
+test stage_boost_key_gone {a boost on a cascode's device line} -body {
+    set path [variant boostkey.tcl {{^(device ncas .*)$} {\1 boost 10}}]
+    list [catch {sizer::stage::read $path} message] $message
+} -cleanup {removeFile boostkey.tcl $cases} -match glob -result {1 {*ncas: unknown key 'boost'}}
+
+test stage_booster_no_tail {a booster line without its tail} -body {
+    set path [variant notail.tcl [list {tail \{pfet_01v8_lvt gm_id 10 length 1\}} {}]]
+    list [catch {sizer::stage::read $path} message] $message
+} -cleanup {removeFile notail.tcl $cases} -match glob -result {1 {*booster ncas has no tail}}
+
+test stage_booster_polarity {a PMOS mirror under the PMOS pair of a symmetrical booster} -body {
+    set path [variant boosterpolarity.tcl [list {mirror \{nfet_01v8_lvt} "mirror \{pfet_01v8_lvt"]]
+    list [catch {sizer::stage::read $path} message] $message
+} -cleanup {removeFile boosterpolarity.tcl $cases} -match glob -result {1 {*ncas mirror: pfet_01v8_lvt has the wrong polarity*}}
+
+test stage_booster_role {a booster on a device that is not a cascode} -body {
+    set path [variant boostersink.tcl {} "booster sink simple placement 1 cc 0 pair {pfet_01v8_lvt gm_id 20 length 0.5} \
+        mirror {nfet_01v8_lvt gm_id 20 length 0.5} tail {pfet_01v8_lvt gm_id 10 length 1}\n"]
+    list [catch {sizer::stage::read $path} message] $message
+} -cleanup {removeFile boostersink.tcl $cases} -match glob -result {1 {*a booster is for a cascode, ncas or pcas, not 'sink'}}
+
+test stage_booster_kind {a booster of a kind the sizer does not know} -body {
+    set path [variant boosterkind.tcl {{^booster pcas symmetrical} {booster pcas telescopic}}]
+    list [catch {sizer::stage::read $path} message] $message
+} -cleanup {removeFile boosterkind.tcl $cases} -match glob -result {1 {*pcas: the kind must be one of symmetrical, simple, not 'telescopic'}}
+
 test corners_missing {a corner file that is not there} -body {
     set path [variant nocorners.tcl {{^corners .*$} {corners no_such_corners.toml}}]
     list [catch {sizer::stage::read $path} message] $message
@@ -276,7 +318,9 @@ test worst_picks_reversed {the same picks with the corners the other way round} 
 } -result $expected
 
 # evaluate on the synthetic unit, whose two corners differ in every figure but
-# the current, against the worst of each corner's figures taken here
+# the current, against the worst of each corner's figures taken here: the
+# amplifier with the boosters' tails, the noise with the network's K_th and
+# the effective gain's slope error, worst by its magnitude
 proc worst_by_hand {order} {
     global stage
     set one $stage
@@ -287,28 +331,40 @@ proc worst_by_hand {order} {
     set result [sizer::size::evaluate $one]
     set N [dict get $result N]
     set width [dict get $result switch_width]
+    set tails [dict get $result tails]
     set figures {}
     foreach name $order {
-        dict set figures $name [sizer::model::amplifier $one $name [sizer::model::unit $one $name] $N $width]
+        set unit [sizer::model::unit $one $name]
+        set amplifier [sizer::model::amplifier $one $name $unit $N $width $tails]
+        set loop [sizer::loop::analyse $one $unit $amplifier $N $tails]
+        set amplifier [dict merge [sizer::model::with_noise $one $amplifier [dict get $loop K_th]] $loop]
+        dict set amplifier gain_error [dict get [sizer::gain::effective $one $name $unit [dict get $amplifier G_tau]] error_pct]
+        dict set figures $name $amplifier
     }
     set tt [dict get $figures tt]
     set hot [dict get $figures ss_hot]
     set checks {}
-    foreach {figure pick} {tau max settle_time max noise max gain min swing min pole min} {
-        set expected [expr "$pick\([dict get $tt $figure], [dict get $hot $figure])"]
-        lappend checks [expr {[dict get $tt $figure] != [dict get $hot $figure]}] \
-            [expr {[dict get $result $figure] == $expected}]
+    foreach {figure pick} {tau max settle_time max noise max gain min swing min pole min gain_error magnitude
+            phase_margin min booster_phase_margin min booster_low min booster_high min} {
+        set a [dict get $tt $figure]
+        set b [dict get $hot $figure]
+        if {$pick eq "magnitude"} {
+            set expected [expr {abs($a) > abs($b) ? $a : $b}]
+        } else {
+            set expected [expr "$pick\($a, $b\)"]
+        }
+        lappend checks [expr {$a != $b}] [expr {[dict get $result $figure] == $expected}]
     }
     return $checks
 }
 
 test evaluate_worst {every figure of evaluate is the worst of the two corners} -body {
     worst_by_hand {tt ss_hot}
-} -result {1 1 1 1 1 1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
 
 test evaluate_worst_reversed {the same with the corners read the other way round} -body {
     worst_by_hand {ss_hot tt}
-} -result {1 1 1 1 1 1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
 
 # A case just past each limit, and one just inside it
 proc straddle {figure key scale {offset 0.0}} {
@@ -342,9 +398,78 @@ test limit_pole {the folding pole just inside and just past its ratio to 1/tau} 
     straddle pole pole_ratio 1.0
 } -result {{} pole}
 
-test limit_gain {gain just inside and just past its limit} -body {
-    straddle gain gain_limit 1.0
-} -result {{} gain}
+# The gain at the ends of the swing is printed and no longer checked, so
+# its limit's case is now the effective gain's slope error, which is
+# negative here and held by its magnitude
+test limit_gain_error {the slope error just past and just inside its limit} -body {
+    set one $stage
+    dict set one vary {}
+    dict set one devices input gm_id 20
+    set error [dict get [sizer::size::evaluate $one] gain_error]
+    lmap factor {0.999 1.001} {
+        dict set one gain_error_limit [expr {abs($error) * $factor}]
+        dict get [sizer::size::evaluate $one] failures
+    }
+} -result {gain_error {}}
+
+# The new checks just inside and just past their limits, on the figures of
+# one passing unit with one figure moved
+set passing [apply {{} {
+    global stage
+    set one $stage
+    dict set one vary {}
+    dict set one devices input gm_id 20
+    set result [sizer::size::evaluate $one]
+    dict set result stage $one
+}}]
+
+proc moved {figure value} {
+    global passing
+    sizer::size::failures [dict get $passing stage] [dict replace $passing $figure $value]
+}
+
+test limit_passing_unit {the unit whose figures are moved keeps every check} -body {
+    dict get $passing failures
+} -result {}
+
+test limit_gain_error_sign {a slope error of either sign just inside and just past 0.4%} -body {
+    lmap value {0.3999 0.4001 -0.3999 -0.4001} {moved gain_error $value}
+} -result {{} gain_error {} gain_error}
+
+test limit_phase_margin {the main loop's margin just inside and just past 60 degrees} -body {
+    lmap value {60.001 59.999} {moved phase_margin $value}
+} -result {{} phase_margin}
+
+test limit_booster_phase_margin {a booster loop's margin just inside and just past 60 degrees} -body {
+    lmap value {60.001 59.999} {moved booster_phase_margin $value}
+} -result {{} booster_phase_margin}
+
+test limit_booster_low {a booster's unity-gain frequency just above and just below twice the crossing} -body {
+    lmap value {2.0001 1.9999} {moved booster_low $value}
+} -result {{} booster_slow}
+
+test limit_booster_high {the sensed node's pole just above and just below the booster's unity-gain frequency} -body {
+    lmap value {1.0001 0.9999} {moved booster_high $value}
+} -result {{} booster_fast}
+
+test limit_booster_room {a booster's least room just above and just below zero} -body {
+    lmap value {1e-6 -1e-6} {moved booster_room $value}
+} -result {{} booster_room}
+
+test limit_crossing_room {the least room at the crossings just above and just below zero} -body {
+    lmap value {1e-6 -1e-6} {moved crossing_room $value}
+} -result {{} crossing_room}
+
+test limit_current {the current at its limit, a rounding over it, and just past it} -body {
+    lmap value {1.6e-3 1.6000000000001e-3 1.6016e-3} {moved current $value}
+} -result {{} {} current}
+
+# The crossings (sf and fs at 1.3 V and -40 C, design review U3) come from
+# the stage's crossings, which the stage reader does not take yet, so a
+# unit with boosters is never judged there
+test crossing_room_evaluated {a unit with boosters is judged at the crossings} -body {
+    dict exists $passing crossing_room
+} -result 1
 
 test limit_swing {swing just inside and just past the range needed} -body {
     straddle swing swing 1.0
@@ -364,17 +489,24 @@ test limit_headroom {the sink's V_DS just inside and just past its V_dsat and th
 } -result {{} headroom}
 
 # The N drawn: N* where N* times the unit current fits the budget, else the
-# most that fits. The synthetic unit at gm/ID 20 has N* = 45.25 at 30 uA a unit.
+# most that fits. The synthetic unit at gm/ID 20 has N* = 45.25, and its
+# current a unit is its own 30 uA and four times each booster's tail (two
+# sides, and a symmetrical booster's outputs draw its tail again).
 proc drawn_at {scale} {
     global stage
     set one $stage
     dict set one vary {}
     dict set one devices input gm_id 20
+    dict set one current_limit 1.0
     set free [sizer::size::evaluate $one]
-    set budget [expr {[dict get $free optimum] * 30e-6 * $scale}]
+    set tails [dict get $free tails]
+    set each [expr {30e-6 + 4.0 * ([dict get $tails pcas] + [dict get $tails ncas])}]
+    set budget [expr {[dict get $free optimum] * $each * $scale}]
     dict set one current_limit $budget
     set result [sizer::size::evaluate $one]
-    list [format %.2f [dict get $result optimum]] [near [dict get $result N] [expr {$budget / 30e-6}] 1e-9] \
+    set tails [dict get $result tails]
+    set each [expr {30e-6 + 4.0 * ([dict get $tails pcas] + [dict get $tails ncas])}]
+    list [format %.2f [dict get $result optimum]] [near [dict get $result N] [expr {$budget / $each}] 1e-9] \
         [expr {[dict get $result N] == [dict get $result optimum]}] \
         [expr {[dict get $result tau] > [dict get $result optimum_tau]}] [dict get $result failures]
 }
@@ -413,8 +545,9 @@ test least_tau_chosen_reversed {the same with the candidates reversed} -body {
 } -result {6.0 {{} {}} 1}
 
 # At gm/ID 16 a folding branch of 0.2 settles fastest but puts the folding
-# pole under 3/tau, so the branch of 0.5 is chosen (design review R3: a unit
-# that misses a check is never drawn for its speed).
+# pole under 3/tau and its boosters' loops under 60 degrees, so the branch
+# of 0.5 is chosen (design review R3: a unit that misses a check is never
+# drawn for its speed).
 proc chosen_fold {folds} {
     global stage
     set two $stage
@@ -429,37 +562,78 @@ proc chosen_fold {folds} {
 
 test fastest_failing_rejected {the fastest unit fails the pole check, the next is chosen} -body {
     chosen_fold {0.2 0.5}
-} -result {0.5 0.2 pole}
+} -result {0.5 0.2 {pole booster_phase_margin}}
 
 test fastest_failing_rejected_reversed {the same with the candidates reversed} -body {
     chosen_fold {0.5 0.2}
-} -result {0.5 0.2 pole}
+} -result {0.5 0.2 {pole booster_phase_margin}}
 
-# With no unit passing, the best has the fewest failures and then the least
-# tau. At gm/ID 16 the branch of 0.2 (tau 1.44 ns) fails the pole and, with
-# noise held to 190 uV, the noise, while the branch of 0.5 (2.06 ns) fails only
-# a gain of 4000.
+# With no unit passing, the best has the greatest rank: the least of its
+# margins against the rows of settling, gain error, noise and current, and
+# the fewest failures no longer decide. At gm/ID 16 both branches miss a
+# slope error held to 0.1%, and the branch of 0.2 misses the pole and its
+# boosters' loop margin as well, which do not rank. Its slope error is the
+# smaller, so it is the best. Each rank is worked out here from the unit's
+# figures, and the best must be the greater.
 proc best_of {folds} {
     global stage
     set two $stage
     dict set two devices input gm_id 16
-    dict set two pole_ratio 6
-    dict set two gain_limit 4000
-    dict set two noise_limit [expr {190e-6 * 1.15}]
+    dict set two gain_error_limit 0.1
     dict set two vary [list fold $folds]
     set choice [sizer::size::choose $two]
     set results [dict get $choice results]
-    list [dict get $choice chosen] [dict get [lindex $results [dict get $choice best]] stage fold] \
+    set ranks {}
+    foreach result $results {
+        lappend ranks [expr {min((19e-9 - [dict get $result settle_time]) / 19e-9,
+            (0.1 - abs([dict get $result gain_error])) / 0.1, (250e-6 - [dict get $result noise]) / 250e-6)}]
+    }
+    set best [dict get $choice best]
+    list [dict get $choice chosen] [dict get [lindex $results $best] stage fold] \
+        [expr {[lindex $ranks $best] > [lindex $ranks [expr {1 - $best}]]}] \
+        [near [dict get [lindex $results 0] rank] [lindex $ranks 0] 1e-9] \
+        [near [dict get [lindex $results 1] rank] [lindex $ranks 1] 1e-9] \
         [lmap result $results {dict get $result failures}]
 }
 
-test best_fewest_failures {the best failing unit has the fewest failures, not the least tau} -body {
+test best_greatest_rank {the best failing unit has the greatest rank} -body {
     best_of {0.2 0.5}
-} -result {{} 0.5 {{noise pole} gain}}
+} -result {{} 0.2 1 1 1 {{gain_error pole booster_phase_margin} gain_error}}
 
-test best_fewest_failures_reversed {the same with the candidates reversed} -body {
+test best_greatest_rank_reversed {the same with the candidates reversed} -body {
     best_of {0.5 0.2}
-} -result {{} 0.5 {gain {noise pole}}}
+} -result {{} 0.2 1 1 1 {gain_error {gain_error pole booster_phase_margin}}}
+
+# rank: the least margin, each a part of its limit. The synthetic stage
+# allows 19 ns of settling, 0.4% of slope error, 250 uV and 1.6 mA.
+#   settling 17.1 ns leaves 0.1 of 19 ns, a slope error of -0.2% 0.5 and
+#   175 uV 0.3, and 1.6 mA counts only beyond the budget: 0.1
+#   settling 13.3 ns leaves 0.3 and 225 uV 0.1: 0.1, from the noise
+#   a slope error of +0.36% leaves 0.1, the other rows 0.3
+#   1.76 mA is 0.1 beyond 1.6 mA: -0.1
+proc ranked {settle gain_error noise current} {
+    global stage
+    sizer::size::rank $stage [dict create settle_time $settle gain_error $gain_error noise $noise current $current]
+}
+
+test rank_least_margin {the least margin ranks, from each row in turn} -body {
+    list [near [ranked 17.1e-9 -0.2 175e-6 1.6e-3] 0.1] [near [ranked 13.3e-9 -0.2 225e-6 1.6e-3] 0.1] \
+        [near [ranked 13.3e-9 0.36 175e-6 1.2e-3] 0.1] [near [ranked 13.3e-9 -0.2 175e-6 1.76e-3] -0.1]
+} -result {1 1 1 1}
+
+test rank_missing {a result without its noise cannot be ranked} -body {
+    list [catch {sizer::size::rank $stage {settle_time 17e-9 gain_error 0.1 current 1e-3}} message] $message
+} -match glob -result {1 {*"noise"*}}
+
+test best_orders {the greatest rank of unequal ones in both orders, among the evaluated only} -body {
+    set results [list {rank 0.1} {rank -0.2} {rank 0.3}]
+    list [sizer::size::best $results {0 1 2}] [sizer::size::best [lreverse $results] {0 1 2}] \
+        [sizer::size::best $results {0 1}] [sizer::size::best $results {1}] [sizer::size::best $results {}]
+} -result {2 0 0 1 {}}
+
+test best_equal {of equal ranks the first is the best} -body {
+    sizer::size::best [list {rank 0.1} {rank 0.1}] {0 1}
+} -result 0
 
 # The load follows C_j (design review T3). With a small C_gg a unit the
 # 165 fF C_j settles faster than the 120 fF one into a fixed 2.5 pF, and
@@ -497,15 +671,24 @@ test none_passes {no unit meets a tight current limit} -body {
     dict get [sizer::size::choose $tight] chosen
 } -result {}
 
-# the command
+# the command. N* and tau* come from the curves, which hold no boosters, so
+# the unit at gm/ID 20 keeps N* = 45.25 and tau* = 2.117 ns. Every unit is
+# drawn at the 1.6 mA budget, so N is 1.6 mA over the unit's own 30 uA and
+# four times each booster's tail.
 test size_command {sizer size on the synthetic stage} -body {
     lassign [sizer_run size $base] status output
+    set chosen $stage
+    dict set chosen vary {}
+    dict set chosen devices input gm_id 16
+    set tails [dict get [sizer::size::evaluate $chosen] tails]
+    set N [expr {1.6e-3 / (30e-6 + 4.0 * ([dict get $tails pcas] + [dict get $tails ncas]))}]
     list $status [regexp {load C_L = 0.5 pF \(the fixed part from the stage file\)} $output] \
         [regexp {chosen: candidate 2 \(input.gm_id 16\), the least tau} $output] \
-        [regexp {\n  3  20 +45.3 +2.117 +45.3 +1.358 +2.117 ss_hot .* passes\n} $output] \
-        [regexp {N\* = 58.69 on the grid .* N drawn = 53.33 at 1.600 mA, the most that the current budget allows} $output] \
-        [regexp {\nreset +nfet_01v8_lvt +[0-9.]+ +0.50 } $output]
-} -result {0 1 1 1 1 1}
+        [regexp {\n  3  20 +45.3 +2.117 +[0-9.]+ +1.600 +[0-9.]+ ss_hot .* passes\n} $output] \
+        [regexp "N\\* = 58.69 on the grid .* N drawn = [format %.2f $N] at 1.600 mA, the most that the current budget allows" $output] \
+        [regexp {\nreset +nfet_01v8_lvt +[0-9.]+ +0.50 } $output] \
+        [regexp {\npcas.pair nfet_01v8_lvt +[0-9.]+ +0.30 +[0-9]+ +24.00 } $output]
+} -result {0 1 1 1 1 1 1}
 
 test size_load_option {a load from the command line is used and named} -body {
     lassign [sizer_run size -load 0.4e-12 $base] status output
@@ -521,9 +704,13 @@ test size_load_nan {a load of nan is a usage error} -body {
     list $status [string match {*-load needs the fixed part of C_L in farads, not 'nan'*} $output]
 } -result {2 1}
 
+# Without a fixed load the boosters' loops keep less than 60 degrees, so a
+# load of zero is sized and ends with the status of a missed check
 test size_load_negative {a load just below zero is a usage error, zero is taken} -body {
-    list [lindex [sizer_run size -load -1e-15 $base] 0] [lindex [sizer_run size -load 0 $base] 0]
-} -result {2 0}
+    lassign [sizer_run size -load 0 $base] status output
+    list [lindex [sizer_run size -load -1e-15 $base] 0] $status \
+        [regexp {load C_L = 0 pF \(the fixed part from the command line\)} $output]
+} -result {2 3 1}
 
 test size_load_inf {a load of inf is a usage error} -body {
     lassign [sizer_run predict -load inf $base] status output
@@ -539,11 +726,48 @@ test size_usage {sizer size with two stages} -body {
     lindex [sizer_run size $base $base] 0
 } -result 2
 
-test size_none_exit {no unit passes, so the command prints the best and fails with its failures} -body {
-    set path [variant tight.tcl {{^current_limit .*$} {current_limit 0.1e-3}}]
+test size_garbled_stage {sizer size on a stage with an unclosed brace} -body {
+    set path [variant garbled.tcl {} "vary mim_side \{5.4 6.0\n"]
     lassign [sizer_run size $path] status output
-    list $status [string match {*fails settling*no unit passes; the best is candidate*N\* = *no candidate unit meets every check. The best, candidate * fails settling*} $output]
-} -cleanup {removeFile tight.tcl $cases} -result {1 1}
+    list $status [string match {*garbled.tcl*close-brace*} $output]
+} -cleanup {removeFile garbled.tcl $cases} -result {1 1}
+
+test size_bad_option {an option that sizer size does not take} -body {
+    lassign [sizer_run size -corner tt $base] status output
+    list $status [string match {*unknown option '-corner'*} $output]
+} -result {2 1}
+
+# No unit keeps a slope error of 0.1%, so sizer size writes the best unit
+# and ends with a status of its own (design review U7). The best is the
+# unit of the greatest rank, and its missed check is printed with its
+# figure, corner and limit.
+test size_misses_out {no unit passes: the best is written with -out, its misses printed, status 3} -body {
+    set path [variant tight.tcl {{^gain_error_limit .*$} {gain_error_limit 0.1}}]
+    set folder [file join $root build tests sizer_size tight]
+    file delete -force $folder
+    lassign [sizer_run size -out $folder $path] status output
+    set choice [sizer::size::choose [sizer::stage::read $path]]
+    set best [lindex [dict get $choice results] [dict get $choice best]]
+    set line [format "  gain_error: %.3f %% at %s, within +- 0.100 %%" \
+        [dict get $best gain_error] [dict get $best gain_error_corner]]
+    regexp -line {^no unit keeps every check; the best is candidate (\d+) } $output -> number
+    set fh [open [file join $folder predictions.tsv]]
+    set rows [lsearch -all -inline -not -glob [split [string trim [read $fh]] \n] #*]
+    close $fh
+    list $status [dict get $choice chosen] [expr {$number == [dict get $choice best] + 1}] \
+        [string match "*\nit misses:\n$line\n*" $output] \
+        [string match {*sizer size: no candidate unit keeps every check; the best, candidate * is written to *} $output] \
+        [llength $rows] [lindex [split [lindex $rows 0] \t] 0]
+} -cleanup {removeFile tight.tcl $cases} -result {3 {} 1 1 1 3 corner}
+
+test predict_names_best {sizer predict names the best unit when none passes} -body {
+    set path [variant tight.tcl {{^gain_error_limit .*$} {gain_error_limit 0.1}}]
+    lassign [sizer_run size $path] size_status size_output
+    lassign [sizer_run predict $path] predict_status predict_output
+    regexp -line {^no unit keeps every check; the best is candidate (\d+) } $size_output -> best
+    regexp -line {^no unit passes, so these are for the best, candidate (\d+) \(} $predict_output -> predicted
+    list $size_status $predict_status [expr {$best == $predicted}]
+} -cleanup {removeFile tight.tcl $cases} -result {3 0 1}
 
 # Fault predictions. At half N the pair keeps its current density, so its gm/ID
 # stays 20 at tt, g_m and C_i halve and tau must grow.
@@ -572,13 +796,14 @@ test predict_half_n {pair at half N halves g_m and C_i at tt} -body {
 #     drawn current (1 + 0.5/fold), and the supply stays at 10 + 2 x 10 = 30 uA a
 #     unit, 1.2 mA. psrc at twice its density runs at gm/ID 16/sqrt(2), so
 #     K_th = 0.667 (1 + (240 + 113.137) uS / 100 uS) = 3.022424
+# The boosters are given no tail, so the current is the unit's alone.
 proc fault_rows {} {
     global stage
     set one $stage
     dict set one vary {}
     dict set one devices input gm_id 20
     set rows {}
-    foreach row [sizer::size::predictions [dict create stage $one N 40 switch_width 0]] {
+    foreach row [sizer::size::predictions [dict create stage $one N 40 switch_width 0 tails {}]] {
         lassign $row name corner figures
         dict set rows $name $corner $figures
     }

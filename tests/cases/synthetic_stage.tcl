@@ -55,4 +55,16 @@ device pcas pfet_01v8_lvt gm_id 20 length 0.5
 device psrc pfet_01v8_lvt gm_id 16 length 1 vds 0.2
 reset_switch nfet_01v8_lvt 0.5
 
+# Boosters of A_b = 16 at tt. The NMOS pair of the PMOS cascode's booster
+# has a V_DS of 0.2 V + V_GS,n - V_GS,p, so its PMOS mirror runs at a high
+# gm/ID. The 5 fF a unit at each booster's output raises the tails, and
+# with them the pairs' g_m, enough to hold the noise at gm/ID 20 inside
+# its limit.
+booster pcas symmetrical placement 1.1 cc 5e-15 \
+    pair {nfet_01v8_lvt gm_id 24 length 0.3} mirror {pfet_01v8_lvt gm_id 24 length 0.4} \
+    turn {nfet_01v8_lvt gm_id 10 length 0.4} tail {nfet_01v8_lvt gm_id 10 length 1}
+booster ncas symmetrical placement 1.1 cc 5e-15 \
+    pair {pfet_01v8_lvt gm_id 24 length 0.3} mirror {nfet_01v8_lvt gm_id 20 length 0.4} \
+    turn {pfet_01v8_lvt gm_id 12 length 0.4} tail {pfet_01v8_lvt gm_id 10 length 1}
+
 vary input.gm_id {12 16 20}
