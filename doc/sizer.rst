@@ -642,16 +642,26 @@ slew. The folding-node pole of each topology is 1.25e10 rad/s and 5e9 rad/s
 for hand-made devices. The node voltages of both topologies, the reset switch
 of the synthetic nfet (1709.40 ohm um at tt, a width of 4.2049 um set at
 ss_hot for N = 40, in both orders of the corners), the gain held over the
-swing with a gm/gds that falls under 0.3 V (2563 at the low end against 4302
-at VCM) and a load of eight C_j are each worked out in the test's comments.
+swing with a gm/gds that falls under 0.3 V (3941 at the low end against 6620
+at VCM, both cascodes boosted by 16) and a load of eight C_j are each worked
+out in the test's comments. The synthetic stage has a symmetrical booster on
+each cascode, whose gain is worked from the synthetic laws (A_b = 16 at tt and
+14.4 at ss_hot), and a unit without boosters keeps its cascodes' own gain
+of 534.
 The N drawn is tested with a budget 0.1% below and above N* times the unit
 current. The unit choice is tested in both orders of the candidates: the
 least tau of those that pass, the fastest unit rejected for a folding pole
-under 3/tau, the best failing unit by the fewest failures, and C_j of 120 fF
+under 3/tau, the best failing unit by the greatest rank, and C_j of 120 fF
 against 165 fF, where the faster unit follows the load (on synthetic units
 and on the device tables). The worst-corner picks are tested with unequal
 values at two corners in both orders, and every check has a case just past its
-limit. The sign-off fault ``gtau_without_ci`` removes C_i from G_tau and must
+limit. The checks of the booster change (the slope error of either sign, both
+phase margins, the booster between twice the crossing and its node's pole, and
+the room of the boosters and at the crossings) have theirs on one passing
+unit's figures, and the rank and the best unit are tested with unequal margins
+in both orders. When no unit passes, ``sizer size -out`` exits with status 3,
+prints the missed check with its figure and writes the predictions, while a
+missing or garbled stage file exits with 1 and a bad option with 2. The sign-off fault ``gtau_without_ci`` removes C_i from G_tau and must
 fail the hand-calculated G_tau test.
 
 The drawn junctions have hand cases of their own in
