@@ -181,9 +181,9 @@ proc sizer::loop::network {stage unit amplifier N tails {which all}} {
 }
 
 # The loops of N units at a corner: the main loop's phase margin and
-# crossing, each booster's loop margin and its unity-gain frequency against
-# twice the crossing (booster_low, at least 1 when it is at or above) and
-# under the sensed node's pole (booster_high), and K_th from the network's
+# crossing, each booster's loop margin, its unity-gain frequency over the
+# crossing (booster_low, which must be at least 2) and the sensed node's
+# pole over that frequency (booster_high, at least 1), and K_th from the network's
 # noise: gamma times the output noise of every source over the pair's alone
 proc sizer::loop::analyse {stage unit amplifier N tails} {
     variable groups

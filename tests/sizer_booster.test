@@ -186,8 +186,17 @@ proc booster_stage {line} {
     set fh [open [file join $cases synthetic_stage.tcl]]
     set text [read $fh]
     close $fh
-    regsub -all -line {^booster .*$} $text {} text
-    makeFile "$text\n$line\n" booster_variant.tcl $cases
+    # the case file's own booster lines go, with their continued lines
+    set kept {}
+    set continued 0
+    foreach row [split $text \n] {
+        set booster [expr {$continued || [string match "booster *" $row]}]
+        set continued [expr {$booster && [string index $row end] eq "\\"}]
+        if {!$booster} {
+            lappend kept $row
+        }
+    }
+    makeFile "[join $kept \n]\n$line\n" booster_variant.tcl $cases
 }
 test booster_line_polarity {a mirror of the pair's own polarity is refused} -body {
     set path [booster_stage {booster pcas symmetrical placement 1 cc 0 pair {nfet_01v8_lvt gm_id 20 length 0.5} mirror {nfet_01v8_lvt gm_id 20 length 0.5} turn {nfet_01v8_lvt gm_id 20 length 0.5} tail {nfet_01v8_lvt gm_id 10 length 1}}]
