@@ -134,7 +134,10 @@ for the 12 tables at commit 8f450de, run in turn on the same two cores while
 other jobs used the machine. Earlier that hour commit 8f450de had taken
 150.3 s and 146.9 s, so the machine's spread is larger than what the
 crossings add. The largest grids run first and the crossings' small ones
-fill the tail.
+fill the tail. With the crossings' grid of commit f983b1d (VSB to 0.8 V,
+nfet_01v8_lvt from 0.25 um), ``taskset -c 2,3 tclsh sizer/bin/sizer tables
+-jobs 2`` into a fresh folder took 113.1 s for the 18 tables, while other
+jobs used the machine.
 
 Short channels
 --------------

@@ -154,8 +154,9 @@ test order_kit_pfet {pfet_01v8_lvt |V_GS|: sf_cold above ff_cold, fs_cold below 
 
 # outside the reduced grid, where the same look-up at a corner is inside
 foreach {name arguments message} {
-    vsb {0.5 0.6 0.6} {VSB = 0.6 V is outside the table (0 to 0.4 V), which holds the reduced grid of a crossing}
-    long {2 0.6 0.2} {L = 2 um is outside the table (0.15 to 1 um), which holds the reduced grid of a crossing}
+    vsb {0.5 0.6 0.9} {VSB = 0.9 V is outside the table (0 to 0.8 V), which holds the reduced grid of a crossing}
+    long {2 0.6 0.2} {L = 2 um is outside the table (0.25 to 1 um), which holds the reduced grid of a crossing}
+    short {0.15 0.6 0.2} {L = 0.15 um is outside the table (0.25 to 1 um), which holds the reduced grid of a crossing}
 } {
     test outside_$name "a look-up at sf_cold outside its reduced grid: $name" -body {
         list [catch {sizer::lookup ss_cold nfet_01v8_lvt vgs {*}$arguments gm_id 12}] \

@@ -441,7 +441,7 @@ test deck_crossing {a crossing's decks sweep its reduced grid} -body {
         [regexp {\ndc VG -0.2 1.5 0.01 VD 0.05 1.5 0.05\n} $deck] \
         [regexp -all -inline -line {^alter VB dc=\S+$} $deck] \
         [regexp -all -line {^xjunction\d .* l=4 } $junctions] [regexp -all -line {^alter VB } $junctions]
-} -result {fs_cold 1 1 {0.15 0.165 0.18 0.2 0.225 0.25 0.28 0.35 0.4 0.5 0.6 0.8 1} 1 {{alter VB dc=0} {alter VB dc=-0.2} {alter VB dc=-0.4}} 3 3}
+} -result {fs_cold 1 1 {0.25 0.28 0.35 0.4 0.5 0.6 0.8 1} 1 {{alter VB dc=0} {alter VB dc=-0.2} {alter VB dc=-0.4} {alter VB dc=-0.6} {alter VB dc=-0.8}} 3 5}
 
 # Each crossing length list is a run of the full one and its VSB a start
 # of the full axis, so a look-up inside them interpolates between the same
@@ -596,7 +596,7 @@ test header_crossing {a crossing's header states its reduced grid} -body {
     list [regexp -inline -line {^# grid\t.*$} $header] [regexp -inline -line {^# vsb\t.*$} $header] \
         [regexp -line {^# grid\t} [sizer::tables::header $corner pfet_01v8_lvt [sizer::tables::model_library] 5 \
             [made_up_junction pfet_01v8_lvt]]]
-} -result [list [list "# grid\tcrossing, reduced to L from 0.35 to 1 um and VSB from 0 to 0.4 V for the boosters' check, and a look-up outside them fails"] [list "# vsb\t0 0.2 0.4"] 0]
+} -result [list [list "# grid\tcrossing, reduced to L from 0.35 to 1 um and VSB from 0 to 0.8 V for the boosters' check, and a look-up outside them fails"] [list "# vsb\t0 0.2 0.4 0.6 0.8"] 0]
 
 # the mode that ngspice reports for a sweep
 foreach {name output result} {
