@@ -316,7 +316,7 @@ more, hunting faults in the change (U3 to U7).
        the four corners and at sf_cold and fs_cold (1.3 V, -40 C), from
        tables that ``sizer tables`` builds at those crossings
        (doc/boosters.rst). Hand cases ``booster_hand``,
-       ``booster_pair_short`` (15 mV, then 10 mV short) and
+       ``booster_pair_short`` (15 mV of room, then 10 mV short) and
        ``booster_frame`` in tests/sizer_booster.test. In the run at d76f044
        the pair that is short is the PMOS cascodes' at sf_cold, not fs
        (36.9 mV short with its mirror at gm/ID 10), and the sizer's choice

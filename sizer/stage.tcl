@@ -198,21 +198,15 @@ proc sizer::stage::build {path entries} {
             }
         }
         switch -- $name {
-            corners {
+            corners - crossings {
+                # a file of corners or of crossings, read by its own reader,
+                # its path taken from the folder of the file that names it
                 expect $label $arguments 1
                 set file [lindex $arguments 0]
                 if {[file pathtype $file] eq "relative"} {
                     set file [file join [file dirname $origin] $file]
                 }
-                dict set stage corners [corners $file]
-            }
-            crossings {
-                expect $label $arguments 1
-                set file [lindex $arguments 0]
-                if {[file pathtype $file] eq "relative"} {
-                    set file [file join [file dirname $origin] $file]
-                }
-                dict set stage crossings [crossings $file]
+                dict set stage $name [$name $file]
             }
             design_corner {
                 expect $label $arguments 1

@@ -13,19 +13,7 @@ device ncas nfet_01v8_lvt gm_id 18 length 0.5
 device sink nfet_01v8_lvt gm_id 12 length 0.5 vds 0.2
 reset_switch nfet_01v8_lvt 0.15
 
-# Each cascode's booster (doc/sizer.rst, Boosters). The sizer sets each
-# tail current so that the booster's unity-gain frequency is placement
-# times twice the loop's crossing; cc is a capacitor at its output, per unit.
-# The PMOS cascodes' boosters are symmetrical OTAs, whose output reaches
-# down to the cascode gate near 0.3 V (design review U1). The NMOS
-# cascodes' sense the sinks' drains 0.2 V over VSS, where a native pair's
-# tail has no room at ss_cold, so theirs are symmetrical with a PMOS pair.
-booster pcas symmetrical placement 1.1 cc 0 \
-    pair {nfet_01v8_lvt gm_id 16 length 0.5} mirror {pfet_01v8_lvt gm_id 10 length 0.5} \
-    turn {nfet_01v8_lvt gm_id 12 length 0.25} tail {nfet_01v8_lvt gm_id 12 length 1}
-booster ncas symmetrical placement 1.1 cc 0 \
-    pair {pfet_01v8_lvt gm_id 10 length 0.5} mirror {nfet_01v8_lvt gm_id 18 length 0.5} \
-    turn {pfet_01v8_lvt gm_id 12 length 0.5} tail {pfet_01v8_lvt gm_id 12 length 1}
+include mdac4_boosters.tcl
 
 vary input.gm_id {18 21}
 vary input.length {0.15 0.18}

@@ -11,12 +11,7 @@ device ncas nfet_01v8_lvt gm_id 18 length 0.5
 device pcas pfet_01v8_lvt gm_id 16 length 0.5
 device psrc pfet_01v8_lvt gm_id 14 length 1 vds 0.2
 reset_switch nfet_01v8_lvt 0.35
-booster pcas symmetrical placement 1.1 cc 0 \
-    pair {nfet_01v8_lvt gm_id 16 length 0.5} mirror {pfet_01v8_lvt gm_id 10 length 0.5} \
-    turn {nfet_01v8_lvt gm_id 12 length 0.25} tail {nfet_01v8_lvt gm_id 12 length 1}
-booster ncas symmetrical placement 1.1 cc 0 \
-    pair {pfet_01v8_lvt gm_id 10 length 0.5} mirror {nfet_01v8_lvt gm_id 18 length 0.5} \
-    turn {pfet_01v8_lvt gm_id 12 length 0.5} tail {pfet_01v8_lvt gm_id 12 length 1}
+include mdac4_boosters.tcl
 
 vary input.gm_id {12 16 20}
 vary input.length {0.35 0.5}
