@@ -447,8 +447,9 @@ With the boosters
 ~~~~~~~~~~~~~~~~~
 
 ``sizer size -out build/sizer`` on ``sizer/stages/mdac4.tcl`` at commit
-d76f044 (``make build/sizer/predictions.tsv``, about three minutes on one
-core with the tables already built) tries 96 NMOS-input units: input gm/ID
+d76f044, and again at bda4218 with the same figures
+(``make build/sizer/predictions.tsv``, three to four minutes on one core
+with the tables already built), tries 96 NMOS-input units: input gm/ID
 of 18 and 21 at L of 0.15 um and 0.18 um, the PMOS cascode at gm/ID 12 and
 14 and L of 0.35 um and 0.5 um, branches of 0.3 and 0.4, MIM sides of
 5.4 um and 6.0 um, and the PMOS cascodes' booster mirror at gm/ID 10, 12 and
@@ -502,6 +503,12 @@ hold noise uV           127 to 141        80.5 to 123.9  simulated   network K_t
 amplifier and bias mA   1.69 to 1.79      1.600 and      simulated   budget
                                           the bias
 ======================  ================  =============  ==========  ==========
+
+``sizer predict`` at commit bda4218 gives the input-pair faults for this
+unit: with the pair at half width and the tail unchanged it settles in
+12.11 ns at ss_hot (0.0026% of R left at 19 ns), and with the pair at half
+N it settles in 19.72 ns at ss_hot (0.1813% of R left), 15.81 ns at tt,
+12.43 ns at ff_cold and 14.90 ns at ss_cold, each from the note's tau.
 
 The study's figures are ngspice's on its own schematic at the four CI
 corners; the unit's are the sizer's predictions, which the amplifier's second
