@@ -141,11 +141,12 @@ Figure                     Meaning
 
 For .noise the summing nodes reach DC through 100 Gohm to VSUM (design review
 R7). The switched-capacitor feedback node's off switches leak nanoamperes,
-which no 100 Gohm path can hold, so a 1 GH inductor ties it at DC to what its
-capacitors hold it at in steady state, VBNC plus the output common mode less
-VCM. Above 1 kHz that path is open and adds no noise. The noise figures are
-left out, with the reason in the log, unless the outputs sit within 10 mV of
-VCM and the summing nodes within 10 mV of VSUM, so their rows then fail.
+which no 100 Gohm path can hold, so a 1 GH inductor ties it at DC to VBNC plus
+the output common mode less VCM, where its capacitors would hold it without
+the clocks' coupling. Above 1 kHz that path is open and adds no noise. The
+noise figures are left out, with the reason in the log, unless the outputs sit
+within 10 mV of VCM and the summing nodes within 10 mV of VSUM, so their rows
+then fail.
 
 The ``ota`` bench drives the amplifier's inputs directly. A servo through
 1 GH sets the differential input that holds the output at a target. A DC

@@ -257,6 +257,13 @@ more, hunting faults at limits, errors and mode changes.
        corners (``switch_width_hand`` in both orders). The switch cell, the
        ``residue`` bench with a full-scale change and the crossings study are
        not built yet (``unbuilt:cell:capdac``, ``unbuilt:study:crossings``)
+   * - T5
+     - Clocked at 20 MS/s, clock coupling on the extracted cell moves the
+       output common mode outside ±10 mV at every corner, and ss_cold's step
+       misses 19 ns.
+     - rows pass unclocked
+     - Rows name their conditions.
+     - no clocked bench yet
 
 Review of the booster change
 ----------------------------

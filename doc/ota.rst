@@ -29,10 +29,13 @@ and each PMOS cascode's booster has 0.3 pF of MIM at its output.
 
 The common-mode feedback is switched-capacitor. CCP/CCM (98 fF) couple the
 outputs to CMFB. In PH1 CSP/CSM (50 fF) are charged between VCM and VBNC, and
-in PH2 they are switched in parallel with CCP/CCM, so in steady state CMFB
-sits at VBNC plus the output common mode less VCM. The outputs are shorted
-together in PH1 (design review T1). The switches are transmission gates, and
-the amplifier makes PH1 and PH2's complements itself.
+in PH2 they are switched in parallel with CCP/CCM, so without the clocks'
+coupling CMFB would sit at VBNC plus the output common mode less VCM. On the
+extracted cell, clocked, the clock lines couple into these capacitors' plates
+and move that balance, and the output common mode settles outside ±10 mV of
+VCM at each of the four corners. The outputs are shorted together in PH1
+(design review T1). The switches are transmission gates, and the amplifier
+makes PH1 and PH2's complements itself.
 
 Clamps (design review T2): MQP/MQM keep each folding node within a threshold
 of VDD, MBPxQ keeps each PMOS cascode gate under its booster's tail plus a
@@ -167,37 +170,37 @@ at that commit, the sizer's choice before the drawn junctions, which is this
 amplifier. The rows of the project's own hold the amplifier at every corner,
 and those it misses are listed in ``signoff/pending``.
 
-=============================  ========  ========  ========  ========  ==============
-Figure                         tt        ss_hot    ff_cold   ss_cold   Row
-=============================  ========  ========  ========  ========  ==============
-effective-gain error, %        -0.239    -0.412    -0.188    -1.560    -0.4 to 0.4
-  centre segment, %            -0.235    -0.377    -0.187    -1.511
-effective gain, worst segment  2343      1334      3042      349
-G_tau (the sizer's)            5.61      5.52      5.73      5.53
-DC gain at VCM                 2404      1534      3075      368
-DC gain at the ends, lesser    1927      471       2826      223       at least 2900
-loop crossing, MHz             78.4      67.1      96.5      92.4
-phase margin, degrees          72.6      74.8      71.2      77.7      at least 60
-current, amplifier and bias    1.761     1.791     1.749     1.677     at most 1.7 mA
-output common mode, mV         -3.3      6.8       -4.7      1.9       -10 to 10
-common-mode step, mV           98.0      92.3      104.3     92.5
-settled within 1 mV, ns        9.23      8.17      14.49     33.39     at most 19
-settled to 0.1% of R, ns       19.37     24.55     20.41     18.57     at most 19
-tau fitted, ns                 4.888     6.179     3.592     4.508
-tau predicted, ns              1.168     1.459     0.918     1.098
-tau_error_pct                  -76.1     -76.4     -74.5     -75.6     -25 to 25
-predicted with slewing, ns     8.16      10.00     6.58      7.92
-common mode at the step, mV    -0.88     -0.63     -1.12     -0.87
-common mode at 91 ns, mV       3.81      7.60      3.61      4.03
-folding node, V                1.184 to  1.068 to  1.308 to  1.085 to
-                               1.265     1.141     1.385     1.149
-PMOS cascode gate, V           0.697 to  0.570 to  0.799 to  0.366 to
-                               0.750     0.622     0.848     0.398
-NMOS cascode gate, V           0.753 to  0.777 to  0.739 to  0.828 to
-                               0.785     0.806     0.774     0.853
-hold noise at the input, uV    67.6      72.0      62.1      49.4
-noise_error_pct                -34.0     -35.7     -32.0     -23.4     -25 to 25
-=============================  ========  ========  ========  ========  ==============
+=========================================  ========  ========  ========  ========  ==============
+Figure                                     tt        ss_hot    ff_cold   ss_cold   Row
+=========================================  ========  ========  ========  ========  ==============
+effective-gain error, %                    -0.239    -0.412    -0.188    -1.560    -0.4 to 0.4
+  centre segment, %                        -0.235    -0.377    -0.187    -1.511
+effective gain, worst segment              2343      1334      3042      349
+G_tau (the sizer's)                        5.61      5.52      5.73      5.53
+DC gain at VCM                             2404      1534      3075      368
+DC gain at the ends, lesser                1927      471       2826      223       at least 2900
+loop crossing, MHz                         78.4      67.1      96.5      92.4
+phase margin, degrees                      72.6      74.8      71.2      77.7      at least 60
+current, amplifier and bias                1.761     1.791     1.749     1.677     at most 1.7 mA
+output common mode, CMFB on a DC path, mV  -3.3      6.8       -4.7      1.9       -10 to 10
+common-mode step, mV                       98.0      92.3      104.3     92.5
+settled within 1 mV, ns                    9.23      8.17      14.49     33.39     at most 19
+settled to 0.1% of R, ns                   19.37     24.55     20.41     18.57     at most 19
+tau fitted, ns                             4.888     6.179     3.592     4.508
+tau predicted, ns                          1.168     1.459     0.918     1.098
+tau_error_pct                              -76.1     -76.4     -74.5     -75.6     -25 to 25
+predicted with slewing, ns                 8.16      10.00     6.58      7.92
+common mode at the step, mV                -0.88     -0.63     -1.12     -0.87
+common mode at 91 ns, mV                   3.81      7.60      3.61      4.03
+folding node, V                            1.184 to  1.068 to  1.308 to  1.085 to
+                                           1.265     1.141     1.385     1.149
+PMOS cascode gate, V                       0.697 to  0.570 to  0.799 to  0.366 to
+                                           0.750     0.622     0.848     0.398
+NMOS cascode gate, V                       0.753 to  0.777 to  0.739 to  0.828 to
+                                           0.785     0.806     0.774     0.853
+hold noise at the input, uV                67.6      72.0      62.1      49.4
+noise_error_pct                            -34.0     -35.7     -32.0     -23.4     -25 to 25
+=========================================  ========  ========  ========  ========  ==============
 
 Since the drawn junctions (commit 2b8bef1) the sizer chooses another unit
 (doc/sizer.rst), so in ``signoff run`` at commit 259956b the benches take
@@ -207,11 +210,15 @@ under 0.01 points (-0.414% at ss_hot and -1.569% at ss_cold), and
 ``tau_error_pct`` read -77.8% to -79.6% against a prediction of 0.80 ns to
 1.26 ns. ``signoff/pending`` gives those figures.
 
-The phase margin, the output common mode and the step's start meet their
-rows at every corner. The rest is missed:
+The phase margin and the step's start meet their rows at every corner. The
+output common mode meets its row only with CMFB on the ``ota`` bench's DC
+path. Clocked, the extracted amplifier fails it at each of the four corners.
+The rest is missed:
 
-- Settling. From the steady state the largest step settles in 18.57 ns to
-  24.55 ns, so ss_cold now meets the 19 ns and ss_hot is the worst corner.
+- Settling. From the steady state, with no residue before it, the largest
+  step settles in 18.57 ns to 24.55 ns. In a clocked stage at ss_cold the
+  output short leaves part of the previous residue on the outputs at the end
+  of track, and the step misses the 19 ns there too.
   Each step rises with about the predicted time constant, then overshoots and
   comes back with the tail of the PMOS cascodes' boosters, whose doublet lies
   below the loop's 67 MHz to 97 MHz crossing. The fit between 10% and 0.1%
@@ -222,6 +229,9 @@ rows at every corner. The rest is missed:
   under gates at 1.08 V while their outputs must pull the cascode gates down
   to 0.37 V, so the gain at VCM is 368 and the error 1.56%. The incremental
   gain at the ends of ±0.28 V misses the first plan's 2900 at every corner.
+  The first amplifier alone already misses the stage's gain-error row
+  (``mdac4:spec:gain_error``) at ss_cold, and at ff, 85 C at both 1.3 V and
+  1.5 V.
 - Current. The amplifier and its bias draw 1.677 mA to 1.791 mA against
   1.7 mA. They were drawn against the earlier 1.8 mA, before the bias had a
   0.1 mA line of its own.
@@ -232,8 +242,8 @@ rows at every corner. The rest is missed:
   switched-capacitor network and the bias are not in the model.
 
 During the hold the outputs' common mode moves from within 1.2 mV of VCM at
-the step toward the switched-capacitor feedback's own level, which lies
-``cm_offset_mv`` from VCM (7.6 mV at 91 ns at ss_hot, against 6.8 mV). That
+the step toward the switched-capacitor feedback's level, which in this single hold from a
+held CMFB lies near ``cm_offset_mv`` from VCM (7.6 mV at 91 ns at ss_hot, against 6.8 mV). That
 level is set by VBNC, trimmed by the width of its replica (MK1, 2.8 um), so a
 change of the folding sources or the tail moves it again.
 

@@ -272,9 +272,9 @@ proc hold::start {output} {
 
 # .noise in hold. The summing nodes reach DC through 100 Gohm to VSUM. The
 # common-mode feedback node's off switches leak nanoamperes, which no
-# 100 Gohm path can hold, so a 1 GH inductor ties it at DC to what its
-# capacitors hold it at in steady state, VBNC plus the output common mode
-# less VCM. Above 1 kHz that path is open and adds no noise.
+# 100 Gohm path can hold, so a 1 GH inductor ties it at DC to VBNC plus the
+# output common mode less VCM, where its capacitors would hold it without the
+# clocks' coupling. Above 1 kHz that path is open and adds no noise.
 proc hold::noise_deck {network vdd header netlist} {
     variable vcm
     return [join [list \
@@ -363,8 +363,8 @@ proc hold::noise_figures {path network output} {
 
 # The bare amplifier and its bias with the bench's DC paths, for the ota
 # bench. The feedback node's path is the 1 GH inductor to where its
-# capacitors hold it in steady state, or for a transient none, where the
-# deck adds the servo or the hold.
+# capacitors would hold it without the clocks' coupling, or for a transient
+# none, where the deck adds the servo or the hold.
 proc hold::bare {network vdd header netlist {path inductor}} {
     variable vcm
     set lines {}
