@@ -44,6 +44,13 @@ sign-off's per-finger extraction, which holds the merged netlist's settling
 time to it. The device tables, at about two minutes, are the next largest
 step and stay inside their three minutes.
 
+Later runs were timed whole, not step by step, so the table above is still
+that of 259956b. The whole ``.ci/run`` of commit ca5c2b4 (970 tests, 6 listed
+misses) took 1,354.7 s, with the tables at 149.8 s. That of commit 4ec5c73,
+with the same tests and nothing else running on the machine, took about
+693 s (11 min 33 s) from the clone to its last line of output, with the
+tables at 91.7 s.
+
 Earlier runs
 ------------
 
