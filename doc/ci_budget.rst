@@ -49,7 +49,8 @@ that of 259956b. The whole ``.ci/run`` of commit ca5c2b4 (970 tests, 6 listed
 misses) took 1,354.7 s, with the tables at 149.8 s. That of commit 4ec5c73,
 with the same tests and nothing else running on the machine, took about
 693 s (11 min 33 s) from the clone to its last line of output, with the
-tables at 91.7 s.
+tables at 91.7 s, and that of commit 3e053b7, timed by ``date`` around it,
+737.2 s with the tables at 85.5 s.
 
 Earlier runs
 ------------
@@ -127,7 +128,7 @@ Deck, figure               Step      At the step (tt, ss_hot, ff_cold,    At hal
 ``tau_ps``
 common-mode step,          20 ps     9.230, 8.170, 14.490, 33.390         9.245, 8.175, 14.575, 33.365
 ``common_settle_ns``
-DC transfer,               10 mV     -0.2388, -0.4119, -0.1882, -1.5603  -0.2387, -0.4111, -0.1881, -1.5593
+DC transfer,               10 mV     -0.2388, -0.4119, -0.1882, -1.5603   -0.2387, -0.4111, -0.1881, -1.5593
 ``gain_error_pct``
 latch, ``tau_l_ps``        2 ps      65.13, 108.49, 42.11, 210.13         65.12, 108.52, 42.12, 210.07
 =========================  ========  ===================================  ===================================

@@ -242,10 +242,11 @@ The rest is missed:
   switched-capacitor network and the bias are not in the model.
 
 During the hold the outputs' common mode moves from within 1.2 mV of VCM at
-the step toward the switched-capacitor feedback's level, which in this single hold from a
-held CMFB lies near ``cm_offset_mv`` from VCM (7.6 mV at 91 ns at ss_hot, against 6.8 mV). That
-level is set by VBNC, trimmed by the width of its replica (MK1, 2.8 um), so a
-change of the folding sources or the tail moves it again.
+the step toward the switched-capacitor feedback's level, which in this single
+hold from a held CMFB lies near ``cm_offset_mv`` from VCM (7.6 mV at 91 ns at
+ss_hot, against 6.8 mV). That level is set by VBNC, trimmed by the width of
+its replica (MK1, 2.8 um), so a change of the folding sources or the tail
+moves it again.
 
 Earlier figures
 ~~~~~~~~~~~~~~~
